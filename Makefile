@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := preamp_core bias disc_stage disc_hyst d2c
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+PYTHON ?= python3
+
+.PHONY: all cells test signoff typical study clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/cells/%.spice: xschem/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/channel.toml
+
+typical: cells
+	signoff sim signoff/channel.toml sweep --corner tt
+
+clean:
+	rm -rf build spec
+
+study:
+	cd build && ngspice -b ../benches/shaping_study.sp | grep -E '^(old|new)_'

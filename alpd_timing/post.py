@@ -1,0 +1,206 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .checks import MeasurementError
+from .edges import level_at, pulses, slope_at_crossing, width_steps
+from .noise import integrate_noise, jitter
+from .report import report
+from .wrdata import read_wrdata
+
+SETTLED = 20e-9
+NOISE_BAND = (1e3, 1e10)
+SWEEP_CHARGES = ((30, 30e-9), (75, 130e-9), (150, 230e-9), (342, 330e-9))
+CHARGE_SPACING = 100e-9
+
+
+class Run:
+    """One bench run as signoff leaves it: its folder and its supply."""
+
+    def __init__(self, folder=None, vdd=None):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+        supply = vdd if vdd is not None else os.environ.get("SIGNOFF_VDD")
+        if supply is None:
+            raise MeasurementError("SIGNOFF_VDD is not set, so the buffer's switching level is unknown")
+        self.vdd = float(supply)
+
+    def record(self, name):
+        return read_wrdata(self.folder / name)
+
+
+def output_pulses(time, output, vdd, start, stop):
+    """Pulses of the buffer output read at half the supply; one already high at start counts too."""
+    level = vdd / 2
+    found = pulses(time, output, level, start, stop)
+    if level_at(time, output, start) > level:
+        found.insert(0, None)
+    return found
+
+
+def edge_and_width(found, start):
+    """Leading edge after start and width of the one pulse found, or None for either."""
+    if len(found) != 1 or found[0] is None:
+        return None, None
+    pulse = found[0]
+    width = pulse.width if pulse.trailing is not None else None
+    return pulse.leading - start, width
+
+
+def pre_peak(time, pre, start):
+    """Depth of the negative PRE pulse below the baseline held just before start."""
+    before = (time >= start - 2e-9) & (time <= start)
+    after = (time >= start) & (time <= start + 30e-9)
+    if not before.any() or not after.any():
+        raise MeasurementError(f"the PRE record does not cover {start:.3g} s")
+    return float(np.mean(pre[before]) - np.min(pre[after]))
+
+
+def mean_between(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasurementError(f"no samples between {start:.3g} s and {stop:.3g} s")
+    return float(np.mean(values[inside]))
+
+
+# SWEEP
+def sweep(run):
+    data = run.record("sweep.txt")
+    time, output = data["time"], data["v(out)"]
+    pre = data["v(xchannel.pre)"]
+
+    report("ivout_dc_v", mean_between(time, data["v(xchannel.xpre.ivout)"], 15e-9, SETTLED), "V")
+    fired = 0
+    widths = {}
+    for index, (charge, start) in enumerate(SWEEP_CHARGES):
+        window_start = SETTLED if index == 0 else start
+        window_stop = start + CHARGE_SPACING if index < len(SWEEP_CHARGES) - 1 else time[-1]
+        found = output_pulses(time, output, run.vdd, window_start, window_stop)
+        report(f"pulses_{charge}fc", len(found))
+        lead, width = edge_and_width(found, start)
+        fired += lead is not None
+        peak = pre_peak(time, pre, start)
+        report(f"pre_peak_{charge}fc_mv", peak, "mV")
+        report(f"pre_gain_{charge}fc_mv_per_fc", peak * 1e3 / charge)
+        if lead is not None:
+            report(f"lead_{charge}fc_ns", lead, "ns")
+        if width is not None:
+            report(f"width_{charge}fc_ns", width, "ns")
+            widths[charge] = width
+    report("fired_once", fired)
+
+    if len(widths) == len(SWEEP_CHARGES):
+        report("width_step_ps", float(np.min(width_steps(list(widths), list(widths.values())))), "ps")
+    else:
+        print(f"width_step_ps not measured: {len(widths)} of {len(SWEEP_CHARGES)} charges gave one ended pulse")
+
+
+# MISMATCH
+def mismatch(run):
+    data = run.record("mismatch.txt")
+    time, output = data["time"], data["v(out)"]
+    charge_start = 220e-9
+
+    report("hit_at_20ns_v", level_at(time, output, SETTLED), "V")
+    report("idle_pulses", len(output_pulses(time, output, run.vdd, SETTLED, charge_start)))
+    found = output_pulses(time, output, run.vdd, charge_start, time[-1])
+    lead, _ = edge_and_width(found, charge_start)
+    report("fired_once", int(lead is not None))
+    if lead is not None:
+        report("lead_ns", lead, "ns")
+    report("ivout_dc_v", mean_between(time, data["v(xchannel.xpre.ivout)"], 200e-9, charge_start), "V")
+
+
+# PILEUP
+def pileup(run):
+    data = run.record("pileup.txt")
+    time, output = data["time"], data["v(out)"]
+    lone_start, large_start, late_start = 30e-9, 130e-9, 230e-9
+
+    lone = output_pulses(time, output, run.vdd, SETTLED, large_start)
+    large = output_pulses(time, output, run.vdd, large_start, late_start)
+    late = output_pulses(time, output, run.vdd, late_start, time[-1])
+    report("pulses_lone", len(lone))
+    report("pulses_large", len(large))
+    lone_lead, _ = edge_and_width(lone, lone_start)
+    late_lead, _ = edge_and_width(late, late_start)
+    report("fired_once", int(late_lead is not None))
+    if lone_lead is None or late_lead is None:
+        print("shift_ps not measured: the lone or the late 30 fC pulse did not fire exactly once")
+        return
+    report("lead_lone_ns", lone_lead, "ns")
+    report("lead_late_ns", late_lead, "ns")
+    report("shift_ps", abs(late_lead - lone_lead), "ps")
+
+
+# JITTER
+NOISE_TOTAL = re.compile(r"^onoise_total_(\S+)\s*=\s*(\S+)$")
+NOISE_PART = re.compile(r"_(thermal|1overf|id|rd|rs|rg|rbody|igs|igd|flicker|shot)$", re.IGNORECASE)
+
+
+def noise_contributors(path, count=6):
+    """The largest per-device output noise totals that ngspice's noise summary lists."""
+    devices = {}
+    for line in Path(path).read_text().splitlines():
+        match = NOISE_TOTAL.match(line.strip())
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if NOISE_PART.search(name):
+            continue
+        devices[name] = value
+    if not devices:
+        raise MeasurementError(f"{path} lists no per-device noise")
+    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
+    return ranked[:count]
+
+
+def jitter_bench(run):
+    noise = run.record("jitter_noise.txt")
+    noise_pair = run.record("jitter_noise_pair.txt")
+    gain = run.record("jitter_gain.txt")
+    tran = run.record("jitter_tran.txt")
+
+    rms = integrate_noise(noise["frequency"], noise["onoise_spectrum"], *NOISE_BAND)
+    if noise_pair["frequency"].shape != gain["frequency"].shape or not np.allclose(
+            noise_pair["frequency"], gain["frequency"], rtol=1e-9):
+        raise MeasurementError("the first pair's noise and its gain were swept on different points")
+    referred = noise_pair["onoise_spectrum"] / gain["gain"]
+    rms_pair = integrate_noise(noise_pair["frequency"], referred, *NOISE_BAND)
+    report("noise_pre_mv", rms, "mV")
+    report("noise_pre_with_pair_mv", rms_pair, "mV")
+
+    time = tran["time"]
+    overdrive = tran["v(xchannel.pre)"] - tran["v(vthn)"]
+    for charge, start in ((30, 20e-9), (100, 120e-9)):
+        crossing, slope = slope_at_crossing(time, overdrive, 0.0, "falling", after=start)
+        if crossing > start + CHARGE_SPACING:
+            raise MeasurementError(f"PRE did not cross the threshold within 100 ns of the {charge} fC pulse")
+        report(f"cross_{charge}fc_ns", crossing - start, "ns")
+        report(f"slope_{charge}fc_mv_per_ns", abs(slope) * 1e-6)
+        report(f"jitter_{charge}fc_ps", jitter(rms, slope), "ps")
+        report(f"jitter_with_pair_{charge}fc_ps", jitter(rms_pair, slope), "ps")
+
+    for rank, (device, value) in enumerate(noise_contributors(run.folder / "jitter_devices.txt"), 1):
+        print(f"noise contributor {rank}: {device} {value * 1e3:.3f} mV rms")
+
+
+BENCHES = {"sweep": sweep, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m alpd_timing.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](Run())
+    except MeasurementError as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,18 @@
+.subckt channel IN HIT VTHP VTHN IBIAS VDD VSS
+xbias IBIAS VB1 VCAS VBP VBPC VBN VBH VDD VSS bias
+xpre IN Y Y PRE VTHP VB1 VCAS VBP VBPC VDD VSS preamp_core
+xdisc PRE VTHN HITP HITN VBN VBH VDD VSS discriminator
+xd2c HITP HITN HIT VBN VDD VSS d2c
+
+* WIRE LOADS
+* Estimated route capacitance of each net between cells, until the core is drawn.
+cwire_hitp HITP VSS 5f
+cwire_hitn HITN VSS 5f
+cwire_hit HIT VSS 5f
+cwire_vb1 VB1 VSS 20f
+cwire_vcas VCAS VSS 20f
+cwire_vbp VBP VSS 20f
+cwire_vbpc VBPC VSS 20f
+cwire_vbn VBN VSS 30f
+cwire_vbh VBH VSS 20f
+.ends channel

@@ -1,0 +1,171 @@
+import numpy as np
+import pytest
+
+from alpd_timing import MeasurementError
+from alpd_timing.post import Run, main, mismatch, noise_contributors, pileup, sweep
+
+VDD = 1.8
+STEP = 10e-12
+
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def square_pulses(time, edges):
+    """A buffer output with 100 ps edges, high between each (leading, trailing) pair."""
+    output = np.zeros_like(time)
+    for leading, trailing in edges:
+        rise = np.clip((time - leading) / 100e-12 + 0.5, 0, 1)
+        fall = np.clip((time - trailing) / 100e-12 + 0.5, 0, 1)
+        output = np.maximum(output, VDD * (rise - fall))
+    return output
+
+
+def sweep_record(folder, edges, stop=430e-9):
+    time = np.arange(0, stop, STEP)
+    pre = 1.1 - 0.045 * np.exp(-((time - 37e-9) / 1.5e-9) ** 2)
+    write_record(folder / "sweep.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges),
+        "v(xchannel.pre)": pre,
+        "v(vthn)": np.full_like(time, 1.075),
+        "v(xchannel.xpre.ivout)": np.full_like(time, 1.05),
+    })
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    return printed
+
+
+# SWEEP
+def test_sweep_reads_edges_widths_and_smallest_step(tmp_path, capsys):
+    starts = (30e-9, 130e-9, 230e-9, 330e-9)
+    leads = (4.0e-9, 3.0e-9, 2.5e-9, 2.0e-9)
+    widths = (2.0e-9, 3.0e-9, 3.4e-9, 4.6e-9)
+    sweep_record(tmp_path, [(s + l, s + l + w) for s, l, w in zip(starts, leads, widths)])
+    sweep(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["fired_once"] == 4
+    assert printed["lead_30fc_ns"] == pytest.approx(4.0, abs=0.02)
+    assert printed["width_342fc_ns"] == pytest.approx(4.6, abs=0.02)
+    assert printed["width_step_ps"] == pytest.approx(400, abs=20)
+    assert printed["pre_peak_30fc_mv"] == pytest.approx(45, abs=0.5)
+    assert printed["ivout_dc_v"] == pytest.approx(1.05)
+
+
+def test_sweep_step_is_negative_when_a_width_shrinks(tmp_path, capsys):
+    starts = (30e-9, 130e-9, 230e-9, 330e-9)
+    widths = (2.0e-9, 3.5e-9, 3.0e-9, 4.6e-9)
+    sweep_record(tmp_path, [(s + 3e-9, s + 3e-9 + w) for s, w in zip(starts, widths)])
+    sweep(Run(tmp_path, VDD))
+    assert figures(capsys)["width_step_ps"] == pytest.approx(-500, abs=20)
+
+
+def test_sweep_counts_a_second_pulse_and_a_missing_one(tmp_path, capsys):
+    edges = [(33e-9, 35e-9), (60e-9, 61e-9), (233e-9, 236e-9), (333e-9, 337e-9)]
+    sweep_record(tmp_path, edges)
+    sweep(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "fired_once = 2" in output
+    assert "pulses_30fc = 2" in output
+    assert "pulses_75fc = 0" in output
+    assert "width_step_ps =" not in output
+
+
+def test_sweep_counts_an_output_already_high_when_counting_starts(tmp_path, capsys):
+    edges = [(10e-9, 25e-9), (133e-9, 136e-9), (233e-9, 236e-9), (333e-9, 337e-9)]
+    sweep_record(tmp_path, edges)
+    sweep(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["pulses_30fc"] == 1
+    assert printed["fired_once"] == 3
+
+
+# PILEUP
+@pytest.mark.parametrize("late_lead, shift", [(3.2e-9, 200), (2.8e-9, 200)])
+def test_pileup_shift_is_absolute_in_both_directions(tmp_path, capsys, late_lead, shift):
+    time = np.arange(0, 300e-9, STEP)
+    edges = [(33e-9, 35e-9), (132e-9, 137e-9), (230e-9 + late_lead, 233e-9 + late_lead)]
+    write_record(tmp_path / "pileup.txt", {"time": time, "v(out)": square_pulses(time, edges)})
+    pileup(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["fired_once"] == 1
+    assert printed["shift_ps"] == pytest.approx(shift, abs=5)
+
+
+def test_pileup_without_the_late_pulse_reports_no_shift(tmp_path, capsys):
+    time = np.arange(0, 300e-9, STEP)
+    edges = [(33e-9, 35e-9), (132e-9, 137e-9)]
+    write_record(tmp_path / "pileup.txt", {"time": time, "v(out)": square_pulses(time, edges)})
+    pileup(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "fired_once = 0" in output
+    assert "shift_ps =" not in output
+
+
+# MISMATCH
+def test_mismatch_counts_idle_pulses_before_the_charge(tmp_path, capsys):
+    time = np.arange(0, 300e-9, STEP)
+    edges = [(50e-9, 51e-9), (150e-9, 151e-9), (223e-9, 226e-9)]
+    write_record(tmp_path / "mismatch.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges),
+        "v(xchannel.xpre.ivout)": np.full_like(time, 0.9),
+    })
+    mismatch(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["idle_pulses"] == 2
+    assert printed["fired_once"] == 1
+    assert printed["lead_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+# NOISE SUMMARY
+def test_noise_contributors_rank_devices_and_skip_their_parts(tmp_path):
+    summary = tmp_path / "devices.txt"
+    summary.write_text(
+        "onoise_total = 1.2e-03\n"
+        "onoise_total_m.xm1.msky130 = 4.0e-04\n"
+        "onoise_total_m.xm1.msky130_id = 3.9e-04\n"
+        "onoise_total_r.xr1 = 7.0e-04\n"
+        "onoise_total_r.xr1_thermal = 7.0e-04\n")
+    assert noise_contributors(summary) == [("r.xr1", 7.0e-04), ("m.xm1.msky130", 4.0e-04)]
+
+
+def test_noise_contributors_need_a_device(tmp_path):
+    summary = tmp_path / "devices.txt"
+    summary.write_text("onoise_total = 1.2e-03\n")
+    with pytest.raises(MeasurementError):
+        noise_contributors(summary)
+
+
+# MISSING OR GARBLED INPUT
+def test_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["sweep"]) == 1
+
+
+def test_garbled_record_fails(tmp_path, monkeypatch):
+    (tmp_path / "pileup.txt").write_text("time v(out)\n0 0\n1e-9 high\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["pileup"]) == 1
+
+
+def test_unknown_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasurementError):
+        Run(tmp_path)
+
+
+def test_unknown_bench_is_refused():
+    assert main(["walk"]) == 2

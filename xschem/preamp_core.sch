@@ -1,0 +1,553 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} -400 -580 0 0 {name=p2 lab=YD}
+C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=YG}
+C {devices/opin.sym} -400 -540 0 0 {name=p4 lab=PRE}
+C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=VTHP}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=VB1}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=VCAS}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=VBP}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=VBPC}
+C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=VSS}
+T {FVF INPUT} 160 -140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1
+W=400
+L=0.25
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=YD}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VB1}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=IN}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
+T {gm1 11 mS at 0.5 mA, L 0.25 for ro1 and loop gain} 270 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=MP1
+W=110
+L=1
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 30 0 1 {name=l5 lab=P1}
+C {devices/lab_pin.sym} 600 0 0 0 {name=l6 lab=VBP}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=VDD}
+T {IB1 0.5 mA in 25 bias fingers, gm/I near 5 for low noise} 690 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MC1
+W=100
+L=0.35
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l9 lab=YD}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 lab=VBPC}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l11 lab=P1}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=VDD}
+T {IB1 cascode, wide for headroom above Y} 1110 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 0 0 0 {name=RC
+W=2.85
+L=13
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 -30 0 0 {name=l13 lab=YD}
+C {devices/lab_pin.sym} 1460 30 0 0 {name=l14 lab=YC}
+C {devices/lab_pin.sym} 1440 0 0 0 {name=l15 lab=VSS}
+T {Rc 1.6 kohm, gm2 Rc near 6, phase margin 60 deg at ss_cold} 1530 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -30 0 0 {name=l16 lab=YC}
+C {devices/lab_pin.sym} 1880 30 0 0 {name=l17 lab=VSS}
+T {Cc 5 pF with its bottom plate on VSS} 1950 -20 0 0 0.2 0.2 {}
+T {MIRROR ROW} 160 460 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MD1
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 220 600 0 1 {name=l21 lab=VSS}
+T {dummy unit, off} 270 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 600 0 0 {name=M3A
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 570 0 1 {name=l22 lab=MD}
+C {devices/lab_pin.sym} 600 600 0 0 {name=l23 lab=YG}
+C {devices/lab_pin.sym} 640 630 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 640 600 0 1 {name=l25 lab=VSS}
+T {mirror unit, as M2} 690 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=M3B
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 570 0 1 {name=l26 lab=MD}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l27 lab=YG}
+C {devices/lab_pin.sym} 1060 630 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 1060 600 0 1 {name=l29 lab=VSS}
+T {mirror unit, as M2} 1110 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 600 0 0 {name=M3C
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 570 0 1 {name=l30 lab=MD}
+C {devices/lab_pin.sym} 1440 600 0 0 {name=l31 lab=YG}
+C {devices/lab_pin.sym} 1480 630 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 1480 600 0 1 {name=l33 lab=VSS}
+T {mirror unit, as M2} 1530 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 600 0 0 {name=M2
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 570 0 1 {name=l34 lab=IN}
+C {devices/lab_pin.sym} 1860 600 0 0 {name=l35 lab=YG}
+C {devices/lab_pin.sym} 1900 630 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 1900 600 0 1 {name=l37 lab=VSS}
+T {unit 11.8 um2 for the 1 to 6 match, lvt lowers Y} 1950 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 600 0 0 {name=M3D
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 570 0 1 {name=l38 lab=MD}
+C {devices/lab_pin.sym} 2280 600 0 0 {name=l39 lab=YG}
+C {devices/lab_pin.sym} 2320 630 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 2320 600 0 1 {name=l41 lab=VSS}
+T {mirror unit, as M2} 2370 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 600 0 0 {name=M3E
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2740 570 0 1 {name=l42 lab=MD}
+C {devices/lab_pin.sym} 2700 600 0 0 {name=l43 lab=YG}
+C {devices/lab_pin.sym} 2740 630 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 2740 600 0 1 {name=l45 lab=VSS}
+T {mirror unit, as M2} 2790 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3140 600 0 0 {name=M3F
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3160 570 0 1 {name=l46 lab=MD}
+C {devices/lab_pin.sym} 3120 600 0 0 {name=l47 lab=YG}
+C {devices/lab_pin.sym} 3160 630 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 3160 600 0 1 {name=l49 lab=VSS}
+T {mirror unit, as M2} 3210 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 600 0 0 {name=MD2
+W=28
+L=0.42
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 570 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 3540 600 0 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 3580 630 0 1 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 3580 600 0 1 {name=l53 lab=VSS}
+T {dummy unit, off} 3630 580 0 0 0.2 0.2 {}
+T {IB2} 160 1060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MP21
+W=110
+L=1
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l54 lab=P2}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l55 lab=VBP}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l56 lab=VDD}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=l57 lab=VDD}
+T {IB2 unit, as MP1} 270 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1200 0 0 {name=MC21
+W=100
+L=0.35
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1230 0 1 {name=l58 lab=MD}
+C {devices/lab_pin.sym} 600 1200 0 0 {name=l59 lab=VBPC}
+C {devices/lab_pin.sym} 640 1170 0 1 {name=l60 lab=P2}
+C {devices/lab_pin.sym} 640 1200 0 1 {name=l61 lab=VDD}
+T {IB2 cascode unit, as MC1} 690 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MP22
+W=110
+L=1
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1230 0 1 {name=l62 lab=P2}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l63 lab=VBP}
+C {devices/lab_pin.sym} 1060 1170 0 1 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 1060 1200 0 1 {name=l65 lab=VDD}
+T {IB2 unit, as MP1} 1110 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1200 0 0 {name=MC22
+W=100
+L=0.35
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 1230 0 1 {name=l66 lab=MD}
+C {devices/lab_pin.sym} 1440 1200 0 0 {name=l67 lab=VBPC}
+C {devices/lab_pin.sym} 1480 1170 0 1 {name=l68 lab=P2}
+C {devices/lab_pin.sym} 1480 1200 0 1 {name=l69 lab=VDD}
+T {IB2 cascode unit, as MC1} 1530 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1200 0 0 {name=MP23
+W=110
+L=1
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 1230 0 1 {name=l70 lab=P2}
+C {devices/lab_pin.sym} 1860 1200 0 0 {name=l71 lab=VBP}
+C {devices/lab_pin.sym} 1900 1170 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 1900 1200 0 1 {name=l73 lab=VDD}
+T {IB2 unit, as MP1} 1950 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1200 0 0 {name=MC23
+W=100
+L=0.35
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1230 0 1 {name=l74 lab=MD}
+C {devices/lab_pin.sym} 2280 1200 0 0 {name=l75 lab=VBPC}
+C {devices/lab_pin.sym} 2320 1170 0 1 {name=l76 lab=P2}
+C {devices/lab_pin.sym} 2320 1200 0 1 {name=l77 lab=VDD}
+T {IB2 cascode unit, as MC1} 2370 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1200 0 0 {name=MP24
+W=110
+L=1
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2740 1230 0 1 {name=l78 lab=P2}
+C {devices/lab_pin.sym} 2700 1200 0 0 {name=l79 lab=VBP}
+C {devices/lab_pin.sym} 2740 1170 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 2740 1200 0 1 {name=l81 lab=VDD}
+T {IB2 unit, as MP1} 2790 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 1200 0 0 {name=MC24
+W=100
+L=0.35
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3160 1230 0 1 {name=l82 lab=MD}
+C {devices/lab_pin.sym} 3120 1200 0 0 {name=l83 lab=VBPC}
+C {devices/lab_pin.sym} 3160 1170 0 1 {name=l84 lab=P2}
+C {devices/lab_pin.sym} 3160 1200 0 1 {name=l85 lab=VDD}
+T {IB2 cascode unit, as MC1} 3210 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 1200 0 0 {name=MP25
+W=110
+L=1
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 1230 0 1 {name=l86 lab=P2}
+C {devices/lab_pin.sym} 3540 1200 0 0 {name=l87 lab=VBP}
+C {devices/lab_pin.sym} 3580 1170 0 1 {name=l88 lab=VDD}
+C {devices/lab_pin.sym} 3580 1200 0 1 {name=l89 lab=VDD}
+T {IB2 unit, as MP1} 3630 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=MC25
+W=100
+L=0.35
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1530 0 1 {name=l90 lab=MD}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l91 lab=VBPC}
+C {devices/lab_pin.sym} 220 1470 0 1 {name=l92 lab=P2}
+C {devices/lab_pin.sym} 220 1500 0 1 {name=l93 lab=VDD}
+T {IB2 cascode unit, as MC1} 270 1480 0 0 0.2 0.2 {}
+T {I-V STAGE AND SHAPING} 160 1960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2100 0 0 {name=M4
+W=400
+L=0.25
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2070 0 1 {name=l94 lab=IVOUT}
+C {devices/lab_pin.sym} 180 2100 0 0 {name=l95 lab=VCAS}
+C {devices/lab_pin.sym} 220 2130 0 1 {name=l96 lab=MD}
+C {devices/lab_pin.sym} 220 2100 0 1 {name=l97 lab=VSS}
+T {as M1, so the VCAS replica puts MD at the level of IN} 270 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 2100 0 0 {name=R1
+W=2.85
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 2070 0 0 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 620 2130 0 0 {name=l99 lab=IVOUT}
+C {devices/lab_pin.sym} 600 2100 0 0 {name=l100 lab=VSS}
+T {1.85 kohm, largest that keeps M4 saturated at ss_hot} 690 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2100 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2070 0 0 {name=l101 lab=IVOUT}
+C {devices/lab_pin.sym} 1040 2130 0 0 {name=l102 lab=VDD}
+T {0.52 pF, IVOUT pole near 1.2 ns with M4 drain and C1} 1110 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2100 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2070 0 0 {name=l103 lab=AC}
+C {devices/lab_pin.sym} 1460 2130 0 0 {name=l104 lab=IVOUT}
+T {1.5 pF, ten times C3} 1530 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 2100 0 0 {name=R2
+W=0.69
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 2070 0 0 {name=l105 lab=AC}
+C {devices/lab_pin.sym} 1880 2130 0 0 {name=l106 lab=VTHP}
+C {devices/lab_pin.sym} 1860 2100 0 0 {name=l107 lab=VSS}
+T {7.6 kohm, R2 C1 11 ns} 1950 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 2100 0 0 {name=RS
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 2070 0 0 {name=l108 lab=AC}
+C {devices/lab_pin.sym} 2300 2130 0 0 {name=l109 lab=PRE}
+C {devices/lab_pin.sym} 2280 2100 0 0 {name=l110 lab=VSS}
+T {5.2 kohm} 2370 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2100 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2070 0 0 {name=l111 lab=PRE}
+C {devices/lab_pin.sym} 2720 2130 0 0 {name=l112 lab=VSS}
+T {0.15 pF, Rs C3 1 ns with the 50 fF pair} 2790 2080 0 0 0.2 0.2 {}
+T {DECOUPLING AND WIRE LOAD} 160 2560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2700 0 0 {name=CB1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 2670 0 0 {name=l113 lab=VB1}
+C {devices/lab_pin.sym} 200 2730 0 0 {name=l114 lab=VSS}
+T {4 pF, filters replica and RR1 noise at the M1 gate} 270 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2700 0 0 {name=CBP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2670 0 0 {name=l115 lab=VBP}
+C {devices/lab_pin.sym} 620 2730 0 0 {name=l116 lab=VDD}
+T {1.8 pF, filters reference noise on IB1 and IB2} 690 2680 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 2700 0 0 {name=CWYD
+m=1
+value=20f}
+C {devices/lab_pin.sym} 1040 2670 0 0 {name=l117 lab=YD}
+C {devices/lab_pin.sym} 1040 2730 0 0 {name=l118 lab=VSS}
+T {wire load estimate} 1110 2680 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1460 2700 0 0 {name=CWYG
+m=1
+value=20f}
+C {devices/lab_pin.sym} 1460 2670 0 0 {name=l119 lab=YG}
+C {devices/lab_pin.sym} 1460 2730 0 0 {name=l120 lab=VSS}
+T {wire load estimate, gate line along the row} 1530 2680 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1880 2700 0 0 {name=CWMD
+m=1
+value=20f}
+C {devices/lab_pin.sym} 1880 2670 0 0 {name=l121 lab=MD}
+C {devices/lab_pin.sym} 1880 2730 0 0 {name=l122 lab=VSS}
+T {wire load estimate} 1950 2680 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 2700 0 0 {name=CWIV
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2300 2670 0 0 {name=l123 lab=IVOUT}
+C {devices/lab_pin.sym} 2300 2730 0 0 {name=l124 lab=VSS}
+T {wire load estimate} 2370 2680 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2720 2700 0 0 {name=CWPR
+m=1
+value=10f}
+C {devices/lab_pin.sym} 2720 2670 0 0 {name=l125 lab=PRE}
+C {devices/lab_pin.sym} 2720 2730 0 0 {name=l126 lab=VSS}
+T {wire load estimate} 2790 2680 0 0 0.2 0.2 {}
