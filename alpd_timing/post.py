@@ -16,6 +16,10 @@ NOISE_BAND = (1e3, 1e10)
 SWEEP_CHARGES = ((30, 30e-9), (75, 130e-9), (150, 230e-9), (342, 330e-9))
 CHARGE_SPACING = 100e-9
 
+# IVOUT must sit above IN plus M4's saturation voltage and below VDD less R1's least drop.
+IVOUT_FLOOR = 0.55
+IVOUT_CEILING_BELOW_VDD = 0.2
+
 
 class Run:
     """One bench run as signoff leaves it: its folder and its supply."""
@@ -58,6 +62,12 @@ def pre_peak(time, pre, start):
     return float(np.mean(pre[before]) - np.min(pre[after]))
 
 
+def ivout_report(run, ivout):
+    """IVOUT's level and its margin inside the window that keeps M4 and R1 working."""
+    report("ivout_dc_v", ivout, "V")
+    report("ivout_headroom_v", min(ivout - IVOUT_FLOOR, run.vdd - IVOUT_CEILING_BELOW_VDD - ivout), "V")
+
+
 def mean_between(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     if not inside.any():
@@ -71,7 +81,7 @@ def sweep(run):
     time, output = data["time"], data["v(out)"]
     pre = data["v(xchannel.pre)"]
 
-    report("ivout_dc_v", mean_between(time, data["v(xchannel.xpre.ivout)"], 15e-9, SETTLED), "V")
+    ivout_report(run, mean_between(time, data["v(xchannel.xpre.ivout)"], 15e-9, SETTLED))
     fired = 0
     widths = {}
     for index, (charge, start) in enumerate(SWEEP_CHARGES):
@@ -110,7 +120,7 @@ def mismatch(run):
     report("fired_once", int(lead is not None))
     if lead is not None:
         report("lead_ns", lead, "ns")
-    report("ivout_dc_v", mean_between(time, data["v(xchannel.xpre.ivout)"], 200e-9, charge_start), "V")
+    ivout_report(run, mean_between(time, data["v(xchannel.xpre.ivout)"], 200e-9, charge_start))
 
 
 # PILEUP
@@ -136,25 +146,27 @@ def pileup(run):
 
 
 # JITTER
-NOISE_TOTAL = re.compile(r"^onoise_total_(\S+)\s*=\s*(\S+)$")
-NOISE_PART = re.compile(r"_(thermal|1overf|id|rd|rs|rg|rbody|igs|igd|flicker|shot)$", re.IGNORECASE)
+NOISE_TOTAL = re.compile(r"^onoise_total[._]([a-z])\.(\S+)\s*=\s*(\S+)$")
+NOISE_PART = re.compile(r"[._](thermal|1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)$")
 
 
-def noise_contributors(path, count=6):
-    """The largest per-device output noise totals that ngspice's noise summary lists."""
-    devices = {}
+def noise_contributors(path, count=16):
+    """The largest output noise by schematic instance, from ngspice's per-device noise summary.
+
+    ngspice lists a kit device under its inner model instance, so the last part of
+    each name is dropped and the parts of one instance are added in power.
+    """
+    power = {}
     for line in Path(path).read_text().splitlines():
         match = NOISE_TOTAL.match(line.strip())
-        if not match:
+        if not match or NOISE_PART.search(match.group(2)):
             continue
-        name, value = match.group(1), float(match.group(2))
-        if NOISE_PART.search(name):
-            continue
-        devices[name] = value
-    if not devices:
+        instance = match.group(2).rsplit(".", 1)[0]
+        power[instance] = power.get(instance, 0.0) + float(match.group(3)) ** 2
+    if not power:
         raise MeasurementError(f"{path} lists no per-device noise")
-    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
-    return ranked[:count]
+    ranked = sorted(power.items(), key=lambda item: item[1], reverse=True)
+    return [(instance, float(np.sqrt(value))) for instance, value in ranked[:count]]
 
 
 def jitter_bench(run):

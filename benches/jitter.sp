@@ -25,13 +25,13 @@ setplot noise1
 wrdata jitter_noise.txt onoise_spectrum
 
 * NOISE AFTER THE FIRST PAIR
-noise v(xchannel.xdisc.stage1_p, xchannel.xdisc.stage1_n) isensor dec 20 1k 10G
+noise v(xchannel.xdisc.s1p, xchannel.xdisc.s1n) isensor dec 20 1k 10G
 setplot noise3
 wrdata jitter_noise_pair.txt onoise_spectrum
 
 * GAIN OF THE FIRST PAIR
 ac dec 20 1k 10G
-let gain = mag(v(xchannel.xdisc.stage1_p) - v(xchannel.xdisc.stage1_n)) / mag(v(xchannel.pre))
+let gain = mag(v(xchannel.xdisc.s1p) - v(xchannel.xdisc.s1n)) / mag(v(xchannel.pre))
 wrdata jitter_gain.txt gain
 
 * PULSES

@@ -129,15 +129,20 @@ def test_mismatch_counts_idle_pulses_before_the_charge(tmp_path, capsys):
 
 
 # NOISE SUMMARY
-def test_noise_contributors_rank_devices_and_skip_their_parts(tmp_path):
+def test_noise_contributors_rank_instances_and_add_their_parts(tmp_path):
     summary = tmp_path / "devices.txt"
     summary.write_text(
         "onoise_total = 1.2e-03\n"
-        "onoise_total_m.xm1.msky130 = 4.0e-04\n"
-        "onoise_total_m.xm1.msky130_id = 3.9e-04\n"
-        "onoise_total_r.xr1 = 7.0e-04\n"
-        "onoise_total_r.xr1_thermal = 7.0e-04\n")
-    assert noise_contributors(summary) == [("r.xr1", 7.0e-04), ("m.xm1.msky130", 4.0e-04)]
+        "onoise_total.m.xpre.xm1.msky130_fd_pr__nfet_01v8 = 4.0e-04\n"
+        "onoise_total.m.xpre.xm1.msky130_fd_pr__nfet_01v8.id = 3.9e-04\n"
+        "onoise_total_r.xpre.xr1.rbody = 3.0e-04\n"
+        "onoise_total_r.xpre.xr1.rbody_thermal = 3.0e-04\n"
+        "onoise_total_r.xpre.xr1.rhead = 4.0e-04\n"
+        "onoise_total_r.xpre.xr2.rbody = 1.0e-04\n")
+    ranked = noise_contributors(summary)
+    assert [name for name, _ in ranked] == ["xpre.xr1", "xpre.xm1", "xpre.xr2"]
+    assert ranked[0][1] == pytest.approx(5.0e-04)
+    assert ranked[1][1] == pytest.approx(4.0e-04)
 
 
 def test_noise_contributors_need_a_device(tmp_path):
