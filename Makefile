@@ -29,4 +29,4 @@ clean:
 	rm -rf build spec
 
 study:
-	cd build && ngspice -b ../benches/shaping_study.sp | grep -E '^(old|new)_'
+	mkdir -p build && cd build && ngspice -b ../benches/shaping_study.sp | grep -E '^(old|new)_'

@@ -150,7 +150,7 @@ NOISE_TOTAL = re.compile(r"^onoise_total[._]([a-z])\.(\S+)\s*=\s*(\S+)$")
 NOISE_PART = re.compile(r"[._](thermal|1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)$")
 
 
-def noise_contributors(path, count=16):
+def noise_contributors(path, count=32):
     """The largest output noise by schematic instance, from ngspice's per-device noise summary.
 
     ngspice lists a kit device under its inner model instance, so the last part of

@@ -101,3 +101,38 @@ it. No limit was eased. A case whose part is not built yet is listed in
        100 fC slope at ss_hot.
      - own row ``pre_peak_30fc`` on the sweep bench at every corner, and
        the jitter bench
+
+Changes after the review
+------------------------
+
+The preamp's second pass changed the operating point of the plan, so we
+worked the review's cases again on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Change
+     - Reason
+     - Cases rechecked
+   * - IB2 is 5.4 IB1 rather than 5 IB1, so M4 and R1 carry 0.3 mA
+     - R1 could not reach the gain for 45 mV at PRE while IVOUT stayed
+       above 0.55 V in every mismatch sample
+     - case 3: M4 carries 262 uA at ss_hot against five sigma plus the
+       systematic error of about 114 uA; ``ivout_window`` runs 20 samples
+       at ss_cold, ss_hot and ff_cold
+   * - A res_high_po of about 200 ohm in the source of M2 and of each M3
+       unit
+     - M2 was the largest noise source after M1, and its mismatch was
+       copied six times into M4
+     - cases 1 and 8: input current noise at ss_hot falls from 14.7 to
+       11.2 pA/rtHz; case 2: Rc raised to 7.3 kohm to restore the loop
+       gain, phase margin rechecked at every corner by the loop bench
+   * - All four discriminator stages run at 0.20 mA, rather than 0.40 mA
+       in stage 1 and 0.15 mA in stages 2 to 4
+     - One disc_stage cell has one size, and the first pair's size is set
+       by its offset (2.2 mV sigma at W = 28 um, L = 0.25 um)
+     - case 8: the first pair adds 0.22 to 0.28 mV of input noise, which
+       the jitter bench adds in its second figure; the discriminator draws
+       0.89 mA against 0.95 mA in the budget, and the power row covers the
+       total

@@ -29,7 +29,10 @@ PRE peak short of the window
    The first sizing gave 25 to 29 mV at PRE for 30 fC, lost to R2 loading
    IVOUT, the division between C1 and C3, and R1 held down by IVOUT's
    headroom. Resizing C1, R2, Rs, C3 and C2 and raising R1 to 1.85 kohm
-   brought it to 36 to 40 mV. The window of 40 to 60 mV is still open.
+   brought it to 36 to 40 mV, still short of the 40 to 60 mV window. The
+   cause of what remained was M4's current of 0.5 mA, whose drop across R1
+   left no headroom for a larger R1. IB2 is now 5.4 IB1, M4 carries 0.3 mA
+   and R1 is 2.2 kohm, which gives 43 to 48 mV over the corners.
 
 M4 in triode at ss_hot
    R1 of 1.93 kohm left IVOUT at 0.55 V at ss_hot, and the peak fell there.
@@ -38,8 +41,67 @@ M4 in triode at ss_hot
 
 IVOUT floor under mismatch
    In 20 samples at ss_hot the lowest IVOUT was 0.46 V, where M4 leaves
-   saturation. The spread comes from M2's mismatch copied six times into
-   M4's current. Open; the row ``ivout_window`` covers it.
+   saturation, and two of those samples gave no pulse on 30 fC. The spread
+   came from M2's mismatch copied six times into M4's current across a
+   large DC drop on R1. A source resistor of about 200 ohm on M2 and on each
+   M3 unit, with the lower current in R1, brought the worst sample to
+   0.84 V.
+
+Loop gain lost to the source resistors
+   The first try with 300 ohm source resistors raised Y to 0.98 V and pushed
+   IB1's cascode into triode at ss_hot. The loop gain collapsed, the input
+   resistance rose to 44 ohm, the peak fell to 26 mV and 30 fC jitter
+   reached 135 ps. We took 200 ohm, raised VBPC through RB and widened the
+   cascode fingers to 8 um.
+
+Reference cascode out of step
+   Widening IB1's cascode left the reference cascode MCR at its old width,
+   so the reference and IB1 saw different drain voltages and IB1 rose by
+   about 1%. MCR and the VBN and VBH cascodes now use the same 8 um finger.
+
+Longer M1
+   M1 at L = 0.5 um to raise the loop gain raised the input current noise at
+   100 MHz from 14.3 to 16 pA/rtHz and the 100 fC jitter at ss_hot by about
+   3 ps. We kept L = 0.25 um.
+
+Discriminator
+-------------
+
+First pair in strong inversion
+   A first pair of 8/0.5 um ran at gm/I of 8.4 with a gain of 1.7, and its
+   tail sat at 0.23 V. A wide, short pair near weak inversion fixed both.
+
+Offset of a short pair
+   A pair of 24/0.2 um gave 3.1 mV of offset sigma against the 3 mV target,
+   because the kit's mismatch model grows the threshold spread as the
+   length falls (by 1.31 at L = 0.2 um). At 28/0.25 um it is 2.2 mV over
+   100 samples.
+
+One size for every stage
+   The plan gives stage 1 twice the current of stages 2 to 4, but one
+   disc_stage cell has one size. All four stages run at 0.20 mA, so stages
+   2 to 4 carry stage 1's large pair and each stage output is about 65 fF
+   on 2 kohm. The chain is slower than it needs to be (0.8 to 2.2 ns from
+   PRE crossing VTHN to the buffer output). Open; a separate first-stage
+   cell would fix it.
+
+Clamp diodes that barely conduct
+   A pfet_01v8_lvt diode of 4/0.35 um passes only 4 uA at a drop of 0.4 V at
+   tt, and 0.4 uA at ss_cold; NMOS diodes are worse through body effect.
+   The tail current already limits the swing to about 0.4 V (0.6 V on
+   stage 2), and the release after a 600 mV pulse is no slower than after
+   a 45 mV one, so the clamps are kept small and the swing is left to the
+   tail. Open.
+
+Weak hysteresis
+   A cross-coupled pair of 4/0.5 um had a loop gain of about 1.15 and gave
+   0.68 mV of hysteresis. At L = 0.15 um it gives 2.7 to 5.2 mV over the
+   corners.
+
+Starved d2c pair
+   With 2 um PMOS loads the conducting device of the d2c pair sat in triode
+   and the rest current was 168 uA. Wider loads slowed it, so the loads are
+   4 um, with 127 to 163 uA at rest.
 
 Benches
 -------
@@ -54,3 +116,13 @@ Coarse noise sweeps
    A noise sweep of 3 points per decade read 63 uV where 61 uV was expected,
    because the trapezoidal rule reads high on a falling spectrum. Every
    bench sweeps .noise at 20 points per decade.
+
+Empty measure in a mismatch run
+   A discriminator sample whose own trip point lay beyond a 5 mV overdrive
+   never fired on that ramp, and the empty measure voided the run. The
+   block bench now measures a ramp's delay only where the ramp fired.
+
+Save list before a noise run
+   A save list set before a transient left the later .ac and .noise runs of
+   the same deck with no data. The decks run .noise first and set the save
+   list only before the transient.

@@ -10,7 +10,7 @@ x4 S3P S3N HITP HITN VBN VDD VSS disc_stage
 xhyst S2P S2N VBH VSS disc_hyst
 
 * WIRE LOAD ESTIMATES
-* Short routes between adjacent stages, 5 fF each; they go once the block is drawn.
+* Estimated 5 fF for each short route between stages, to be removed once the block is drawn.
 cw1p S1P VSS 5f
 cw1n S1N VSS 5f
 cw2p S2P VSS 5f

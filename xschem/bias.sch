@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 2740 -30 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 2740 0 0 1 {name=l28 lab=VDD}
 T {one finger of IB1, 20 uA} 2790 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 0 0 0 {name=MCR
-W=4
+W=8
 L=0.35
 nf=1
 mult=1
@@ -165,17 +165,17 @@ C {devices/lab_pin.sym} 3160 30 0 1 {name=l29 lab=VBP}
 C {devices/lab_pin.sym} 3120 0 0 0 {name=l30 lab=VBPC}
 C {devices/lab_pin.sym} 3160 -30 0 1 {name=l31 lab=PR}
 C {devices/lab_pin.sym} 3160 0 0 1 {name=l32 lab=VDD}
-T {one finger of the IB1 cascode} 3210 -20 0 0 0.2 0.2 {}
+T {one finger of the IB1 cascode, 8 um} 3210 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3560 0 0 0 {name=RB
 W=0.69
-L=24
+L=16
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3560 -30 0 0 {name=l33 lab=VBP}
 C {devices/lab_pin.sym} 3560 30 0 0 {name=l34 lab=VBPC}
 C {devices/lab_pin.sym} 3540 0 0 0 {name=l35 lab=VSS}
-T {11.8 kohm, VBPC 0.24 V below VBP, splits headroom in the IB stack} 3630 -20 0 0 0.2 0.2 {}
+T {8.1 kohm, VBPC 0.16 V below VBP, both IB1 devices saturated at ss_hot} 3630 -20 0 0 0.2 0.2 {}
 T {REPLICAS} 160 460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MPB1
 W=4.4
@@ -217,14 +217,14 @@ C {devices/lab_pin.sym} 640 600 0 1 {name=l43 lab=VSS}
 T {M1 replica at its current density} 690 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 600 0 0 {name=RR1
 W=0.69
-L=36
+L=39
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 570 0 0 {name=l44 lab=S1}
 C {devices/lab_pin.sym} 1040 630 0 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l46 lab=VSS}
-T {17.5 kohm, IN near 0.37 V at tt} 1110 580 0 0 0.2 0.2 {}
+T {18.9 kohm, IN near 0.40 V at tt, room for the M2 source resistor} 1110 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 600 0 0 {name=MPB2
 W=4.4
 L=1
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 1900 600 0 1 {name=l54 lab=VSS}
 T {M4 replica, as MR1} 1950 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 600 0 0 {name=RR4
 W=0.69
-L=36
+L=39
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 220 1170 0 1 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 220 1200 0 1 {name=l61 lab=VDD}
 T {20 uA, as MPR} 270 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1200 0 0 {name=MCVBN
-W=4
+W=8
 L=0.35
 nf=1
 mult=1
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} 1900 1170 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1900 1200 0 1 {name=l77 lab=VDD}
 T {20 uA, as MPR} 1950 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1200 0 0 {name=MCVBH
-W=4
+W=8
 L=0.35
 nf=1
 mult=1

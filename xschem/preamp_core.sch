@@ -49,13 +49,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 30 0 1 {name=l5 lab=P1}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l6 lab=VBP}
-C {devices/lab_pin.sym} 640 -30 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 640 30 0 1 {name=l7 lab=P1}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=VDD}
 T {IB1 0.5 mA in 25 bias fingers, gm/I near 5 for low noise} 690 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MC1
-W=100
+W=200
 L=0.35
 nf=25
 mult=1
@@ -68,21 +68,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l9 lab=YD}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 lab=P1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 lab=VBPC}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l11 lab=P1}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l11 lab=YD}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=VDD}
-T {IB1 cascode, wide for headroom above Y} 1110 -20 0 0 0.2 0.2 {}
+T {IB1 cascode, 8 um fingers for a low Vdsat above Y} 1110 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 0 0 0 {name=RC
 W=2.85
-L=13
+L=63
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l13 lab=YD}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l14 lab=YC}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l15 lab=VSS}
-T {Rc 1.6 kohm, gm2 Rc near 6, phase margin 60 deg at ss_cold} 1530 -20 0 0 0.2 0.2 {}
+T {Rc 7.3 kohm, loop gain above 5 at 30 MHz with the source resistors, phase margin 60 deg at ss_cold} 1530 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -30 0 0 {name=l16 lab=YC}
 C {devices/lab_pin.sym} 1880 30 0 0 {name=l17 lab=VSS}
@@ -123,7 +123,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 570 0 1 {name=l22 lab=MD}
 C {devices/lab_pin.sym} 600 600 0 0 {name=l23 lab=YG}
-C {devices/lab_pin.sym} 640 630 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 640 630 0 1 {name=l24 lab=S3A}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l25 lab=VSS}
 T {mirror unit, as M2} 690 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=M3B
@@ -142,7 +142,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 570 0 1 {name=l26 lab=MD}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l27 lab=YG}
-C {devices/lab_pin.sym} 1060 630 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 1060 630 0 1 {name=l28 lab=S3B}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l29 lab=VSS}
 T {mirror unit, as M2} 1110 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 600 0 0 {name=M3C
@@ -161,7 +161,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 570 0 1 {name=l30 lab=MD}
 C {devices/lab_pin.sym} 1440 600 0 0 {name=l31 lab=YG}
-C {devices/lab_pin.sym} 1480 630 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 1480 630 0 1 {name=l32 lab=S3C}
 C {devices/lab_pin.sym} 1480 600 0 1 {name=l33 lab=VSS}
 T {mirror unit, as M2} 1530 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 600 0 0 {name=M2
@@ -180,7 +180,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 570 0 1 {name=l34 lab=IN}
 C {devices/lab_pin.sym} 1860 600 0 0 {name=l35 lab=YG}
-C {devices/lab_pin.sym} 1900 630 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 1900 630 0 1 {name=l36 lab=S2}
 C {devices/lab_pin.sym} 1900 600 0 1 {name=l37 lab=VSS}
 T {unit 11.8 um2 for the 1 to 6 match, lvt lowers Y} 1950 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 600 0 0 {name=M3D
@@ -199,7 +199,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 570 0 1 {name=l38 lab=MD}
 C {devices/lab_pin.sym} 2280 600 0 0 {name=l39 lab=YG}
-C {devices/lab_pin.sym} 2320 630 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 2320 630 0 1 {name=l40 lab=S3D}
 C {devices/lab_pin.sym} 2320 600 0 1 {name=l41 lab=VSS}
 T {mirror unit, as M2} 2370 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 600 0 0 {name=M3E
@@ -218,7 +218,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2740 570 0 1 {name=l42 lab=MD}
 C {devices/lab_pin.sym} 2700 600 0 0 {name=l43 lab=YG}
-C {devices/lab_pin.sym} 2740 630 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 2740 630 0 1 {name=l44 lab=S3E}
 C {devices/lab_pin.sym} 2740 600 0 1 {name=l45 lab=VSS}
 T {mirror unit, as M2} 2790 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3140 600 0 0 {name=M3F
@@ -237,7 +237,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3160 570 0 1 {name=l46 lab=MD}
 C {devices/lab_pin.sym} 3120 600 0 0 {name=l47 lab=YG}
-C {devices/lab_pin.sym} 3160 630 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 3160 630 0 1 {name=l48 lab=S3F}
 C {devices/lab_pin.sym} 3160 600 0 1 {name=l49 lab=VSS}
 T {mirror unit, as M2} 3210 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 600 0 0 {name=MD2
@@ -259,11 +259,82 @@ C {devices/lab_pin.sym} 3540 600 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 3580 630 0 1 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 3580 600 0 1 {name=l53 lab=VSS}
 T {dummy unit, off} 3630 580 0 0 0.2 0.2 {}
-T {IB2} 160 1060 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MP21
-W=110
+T {MIRROR SOURCE RESISTORS} 160 1060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RS3A
+W=5.73
+L=2.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=l54 lab=S3A}
+C {devices/lab_pin.sym} 200 1230 0 0 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l56 lab=VSS}
+T {as RS2} 270 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1200 0 0 {name=RS3B
+W=5.73
+L=2.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l57 lab=S3B}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 600 1200 0 0 {name=l59 lab=VSS}
+T {as RS2} 690 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1200 0 0 {name=RS3C
+W=5.73
+L=2.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 1170 0 0 {name=l60 lab=S3C}
+C {devices/lab_pin.sym} 1040 1230 0 0 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l62 lab=VSS}
+T {as RS2} 1110 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 1200 0 0 {name=RS2
+W=5.73
+L=2.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 1170 0 0 {name=l63 lab=S2}
+C {devices/lab_pin.sym} 1460 1230 0 0 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1440 1200 0 0 {name=l65 lab=VSS}
+T {200 ohm, gm R near 0.7, lowers M2 noise and the 1 to 6 error} 1530 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 1200 0 0 {name=RS3D
+W=5.73
+L=2.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 1170 0 0 {name=l66 lab=S3D}
+C {devices/lab_pin.sym} 1880 1230 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1860 1200 0 0 {name=l68 lab=VSS}
+T {as RS2} 1950 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=RS3E
+W=5.73
+L=2.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 1170 0 0 {name=l69 lab=S3E}
+C {devices/lab_pin.sym} 2300 1230 0 0 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 2280 1200 0 0 {name=l71 lab=VSS}
+T {as RS2} 2370 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 1200 0 0 {name=RS3F
+W=5.73
+L=2.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2720 1170 0 0 {name=l72 lab=S3F}
+C {devices/lab_pin.sym} 2720 1230 0 0 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 2700 1200 0 0 {name=l74 lab=VSS}
+T {as RS2} 2790 1180 0 0 0.2 0.2 {}
+T {IB2} 160 1660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1800 0 0 {name=MP21
+W=118.8
 L=1
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,15 +345,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l54 lab=P2}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l55 lab=VBP}
-C {devices/lab_pin.sym} 220 1170 0 1 {name=l56 lab=VDD}
-C {devices/lab_pin.sym} 220 1200 0 1 {name=l57 lab=VDD}
-T {IB2 unit, as MP1} 270 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1200 0 0 {name=MC21
-W=100
+C {devices/lab_pin.sym} 220 1770 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l76 lab=VBP}
+C {devices/lab_pin.sym} 220 1830 0 1 {name=l77 lab=P2}
+C {devices/lab_pin.sym} 220 1800 0 1 {name=l78 lab=VDD}
+T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 270 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1800 0 0 {name=MC21
+W=216
 L=0.35
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -293,15 +364,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1230 0 1 {name=l58 lab=MD}
-C {devices/lab_pin.sym} 600 1200 0 0 {name=l59 lab=VBPC}
-C {devices/lab_pin.sym} 640 1170 0 1 {name=l60 lab=P2}
-C {devices/lab_pin.sym} 640 1200 0 1 {name=l61 lab=VDD}
-T {IB2 cascode unit, as MC1} 690 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MP22
-W=110
+C {devices/lab_pin.sym} 640 1770 0 1 {name=l79 lab=P2}
+C {devices/lab_pin.sym} 600 1800 0 0 {name=l80 lab=VBPC}
+C {devices/lab_pin.sym} 640 1830 0 1 {name=l81 lab=MD}
+C {devices/lab_pin.sym} 640 1800 0 1 {name=l82 lab=VDD}
+T {IB2 cascode unit, 27 fingers as MC1} 690 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MP22
+W=118.8
 L=1
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,15 +383,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1230 0 1 {name=l62 lab=P2}
-C {devices/lab_pin.sym} 1020 1200 0 0 {name=l63 lab=VBP}
-C {devices/lab_pin.sym} 1060 1170 0 1 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 1060 1200 0 1 {name=l65 lab=VDD}
-T {IB2 unit, as MP1} 1110 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1200 0 0 {name=MC22
-W=100
+C {devices/lab_pin.sym} 1060 1770 0 1 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 1020 1800 0 0 {name=l84 lab=VBP}
+C {devices/lab_pin.sym} 1060 1830 0 1 {name=l85 lab=P2}
+C {devices/lab_pin.sym} 1060 1800 0 1 {name=l86 lab=VDD}
+T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 1110 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1800 0 0 {name=MC22
+W=216
 L=0.35
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -331,15 +402,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 1230 0 1 {name=l66 lab=MD}
-C {devices/lab_pin.sym} 1440 1200 0 0 {name=l67 lab=VBPC}
-C {devices/lab_pin.sym} 1480 1170 0 1 {name=l68 lab=P2}
-C {devices/lab_pin.sym} 1480 1200 0 1 {name=l69 lab=VDD}
-T {IB2 cascode unit, as MC1} 1530 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1200 0 0 {name=MP23
-W=110
+C {devices/lab_pin.sym} 1480 1770 0 1 {name=l87 lab=P2}
+C {devices/lab_pin.sym} 1440 1800 0 0 {name=l88 lab=VBPC}
+C {devices/lab_pin.sym} 1480 1830 0 1 {name=l89 lab=MD}
+C {devices/lab_pin.sym} 1480 1800 0 1 {name=l90 lab=VDD}
+T {IB2 cascode unit, 27 fingers as MC1} 1530 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1800 0 0 {name=MP23
+W=118.8
 L=1
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -350,15 +421,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 1230 0 1 {name=l70 lab=P2}
-C {devices/lab_pin.sym} 1860 1200 0 0 {name=l71 lab=VBP}
-C {devices/lab_pin.sym} 1900 1170 0 1 {name=l72 lab=VDD}
-C {devices/lab_pin.sym} 1900 1200 0 1 {name=l73 lab=VDD}
-T {IB2 unit, as MP1} 1950 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1200 0 0 {name=MC23
-W=100
+C {devices/lab_pin.sym} 1900 1770 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 1860 1800 0 0 {name=l92 lab=VBP}
+C {devices/lab_pin.sym} 1900 1830 0 1 {name=l93 lab=P2}
+C {devices/lab_pin.sym} 1900 1800 0 1 {name=l94 lab=VDD}
+T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 1950 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1800 0 0 {name=MC23
+W=216
 L=0.35
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -369,15 +440,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 1230 0 1 {name=l74 lab=MD}
-C {devices/lab_pin.sym} 2280 1200 0 0 {name=l75 lab=VBPC}
-C {devices/lab_pin.sym} 2320 1170 0 1 {name=l76 lab=P2}
-C {devices/lab_pin.sym} 2320 1200 0 1 {name=l77 lab=VDD}
-T {IB2 cascode unit, as MC1} 2370 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1200 0 0 {name=MP24
-W=110
+C {devices/lab_pin.sym} 2320 1770 0 1 {name=l95 lab=P2}
+C {devices/lab_pin.sym} 2280 1800 0 0 {name=l96 lab=VBPC}
+C {devices/lab_pin.sym} 2320 1830 0 1 {name=l97 lab=MD}
+C {devices/lab_pin.sym} 2320 1800 0 1 {name=l98 lab=VDD}
+T {IB2 cascode unit, 27 fingers as MC1} 2370 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1800 0 0 {name=MP24
+W=118.8
 L=1
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -388,15 +459,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2740 1230 0 1 {name=l78 lab=P2}
-C {devices/lab_pin.sym} 2700 1200 0 0 {name=l79 lab=VBP}
-C {devices/lab_pin.sym} 2740 1170 0 1 {name=l80 lab=VDD}
-C {devices/lab_pin.sym} 2740 1200 0 1 {name=l81 lab=VDD}
-T {IB2 unit, as MP1} 2790 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 1200 0 0 {name=MC24
-W=100
+C {devices/lab_pin.sym} 2740 1770 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 2700 1800 0 0 {name=l100 lab=VBP}
+C {devices/lab_pin.sym} 2740 1830 0 1 {name=l101 lab=P2}
+C {devices/lab_pin.sym} 2740 1800 0 1 {name=l102 lab=VDD}
+T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 2790 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 1800 0 0 {name=MC24
+W=216
 L=0.35
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -407,15 +478,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3160 1230 0 1 {name=l82 lab=MD}
-C {devices/lab_pin.sym} 3120 1200 0 0 {name=l83 lab=VBPC}
-C {devices/lab_pin.sym} 3160 1170 0 1 {name=l84 lab=P2}
-C {devices/lab_pin.sym} 3160 1200 0 1 {name=l85 lab=VDD}
-T {IB2 cascode unit, as MC1} 3210 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 1200 0 0 {name=MP25
-W=110
+C {devices/lab_pin.sym} 3160 1770 0 1 {name=l103 lab=P2}
+C {devices/lab_pin.sym} 3120 1800 0 0 {name=l104 lab=VBPC}
+C {devices/lab_pin.sym} 3160 1830 0 1 {name=l105 lab=MD}
+C {devices/lab_pin.sym} 3160 1800 0 1 {name=l106 lab=VDD}
+T {IB2 cascode unit, 27 fingers as MC1} 3210 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 1800 0 0 {name=MP25
+W=118.8
 L=1
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -426,15 +497,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3580 1230 0 1 {name=l86 lab=P2}
-C {devices/lab_pin.sym} 3540 1200 0 0 {name=l87 lab=VBP}
-C {devices/lab_pin.sym} 3580 1170 0 1 {name=l88 lab=VDD}
-C {devices/lab_pin.sym} 3580 1200 0 1 {name=l89 lab=VDD}
-T {IB2 unit, as MP1} 3630 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=MC25
-W=100
+C {devices/lab_pin.sym} 3580 1770 0 1 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 3540 1800 0 0 {name=l108 lab=VBP}
+C {devices/lab_pin.sym} 3580 1830 0 1 {name=l109 lab=P2}
+C {devices/lab_pin.sym} 3580 1800 0 1 {name=l110 lab=VDD}
+T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 3630 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MC25
+W=216
 L=0.35
-nf=25
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -445,16 +516,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1530 0 1 {name=l90 lab=MD}
-C {devices/lab_pin.sym} 180 1500 0 0 {name=l91 lab=VBPC}
-C {devices/lab_pin.sym} 220 1470 0 1 {name=l92 lab=P2}
-C {devices/lab_pin.sym} 220 1500 0 1 {name=l93 lab=VDD}
-T {IB2 cascode unit, as MC1} 270 1480 0 0 0.2 0.2 {}
-T {I-V STAGE AND SHAPING} 160 1960 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2100 0 0 {name=M4
-W=400
+C {devices/lab_pin.sym} 220 2070 0 1 {name=l111 lab=P2}
+C {devices/lab_pin.sym} 180 2100 0 0 {name=l112 lab=VBPC}
+C {devices/lab_pin.sym} 220 2130 0 1 {name=l113 lab=MD}
+C {devices/lab_pin.sym} 220 2100 0 1 {name=l114 lab=VDD}
+T {IB2 cascode unit, 27 fingers as MC1} 270 2080 0 0 0.2 0.2 {}
+T {I-V STAGE AND SHAPING} 160 2560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2700 0 0 {name=M4
+W=240
 L=0.25
-nf=40
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -465,89 +536,89 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 2070 0 1 {name=l94 lab=IVOUT}
-C {devices/lab_pin.sym} 180 2100 0 0 {name=l95 lab=VCAS}
-C {devices/lab_pin.sym} 220 2130 0 1 {name=l96 lab=MD}
-C {devices/lab_pin.sym} 220 2100 0 1 {name=l97 lab=VSS}
-T {as M1, so the VCAS replica puts MD at the level of IN} 270 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 2100 0 0 {name=R1
+C {devices/lab_pin.sym} 220 2670 0 1 {name=l115 lab=IVOUT}
+C {devices/lab_pin.sym} 180 2700 0 0 {name=l116 lab=VCAS}
+C {devices/lab_pin.sym} 220 2730 0 1 {name=l117 lab=MD}
+C {devices/lab_pin.sym} 220 2700 0 1 {name=l118 lab=VSS}
+T {at the current density of M1, so the VCAS replica puts MD at the level of IN} 270 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 2700 0 0 {name=R1
 W=2.85
-L=15
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 620 2070 0 0 {name=l98 lab=VDD}
-C {devices/lab_pin.sym} 620 2130 0 0 {name=l99 lab=IVOUT}
-C {devices/lab_pin.sym} 600 2100 0 0 {name=l100 lab=VSS}
-T {1.85 kohm, largest that keeps M4 saturated at ss_hot} 690 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2100 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2070 0 0 {name=l101 lab=IVOUT}
-C {devices/lab_pin.sym} 1040 2130 0 0 {name=l102 lab=VDD}
-T {0.52 pF, IVOUT pole near 1.2 ns with M4 drain and C1} 1110 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2100 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 2070 0 0 {name=l103 lab=AC}
-C {devices/lab_pin.sym} 1460 2130 0 0 {name=l104 lab=IVOUT}
-T {1.5 pF, ten times C3} 1530 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 2100 0 0 {name=R2
+C {devices/lab_pin.sym} 620 2670 0 0 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 620 2730 0 0 {name=l120 lab=IVOUT}
+C {devices/lab_pin.sym} 600 2700 0 0 {name=l121 lab=VSS}
+T {2.2 kohm, 45 mV at 30 fC at tt; M4 carries 0.3 mA, so IVOUT stays above 0.8 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
+C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
+T {0.52 pF, IVOUT pole near 1.2 ns with M4 drain and C1} 1110 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2670 0 0 {name=l124 lab=AC}
+C {devices/lab_pin.sym} 1460 2730 0 0 {name=l125 lab=IVOUT}
+T {1.5 pF, ten times C3} 1530 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 2700 0 0 {name=R2
 W=0.69
 L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1880 2070 0 0 {name=l105 lab=AC}
-C {devices/lab_pin.sym} 1880 2130 0 0 {name=l106 lab=VTHP}
-C {devices/lab_pin.sym} 1860 2100 0 0 {name=l107 lab=VSS}
-T {7.6 kohm, R2 C1 11 ns} 1950 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 2100 0 0 {name=RS
+C {devices/lab_pin.sym} 1880 2670 0 0 {name=l126 lab=VTHP}
+C {devices/lab_pin.sym} 1880 2730 0 0 {name=l127 lab=AC}
+C {devices/lab_pin.sym} 1860 2700 0 0 {name=l128 lab=VSS}
+T {7.6 kohm, R2 C1 11 ns} 1950 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 2700 0 0 {name=RS
 W=0.69
 L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2300 2070 0 0 {name=l108 lab=AC}
-C {devices/lab_pin.sym} 2300 2130 0 0 {name=l109 lab=PRE}
-C {devices/lab_pin.sym} 2280 2100 0 0 {name=l110 lab=VSS}
-T {5.2 kohm} 2370 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2100 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 2070 0 0 {name=l111 lab=PRE}
-C {devices/lab_pin.sym} 2720 2130 0 0 {name=l112 lab=VSS}
-T {0.15 pF, Rs C3 1 ns with the 50 fF pair} 2790 2080 0 0 0.2 0.2 {}
-T {DECOUPLING AND WIRE LOAD} 160 2560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2700 0 0 {name=CB1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 2670 0 0 {name=l113 lab=VB1}
-C {devices/lab_pin.sym} 200 2730 0 0 {name=l114 lab=VSS}
-T {4 pF, filters replica and RR1 noise at the M1 gate} 270 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2700 0 0 {name=CBP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2670 0 0 {name=l115 lab=VBP}
-C {devices/lab_pin.sym} 620 2730 0 0 {name=l116 lab=VDD}
-T {1.8 pF, filters reference noise on IB1 and IB2} 690 2680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 2700 0 0 {name=CWYD
+C {devices/lab_pin.sym} 2300 2670 0 0 {name=l129 lab=AC}
+C {devices/lab_pin.sym} 2300 2730 0 0 {name=l130 lab=PRE}
+C {devices/lab_pin.sym} 2280 2700 0 0 {name=l131 lab=VSS}
+T {5.2 kohm} 2370 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2670 0 0 {name=l132 lab=PRE}
+C {devices/lab_pin.sym} 2720 2730 0 0 {name=l133 lab=VSS}
+T {0.15 pF, Rs C3 1 ns with the first pair} 2790 2680 0 0 0.2 0.2 {}
+T {DECOUPLING AND WIRE LOAD} 160 3160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3300 0 0 {name=CB1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 3270 0 0 {name=l134 lab=VB1}
+C {devices/lab_pin.sym} 200 3330 0 0 {name=l135 lab=VSS}
+T {4 pF, filters replica and RR1 noise at the M1 gate} 270 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 3300 0 0 {name=CBP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3270 0 0 {name=l136 lab=VBP}
+C {devices/lab_pin.sym} 620 3330 0 0 {name=l137 lab=VDD}
+T {1.8 pF, filters reference noise on IB1 and IB2} 690 3280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 3300 0 0 {name=CWYD
 m=1
 value=20f}
-C {devices/lab_pin.sym} 1040 2670 0 0 {name=l117 lab=YD}
-C {devices/lab_pin.sym} 1040 2730 0 0 {name=l118 lab=VSS}
-T {wire load estimate} 1110 2680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 2700 0 0 {name=CWYG
+C {devices/lab_pin.sym} 1040 3270 0 0 {name=l138 lab=YD}
+C {devices/lab_pin.sym} 1040 3330 0 0 {name=l139 lab=VSS}
+T {wire load estimate} 1110 3280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1460 3300 0 0 {name=CWYG
 m=1
 value=20f}
-C {devices/lab_pin.sym} 1460 2670 0 0 {name=l119 lab=YG}
-C {devices/lab_pin.sym} 1460 2730 0 0 {name=l120 lab=VSS}
-T {wire load estimate, gate line along the row} 1530 2680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 2700 0 0 {name=CWMD
+C {devices/lab_pin.sym} 1460 3270 0 0 {name=l140 lab=YG}
+C {devices/lab_pin.sym} 1460 3330 0 0 {name=l141 lab=VSS}
+T {wire load estimate, gate line along the row} 1530 3280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1880 3300 0 0 {name=CWMD
 m=1
 value=20f}
-C {devices/lab_pin.sym} 1880 2670 0 0 {name=l121 lab=MD}
-C {devices/lab_pin.sym} 1880 2730 0 0 {name=l122 lab=VSS}
-T {wire load estimate} 1950 2680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 2700 0 0 {name=CWIV
+C {devices/lab_pin.sym} 1880 3270 0 0 {name=l142 lab=MD}
+C {devices/lab_pin.sym} 1880 3330 0 0 {name=l143 lab=VSS}
+T {wire load estimate} 1950 3280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 3300 0 0 {name=CWIV
 m=1
 value=10f}
-C {devices/lab_pin.sym} 2300 2670 0 0 {name=l123 lab=IVOUT}
-C {devices/lab_pin.sym} 2300 2730 0 0 {name=l124 lab=VSS}
-T {wire load estimate} 2370 2680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2720 2700 0 0 {name=CWPR
+C {devices/lab_pin.sym} 2300 3270 0 0 {name=l144 lab=IVOUT}
+C {devices/lab_pin.sym} 2300 3330 0 0 {name=l145 lab=VSS}
+T {wire load estimate} 2370 3280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2720 3300 0 0 {name=CWPR
 m=1
 value=10f}
-C {devices/lab_pin.sym} 2720 2670 0 0 {name=l125 lab=PRE}
-C {devices/lab_pin.sym} 2720 2730 0 0 {name=l126 lab=VSS}
-T {wire load estimate} 2790 2680 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2720 3270 0 0 {name=l146 lab=PRE}
+C {devices/lab_pin.sym} 2720 3330 0 0 {name=l147 lab=VSS}
+T {wire load estimate} 2790 3280 0 0 0.2 0.2 {}
