@@ -215,3 +215,7 @@ C {devices/lab_pin.sym} 1500 230 0 1 {name=l41 lab=HIT}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l42 lab=SWING}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1500 200 0 1 {name=l44 lab=VDD}
+T {switching pair, as M1} 560 -60 0 0 0.2 0.2 {}
+T {diode load, as M4} 1520 -60 0 0 0.2 0.2 {}
+T {pull-down mirror, as M8} 880 140 0 0 0.2 0.2 {}
+T {inverter pull-up, 2.4 times M10 for even edges} 1520 140 0 0 0.2 0.2 {}
