@@ -174,3 +174,16 @@ def test_unknown_supply_fails(tmp_path, monkeypatch):
 
 def test_unknown_bench_is_refused():
     assert main(["walk"]) == 2
+
+
+# IVOUT WINDOW
+@pytest.mark.parametrize("ivout, headroom", [(0.62, 0.07), (1.53, 0.07), (0.50, -0.05), (1.65, -0.05)])
+def test_ivout_headroom_takes_the_nearer_edge_of_the_window(tmp_path, capsys, ivout, headroom):
+    time = np.arange(0, 300e-9, STEP)
+    write_record(tmp_path / "mismatch.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, [(223e-9, 226e-9)]),
+        "v(xchannel.xpre.ivout)": np.full_like(time, ivout),
+    })
+    mismatch(Run(tmp_path, VDD))
+    assert figures(capsys)["ivout_headroom_v"] == pytest.approx(headroom)
