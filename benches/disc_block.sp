@@ -101,114 +101,42 @@ let count = length(edge)
 let idle_pulses = mean(edge and (tm ge 10n) and (tm lt 20n)) * count
 print idle_pulses
 
-* shaped pulses
-let pulses_45mv = mean(edge and (tm ge 20n) and (tm lt 120n)) * count
-meas tran cross_45mv when over=0 rise=1 from=20n to=120n
-meas tran back_45mv when over=0 fall=1 from=20n to=120n
-meas tran lead_45mv when level=0.5 rise=1 from=20n to=120n
-meas tran trail_45mv when level=0.5 fall=1 from=20n to=120n
-let delay_45mv_ps = (lead_45mv - cross_45mv) * 1e12
-let release_45mv_ps = (trail_45mv - back_45mv) * 1e12
-let width_45mv_ns = (trail_45mv - lead_45mv) * 1e9
-print pulses_45mv delay_45mv_ps release_45mv_ps width_45mv_ns
-let pulses_110mv = mean(edge and (tm ge 120n) and (tm lt 220n)) * count
-meas tran cross_110mv when over=0 rise=1 from=120n to=220n
-meas tran back_110mv when over=0 fall=1 from=120n to=220n
-meas tran lead_110mv when level=0.5 rise=1 from=120n to=220n
-meas tran trail_110mv when level=0.5 fall=1 from=120n to=220n
-let delay_110mv_ps = (lead_110mv - cross_110mv) * 1e12
-let release_110mv_ps = (trail_110mv - back_110mv) * 1e12
-let width_110mv_ns = (trail_110mv - lead_110mv) * 1e9
-print pulses_110mv delay_110mv_ps release_110mv_ps width_110mv_ns
-let pulses_225mv = mean(edge and (tm ge 220n) and (tm lt 320n)) * count
-meas tran cross_225mv when over=0 rise=1 from=220n to=320n
-meas tran back_225mv when over=0 fall=1 from=220n to=320n
-meas tran lead_225mv when level=0.5 rise=1 from=220n to=320n
-meas tran trail_225mv when level=0.5 fall=1 from=220n to=320n
-let delay_225mv_ps = (lead_225mv - cross_225mv) * 1e12
-let release_225mv_ps = (trail_225mv - back_225mv) * 1e12
-let width_225mv_ns = (trail_225mv - lead_225mv) * 1e9
-print pulses_225mv delay_225mv_ps release_225mv_ps width_225mv_ns
-let pulses_500mv = mean(edge and (tm ge 320n) and (tm lt 420n)) * count
-meas tran cross_500mv when over=0 rise=1 from=320n to=420n
-meas tran back_500mv when over=0 fall=1 from=320n to=420n
-meas tran lead_500mv when level=0.5 rise=1 from=320n to=420n
-meas tran trail_500mv when level=0.5 fall=1 from=320n to=420n
-let delay_500mv_ps = (lead_500mv - cross_500mv) * 1e12
-let release_500mv_ps = (trail_500mv - back_500mv) * 1e12
-let width_500mv_ns = (trail_500mv - lead_500mv) * 1e9
-print pulses_500mv delay_500mv_ps release_500mv_ps width_500mv_ns
-let pulses_600mv = mean(edge and (tm ge 420n) and (tm lt 440n)) * count
-meas tran cross_600mv when over=0 rise=1 from=420n to=440n
-meas tran back_600mv when over=0 fall=1 from=420n to=440n
-meas tran lead_600mv when level=0.5 rise=1 from=420n to=440n
-meas tran trail_600mv when level=0.5 fall=1 from=420n to=440n
-let delay_600mv_ps = (lead_600mv - cross_600mv) * 1e12
-let release_600mv_ps = (trail_600mv - back_600mv) * 1e12
-let width_600mv_ns = (trail_600mv - lead_600mv) * 1e9
-print pulses_600mv delay_600mv_ps release_600mv_ps width_600mv_ns
-let pulses_45mv_after = mean(edge and (tm ge 440n) and (tm lt 500n)) * count
-meas tran cross_45mv_after when over=0 rise=1 from=440n to=500n
-meas tran back_45mv_after when over=0 fall=1 from=440n to=500n
-meas tran lead_45mv_after when level=0.5 rise=1 from=440n to=500n
-meas tran trail_45mv_after when level=0.5 fall=1 from=440n to=500n
-let delay_45mv_after_ps = (lead_45mv_after - cross_45mv_after) * 1e12
-let release_45mv_after_ps = (trail_45mv_after - back_45mv_after) * 1e12
-let width_45mv_after_ns = (trail_45mv_after - lead_45mv_after) * 1e9
-print pulses_45mv_after delay_45mv_after_ps release_45mv_after_ps width_45mv_after_ns
+* SHAPED PULSES
+* Each pulse has its own window; the second 45 mV pulse follows the 600 mV one.
+compose window_starts values 20n 120n 220n 320n 420n 440n
+compose window_stops values 120n 220n 320n 420n 440n 500n
+let index = 0
+foreach pulse 45mv 110mv 225mv 500mv 600mv 45mv_after
+  let start = window_starts[index]
+  let stop = window_stops[index]
+  let pulses_$pulse = mean(edge and (tm ge start) and (tm lt stop)) * count
+  meas tran cross_$pulse when over=0 rise=1 from=$&start to=$&stop
+  meas tran back_$pulse when over=0 fall=1 from=$&start to=$&stop
+  meas tran lead_$pulse when level=0.5 rise=1 from=$&start to=$&stop
+  meas tran trail_$pulse when level=0.5 fall=1 from=$&start to=$&stop
+  let delay_{$pulse}_ps = (lead_$pulse - cross_$pulse) * 1e12
+  let release_{$pulse}_ps = (trail_$pulse - back_$pulse) * 1e12
+  let width_{$pulse}_ns = (trail_$pulse - lead_$pulse) * 1e9
+  print pulses_$pulse delay_{$pulse}_ps release_{$pulse}_ps width_{$pulse}_ns
+  let index = index + 1
+end
 let recovery_shift_ps = delay_45mv_after_ps - delay_45mv_ps
 print recovery_shift_ps
 
-* ramps to a fixed overdrive
-
+* RAMPS TO A FIXED OVERDRIVE
 * A sample whose trip point lies beyond the overdrive does not fire; its delay is left out.
-let pulses_od5_s20 = mean(edge and (tm ge 500n) and (tm lt 560n)) * count
-print pulses_od5_s20
-if pulses_od5_s20 > 0.5
-  meas tran cross_od5_s20 when over=0 rise=1 from=500n to=560n
-  meas tran lead_od5_s20 when level=0.5 rise=1 from=500n to=560n
-  let delay_od5_s20_ps = (lead_od5_s20 - cross_od5_s20) * 1e12
-  print delay_od5_s20_ps
-end
-let pulses_od10_s20 = mean(edge and (tm ge 560n) and (tm lt 620n)) * count
-print pulses_od10_s20
-if pulses_od10_s20 > 0.5
-  meas tran cross_od10_s20 when over=0 rise=1 from=560n to=620n
-  meas tran lead_od10_s20 when level=0.5 rise=1 from=560n to=620n
-  let delay_od10_s20_ps = (lead_od10_s20 - cross_od10_s20) * 1e12
-  print delay_od10_s20_ps
-end
-let pulses_od50_s20 = mean(edge and (tm ge 620n) and (tm lt 680n)) * count
-print pulses_od50_s20
-if pulses_od50_s20 > 0.5
-  meas tran cross_od50_s20 when over=0 rise=1 from=620n to=680n
-  meas tran lead_od50_s20 when level=0.5 rise=1 from=620n to=680n
-  let delay_od50_s20_ps = (lead_od50_s20 - cross_od50_s20) * 1e12
-  print delay_od50_s20_ps
-end
-let pulses_od5_s100 = mean(edge and (tm ge 680n) and (tm lt 740n)) * count
-print pulses_od5_s100
-if pulses_od5_s100 > 0.5
-  meas tran cross_od5_s100 when over=0 rise=1 from=680n to=740n
-  meas tran lead_od5_s100 when level=0.5 rise=1 from=680n to=740n
-  let delay_od5_s100_ps = (lead_od5_s100 - cross_od5_s100) * 1e12
-  print delay_od5_s100_ps
-end
-let pulses_od10_s100 = mean(edge and (tm ge 740n) and (tm lt 800n)) * count
-print pulses_od10_s100
-if pulses_od10_s100 > 0.5
-  meas tran cross_od10_s100 when over=0 rise=1 from=740n to=800n
-  meas tran lead_od10_s100 when level=0.5 rise=1 from=740n to=800n
-  let delay_od10_s100_ps = (lead_od10_s100 - cross_od10_s100) * 1e12
-  print delay_od10_s100_ps
-end
-let pulses_od50_s100 = mean(edge and (tm ge 800n) and (tm lt 860n)) * count
-print pulses_od50_s100
-if pulses_od50_s100 > 0.5
-  meas tran cross_od50_s100 when over=0 rise=1 from=800n to=860n
-  meas tran lead_od50_s100 when level=0.5 rise=1 from=800n to=860n
-  let delay_od50_s100_ps = (lead_od50_s100 - cross_od50_s100) * 1e12
-  print delay_od50_s100_ps
+let start = 500n
+foreach ramp od5_s20 od10_s20 od50_s20 od5_s100 od10_s100 od50_s100
+  let stop = start + 60n
+  let pulses_$ramp = mean(edge and (tm ge start) and (tm lt stop)) * count
+  print pulses_$ramp
+  if pulses_$ramp > 0.5
+    meas tran cross_$ramp when over=0 rise=1 from=$&start to=$&stop
+    meas tran lead_$ramp when level=0.5 rise=1 from=$&start to=$&stop
+    let delay_{$ramp}_ps = (lead_$ramp - cross_$ramp) * 1e12
+    print delay_{$ramp}_ps
+  end
+  let start = stop
 end
 
 * trip points on the slow sweep, 0.2 mV/ns
