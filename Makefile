@@ -4,7 +4,7 @@ CELLS := preamp_core bias disc_stage disc_hyst d2c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells test signoff typical study clean
+.PHONY: all cells test signoff typical study crossings clean
 
 all: cells
 
@@ -30,3 +30,16 @@ clean:
 
 study:
 	mkdir -p build && cd build && ngspice -b ../benches/shaping_study.sp | grep -E '^(old|new)_'
+
+# CROSSINGS
+CROSSING_CORNERS := ss_hot_low ff_cold_high sf_hot sf_cold fs_hot fs_cold ss_cold_high_supply
+CROSSING_BENCHES := zin loop sweep disc_block
+
+crossings: cells
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "== $$bench $$corner"; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+			|| echo "$$bench $$corner: run failed, see build/crossings/$$bench.$$corner.log"; \
+		grep -E "^$$bench $$corner:|^row " build/crossings/$$bench.$$corner.log; \
+	done; done
