@@ -63,11 +63,14 @@ it. No limit was eased. A case whose part is not built yet is listed in
        on the extracted core once it is drawn (pending)
    * - 6
      - Worst corners named wrongly. Phase margin is worst at ss_cold and
-       ss_hot, the 30 fC amplitude at ff_cold, the 100 fC jitter at
-       ss_hot.
+       ss_hot, the 100 fC jitter at ss_hot. The 30 fC amplitude is lowest
+       hot with low passives (ff_hot, and slow transistors at 1.62 V and
+       85 C with low passives), not at ff_cold as first written here.
      - medium
-     - Targets are set at the worst corner of each figure.
-     - every row runs at every corner it names
+     - Targets are set at the worst corner of each figure. The
+       configuration gained the fifth corner ff_hot.
+     - every row runs at every corner it names; ``make crossings`` runs
+       the short benches at the crossings the five corners leave out
    * - 7
      - A test injection step that returns within 2.5 ns injects the
        opposite charge and fires the channel again above about 37 fC.
@@ -136,3 +139,75 @@ worked the review's cases again on it.
        the jitter bench adds in its second figure; the discriminator draws
        0.89 mA against 0.95 mA in the budget, and the power row covers the
        total
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms and run at corners
+that the configuration then left out. Phase margin and input resistance
+held at all of them. The findings below are numbered on from the plan's
+review. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The PRE gain follows the sheet resistance of res_high_po against a
+       fixed threshold. 30 fC gave 33.6 mV with slow transistors at 1.62 V
+       and 85 C with low passives and 35.8 mV at ff_hot, while the
+       discriminator trips near 34 mV at three sigma of offset.
+     - high
+     - Gain centred near 50 mV at tt through the C1/C3 division and Rs
+       rather than R1, inside 40 to 60 mV at every corner and crossing.
+     - own row ``pre_peak_30fc`` at all five corners; the crossing run
+       in ``doc/crossings.rst``
+   * - 12
+     - The low-Vt PMOS clamp diodes of the discriminator loads conduct at
+       rest when fast and hot, shunt the loads and take the hysteresis
+       down to 1.06 mV at ff_hot, one sigma of the noise at PRE.
+     - high
+     - Standard-Vt clamp diodes that stay off at rest at every corner;
+       hysteresis of 3 mV or more and under 8 mV at every corner and
+       crossing.
+     - own row ``hysteresis`` on the disc_block bench at every corner;
+       bench noisy with seeded noise counts pulses at rest and per 30 fC,
+       own rows at ff_hot and ss_hot
+   * - 13
+     - Above 342 fC the mirror saturated at ss_hot. IVOUT bottomed at
+       0.337 V and the widths at 342, 400 and 450 fC were flat, so the
+       walk fit's upper range could pass for the wrong reason.
+     - medium
+     - The mirror and IVOUT stay in saturation to 450 fC at ss_hot, or
+       clip cleanly with the width still rising.
+     - range bench (342, 400, 450 fC) at every corner, own row
+       ``width_rising_450fc``
+   * - 14
+     - The jitter with the first pair's noise divided the pair's output
+       noise by a gain that falls above 1 GHz, so it overstated the
+       jitter (29.8 ps at ss_hot where the mid-band referral gave
+       25.1 ps).
+     - medium
+     - The pair's jitter is read where it happens, its rms output noise
+       over the slope of its differential output at the zero crossing.
+       The old figure is gone.
+     - jitter bench, printed beside the rows
+   * - 15
+     - The jitter rows read the slope at the threshold, as the
+       specification defines them, but the discriminator trips half the
+       hysteresis later, where 30 fC gave 66.7 ps rather than 59.0 ps at
+       slow, hot, low passives.
+     - medium
+     - The rows stay as defined. The bench also prints the figure at the
+       trip point, and case 11's gain restores the margin.
+     - jitter bench, printed beside the rows
+   * - 16
+     - Case 6 named ff_cold as the worst corner for the 30 fC amplitude.
+     - low
+     - Case 6 corrected above.
+     - the crossing run
