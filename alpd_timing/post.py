@@ -14,11 +14,23 @@ from .wrdata import read_wrdata
 SETTLED = 20e-9
 NOISE_BAND = (1e3, 1e10)
 SWEEP_CHARGES = ((30, 30e-9), (75, 130e-9), (150, 230e-9), (342, 330e-9))
+RANGE_CHARGES = ((342, 30e-9), (400, 130e-9), (450, 230e-9))
 CHARGE_SPACING = 100e-9
 
 # IVOUT must sit above IN plus M4's saturation voltage and below VDD less R1's least drop.
 IVOUT_FLOOR = 0.55
 IVOUT_CEILING_BELOW_VDD = 0.2
+
+
+class Record(dict):
+    """Vectors of one wrdata file; a vector the deck did not write is a measurement error."""
+
+    def __init__(self, name, vectors):
+        super().__init__(vectors)
+        self.name = name
+
+    def __missing__(self, vector):
+        raise MeasurementError(f"{self.name} has no vector {vector}")
 
 
 class Run:
@@ -32,7 +44,7 @@ class Run:
         self.vdd = float(supply)
 
     def record(self, name):
-        return read_wrdata(self.folder / name)
+        return Record(name, read_wrdata(self.folder / name))
 
 
 def output_pulses(time, output, vdd, start, stop):
@@ -105,6 +117,40 @@ def sweep(run):
         report("width_step_ps", float(np.min(width_steps(list(widths), list(widths.values())))), "ps")
     else:
         print(f"width_step_ps not measured: {len(widths)} of {len(SWEEP_CHARGES)} charges gave one ended pulse")
+
+
+# RANGE
+def lowest_between(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasurementError(f"no samples between {start:.3g} s and {stop:.3g} s")
+    return float(np.min(values[inside]))
+
+
+def range_bench(run):
+    data = run.record("range.txt")
+    time, output = data["time"], data["v(out)"]
+    ivout, drain = data["v(xchannel.xpre.ivout)"], data["v(xchannel.xpre.md)"]
+
+    widths = {}
+    for index, (charge, start) in enumerate(RANGE_CHARGES):
+        window_start = SETTLED if index == 0 else start
+        window_stop = start + CHARGE_SPACING if index < len(RANGE_CHARGES) - 1 else time[-1]
+        found = output_pulses(time, output, run.vdd, window_start, window_stop)
+        report(f"pulses_{charge}fc", len(found))
+        report(f"ivout_low_{charge}fc_v", lowest_between(time, ivout, start, window_stop), "V")
+        report(f"md_low_{charge}fc_v", lowest_between(time, drain, start, window_stop), "V")
+        lead, width = edge_and_width(found, start)
+        if width is not None:
+            report(f"width_{charge}fc_ns", width, "ns")
+            widths[charge] = width
+    report("ivout_low_v", lowest_between(time, ivout, RANGE_CHARGES[0][1], time[-1]), "V")
+    report("md_low_v", lowest_between(time, drain, RANGE_CHARGES[0][1], time[-1]), "V")
+
+    if len(widths) == len(RANGE_CHARGES):
+        report("width_step_ps", float(np.min(width_steps(list(widths), list(widths.values())))), "ps")
+    else:
+        print(f"width_step_ps not measured: {len(widths)} of {len(RANGE_CHARGES)} charges gave one ended pulse")
 
 
 # MISMATCH
@@ -199,7 +245,7 @@ def jitter_bench(run):
         print(f"noise contributor {rank}: {device} {value * 1e3:.3f} mV rms")
 
 
-BENCHES = {"sweep": sweep, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench}
+BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench}
 
 
 def main(arguments):

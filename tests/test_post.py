@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
-from alpd_timing.post import Run, main, mismatch, noise_contributors, pileup, sweep
+from alpd_timing.post import Run, main, mismatch, noise_contributors, pileup, range_bench, sweep
 
 VDD = 1.8
 STEP = 10e-12
@@ -88,6 +88,64 @@ def test_sweep_counts_an_output_already_high_when_counting_starts(tmp_path, caps
     printed = figures(capsys)
     assert printed["pulses_30fc"] == 1
     assert printed["fired_once"] == 3
+
+
+# RANGE
+RANGE_STARTS = (30e-9, 130e-9, 230e-9)
+
+
+def range_record(folder, edges, dips=((0.40, 0.30), (0.35, 0.28), (0.45, 0.33))):
+    """Buffer pulses, with IVOUT and the mirror drain dipping to the given levels after each start."""
+    time = np.arange(0, 330e-9, STEP)
+    ivout = np.full_like(time, 1.2)
+    drain = np.full_like(time, 0.55)
+    for start, (ivout_low, drain_low) in zip(RANGE_STARTS, dips):
+        dip = np.exp(-((time - start - 4e-9) / 1e-9) ** 2)
+        ivout -= (1.2 - ivout_low) * dip
+        drain -= (0.55 - drain_low) * dip
+    write_record(folder / "range.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges),
+        "v(xchannel.pre)": np.full_like(time, 1.1),
+        "v(xchannel.xpre.ivout)": ivout,
+        "v(xchannel.xpre.md)": drain,
+    })
+
+
+def test_range_reads_widths_smallest_step_and_lowest_levels(tmp_path, capsys):
+    widths = (6.0e-9, 6.5e-9, 6.8e-9)
+    range_record(tmp_path, [(s + 2e-9, s + 2e-9 + w) for s, w in zip(RANGE_STARTS, widths)])
+    range_bench(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["width_400fc_ns"] == pytest.approx(6.5, abs=0.02)
+    assert printed["width_step_ps"] == pytest.approx(300, abs=20)
+    assert printed["ivout_low_400fc_v"] == pytest.approx(0.35, abs=0.005)
+    assert printed["md_low_450fc_v"] == pytest.approx(0.33, abs=0.005)
+    assert printed["ivout_low_v"] == pytest.approx(0.35, abs=0.005)
+    assert printed["md_low_v"] == pytest.approx(0.28, abs=0.005)
+
+
+@pytest.mark.parametrize("widths, step", [((6.0e-9, 6.4e-9, 6.3e-9), -100), ((6.0e-9, 5.8e-9, 6.3e-9), -200)])
+def test_range_step_goes_negative_where_a_width_shrinks(tmp_path, capsys, widths, step):
+    range_record(tmp_path, [(s + 2e-9, s + 2e-9 + w) for s, w in zip(RANGE_STARTS, widths)])
+    range_bench(Run(tmp_path, VDD))
+    assert figures(capsys)["width_step_ps"] == pytest.approx(step, abs=20)
+
+
+def test_range_without_a_pulse_reports_no_step(tmp_path, capsys):
+    range_record(tmp_path, [(32e-9, 38e-9), (232e-9, 239e-9)])
+    range_bench(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "pulses_400fc = 0" in output
+    assert "width_step_ps =" not in output
+
+
+def test_range_record_without_the_drain_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 330e-9, STEP)
+    write_record(tmp_path / "range.txt", {"time": time, "v(out)": np.zeros_like(time)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["range"]) == 1
 
 
 # PILEUP

@@ -217,14 +217,14 @@ C {devices/lab_pin.sym} 640 600 0 1 {name=l43 lab=VSS}
 T {M1 replica at its current density} 690 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 600 0 0 {name=RR1
 W=0.69
-L=39
+L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 570 0 0 {name=l44 lab=S1}
 C {devices/lab_pin.sym} 1040 630 0 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l46 lab=VSS}
-T {18.9 kohm, IN near 0.40 V at tt, room for the M2 source resistor} 1110 580 0 0 0.2 0.2 {}
+T {26.6 kohm, IN near 0.54 V at tt and 0.47 V with low passives, so M2 and M3 keep their gain} 1110 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 600 0 0 {name=MPB2
 W=4.4
 L=1
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1480 570 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1480 600 0 1 {name=l50 lab=VDD}
 T {20 uA, no cascode for headroom} 1530 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 600 0 0 {name=MR4
-W=16
+W=24
 L=0.25
 nf=2
 mult=1
@@ -262,10 +262,10 @@ C {devices/lab_pin.sym} 1900 570 0 1 {name=l51 lab=VCAS}
 C {devices/lab_pin.sym} 1860 600 0 0 {name=l52 lab=VCAS}
 C {devices/lab_pin.sym} 1900 630 0 1 {name=l53 lab=S4}
 C {devices/lab_pin.sym} 1900 600 0 1 {name=l54 lab=VSS}
-T {M4 replica, as MR1} 1950 580 0 0 0.2 0.2 {}
+T {M4 replica at M4's density of 0.83 uA/um} 1950 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 600 0 0 {name=RR4
 W=0.69
-L=39
+L=55
 model=res_high_po
 spiceprefix=X
 mult=1}

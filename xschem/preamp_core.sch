@@ -332,9 +332,9 @@ C {devices/lab_pin.sym} 2700 1200 0 0 {name=l74 lab=VSS}
 T {as RS2} 2790 1180 0 0 0.2 0.2 {}
 T {IB2} 160 1660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1800 0 0 {name=MP21
-W=118.8
+W=123.2
 L=1
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -349,11 +349,11 @@ C {devices/lab_pin.sym} 220 1770 0 1 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l76 lab=VBP}
 C {devices/lab_pin.sym} 220 1830 0 1 {name=l77 lab=P2}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l78 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 270 1780 0 0 0.2 0.2 {}
+T {IB2 unit, 28 fingers as MP1, so IB2 is 5.6 IB1} 270 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1800 0 0 {name=MC21
-W=216
+W=224
 L=0.35
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,11 +368,11 @@ C {devices/lab_pin.sym} 640 1770 0 1 {name=l79 lab=P2}
 C {devices/lab_pin.sym} 600 1800 0 0 {name=l80 lab=VBPC}
 C {devices/lab_pin.sym} 640 1830 0 1 {name=l81 lab=MD}
 C {devices/lab_pin.sym} 640 1800 0 1 {name=l82 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 690 1780 0 0 0.2 0.2 {}
+T {IB2 cascode unit, 28 fingers as MC1} 690 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MP22
-W=118.8
+W=123.2
 L=1
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -387,11 +387,11 @@ C {devices/lab_pin.sym} 1060 1770 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 1020 1800 0 0 {name=l84 lab=VBP}
 C {devices/lab_pin.sym} 1060 1830 0 1 {name=l85 lab=P2}
 C {devices/lab_pin.sym} 1060 1800 0 1 {name=l86 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 1110 1780 0 0 0.2 0.2 {}
+T {IB2 unit, 28 fingers as MP1, so IB2 is 5.6 IB1} 1110 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1800 0 0 {name=MC22
-W=216
+W=224
 L=0.35
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -406,11 +406,11 @@ C {devices/lab_pin.sym} 1480 1770 0 1 {name=l87 lab=P2}
 C {devices/lab_pin.sym} 1440 1800 0 0 {name=l88 lab=VBPC}
 C {devices/lab_pin.sym} 1480 1830 0 1 {name=l89 lab=MD}
 C {devices/lab_pin.sym} 1480 1800 0 1 {name=l90 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 1530 1780 0 0 0.2 0.2 {}
+T {IB2 cascode unit, 28 fingers as MC1} 1530 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1800 0 0 {name=MP23
-W=118.8
+W=123.2
 L=1
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -425,11 +425,11 @@ C {devices/lab_pin.sym} 1900 1770 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 1860 1800 0 0 {name=l92 lab=VBP}
 C {devices/lab_pin.sym} 1900 1830 0 1 {name=l93 lab=P2}
 C {devices/lab_pin.sym} 1900 1800 0 1 {name=l94 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 1950 1780 0 0 0.2 0.2 {}
+T {IB2 unit, 28 fingers as MP1, so IB2 is 5.6 IB1} 1950 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1800 0 0 {name=MC23
-W=216
+W=224
 L=0.35
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -444,11 +444,11 @@ C {devices/lab_pin.sym} 2320 1770 0 1 {name=l95 lab=P2}
 C {devices/lab_pin.sym} 2280 1800 0 0 {name=l96 lab=VBPC}
 C {devices/lab_pin.sym} 2320 1830 0 1 {name=l97 lab=MD}
 C {devices/lab_pin.sym} 2320 1800 0 1 {name=l98 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 2370 1780 0 0 0.2 0.2 {}
+T {IB2 cascode unit, 28 fingers as MC1} 2370 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1800 0 0 {name=MP24
-W=118.8
+W=123.2
 L=1
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -463,11 +463,11 @@ C {devices/lab_pin.sym} 2740 1770 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 2700 1800 0 0 {name=l100 lab=VBP}
 C {devices/lab_pin.sym} 2740 1830 0 1 {name=l101 lab=P2}
 C {devices/lab_pin.sym} 2740 1800 0 1 {name=l102 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 2790 1780 0 0 0.2 0.2 {}
+T {IB2 unit, 28 fingers as MP1, so IB2 is 5.6 IB1} 2790 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 1800 0 0 {name=MC24
-W=216
+W=224
 L=0.35
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -482,11 +482,11 @@ C {devices/lab_pin.sym} 3160 1770 0 1 {name=l103 lab=P2}
 C {devices/lab_pin.sym} 3120 1800 0 0 {name=l104 lab=VBPC}
 C {devices/lab_pin.sym} 3160 1830 0 1 {name=l105 lab=MD}
 C {devices/lab_pin.sym} 3160 1800 0 1 {name=l106 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 3210 1780 0 0 0.2 0.2 {}
+T {IB2 cascode unit, 28 fingers as MC1} 3210 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 1800 0 0 {name=MP25
-W=118.8
+W=123.2
 L=1
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -501,11 +501,11 @@ C {devices/lab_pin.sym} 3580 1770 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 3540 1800 0 0 {name=l108 lab=VBP}
 C {devices/lab_pin.sym} 3580 1830 0 1 {name=l109 lab=P2}
 C {devices/lab_pin.sym} 3580 1800 0 1 {name=l110 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 3630 1780 0 0 0.2 0.2 {}
+T {IB2 unit, 28 fingers as MP1, so IB2 is 5.6 IB1} 3630 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MC25
-W=216
+W=224
 L=0.35
-nf=27
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -520,7 +520,7 @@ C {devices/lab_pin.sym} 220 2070 0 1 {name=l111 lab=P2}
 C {devices/lab_pin.sym} 180 2100 0 0 {name=l112 lab=VBPC}
 C {devices/lab_pin.sym} 220 2130 0 1 {name=l113 lab=MD}
 C {devices/lab_pin.sym} 220 2100 0 1 {name=l114 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 270 2080 0 0 0.2 0.2 {}
+T {IB2 cascode unit, 28 fingers as MC1} 270 2080 0 0 0.2 0.2 {}
 T {I-V STAGE AND SHAPING} 160 2560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2700 0 0 {name=M4
 W=240
@@ -540,7 +540,7 @@ C {devices/lab_pin.sym} 220 2670 0 1 {name=l115 lab=IVOUT}
 C {devices/lab_pin.sym} 180 2700 0 0 {name=l116 lab=VCAS}
 C {devices/lab_pin.sym} 220 2730 0 1 {name=l117 lab=MD}
 C {devices/lab_pin.sym} 220 2700 0 1 {name=l118 lab=VSS}
-T {at the current density of M1, so the VCAS replica puts MD at the level of IN} 270 2680 0 0 0.2 0.2 {}
+T {wide for a small Vgs step at 450 fC, with MR4 at its density so MD sits at the level of IN} 270 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 2700 0 0 {name=R1
 W=2.85
 L=18
@@ -550,7 +550,7 @@ mult=1}
 C {devices/lab_pin.sym} 620 2670 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 620 2730 0 0 {name=l120 lab=IVOUT}
 C {devices/lab_pin.sym} 600 2700 0 0 {name=l121 lab=VSS}
-T {2.2 kohm, 45 mV at 30 fC at tt; M4 carries 0.3 mA, so IVOUT stays above 0.8 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
+T {2.2 kohm for 50 mV at 30 fC at tt, and with M4 at 0.2 mA IVOUT rests near 1.17 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
 C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
