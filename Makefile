@@ -33,7 +33,7 @@ study:
 
 # CROSSINGS
 CROSSING_CORNERS := ss_hot_low ff_cold_high sf_hot sf_cold fs_hot fs_cold ss_cold_high_supply
-CROSSING_BENCHES := zin loop sweep disc_block
+CROSSING_BENCHES := zin loop sweep range disc_block
 
 crossings: cells
 	@mkdir -p build/crossings

@@ -140,7 +140,7 @@ def range_bench(run):
         report(f"pulses_{charge}fc", len(found))
         report(f"ivout_low_{charge}fc_v", lowest_between(time, ivout, start, window_stop), "V")
         report(f"md_low_{charge}fc_v", lowest_between(time, drain, start, window_stop), "V")
-        lead, width = edge_and_width(found, start)
+        _, width = edge_and_width(found, start)
         if width is not None:
             report(f"width_{charge}fc_ns", width, "ns")
             widths[charge] = width

@@ -136,3 +136,18 @@ worked the review's cases again on it.
        the jitter bench adds in its second figure; the discriminator draws
        0.89 mA against 0.95 mA in the budget, and the power row covers the
        total
+   * - RR1 and RR4 of 26.6 kohm rather than 18.9 kohm, so IN sits at 0.47
+       to 0.62 V over the corners rather than 0.35 to 0.45 V
+     - The PRE peak followed IN, which the replica resistors tie to the
+       sheet resistance, and fell to 33.6 mV at 30 fC with low passives
+     - case 2: loop gain at 30 MHz 5.0 to 6.2 and phase margin 62.5 to
+       66.1 deg at the five corners; M1 keeps at least 0.24 V between Y
+       and IN; case 10: the 30 fC peak lies between 43.0 and 51.7 mV at
+       all twelve corners
+   * - IB2 is five units of 28 fingers (5.6 IB1), so M4 and R1 carry
+       0.2 mA
+     - IVOUT rested at 0.94 V at ss_hot, the mirror left saturation above
+       342 fC and the width stopped growing with charge
+     - case 3: ``ivout_window`` holds over 20 samples at ss_cold
+       (0.12 V), ss_hot (0.16 V) and ff_cold (0.07 V); the range bench shows the width rising by
+       42 ps or more per step from 342 to 450 fC at the five corners

@@ -64,6 +64,36 @@ Longer M1
    100 MHz from 14.3 to 16 pA/rtHz and the 100 fC jitter at ss_hot by about
    3 ps. We kept L = 0.25 um.
 
+PRE gain following the passives
+   The PRE peak at 30 fC fell from 45.3 mV at ss_hot to 33.6 mV at the same
+   corner with low passives, and to 35.8 mV at ff_hot. The shaping resistors
+   were not the main cause. Scaling R1, R2 and Rs alone by the low-passive
+   factor at ss_hot gave 40.6 mV, while scaling only the replica resistors
+   RR1 and RR4 gave 30.1 mV. Those resistors set IN and MD, so both followed
+   the sheet resistance down to 0.35 V, where M2 and M3 lose their output
+   resistance and the FVF passes less of the fast charge to the mirror. We
+   lengthened RR1 and RR4 from 39 to 55 um (26.6 kohm), which puts IN at
+   0.47 to 0.62 V over the corners, and the peak now lies between 43.0 and
+   51.7 mV at all twelve corners (49.6 mV at tt).
+
+Gain through the shaping network alone
+   Before the replica was found, we tried to raise the gain and flatten it
+   through the shaping network. R1 at 1.5 kohm with C2 at 0.9 pF and Rs at
+   3 kohm gave 37.5 mV at tt and 27.3 mV at ss_hot with low passives. C2 at
+   1.5 pF with Rs at 2 kohm gave 37.1 and 27.9 mV. The ratio between the two
+   corners stayed near 0.75 to 0.79 in both, so both were dropped.
+
+Mirror out of saturation above 342 fC
+   With M4 at 0.3 mA, R1 left IVOUT at 0.94 V at ss_hot, and 342 to 450 fC
+   took it to 0.34 V and MD to 0.30 V. The width stopped growing (7.410,
+   7.401 and 7.415 ns). Raising MD with the replica made it worse, with a
+   step of only 0.25 ps. IB2 is now five units of 28 fingers (5.6 IB1), so
+   M4 and R1 carry 0.2 mA and IVOUT rests at 1.17 V at ss_hot. M4 still
+   leaves saturation at the peak of 400 and 450 fC at ss_hot (IVOUT 0.38 V,
+   MD 0.35 V), but M3 keeps its current for longer and the width rises by
+   42 ps or more from one charge to the next at the five corners. MR4 was
+   widened to M4's new current density so that MD stays at the level of IN.
+
 Discriminator
 -------------
 
@@ -121,6 +151,12 @@ Empty measure in a mismatch run
    A discriminator sample whose own trip point lay beyond a 5 mV overdrive
    never fired on that ramp, and the empty measure voided the run. The
    block bench now measures a ramp's delay only where the ramp fired.
+
+Missing vector in a record
+   A record without one of the vectors that a bench reads raised a bare
+   KeyError, which stopped the post-processing without the message that
+   every other bad input gives. Each record now reports the missing vector
+   as a measurement error.
 
 Save list before a noise run
    A save list set before a transient left the later .ac and .noise runs of

@@ -17,38 +17,39 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-Figures from one `signoff run signoff/channel.toml` on the schematics (no layout is drawn yet), with the kit's models at the four corners of the specification (tt; ss at 1.62 V and 85 C or 0 C; ff at 1.98 V and 0 C).
+Figures from `signoff sim signoff/channel.toml BENCH` runs of each bench on the schematics (no layout is drawn yet), with the kit's models at the five corners of the configuration (tt; ss at 1.62 V, high passives, 85 C or 0 C; ff at 1.98 V, low passives, 0 C; ff at 1.62 V, low passives, 85 C).
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
-| input resistance at 10 MHz | at most 80 ohm | 24.8 ohm | 27.2 ohm | ss_hot | schematic |
-| FVF loop phase margin, sensor attached | at least 50 deg | 62.7 deg | 61.8 deg | ss_cold | schematic |
-| jitter estimate at 100 fC | at most 30 ps rms | 22.6 ps | 24.4 ps | ss_hot, 2.1 ns edge | schematic |
-| jitter estimate at 100 fC, stretch | at most 20 ps rms | 22.6 ps | 24.4 ps (missed) | ss_hot, 2.1 ns edge | schematic |
-| jitter estimate at 30 fC | at most 80 ps rms | 43.8 ps | 48.9 ps | ss_hot, 2.1 ns edge | schematic |
-| rms noise at PRE, 1 kHz to 10 GHz | | 0.99 mV | 0.98 mV | ss_hot | schematic |
+| input resistance at 10 MHz | at most 80 ohm | 25.3 ohm | 30.5 ohm | ff_hot | schematic |
+| FVF loop phase margin, sensor attached | at least 50 deg | 63.4 deg | 62.5 deg | ss_cold | schematic |
+| jitter estimate at 100 fC | at most 30 ps rms | 22.3 ps | 24.3 ps | ff_hot, 2.1 ns edge | schematic |
+| jitter estimate at 100 fC, stretch | at most 20 ps rms | 22.3 ps | 24.3 ps (missed) | ff_hot, 2.1 ns edge | schematic |
+| jitter estimate at 30 fC | at most 80 ps rms | 42.9 ps | 50.0 ps | ff_hot, 2.1 ns edge | schematic |
+| rms noise at PRE, 1 kHz to 10 GHz | | 1.03 mV | 1.08 mV | ff_hot | schematic |
 | charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner, sensor and injection | schematic |
-| smallest width step from one charge to the next | at least 1 ps | 453 ps | 371 ps | ff_cold, injection | schematic |
+| smallest width step from one charge to the next | at least 1 ps | 494 ps | 365 ps | ff_cold, injection | schematic |
 | mismatch, one pulse on 30 fC | every sample | | 20 of 20 | ss_cold and ss_hot | schematic |
 | mismatch, pulses in 200 ns at rest | none | | 0 | ss_cold and ss_hot | schematic |
 | 30 fC 100 ns after 342 fC fires once | yes | yes | yes | every corner | schematic |
-| its leading-edge shift | at most 500 ps | 40 ps | 99 ps | ss_hot | schematic |
-| power at rest | at most 10 mW | 8.37 mW | | tt only | schematic |
-| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 46.6 mV | 43.3 mV | ff_cold | schematic |
-| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.25 V | ff_cold | schematic |
+| its leading-edge shift | at most 500 ps | 37 ps | 100 ps | ss_hot | schematic |
+| power at rest | at most 10 mW | 8.36 mW | | tt only | schematic |
+| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 49.6 mV | 43.4 mV | ff_hot | schematic |
+| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 60 ps | 42 ps | ff_cold | schematic |
+| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.07 V | ff_cold | schematic |
 | model against transistors, leading edge | at most 150 ps | | | | not built |
 | walk residual, stretch | at most 100 ps | | | | not built |
 
-The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. With the first discriminator pair's noise added the 100 fC figure at ss_hot is 29.8 ps.
+The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. With the first discriminator pair's noise added the 100 fC figure is at most 29.4 ps (ff_hot).
 
 At typical the channel gives these leading edges (from the start of the charge) and widths, read at the buffer output at VDD/2, with the sensor at the 2.1 ns edge:
 
 | charge | PRE peak | leading edge | width |
 |---|---|---|---|
-| 30 fC | 46.6 mV | 4.23 ns | 3.11 ns |
-| 75 fC | 114 mV | 3.30 ns | 4.85 ns |
-| 150 fC | 222 mV | 2.85 ns | 5.66 ns |
-| 342 fC | 448 mV | 2.44 ns | 6.23 ns |
+| 30 fC | 49.6 mV | 4.16 ns | 3.32 ns |
+| 75 fC | 124 mV | 3.26 ns | 5.02 ns |
+| 150 fC | 250 mV | 2.82 ns | 5.83 ns |
+| 342 fC | 564 mV | 2.42 ns | 6.41 ns |
 
 The test injection must only step up during a run: a step that falls back within a few nanoseconds injects the opposite charge and fires the channel a second time.
 
@@ -63,7 +64,7 @@ make typical    # netlists the cells, runs the channel at typical and prints lea
 make test       # the measurement library's tests
 ```
 
-`make signoff` runs the whole sign-off, which takes about three minutes on 8 cores. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
+`make signoff` runs the whole sign-off, which takes about three minutes on 8 cores. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
 
 ## Tools
 
