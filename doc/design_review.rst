@@ -149,5 +149,6 @@ worked the review's cases again on it.
      - IVOUT rested at 0.94 V at ss_hot, the mirror left saturation above
        342 fC and the width stopped growing with charge
      - case 3: ``ivout_window`` holds over 20 samples at ss_cold
-       (0.12 V), ss_hot (0.16 V) and ff_cold (0.07 V); the range bench shows the width rising by
-       42 ps or more per step from 342 to 450 fC at the five corners
+       (0.12 V), ss_hot (0.16 V) and ff_cold (0.07 V); the range bench
+       shows the width rising by 42 ps or more per step from 342 to
+       450 fC at the five corners
