@@ -4,7 +4,7 @@ CELLS := preamp_core bias disc_stage disc_hyst d2c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells test signoff typical study crossings clean
+.PHONY: all cells layout layout-png test signoff typical study crossings clean
 
 all: cells
 
@@ -15,6 +15,21 @@ build/cells/%.spice: xschem/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Magic reads any stale .mag in its folder before the generators run, so the folder starts empty.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/preamp_core.gds
+
+build/layout/preamp_core.gds: layout/preamp_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp_core.tcl < /dev/null > magic.log 2>&1
+	@grep -q "Error parsing" build/layout/magic.log && { grep "Error parsing" build/layout/magic.log; rm -f $@; exit 1; } || true
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
+layout-png: build/layout/preamp_core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ xdisc PRE VTHN HITP HITN VBN VBH VDD VSS discriminator
 xd2c HITP HITN HIT VBN VDD VSS d2c
 
 * WIRE LOADS
-* Estimated route capacitance of each net between cells, until the core is drawn.
+* Estimated route capacitance of each net between cells that are not drawn.
 cwire_hitp HITP VSS 5f
 cwire_hitn HITN VSS 5f
 cwire_hit HIT VSS 5f

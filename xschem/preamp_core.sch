@@ -38,7 +38,7 @@ T {gm1 11 mS at 0.5 mA, L 0.25 for ro1 and loop gain} 270 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=MP1
 W=110
 L=1
-nf=25
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l6 lab=VBP}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l7 lab=P1}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=VDD}
-T {IB1 0.5 mA in 25 bias fingers, gm/I near 5 for low noise} 690 -20 0 0 0.2 0.2 {}
+T {IB1 0.5 mA in 5 fingers of 22 um interleaved with IB2, gm/I near 5 for low noise} 690 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MC1
 W=200
 L=0.35
-nf=25
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 lab=P1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 lab=VBPC}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l11 lab=YD}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=VDD}
-T {IB1 cascode, 8 um fingers for a low Vdsat above Y} 1110 -20 0 0 0.2 0.2 {}
+T {IB1 cascode, 10 fingers of 20 um for a low Vdsat above Y} 1110 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 0 0 0 {name=RC
 W=2.85
 L=63
@@ -83,10 +83,10 @@ C {devices/lab_pin.sym} 1460 -30 0 0 {name=l13 lab=YD}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l14 lab=YC}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l15 lab=VSS}
 T {Rc 7.3 kohm, loop gain above 5 at 30 MHz with the source resistors, phase margin 60 deg at ss_cold} 1530 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -30 0 0 {name=l16 lab=YC}
 C {devices/lab_pin.sym} 1880 30 0 0 {name=l17 lab=VSS}
-T {Cc 5 pF with its bottom plate on VSS} 1950 -20 0 0 0.2 0.2 {}
+T {Cc 5 pF in four kit-sized units with their bottom plates on VSS} 1950 -20 0 0 0.2 0.2 {}
 T {MIRROR ROW} 160 460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MD1
 W=28
@@ -331,8 +331,8 @@ C {devices/lab_pin.sym} 2720 1230 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 2700 1200 0 0 {name=l74 lab=VSS}
 T {as RS2} 2790 1180 0 0 0.2 0.2 {}
 T {IB2} 160 1660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1800 0 0 {name=MP21
-W=118.8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1800 0 0 {name=MP2
+W=594
 L=1
 nf=27
 mult=1
@@ -349,11 +349,11 @@ C {devices/lab_pin.sym} 220 1770 0 1 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l76 lab=VBP}
 C {devices/lab_pin.sym} 220 1830 0 1 {name=l77 lab=P2}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l78 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 270 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1800 0 0 {name=MC21
-W=216
+T {IB2, 27 fingers as MP1's, so IB2 is 5.4 IB1} 270 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1800 0 0 {name=MC2
+W=1080
 L=0.35
-nf=27
+nf=54
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,159 +368,7 @@ C {devices/lab_pin.sym} 640 1770 0 1 {name=l79 lab=P2}
 C {devices/lab_pin.sym} 600 1800 0 0 {name=l80 lab=VBPC}
 C {devices/lab_pin.sym} 640 1830 0 1 {name=l81 lab=MD}
 C {devices/lab_pin.sym} 640 1800 0 1 {name=l82 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 690 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MP22
-W=118.8
-L=1
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 1770 0 1 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} 1020 1800 0 0 {name=l84 lab=VBP}
-C {devices/lab_pin.sym} 1060 1830 0 1 {name=l85 lab=P2}
-C {devices/lab_pin.sym} 1060 1800 0 1 {name=l86 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 1110 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1800 0 0 {name=MC22
-W=216
-L=0.35
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 1770 0 1 {name=l87 lab=P2}
-C {devices/lab_pin.sym} 1440 1800 0 0 {name=l88 lab=VBPC}
-C {devices/lab_pin.sym} 1480 1830 0 1 {name=l89 lab=MD}
-C {devices/lab_pin.sym} 1480 1800 0 1 {name=l90 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 1530 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1800 0 0 {name=MP23
-W=118.8
-L=1
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1900 1770 0 1 {name=l91 lab=VDD}
-C {devices/lab_pin.sym} 1860 1800 0 0 {name=l92 lab=VBP}
-C {devices/lab_pin.sym} 1900 1830 0 1 {name=l93 lab=P2}
-C {devices/lab_pin.sym} 1900 1800 0 1 {name=l94 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 1950 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1800 0 0 {name=MC23
-W=216
-L=0.35
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 1770 0 1 {name=l95 lab=P2}
-C {devices/lab_pin.sym} 2280 1800 0 0 {name=l96 lab=VBPC}
-C {devices/lab_pin.sym} 2320 1830 0 1 {name=l97 lab=MD}
-C {devices/lab_pin.sym} 2320 1800 0 1 {name=l98 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 2370 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1800 0 0 {name=MP24
-W=118.8
-L=1
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2740 1770 0 1 {name=l99 lab=VDD}
-C {devices/lab_pin.sym} 2700 1800 0 0 {name=l100 lab=VBP}
-C {devices/lab_pin.sym} 2740 1830 0 1 {name=l101 lab=P2}
-C {devices/lab_pin.sym} 2740 1800 0 1 {name=l102 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 2790 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 1800 0 0 {name=MC24
-W=216
-L=0.35
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3160 1770 0 1 {name=l103 lab=P2}
-C {devices/lab_pin.sym} 3120 1800 0 0 {name=l104 lab=VBPC}
-C {devices/lab_pin.sym} 3160 1830 0 1 {name=l105 lab=MD}
-C {devices/lab_pin.sym} 3160 1800 0 1 {name=l106 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 3210 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 1800 0 0 {name=MP25
-W=118.8
-L=1
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3580 1770 0 1 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 3540 1800 0 0 {name=l108 lab=VBP}
-C {devices/lab_pin.sym} 3580 1830 0 1 {name=l109 lab=P2}
-C {devices/lab_pin.sym} 3580 1800 0 1 {name=l110 lab=VDD}
-T {IB2 unit, 27 fingers as MP1, so IB2 is 5.4 IB1} 3630 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MC25
-W=216
-L=0.35
-nf=27
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 2070 0 1 {name=l111 lab=P2}
-C {devices/lab_pin.sym} 180 2100 0 0 {name=l112 lab=VBPC}
-C {devices/lab_pin.sym} 220 2130 0 1 {name=l113 lab=MD}
-C {devices/lab_pin.sym} 220 2100 0 1 {name=l114 lab=VDD}
-T {IB2 cascode unit, 27 fingers as MC1} 270 2080 0 0 0.2 0.2 {}
+T {IB2 cascode, 54 fingers as MC1's} 690 1780 0 0 0.2 0.2 {}
 T {I-V STAGE AND SHAPING} 160 2560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2700 0 0 {name=M4
 W=240
@@ -583,42 +431,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=8.
 C {devices/lab_pin.sym} 2720 2670 0 0 {name=l132 lab=PRE}
 C {devices/lab_pin.sym} 2720 2730 0 0 {name=l133 lab=VSS}
 T {0.15 pF, Rs C3 1 ns with the first pair} 2790 2680 0 0 0.2 0.2 {}
-T {DECOUPLING AND WIRE LOAD} 160 3160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3300 0 0 {name=CB1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {DECOUPLING} 160 3160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3300 0 0 {name=CB1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 3270 0 0 {name=l134 lab=VB1}
 C {devices/lab_pin.sym} 200 3330 0 0 {name=l135 lab=VSS}
-T {4 pF, filters replica and RR1 noise at the M1 gate} 270 3280 0 0 0.2 0.2 {}
+T {4 pF in four kit-sized units, filters replica and RR1 noise at the M1 gate} 270 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 3300 0 0 {name=CBP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 3270 0 0 {name=l136 lab=VBP}
 C {devices/lab_pin.sym} 620 3330 0 0 {name=l137 lab=VDD}
 T {1.8 pF, filters reference noise on IB1 and IB2} 690 3280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 3300 0 0 {name=CWYD
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1040 3270 0 0 {name=l138 lab=YD}
-C {devices/lab_pin.sym} 1040 3330 0 0 {name=l139 lab=VSS}
-T {wire load estimate} 1110 3280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 3300 0 0 {name=CWYG
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1460 3270 0 0 {name=l140 lab=YG}
-C {devices/lab_pin.sym} 1460 3330 0 0 {name=l141 lab=VSS}
-T {wire load estimate, gate line along the row} 1530 3280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 3300 0 0 {name=CWMD
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1880 3270 0 0 {name=l142 lab=MD}
-C {devices/lab_pin.sym} 1880 3330 0 0 {name=l143 lab=VSS}
-T {wire load estimate} 1950 3280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 3300 0 0 {name=CWIV
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2300 3270 0 0 {name=l144 lab=IVOUT}
-C {devices/lab_pin.sym} 2300 3330 0 0 {name=l145 lab=VSS}
-T {wire load estimate} 2370 3280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2720 3300 0 0 {name=CWPR
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2720 3270 0 0 {name=l146 lab=PRE}
-C {devices/lab_pin.sym} 2720 3330 0 0 {name=l147 lab=VSS}
-T {wire load estimate} 2790 3280 0 0 0.2 0.2 {}

@@ -1,0 +1,678 @@
+# SIZES
+# Every device size is here and nowhere else; positions follow from them.
+set m1_w 10;      set m1_l 0.25;  set m1_nf 40       ;# M1, finger width
+set m4_w 10;      set m4_l 0.25;  set m4_nf 24       ;# M4, finger width
+set unit_w 14;    set unit_l 0.42                    ;# M2, M3 and dummy units, two fingers each
+set rs3_w 5.73;   set rs3_l 2.2                      ;# mirror source resistors
+set ib_w 22;      set ib_l 1                         ;# IB1 and IB2 unit, one finger
+set cas_w 20;     set cas_l 0.35                     ;# cascode unit, two fingers
+set ib1_units 5;  set ib2_units 27
+set rc_w 2.85;    set rc_l 63
+set r1_w 2.85;    set r1_l 18
+set r2_w 0.69;    set r2_l 15
+set rs_w 0.69;    set rs_l 10
+set cc_side 25;   set cb1_side 22.5                  ;# four units each
+set cbp_side 30;  set c1_side 27.4;  set c2_side 16;  set c3_side 8.5
+
+# SPACING
+set gap 1.2          ;# between device rings
+set channel 3.0      ;# routing channel between blocks
+set strap 1.2        ;# height of an m2 strap
+
+# HELPERS
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# A contact with its metals carried 0.06 um past it, vertically only on via1 where columns are close.
+proc via {layer x1 y1 x2 y2} {
+    array set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} viali {locali metal1}}
+    set side [expr {$layer eq "via1" ? 0.0 : 0.06}]
+    foreach metal $metals($layer) { rect $metal [expr {$x1 - $side}] [expr {$y1 - 0.06}] [expr {$x2 + $side}] [expr {$y2 + 0.06}] }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make
+}
+
+proc netlabel {name layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+}
+
+# Read a generated cell back from its .mag file: rectangles by layer in um, with FIXED_BBOX.
+proc read_mag {def} {
+    set file [open $def.mag r]
+    set layer ""
+    set shapes [dict create]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict set shapes fixed [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $file
+    return $shapes
+}
+
+# Size of a device before it is placed, from a copy placed aside and deleted.
+proc device_size {gen params} {
+    set shapes [device_shapes probe $gen -500 -500 $params]
+    select cell probe
+    delete
+    lassign [lindex [dict get $shapes fixed] 0] a b c d
+    return [list [expr {$c - $a}] [expr {$d - $b}]]
+}
+
+# Place a kit device with its FIXED_BBOX lower left at x y; return its shapes in absolute um.
+proc device_shapes {inst gen x y params} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    eval magic::gencell sky130::$gen $inst $params
+    set def [instance list celldef $inst]
+    writeall force $def
+    set shapes [read_mag $def]
+    set fixed [dict get $shapes fixed]
+    set dx [expr {[grid $x] - [lindex $fixed 0]}]
+    set dy [expr {[grid $y] - [lindex $fixed 1]}]
+    set placed [dict create]
+    dict for {layer rects} $shapes {
+        if {$layer eq "fixed"} { set rects [list $rects] }
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend placed $layer [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+        }
+    }
+    return $placed
+}
+
+# MOS: columns of source and drain metal, gate pads above them, guard ring strip below.
+array set dev {}
+proc mos {inst gen x y params} {
+    global dev
+    set shapes [device_shapes $inst $gen $x $y $params]
+    set metal {}
+    foreach layer {metal1 viali} {
+        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
+    }
+    set tall {}
+    foreach r $metal {
+        if {[lindex $r 3] - [lindex $r 1] > 1.0} { lappend tall $r }
+    }
+    set tall [lsort -real -index 0 $tall]
+    set columns {}
+    foreach r $tall {
+        lassign $r a b c d
+        if {[llength $columns] && $a <= [lindex $columns end 2] + 0.05} {
+            lassign [lindex $columns end] pa pb pc pd
+            lset columns end [list [expr {min($pa, $a)}] [expr {min($pb, $b)}] [expr {max($pc, $c)}] [expr {max($pd, $d)}]]
+        } else {
+            lappend columns $r
+        }
+    }
+    # caps of each column, which are short rectangles within its width
+    set k 0
+    foreach col $columns {
+        lassign $col ca cb cc cd
+        foreach r $metal {
+            lassign $r a b c d
+            if {$a >= $ca - 0.01 && $c <= $cc + 0.01 && $d >= $cb - 0.1 && $b <= $cd + 0.1} {
+                set cb [expr {min($cb, $b)}]; set cd [expr {max($cd, $d)}]
+            }
+        }
+        lset columns $k [list $ca $cb $cc $cd]
+        incr k
+    }
+    set top -1e9; set bottom 1e9
+    foreach col $columns {
+        set top [expr {max($top, [lindex $col 3])}]
+        set bottom [expr {min($bottom, [lindex $col 1])}]
+    }
+    # Short gates get their contacts on alternate ends even with botc 0, so pads below are gates too.
+    set floor [expr {[lindex [dict get $shapes fixed] 0 1] + 0.3}]
+    set gate_low 1e9; set gate_high -1e9; set ring_low 1e9; set ring_high -1e9
+    set foot_low 1e9; set foot_high -1e9
+    foreach r $metal {
+        lassign $r a b c d
+        if {$b > $top + 0.01} { set gate_low [expr {min($gate_low, $b)}]; set gate_high [expr {max($gate_high, $d)}] }
+        if {$d < $bottom - 0.01 && $b <= $floor} { set ring_low [expr {min($ring_low, $b)}]; set ring_high [expr {max($ring_high, $d)}] }
+        if {$d < $bottom - 0.01 && $b > $floor} { set foot_low [expr {min($foot_low, $b)}]; set foot_high [expr {max($foot_high, $d)}] }
+    }
+    set dev($inst,foot) [expr {$foot_low < 1e8 ? [list $foot_low $foot_high] : {}}]
+    set dev($inst,bbox) [lindex [dict get $shapes fixed] 0]
+    set dev($inst,cols) $columns
+    set dev($inst,gate) [list $gate_low $gate_high]
+    set dev($inst,ring) [list $ring_low $ring_high]
+    set dev($inst,top) $top
+    set dev($inst,bottom) $bottom
+}
+
+# Resistor: top and bottom terminal pads, guard ring strip below.
+proc resistor {inst gen x y params} {
+    global dev
+    set shapes [device_shapes $inst $gen $x $y $params]
+    set fixed [lindex [dict get $shapes fixed] 0]
+    set middle [expr {([lindex $fixed 1] + [lindex $fixed 3]) / 2.0}]
+    set metal {}
+    foreach layer {metal1 viali} {
+        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
+    }
+    set upper {}; set lower {}; set ring {}
+    foreach r $metal {
+        lassign $r a b c d
+        if {$d <= [lindex $fixed 1] + 0.3} {
+            lappend ring $r
+        } elseif {$b > $middle} {
+            lappend upper $r
+        } else {
+            lappend lower $r
+        }
+    }
+    set dev($inst,bbox) $fixed
+    set dev($inst,plus) [bounds $upper]
+    set dev($inst,minus) [bounds $lower]
+    set dev($inst,ring) [bounds $ring]
+}
+
+# MIM: bottom plate on metal3, capacitor area, top plate on metal4.
+# The plate reaches past FIXED_BBOX on the right, where the generator brings it up to metal4.
+proc mim {inst x y side} {
+    global dev
+    set shapes [device_shapes $inst sky130_fd_pr__cap_mim_m3_1 $x $y [list w $side l $side]]
+    set dev($inst,m3) [bounds [concat [dict get $shapes metal3] [dict get $shapes via3]]]
+    set dev($inst,bbox) $dev($inst,m3)
+    set dev($inst,top) [bounds [dict get $shapes mimcapcontact]]
+}
+
+proc mim_size {side} {
+    set shapes [device_shapes probe sky130_fd_pr__cap_mim_m3_1 -500 -500 [list w $side l $side]]
+    select cell probe
+    delete
+    lassign [bounds [concat [dict get $shapes metal3] [dict get $shapes via3]]] a b c d
+    return [list [expr {$c - $a}] [expr {$d - $b}]]
+}
+
+# A row of MIM units: bottom plates joined on metal3 below them, top plates on a metal4 bar above.
+proc mim_row {name count side x y} {
+    global dev
+    lassign [mim_size $side] w h
+    for {set k 0} {$k < $count} {incr k} {
+        mim $name$k [expr {$x + $k * ($w + 2.0)}] $y $side
+    }
+    set last [expr {$count - 1}]
+    set x1 [lindex $dev(${name}0,m3) 0]
+    set x2 [lindex $dev($name$last,m3) 2]
+    rect metal3 $x1 [expr {$y - 1.5}] $x2 [expr {$y + 0.5}]
+    set y_top [lindex $dev(${name}0,m3) 3]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign $dev($name$k,top) a b c d
+        rect metal4 $a [expr {$d - 1.0}] $c [expr {$y_top + 1.5}]
+    }
+    rect metal4 [lindex $dev(${name}0,top) 0] [expr {$y_top + 0.5}] [lindex $dev($name$last,top) 2] [expr {$y_top + 1.5}]
+    set dev($name,bottom) [list $x1 [expr {$y - 1.5}] $x2 [expr {$y + 0.5}]]
+    set dev($name,bar) [list [lindex $dev(${name}0,top) 0] [expr {$y_top + 0.5}] [lindex $dev($name$last,top) 2] [expr {$y_top + 1.5}]]
+}
+
+# Via stacks centred on x y, from the named top layer down to metal1.
+proc stack {from x y} {
+    set layers {via3 via2 via1}
+    set start [lsearch {metal4 metal3 metal2} $from]
+    foreach layer [lrange $layers $start end] {
+        via $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+proc bounds {rects} {
+    set a 1e9; set b 1e9; set c -1e9; set d -1e9
+    foreach r $rects {
+        set a [expr {min($a, [lindex $r 0])}]; set b [expr {min($b, [lindex $r 1])}]
+        set c [expr {max($c, [lindex $r 2])}]; set d [expr {max($d, [lindex $r 3])}]
+    }
+    return [list $a $b $c $d]
+}
+
+proc center_x {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
+
+# Via1 across a column between y1 and y2.
+proc column_via {col y1 y2} {
+    set x [center_x $col]
+    via via1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+}
+
+# Horizontal m2 strap from x1 to x2, joined to the listed columns.
+proc strap {x1 x2 y1 y2 columns} {
+    rect metal2 $x1 $y1 $x2 $y2
+    foreach col $columns { column_via $col [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] }
+}
+
+# Shorted dummy: one m1 sheet over its columns, gate pads and ring strip.
+proc short_device {inst} {
+    global dev
+    set cols $dev($inst,cols)
+    rect metal1 [lindex $cols 0 0] [lindex $dev($inst,ring) 0] [lindex $cols end 2] [lindex $dev($inst,gate) 1]
+}
+
+# Gate line over the pads above the fingers, and below them too with a link round the left end.
+proc gate_bar {first last} {
+    global dev
+    set x1 [lindex $dev($first,cols) 0 0]
+    set x2 [lindex $dev($last,cols) end 2]
+    lassign $dev($first,gate) y1 y2
+    rect metal1 $x1 $y1 $x2 $y2
+    if {[llength $dev($first,foot)]} {
+        lassign $dev($first,foot) y3 y4
+        rect metal1 $x1 $y3 $x2 $y4
+        rect metal1 [expr {$x1 - 0.9}] $y3 [expr {$x1 - 0.4}] $y2
+        rect metal1 [expr {$x1 - 0.9}] $y3 $x1 $y4
+        rect metal1 [expr {$x1 - 0.9}] $y1 $x1 $y2
+    }
+}
+
+proc width {inst} { global dev; return [expr {[lindex $dev($inst,bbox) 2] - [lindex $dev($inst,bbox) 0]}] }
+proc height {inst} { global dev; return [expr {[lindex $dev($inst,bbox) 3] - [lindex $dev($inst,bbox) 1]}] }
+
+
+proc res_gen {w} { return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] }
+proc col {inst k} { global dev; return [lindex $dev($inst,cols) $k] }
+proc cx {inst k} { return [center_x [col $inst $k]] }
+proc mid {inst} { global dev; return [expr {($dev($inst,top) + $dev($inst,bottom)) / 2.0}] }
+proc mid_x {inst} { global dev; return [expr {([lindex $dev($inst,bbox) 0] + [lindex $dev($inst,bbox) 2]) / 2.0}] }
+
+# Straps in a finger region: n straps from the top down, each $strap tall.
+proc strap_y {inst index count} {
+    global dev strap
+    set span [expr {$dev($inst,top) - $dev($inst,bottom) - 1.0}]
+    set step [expr {$span / $count}]
+    set y2 [expr {$dev($inst,top) - 0.5 - $index * $step - ($step - $strap) / 2.0}]
+    return [list [expr {$y2 - $strap}] $y2]
+}
+
+# CELL
+load preamp_core -force
+box 0 0 0 0
+
+set unit_params [list w $unit_w l $unit_l nf 2 botc 0 viagb 100]
+set rs3_params [list w $rs3_w l $rs3_l viagb 100]
+set m1_params [list w $m1_w l $m1_l nf $m1_nf botc 0 viagb 100]
+set m4_params [list w $m4_w l $m4_l nf $m4_nf botc 0 viagb 100]
+set ib_params [list w $ib_w l $ib_l nf 1 botc 0 viagb 100]
+set cas_params [list w $cas_w l $cas_l nf 2 botc 0 viagb 100]
+set rc_params [list w $rc_w l $rc_l viagb 100]
+set r1_params [list w $r1_w l $r1_l viagb 100]
+set r2_params [list w $r2_w l $r2_l viagb 100]
+set rs_params [list w $rs_w l $rs_l viagb 100]
+
+lassign [device_size sky130_fd_pr__nfet_01v8_lvt $unit_params] unit_width unit_height
+lassign [device_size [res_gen $rs3_w] $rs3_params] rs3_width rs3_height
+lassign [device_size [res_gen $rc_w] $rc_params] rc_width rc_height
+lassign [device_size sky130_fd_pr__nfet_01v8_lvt $m1_params] m1_width m1_height
+lassign [device_size sky130_fd_pr__nfet_01v8_lvt $m4_params] m4_width m4_height
+
+# FLOORPLAN
+set x_rc 1.0
+set x_yd [expr {$x_rc + $rc_width + $channel}]        ;# YD riser
+set x_p1 [expr {$x_yd + 1.5}]                         ;# P1 riser
+set x_left [expr {$x_p1 + $channel}]                  ;# left edge of the transistor rows
+set pitch [expr {max($unit_width, $rs3_width) + $gap}]
+set y_rs3 2.0
+set y_unit [expr {$y_rs3 + $rs3_height + $channel}]
+set y_m1 [expr {$y_unit + $unit_height + $channel}]
+
+# MIRROR ROW
+# Dummy, three M3 units, M2, three M3 units, dummy, each above its own source resistor.
+set row {MD1 M3A M3B M3C M2 M3D M3E M3F MD2}
+for {set k 0} {$k < 9} {incr k} {
+    set inst [lindex $row $k]
+    set center [expr {$x_left + ($k + 0.5) * $pitch}]
+    mos $inst sky130_fd_pr__nfet_01v8_lvt [expr {$center - $unit_width / 2.0}] $y_unit $unit_params
+    if {$k > 0 && $k < 8} {
+        resistor R$inst [res_gen $rs3_w] [expr {$center - $rs3_width / 2.0}] $y_rs3 $rs3_params
+    }
+}
+set x_row_end [expr {$x_left + 9 * $pitch}]
+
+# substrate rails of both rows, joined through the dummy columns
+lassign $dev(RM3A,ring) - ring_low - ring_high
+rect metal1 $x_left $ring_low $x_row_end $ring_high
+set vss_rail_low $ring_low
+set vss_rail_high $ring_high
+lassign $dev(MD1,ring) unit_ring_low unit_ring_high
+rect metal1 $x_left $unit_ring_low $x_row_end $unit_ring_high
+foreach inst {MD1 MD2} {
+    short_device $inst
+    rect metal1 [expr {[cx $inst 1] - 0.5}] $ring_low [expr {[cx $inst 1] + 0.5}] $unit_ring_high
+}
+
+# source straps down to the resistors, resistor ends to the rail
+foreach inst [lrange $row 1 7] {
+    set y1 [expr {$dev($inst,bottom) + 0.3}]
+    strap [lindex [col $inst 0] 0] [lindex [col $inst 2] 2] $y1 [expr {$y1 + $strap}] [list [col $inst 0] [col $inst 2]]
+    lassign $dev(R$inst,plus) a b c d
+    set x [cx $inst 1]
+    rect metal2 [expr {$x - 0.5}] [expr {$b + 0.3}] [expr {$x + 0.5}] [expr {$y1 + $strap}]
+    via via1 [expr {$x - 0.3}] [expr {$b + 0.4}] [expr {$x + 0.3}] [expr {$d - 0.3}]
+    lassign $dev(R$inst,minus) a b c d
+    rect metal1 $a $ring_low $c $d
+    netlabel S[string range $inst 1 end] metal2 [expr {$x - 0.5}] [expr {$y1}] [expr {$x + 0.5}] [expr {$y1 + $strap}]
+}
+
+# MD strap on the M3 drains, IN riser from M2's drain
+lassign [strap_y M3A 1 3] md_low md_high
+set md_columns {}
+foreach inst {M3A M3B M3C M3D M3E M3F} { lappend md_columns [col $inst 1] }
+set x_md [expr {$x_row_end + 1.0}]
+strap [lindex [col M3A 0] 0] [expr {$x_md + 0.5}] $md_low $md_high $md_columns
+netlabel MD metal2 [expr {[cx M3A 1] - 0.2}] $md_low [expr {[cx M3A 1] + 0.2}] $md_high
+set x_in [cx M2 1]
+column_via [col M2 1] [expr {$dev(M2,top) - 0.9}] [expr {$dev(M2,top) - 0.3}]
+
+# YG gate line
+gate_bar M3A M3F
+lassign $dev(M3A,gate) a b
+pin YG metal1 [cx M3C 1] $a [cx M3D 1] $b
+
+# M1 AND M4
+set x_m1 [expr {$x_in - $m1_width / 2.0}]
+mos M1 sky130_fd_pr__nfet_01v8_lvt $x_m1 $y_m1 $m1_params
+set x_m4 [expr {$x_m1 + $m1_width + $channel}]
+mos M4 sky130_fd_pr__nfet_01v8_lvt $x_m4 $y_m1 $m4_params
+
+# short, wide straps: sources on even columns, drains on odd
+foreach inst {M1 M4} {
+    set even {}; set odd {}
+    set k 0
+    foreach c $dev($inst,cols) { if {$k % 2} { lappend odd $c } else { lappend even $c }; incr k }
+    set first [lindex $dev($inst,cols) 0 0]
+    set last [lindex $dev($inst,cols) end 2]
+    lassign [strap_y $inst 1 2] s_low s_high
+    lassign [strap_y $inst 0 2] d_low d_high
+    set source($inst) [list $first $s_low $last $s_high]
+    set drain($inst) [list $first $d_low $last $d_high]
+    strap $first $last $s_low $s_high $even
+    strap $first $last $d_low $d_high $odd
+    gate_bar $inst $inst
+}
+lassign $source(M1) a b c d
+rect metal2 [expr {$x_in - 0.5}] [expr {$dev(M2,top) - 1.0}] [expr {$x_in + 0.5}] $d
+pin IN metal2 [expr {$x_in - 0.5}] $b [expr {$x_in + 0.5}] $d
+lassign $dev(M1,gate) a b
+pin VB1 metal1 [expr {$x_in - 1.0}] $a [expr {$x_in + 1.0}] $b
+lassign $dev(M4,gate) a b
+pin VCAS metal1 [expr {[mid_x M4] - 1.0}] $a [expr {[mid_x M4] + 1.0}] $b
+
+# M1 and M4 substrate rail, down to the left dummy
+lassign $dev(M1,ring) a b
+rect metal1 [expr {[cx MD1 1] - 0.5}] $a [lindex $dev(M4,cols) end 2] $b
+rect metal1 [expr {[cx MD1 1] - 0.5}] $unit_ring_low [expr {[cx MD1 1] + 0.5}] $b
+
+# MD from the mirror to M4's source
+lassign $source(M4) a b c d
+rect metal2 [expr {$x_md - 0.5}] $md_low [expr {$x_md + 0.5}] $d
+rect metal2 $c $b [expr {$x_md + 0.5}] $d
+
+# PMOS ROWS
+# IB1 and IB2 units interleaved in one row, their cascodes likewise in the row below, dummies at both ends.
+set units [expr {$ib1_units + $ib2_units}]
+set ib1_slots {}
+for {set j 0} {$j < $ib1_units} {incr j} {
+    lappend ib1_slots [expr {round(($j + 0.5) * $units / double($ib1_units) - 0.5)}]
+}
+lassign [device_size sky130_fd_pr__pfet_01v8_lvt $cas_params] cas_width cas_height
+lassign [device_size sky130_fd_pr__pfet_01v8_lvt $ib_params] ib_width ib_height
+set y_cas [expr {$y_m1 + max($m1_height, $m4_height) + 2 * $channel}]
+set y_ib [expr {$y_cas + $cas_height + $channel}]
+set cas_row {}; set ib_row {}
+for {set k 0} {$k < $units + 2} {incr k} {
+    mos C$k sky130_fd_pr__pfet_01v8_lvt [expr {$x_left + $k * ($cas_width + 0.6)}] $y_cas $cas_params
+    mos B$k sky130_fd_pr__pfet_01v8_lvt [expr {$x_left + $k * ($ib_width + 0.6)}] $y_ib $ib_params
+}
+set last [expr {$units + 1}]
+set x_pmos_end [expr {$x_left + ($units + 2) * (max($cas_width, $ib_width) + 0.6)}]
+set x_p2 [expr {$x_pmos_end + 1.5}]
+set x_mdc [expr {$x_p2 + 1.5}]
+
+# one well, well rails, dummies shorted to VDD
+lassign $dev(C0,bbox) a b c d
+lassign $dev(B$last,bbox) e f g h
+rect nwell [expr {$a - 0.6}] [expr {$b - 0.6}] [expr {max($c, $g) + 0.6}] [expr {$h + 0.6}]
+foreach row {C B} {
+    lassign $dev(${row}0,ring) a b
+    rect metal1 [lindex $dev(${row}0,bbox) 0] $a [lindex $dev(${row}$last,bbox) 2] $b
+    short_device ${row}0
+    short_device ${row}$last
+}
+foreach k [list 0 $last] {
+    rect metal1 [lindex [col C$k 0] 0] [lindex $dev(C$k,ring) 0] [lindex [col C$k end] 2] [lindex $dev(B$k,ring) 1]
+}
+lassign $dev(B0,ring) vdd_low vdd_high
+pin VDD metal1 [lindex [col B0 0] 0] $vdd_low [lindex [col B0 1] 2] $vdd_high
+
+# cascode straps from the top: P1, P2, MD, YD
+set slot_net {}
+for {set k 1} {$k <= $units} {incr k} {
+    lappend slot_net [expr {[lsearch $ib1_slots [expr {$k - 1}]] >= 0 ? 1 : 2}]
+}
+foreach {index name} {0 P1 1 P2 2 MDC 3 YDC} { set cas_strap($name) [strap_y C1 $index 4] }
+set p1_sources {}; set p2_sources {}; set yd_drains {}; set md_drains {}
+for {set k 1} {$k <= $units} {incr k} {
+    if {[lindex $slot_net [expr {$k - 1}]] == 1} {
+        lappend p1_sources [col C$k 0] [col C$k 2]; lappend yd_drains [col C$k 1]
+    } else {
+        lappend p2_sources [col C$k 0] [col C$k 2]; lappend md_drains [col C$k 1]
+    }
+}
+set x_first [lindex [col C1 0] 0]
+set x_last [lindex [col C$units 2] 2]
+lassign $cas_strap(P1) a b; strap [expr {$x_p1 - 0.5}] $x_last $a $b $p1_sources
+lassign $cas_strap(P2) a b; strap $x_first [expr {$x_p2 + 0.5}] $a $b $p2_sources
+lassign $cas_strap(MDC) a b; strap $x_first [expr {$x_mdc + 0.5}] $a $b $md_drains
+lassign $cas_strap(YDC) a b; strap [expr {$x_yd - 0.5}] $x_last $a $b $yd_drains
+gate_bar C1 C$units
+lassign $dev(C1,gate) a b
+pin VBPC metal1 [expr {$x_first + 2.0}] $a [expr {$x_first + 4.0}] $b
+
+# current source straps: P1 above P2; sources to the well rail
+foreach {index name} {0 P1 1 P2} { set ib_strap($name) [strap_y B1 $index 2] }
+set p1_drains {}; set p2_drains {}
+for {set k 1} {$k <= $units} {incr k} {
+    if {[lindex $slot_net [expr {$k - 1}]] == 1} { lappend p1_drains [col B$k 1] } else { lappend p2_drains [col B$k 1] }
+    lassign [col B$k 0] a b c d
+    rect metal1 $a [lindex $dev(B$k,ring) 0] $c [expr {$b + 0.5}]
+}
+set x_first_ib [lindex [col B1 0] 0]
+set x_last_ib [lindex [col B$units 1] 2]
+lassign $ib_strap(P1) a b; strap [expr {$x_p1 - 0.5}] $x_last_ib $a $b $p1_drains
+netlabel P1 metal2 [expr {$x_p1 - 0.5}] $a [expr {$x_p1 + 0.5}] $b
+lassign $ib_strap(P2) a b; strap $x_first_ib [expr {$x_p2 + 0.5}] $a $b $p2_drains
+netlabel P2 metal2 [expr {$x_p2 - 0.5}] $a [expr {$x_p2 + 0.5}] $b
+gate_bar B1 B$units
+lassign $dev(B1,gate) a b
+pin VBP metal1 [expr {$x_first_ib + 2.0}] $a [expr {$x_first_ib + 4.0}] $b
+
+# risers: P1 and YD on the left, P2 and MD on the right
+lassign $cas_strap(P1) a b; lassign $ib_strap(P1) c d
+rect metal2 [expr {$x_p1 - 0.5}] $a [expr {$x_p1 + 0.5}] $d
+lassign $cas_strap(P2) a b; lassign $ib_strap(P2) c d
+rect metal2 [expr {$x_p2 - 0.5}] $a [expr {$x_p2 + 0.5}] $d
+lassign $cas_strap(MDC) a b
+lassign $source(M4) e f g h
+via via1 [expr {$x_mdc - 0.3}] [expr {$a + 0.1}] [expr {$x_mdc + 0.3}] [expr {$b - 0.1}]
+via via1 [expr {$x_mdc - 0.3}] [expr {$f + 0.1}] [expr {$x_mdc + 0.3}] [expr {$h - 0.1}]
+rect metal1 [expr {$x_mdc - 0.3}] $f [expr {$x_mdc + 0.3}] $b
+rect metal2 $g $f [expr {$x_mdc + 0.5}] $h
+lassign $cas_strap(YDC) a b
+lassign $drain(M1) e f g h
+rect metal2 [expr {$x_yd - 0.5}] $f [expr {$x_yd + 0.5}] $b
+rect metal2 [expr {$x_yd - 0.5}] $f $e $h
+pin YD metal2 [expr {$x_yd - 0.5}] $f [expr {$x_yd + 0.5}] $h
+
+# RC AND THE LEFT EDGE
+# Rc runs up the left edge: YD at its foot, YC at its head under the Cc row.
+resistor RC [res_gen $rc_w] $x_rc $y_m1 $rc_params
+set x_vss [expr {$x_rc + $rc_width + 0.8}]
+lassign $dev(RC,minus) a b c d
+set y_rc_foot [expr {($b + $d) / 2.0}]
+via via1 [expr {($a + $c) / 2.0 - 0.3}] [expr {$y_rc_foot - 0.3}] [expr {($a + $c) / 2.0 + 0.3}] [expr {$y_rc_foot + 0.3}]
+rect metal2 [expr {($a + $c) / 2.0 - 0.5}] [expr {$y_rc_foot - 0.5}] [expr {$x_yd + 0.5}] [expr {$y_rc_foot + 0.5}]
+rect metal2 [expr {$x_yd - 0.5}] [expr {$y_rc_foot - 0.5}] [expr {$x_yd + 0.5}] [lindex $drain(M1) 3]
+lassign $dev(RC,ring) a b c d
+rect metal1 $a $b [expr {$x_vss + 0.3}] $d
+lassign $dev(RM3A,ring) a ring_low c ring_high
+rect metal1 [expr {$x_vss - 0.3}] $ring_low $x_left $ring_high
+pin VSS metal1 [expr {$x_vss - 0.3}] $ring_low $x_left $ring_high
+
+# RIGHT COLUMN
+# R1 from VDD to IVOUT, R2 from AC to VTHP, Rs from AC to PRE.
+set x_ivout [expr {$x_mdc + 2.0}]
+set x_column [expr {$x_ivout + $channel}]
+resistor R1 [res_gen $r1_w] $x_column $y_m1 $r1_params
+resistor R2 [res_gen $r2_w] [expr {[lindex $dev(R1,bbox) 2] + $gap}] $y_m1 $r2_params
+resistor RS [res_gen $rs_w] [expr {[lindex $dev(R2,bbox) 2] + $gap}] $y_m1 $rs_params
+set x_pre [expr {[lindex $dev(RS,bbox) 2] + $channel}]
+set x_ac [expr {$x_pre + 2.0}]
+
+# substrate rail under the column, joined to M4's
+lassign $dev(M4,ring) b d
+lassign $dev(RS,ring) e f g h
+rect metal1 [lindex $dev(M4,cols) end 2] $f $g $h
+
+# IVOUT: M4 drain to R1's foot and up the IVOUT riser
+lassign $drain(M4) a b c d
+rect metal2 $c $b [expr {[mid_x R1] + 0.5}] $d
+lassign $dev(R1,minus) e f g h
+set y_r1_foot [expr {($f + $h) / 2.0}]
+via via1 [expr {[mid_x R1] - 0.3}] [expr {$y_r1_foot - 0.3}] [expr {[mid_x R1] + 0.3}] [expr {$y_r1_foot + 0.3}]
+rect metal2 [expr {[mid_x R1] - 0.5}] [expr {$y_r1_foot - 0.5}] [expr {[mid_x R1] + 0.5}] $d
+netlabel IVOUT metal2 [expr {$c + 0.5}] $b [expr {$c + 1.5}] $d
+
+# AC bar across the feet of R2 and Rs, out to the AC riser
+lassign $dev(R2,minus) a b c d
+lassign $dev(RS,minus) e f g h
+rect metal1 $a [expr {max($b, $f)}] $g [expr {min($d, $h)}]
+set y_ac [expr {(max($b, $f) + min($d, $h)) / 2.0}]
+via via1 [expr {[mid_x RS] - 0.3}] [expr {$y_ac - 0.3}] [expr {[mid_x RS] + 0.3}] [expr {$y_ac + 0.3}]
+rect metal2 [expr {[mid_x RS] - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
+netlabel AC metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
+
+# PRE at the head of Rs, VTHP at the head of R2
+lassign $dev(RS,plus) a b c d
+set y_pre [expr {($b + $d) / 2.0}]
+rect metal1 [expr {[mid_x RS] - 0.5}] [expr {$y_pre - 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
+pin PRE metal1 [expr {$x_pre - 0.5}] [expr {$y_pre - 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
+lassign $dev(R2,plus) a b c d
+pin VTHP metal1 $a $b $c $d
+
+# VDD: the well rail of the current sources out to R1's head
+lassign $dev(B0,ring) vdd_low vdd_high
+lassign $dev(R1,plus) a b c d
+set x_vdd [expr {[mid_x R1]}]
+rect metal1 [lindex $dev(B$last,bbox) 2] $vdd_low [expr {$x_vdd + 0.5}] $vdd_high
+rect metal1 [expr {$x_vdd - 0.5}] $b [expr {$x_vdd + 0.5}] $vdd_high
+
+# CAPACITORS
+# Cb1 over the mirror and its resistors, Cbp and C1 over the current sources, Cc above the transistors,
+# C2 above the right column and C3 at its foot.
+lassign [mim_size $cb1_side] cb1_width cb1_height
+set y_cb1 [expr {$ring_high + 1.5}]
+mim_row CB1 4 $cb1_side $x_left [expr {$y_cb1 + 1.5}]
+lassign $dev(CB1,bottom) a b c d
+set x_tap [cx MD1 1]
+stack metal3 $x_tap [expr {($ring_low + $ring_high) / 2.0}]
+rect metal3 [expr {$x_tap - 0.5}] [expr {($ring_low + $ring_high) / 2.0 - 0.5}] [expr {$x_tap + 0.5}] $d
+lassign $dev(CB1,bar) a b c d
+lassign $dev(M1,gate) e f
+set x_vb1 [expr {$x_in + 3.0}]
+rect metal4 [expr {$x_vb1 - 0.5}] $b [expr {$x_vb1 + 0.5}] [expr {$f + 0.9}]
+rect metal1 [expr {$x_vb1 - 0.5}] $e [expr {$x_vb1 + 0.5}] [expr {$f + 0.9}]
+stack metal4 $x_vb1 [expr {$f + 0.4}]
+
+lassign [mim_size $cbp_side] cbp_width cbp_height
+set x_cbp [expr {$x_left + 0.3 * ($x_pmos_end - $x_left)}]
+set y_cbp [expr {$vdd_high - $cbp_height / 2.0}]
+mim CBP $x_cbp $y_cbp $cbp_side
+lassign $dev(CBP,m3) a b c d
+set y_vdd [expr {($vdd_low + $vdd_high) / 2.0}]
+# The VDD plate comes down over the shorted dummy, where no drain reaches the rail.
+set x_dummy [mid_x B0]
+rect metal3 [expr {$x_dummy - 0.5}] [expr {$y_vdd - 0.5}] [expr {$a + 0.5}] [expr {$y_vdd + 0.5}]
+stack metal3 $x_dummy $y_vdd
+lassign $dev(CBP,top) a b c d
+lassign $dev(B1,gate) e f
+set x_vbp [expr {($a + $c) / 2.0}]
+rect metal4 [expr {$x_vbp - 0.5}] [expr {$d - 1.0}] [expr {$x_vbp + 0.5}] [expr {$f + 0.9}]
+rect metal1 [expr {$x_vbp - 0.5}] $e [expr {$x_vbp + 0.5}] [expr {$f + 0.9}]
+stack metal4 $x_vbp [expr {$f + 0.4}]
+
+# Cc row above everything, YC down to the head of Rc, VSS down the left edge
+set y_band [expr {[lindex $dev(B0,bbox) 3] + 2.5}]
+mim_row CC 4 $cc_side $x_left [expr {$y_band + 1.5}]
+lassign $dev(RC,plus) a b c d
+set x_yc [expr {($a + $c) / 2.0}]
+set y_yc [expr {($b + $d) / 2.0}]
+lassign $dev(CC,bar) e f g h
+rect metal4 [expr {$x_yc - 0.5}] [expr {$y_yc - 0.5}] [expr {$x_yc + 0.5}] $h
+rect metal4 [expr {$x_yc - 0.5}] $f $e $h
+stack metal4 $x_yc $y_yc
+netlabel YC metal4 [expr {$x_yc - 0.5}] $f [expr {$x_yc + 0.5}] $h
+lassign $dev(CC,bottom) a b c d
+rect metal3 [expr {$x_vss - 0.5}] $b $a $d
+stack metal3 $x_vss [expr {($b + $d) / 2.0}]
+rect metal1 [expr {$x_vss - 0.3}] $ring_low [expr {$x_vss + 0.3}] [expr {($b + $d) / 2.0}]
+
+# C1 beside Cbp: IVOUT plate out to the IVOUT riser, AC plate over the top to the AC riser
+lassign [mim_size $c1_side] c1_width c1_height
+set x_c1 [expr {[lindex $dev(CBP,m3) 2] + $channel}]
+mim CAP1 $x_c1 $y_cbp $c1_side
+lassign $dev(CAP1,m3) a b c d
+set y_c1_tab [expr {$b + 4.0}]
+rect metal3 $c [expr {$y_c1_tab - 0.5}] [expr {$x_ivout + 0.5}] [expr {$y_c1_tab + 0.5}]
+stack metal3 $x_ivout $y_c1_tab
+lassign $dev(CAP1,top) e f g h
+set x_tab [expr {($e + $g) / 2.0}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_ac + 0.5}] [expr {$d + 1.5}]
+stack metal4 $x_ac [expr {$d + 1.0}]
+rect metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$d + 1.0}]
+set y_ivout_top $y_c1_tab
+
+# CAP2 above the right column: IVOUT plate on top, VDD plate below
+lassign [mim_size $c2_side] c2_width c2_height
+set y_c2 [expr {[lindex $dev(R1,bbox) 3] + $channel}]
+mim CAP2 $x_column $y_c2 $c2_side
+lassign $dev(CAP2,m3) a b c d
+rect metal3 [expr {$x_vdd - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd + 0.5}] [expr {$b + 0.5}]
+rect metal1 [expr {$x_vdd - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd + 0.5}] $vdd_high
+stack metal3 $x_vdd [expr {$b - 1.0}]
+lassign $dev(CAP2,top) e f g h
+rect metal4 [expr {$e - 1.0}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
+rect metal4 [expr {$x_ivout - 0.5}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
+stack metal4 $x_ivout [expr {$f + 1.5}]
+rect metal2 [expr {$x_ivout - 0.5}] [lindex $drain(M4) 1] [expr {$x_ivout + 0.5}] [expr {max($y_ivout_top, $f + 1.5)}]
+
+# C3 at the foot of the column: PRE plate up to Rs's head on metal1, VSS plate to the bottom rail
+lassign [mim_size $c3_side] c3_width c3_height
+mim CAP3 $x_column [expr {$ring_high + 2.0}] $c3_side
+rect metal1 $x_row_end $ring_low [expr {$x_column + 1.0}] $ring_high
+lassign $dev(CAP3,m3) a b c d
+rect metal3 $a [expr {$ring_low - 0.5}] [expr {$a + 1.0}] $d
+stack metal3 [expr {$a + 0.5}] [expr {($ring_low + $ring_high) / 2.0}]
+lassign $dev(CAP3,top) e f g h
+set x_tab [expr {($e + $g) / 2.0}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$d + 1.5}]
+stack metal4 $x_pre [expr {$d + 1.0}]
+rect metal1 [expr {$x_pre - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
+
+# OUTPUT
+select top cell
+writeall force
+gds write preamp_core.gds
+quit -noprompt
