@@ -34,10 +34,10 @@ layout-png: build/layout/preamp_core.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells layout
 	signoff run signoff/channel.toml
 
-typical: cells
+typical: cells layout
 	signoff sim signoff/channel.toml sweep --corner tt
 
 clean:
@@ -50,7 +50,7 @@ study:
 CROSSING_CORNERS := ss_hot_low ff_cold_high sf_hot sf_cold fs_hot fs_cold ss_cold_high_supply
 CROSSING_BENCHES := zin loop sweep disc_block
 
-crossings: cells
+crossings: cells layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "== $$bench $$corner"; \

@@ -126,3 +126,58 @@ Save list before a noise run
    A save list set before a transient left the later .ac and .noise runs of
    the same deck with no data. The decks run .noise first and set the save
    list only before the transient.
+
+Layout of the preamp core
+-------------------------
+
+Device generator broken by a helper's name
+   A Tcl helper called ``snap`` replaced Magic's own ``snap`` command, which
+   the kit's generators call, and every ``magic::gencell`` failed with
+   "wrong # args". The helper is now called ``grid``.
+
+Stale cells read back
+   ``load preamp_core`` picks up a ``preamp_core.mag`` left in the working
+   folder, so a second run drew over the first one. ``make layout`` now
+   empties ``build/layout`` before Magic starts.
+
+Gate line on the source and drain metal
+   The first script took the top of the tall source and drain rectangles
+   as the top of each finger, but the generator adds a short cap above
+   them, so the gate line and the guard ring rail touched every column and
+   the whole core extracted as one net (YG). The script now folds the caps
+   into the columns before it finds the gate pads and the ring strip.
+
+Half of M1's gates on VSS
+   For L = 0.25 um the generator puts the gate contacts of alternate fingers
+   below the fingers even with ``botc 0``. The substrate rail drawn over the
+   ring strip covered those pads, so 20 of M1's 40 fingers and 12 of M4's
+   24 had their gates on VSS. Pads below the fingers are now taken as a
+   second gate line, joined to the first round the left end of the device.
+
+Contacts of abutting PMOS guard rings
+   With the rings of neighbouring PMOS units abutting, the generator's
+   contacts on the two ring strips came 0.17 um apart (mcon.2). The units
+   now sit 0.6 um apart, and the n-well is drawn over the whole block.
+
+Via enclosure on one side
+   Via1 areas drawn to Magic's minimum gave met1 and met2 enclosure errors
+   (via.5a, met2.5), which require 0.085 um on one side. Each via is now
+   drawn with its metals carried 0.06 um past it vertically (and all round
+   for via2 and via3).
+
+Capacitors placed on the cascode units
+   The MIM instances C1, C2 and C3 had the names of the first three cascode
+   units, so ``select cell`` moved the wrong cells and the capacitors landed
+   inside the PMOS rows. The MIM instances are now CAP1 to CAP3.
+
+IB2 drains on VDD
+   The first VDD tap for Cbp's bottom plate was a met1 pad on the well rail
+   under the current sources, and it reached the foot of an IB2 drain
+   column, so P2 and VDD were one net and LVS refused the layout. The tap
+   now sits over the shorted dummy at the end of the row.
+
+AC on VSS
+   The substrate rail under the right column was drawn from the union of
+   M4's and the resistors' ring heights, which reached the feet of R2 and
+   Rs, so AC was shorted to VSS. The rail now takes the resistors' ring
+   height alone.
