@@ -60,7 +60,7 @@ it. No limit was eased. A case whose part is not built yet is listed in
      - high
      - Y is split into pins YD and YG, joined in the channel netlist.
      - loop bench breaks the loop between YD and YG with two injections;
-       on the extracted core once it is drawn (pending)
+       also on the extracted core
    * - 6
      - Worst corners named wrongly. Phase margin is worst at ss_cold and
        ss_hot, the 30 fC amplitude at ff_cold, the 100 fC jitter at

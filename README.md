@@ -17,7 +17,7 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-Figures from one `signoff run signoff/channel.toml` on the schematics (no layout is drawn yet), with the kit's models at the four corners of the specification (tt; ss at 1.62 V and 85 C or 0 C; ff at 1.98 V and 0 C).
+Figures from one `signoff run signoff/channel.toml` on the schematics, before the core was drawn, with the kit's models at the four corners of the specification (tt; ss at 1.62 V and 85 C or 0 C; ff at 1.98 V and 0 C).
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
@@ -50,6 +50,30 @@ At typical the channel gives these leading edges (from the start of the charge) 
 | 150 fC | 222 mV | 2.85 ns | 5.66 ns |
 | 342 fC | 448 mV | 2.44 ns | 6.23 ns |
 
+## Layout of the preamp core
+
+The preamp core is drawn by `layout/preamp_core.tcl` (`make layout`, a few seconds) from the kit's own Magic generators, and `make layout-png` plots it into `doc/preamp_core_layout.png`. The core measures 17,635 um2 (about 141 x 125 um).
+
+- The mirror row is dummy, M3A to M3C, M2, M3D to M3F, dummy, on one pitch, each unit above its own 200 ohm source resistor. M1 sits right above M2, so IN runs straight up from M2's drain into M1's source strap.
+- IB1's 5 fingers of 22 um are spread among IB2's 27 in one PMOS row (slots 3, 9, 16, 22 and 28 of 32) with a dummy at each end, and the cascodes (5 and 27 units of two 20 um fingers) follow the same order in the row below, so the 5.4 ratio shares one gradient.
+- Cb1 lies over the mirror row, Cbp and C1 over the current sources, Cc above the transistors, C2 and C3 in the right column with R1, R2 and Rs. Wiring below the capacitors is met1 and met2.
+- Cc and Cb1 are four kit-sized units each (25 and 22.5 um squares), since the kit's MIM stops at 30 um.
+- Every size is a variable at the top of the script and every position follows from them.
+
+`signoff/preamp_core.toml` holds the drawn core to DRC (KLayout deck and Magic's full rules), LVS and its extraction, with bias and disc_stage taken from their schematics in its bench. `signoff/channel.toml` takes the core from its layout with capacitance extraction, so every channel bench simulates the extracted core. Figures from `signoff sim` on the extracted core, beside the schematic without wire loads:
+
+| figure | corner | extracted core | schematic |
+|---|---|---|---|
+| input resistance at 10 MHz (zin) | ss_hot | 25.4 ohm | 26.9 ohm |
+| FVF loop phase margin (loop) | ss_cold | 65.0 deg | 61.5 deg |
+| loop crossover (loop) | ss_cold | 183 MHz | 198 MHz |
+| PRE peak at 30 fC, sensor (sweep) | tt | 43.5 mV | 47.8 mV |
+| PRE peak at 30 fC, sensor (sweep) | ff_cold | 40.5 mV | |
+| PRE peak at 30 fC, sensor (sweep) | ff_hot | 33.7 mV | 37.0 mV |
+| input resistance of the core alone (zin_core) | tt, ss_hot, ss_cold, ff_cold, ff_hot | 23.2, 25.4, 20.7, 24.5, 30.4 ohm | |
+
+The extraction puts about 130 fF from IVOUT to the supplies and MD (M4's own straps, C1's bottom plate over the current sources, the route to R1), which takes about 9% off the PRE peak at every corner.
+
 The test injection must only step up during a run: a step that falls back within a few nanoseconds injects the opposite charge and fires the channel a second time.
 
 Every figure that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
@@ -59,7 +83,7 @@ Every figure that is not met, and every part not built yet, stands in `signoff/p
 Two commands, from the repository's root:
 
 ```
-make typical    # netlists the cells, runs the channel at typical and prints leading edge and width for each charge
+make typical    # netlists the cells, draws the core, runs the channel at typical and prints leading edge and width for each charge
 make test       # the measurement library's tests
 ```
 
@@ -72,10 +96,12 @@ make test       # the measurement library's tests
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is listed in `signoff/pending` |
 | ngspice | every bench |
 | xschem | netlists the leaf cells into `build/cells` |
+| Magic | draws the preamp core from the kit's generators into `build/layout` |
+| KLayout's Python module (`$PYTHON_EXE`) | plots the layout |
 | sky130A under `PDK_ROOT` | devices, models and the standard cell that stands for the TDC input |
 | Python 3 with numpy and pytest | the measurement library `alpd_timing` and its tests |
 
-`.ci/run` installs the Python packages from `requirements.txt`, builds the cells, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs the Python packages from `requirements.txt`, builds the cells and the core's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## Layout of the repository
 
@@ -83,8 +109,9 @@ make test       # the measurement library's tests
 |---|---|
 | `xschem/` | leaf cells: preamp_core, bias, disc_stage, disc_hyst, d2c |
 | `spice/` | the levels above them: discriminator, channel |
+| `layout/` | the Magic script that draws the preamp core, and the plot script |
 | `benches/` | ngspice decks, one per bench, and the board they share |
 | `alpd_timing/` | measurement of leading edge, width, pulse count, noise and jitter, and the bench post-processing |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | the library's tests and their inputs in `tests/cases/` |
-| `doc/` | the design review and the design failures |
+| `signoff/` | the configurations (channel and drawn core), the copies of the locked limits and the pending list |
+| `tests/` | the library's tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design failures and the layout plot |
