@@ -12,7 +12,7 @@ set r1_w 2.85;    set r1_l 18
 set r2_w 0.69;    set r2_l 15
 set rs_w 0.69;    set rs_l 10
 set cc_side 25;   set cb1_side 22.5                  ;# four units each
-set cbp_side 30;  set c1_side 27.4;  set c2_side 16;  set c3_side 8.5
+set cbp_side 30;  set c1_side 27.4;  set c2_side 12;  set c3_side 8.5
 
 # SPACING
 set gap 1.2          ;# between device rings

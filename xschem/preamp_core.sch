@@ -399,10 +399,10 @@ C {devices/lab_pin.sym} 620 2670 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 620 2730 0 0 {name=l120 lab=IVOUT}
 C {devices/lab_pin.sym} 600 2700 0 0 {name=l121 lab=VSS}
 T {2.2 kohm for 50 mV at 30 fC at tt, and with M4 at 0.2 mA IVOUT rests near 1.17 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
 C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
-T {0.52 pF, IVOUT pole near 1.2 ns with M4 drain and C1} 1110 2680 0 0 0.2 0.2 {}
+T {0.31 pF, with 0.13 pF of extracted IVOUT wiring, M4 drain and C1 the IVOUT pole is near 1 ns} 1110 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2670 0 0 {name=l124 lab=AC}
 C {devices/lab_pin.sym} 1460 2730 0 0 {name=l125 lab=IVOUT}
