@@ -49,7 +49,7 @@ VBASE base 0 PWL( 0 1.1 500n 1.1 {500n+(threshold+0.005)/20e6} {1.1-threshold-0.
 + {765n+(threshold+0.01)/100e6} {1.1-threshold-0.01} {765n+2*(threshold+0.01)/100e6} 1.1 800n 1.1
 + {800n+(threshold+0.05)/100e6} {1.1-threshold-0.05}
 + {825n+(threshold+0.05)/100e6} {1.1-threshold-0.05} {825n+2*(threshold+0.05)/100e6} 1.1 860n 1.1
-+ 861n {1.12-threshold} 1061n {1.08-threshold} 1261n {1.12-threshold} 1262n 1.1)
++ 861n {1.115-threshold} 1461n {1.085-threshold} 2061n {1.115-threshold} 2062n 1.1)
 EPRE pre_source base 0 shape2 1
 RPRE pre_source pre_feed 50 noisy=0
 VIPRE pre_feed pre dc 0 ac 0
@@ -67,12 +67,12 @@ cwhit hit 0 5f
 cload out 0 10f
 
 * The hysteresis latch starts in its idle state, so that the operating points below are not metastable.
-.nodeset v(xdisc.s2p)=1.3 v(xdisc.s2n)=1.75
+.nodeset v(xdisc.s3p)=1.3 v(xdisc.s3n)=1.75
 
 .control
 set num_threads=1
 save v(pre) v(vthn) v(out) v(vdd_buf) i(VIDISC) i(VID2C) i(VIPRE) v(xdisc.s1p) v(xdisc.s1n)
-tran 5p 1280n 0 10p
+tran 5p 2080n 0 10p
 
 let over = v(vthn) - v(pre)
 let level = v(out) / v(vdd_buf)
@@ -139,9 +139,13 @@ foreach ramp od5_s20 od10_s20 od50_s20 od5_s100 od10_s100 od50_s100
   let start = stop
 end
 
-* trip points on the slow sweep, 0.2 mV/ns
-meas tran fire when level=0.5 rise=1 from=860n to=1062n
-meas tran release when level=0.5 fall=1 from=1060n to=1280n
+* HYSTERESIS
+* Trip points on the slow sweep, 0.05 mV/ns down and back over 15 mV either side of VTHN, read
+* where HIT switches and referred to the input as the overdrive at that moment. Near a trip point
+* the latch flips slowly, so a faster sweep reads late on both edges and the hysteresis high
+* (about 0.8 mV high at 0.2 mV/ns); at this rate about 0.5 mV of that remains.
+meas tran fire when level=0.5 rise=1 from=860n to=1462n
+meas tran release when level=0.5 fall=1 from=1460n to=2080n
 meas tran trip_fire find over at=fire
 meas tran trip_release find over at=release
 let trip_fire_mv = trip_fire * 1000

@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 1480 30 0 1 {name=l17 lab=OUTP}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l18 lab=VSS}
 T {load, wide for 0.3 mV offset share} 1520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M4
 W=2
 L=0.35
 nf=1
@@ -101,15 +101,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l20 lab=OUTN}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l21 lab=OUTN}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l22 lab=VDD}
-T {clamp, conducts past 0.5 V drop} 1840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M5
+T {clamp, standard Vt so it stays off at rest at ff_hot} 1840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M5
 W=2
 L=0.35
 nf=1
@@ -120,11 +120,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 170 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l24 lab=OUTP}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l25 lab=OUTP}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l26 lab=VDD}
-T {clamp, small to keep the node fast} 240 140 0 0 0.2 0.2 {}
+T {clamp, as M4} 240 140 0 0 0.2 0.2 {}
