@@ -169,31 +169,48 @@ def noise_contributors(path, count=32):
     return [(instance, float(np.sqrt(value))) for instance, value in ranked[:count]]
 
 
+def trip_overdrive(time, pre, vthn, output, vdd, after):
+    """The overdrive (VTHN minus PRE) at which the output first rises through VDD/2 after `after`."""
+    found = output_pulses(time, output, vdd, after, time[-1])
+    if not found or found[0] is None:
+        raise MeasurementError(f"the discriminator copy did not fire on its ramp after {after:.3g} s")
+    overdrive = np.asarray(vthn, dtype=float) - np.asarray(pre, dtype=float)
+    return level_at(time, overdrive, found[0].leading)
+
+
+def pulse_jitter(time, signal, level, direction, rms, start, what):
+    """Crossing time after start, slope there and jitter, for one pulse of the transient."""
+    crossing, slope = slope_at_crossing(time, signal, level, direction, after=start)
+    if crossing > start + CHARGE_SPACING:
+        raise MeasurementError(f"{what} did not cross within 100 ns of the pulse at {start:.3g} s")
+    return crossing - start, slope, jitter(rms, slope)
+
+
 def jitter_bench(run):
     noise = run.record("jitter_noise.txt")
     noise_pair = run.record("jitter_noise_pair.txt")
-    gain = run.record("jitter_gain.txt")
     tran = run.record("jitter_tran.txt")
 
     rms = integrate_noise(noise["frequency"], noise["onoise_spectrum"], *NOISE_BAND)
-    if noise_pair["frequency"].shape != gain["frequency"].shape or not np.allclose(
-            noise_pair["frequency"], gain["frequency"], rtol=1e-9):
-        raise MeasurementError("the first pair's noise and its gain were swept on different points")
-    referred = noise_pair["onoise_spectrum"] / gain["gain"]
-    rms_pair = integrate_noise(noise_pair["frequency"], referred, *NOISE_BAND)
+    rms_pair = integrate_noise(noise_pair["frequency"], noise_pair["onoise_spectrum"], *NOISE_BAND)
     report("noise_pre_mv", rms, "mV")
-    report("noise_pre_with_pair_mv", rms_pair, "mV")
+    report("noise_pair_output_mv", rms_pair, "mV")
 
     time = tran["time"]
+    trip = trip_overdrive(time, tran["v(copy_pre)"], tran["v(copy_vthn)"], tran["v(copy_out)"], run.vdd, SETTLED)
+    report("trip_overdrive_mv", trip, "mV")
+
     overdrive = tran["v(xchannel.pre)"] - tran["v(vthn)"]
+    pair = tran["v(xchannel.xdisc.s1p)"] - tran["v(xchannel.xdisc.s1n)"]
     for charge, start in ((30, 20e-9), (100, 120e-9)):
-        crossing, slope = slope_at_crossing(time, overdrive, 0.0, "falling", after=start)
-        if crossing > start + CHARGE_SPACING:
-            raise MeasurementError(f"PRE did not cross the threshold within 100 ns of the {charge} fC pulse")
-        report(f"cross_{charge}fc_ns", crossing - start, "ns")
+        crossing, slope, at_threshold = pulse_jitter(time, overdrive, 0.0, "falling", rms, start, "PRE")
+        report(f"cross_{charge}fc_ns", crossing, "ns")
         report(f"slope_{charge}fc_mv_per_ns", abs(slope) * 1e-6)
-        report(f"jitter_{charge}fc_ps", jitter(rms, slope), "ps")
-        report(f"jitter_with_pair_{charge}fc_ps", jitter(rms_pair, slope), "ps")
+        report(f"jitter_{charge}fc_ps", at_threshold, "ps")
+        _, _, at_trip = pulse_jitter(time, overdrive, -trip, "falling", rms, start, "PRE at the trip point")
+        report(f"jitter_trip_{charge}fc_ps", at_trip, "ps")
+        _, _, at_pair = pulse_jitter(time, pair, 0.0, "rising", rms_pair, start, "the first pair's output")
+        report(f"jitter_pair_{charge}fc_ps", at_pair, "ps")
 
     for rank, (device, value) in enumerate(noise_contributors(run.folder / "jitter_devices.txt"), 1):
         print(f"noise contributor {rank}: {device} {value * 1e3:.3f} mV rms")
