@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
-from alpd_timing.post import Run, main, mismatch, noise_contributors, pileup, sweep
+from alpd_timing.post import Run, jitter_bench, main, mismatch, noise_contributors, pileup, sweep, trip_overdrive
 
 VDD = 1.8
 STEP = 10e-12
@@ -187,3 +187,78 @@ def test_ivout_headroom_takes_the_nearer_edge_of_the_window(tmp_path, capsys, iv
     })
     mismatch(Run(tmp_path, VDD))
     assert figures(capsys)["ivout_headroom_v"] == pytest.approx(headroom)
+
+
+# JITTER
+def noise_record(path, density):
+    frequency = np.logspace(3, 10, 141)
+    write_record(path, {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, density)})
+
+
+def jitter_records(folder, copy_fire=80e-9):
+    """PRE falls as 1.1 - k (t - t0)^2 after each pulse, so its slope grows with depth.
+
+    The first pair's output rises linearly through zero 1 ns after each pulse at 0.2 V/ns, and
+    the copy's ramp falls at 0.05 mV/ns from 0.5 mV of overdrive at 20 ns.
+    """
+    noise_record(folder / "jitter_noise.txt", 1e-3 / np.sqrt(1e10 - 1e3))
+    noise_record(folder / "jitter_noise_pair.txt", 4e-3 / np.sqrt(1e10 - 1e3))
+    (folder / "jitter_devices.txt").write_text("onoise_total.m.xpre.xm1.msky130_fd_pr__nfet_01v8 = 5.0e-04\n")
+    time = np.arange(0, 140e-9, 1e-12)
+    pre = np.full_like(time, 1.1)
+    pair = np.full_like(time, -0.3)
+    for start in (20e-9, 120e-9):
+        after = (time > start) & (time < start + 20e-9)
+        pre[after] = 1.1 - 1e15 * (time[after] - start) ** 2
+        pair[after] = np.clip(0.2e9 * (time[after] - start - 1e-9), -0.3, 0.3)
+    copy_pre = 1.0745 - 0.05e6 * (time - 20e-9)
+    write_record(folder / "jitter_tran.txt", {
+        "time": time,
+        "v(xchannel.pre)": pre,
+        "v(vthn)": np.full_like(time, 1.075),
+        "v(xchannel.xdisc.s1p)": pair / 2 + 1.5,
+        "v(xchannel.xdisc.s1n)": -pair / 2 + 1.5,
+        "v(copy_pre)": copy_pre,
+        "v(copy_vthn)": np.full_like(time, 1.075),
+        "v(copy_out)": square_pulses(time, [(copy_fire, 139e-9)]),
+    })
+
+
+def test_jitter_reads_threshold_trip_point_and_pair(tmp_path, capsys):
+    # PRE reaches 25 mV after 5 ns at 10 mV/ns; the copy fires at 80 ns, 3.5 mV past VTHN,
+    # where PRE is 28.5 mV down at 10.68 mV/ns.
+    jitter_records(tmp_path)
+    jitter_bench(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["noise_pre_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert printed["trip_overdrive_mv"] == pytest.approx(3.5, abs=0.01)
+    assert printed["cross_30fc_ns"] == pytest.approx(5.0, abs=0.01)
+    assert printed["slope_30fc_mv_per_ns"] == pytest.approx(10.0, rel=1e-3)
+    assert printed["jitter_30fc_ps"] == pytest.approx(100.0, rel=1e-3)
+    assert printed["jitter_trip_30fc_ps"] == pytest.approx(100.0 * np.sqrt(25 / 28.5), rel=1e-3)
+    assert printed["jitter_pair_30fc_ps"] == pytest.approx(20.0, rel=1e-3)
+    assert printed["jitter_pair_100fc_ps"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_trip_overdrive_is_read_when_the_copy_fires(tmp_path):
+    time = np.arange(0, 140e-9, 10e-12)
+    pre = 1.0745 - 0.05e6 * (time - 20e-9)
+    vthn = np.full_like(time, 1.075)
+    early = trip_overdrive(time, pre, vthn, square_pulses(time, [(60e-9, 139e-9)]), VDD, 20e-9)
+    late = trip_overdrive(time, pre, vthn, square_pulses(time, [(100e-9, 139e-9)]), VDD, 20e-9)
+    assert early == pytest.approx(2.5e-3, abs=1e-5)
+    assert late == pytest.approx(4.5e-3, abs=1e-5)
+
+
+def test_jitter_fails_when_the_copy_never_fires(tmp_path):
+    jitter_records(tmp_path, copy_fire=200e-9)
+    with pytest.raises(MeasurementError):
+        jitter_bench(Run(tmp_path, VDD))
+
+
+def test_jitter_fails_without_the_pair_noise(tmp_path, monkeypatch):
+    jitter_records(tmp_path)
+    (tmp_path / "jitter_noise_pair.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["jitter"]) == 1
