@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .checks import MeasurementError
+from .checks import MeasurementError, waveform
 from .edges import level_at, pulses, slope_at_crossing, width_steps
 from .noise import integrate_noise, jitter
 from .report import report
@@ -216,7 +216,54 @@ def jitter_bench(run):
         print(f"noise contributor {rank}: {device} {value * 1e3:.3f} mV rms")
 
 
-BENCHES = {"sweep": sweep, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench}
+# NOISY
+NOISY_REST = 200e-9
+NOISY_PULSES = 10
+
+
+def rms_about_mean(time, values, start, stop):
+    """The rms of a record about its own mean between start and stop, weighted by the time steps."""
+    time, values = waveform(time, values)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"fewer than 3 samples between {start:.3g} s and {stop:.3g} s")
+    t, v = time[inside], values[inside]
+    span = t[-1] - t[0]
+    mean = np.trapezoid(v, t) / span
+    return float(np.sqrt(np.trapezoid((v - mean) ** 2, t) / span))
+
+
+def noisy(run):
+    noise = run.record("noisy_noise.txt")
+    tran = run.record("noisy_tran.txt")
+    time, output = tran["time"], tran["v(out)"]
+    overdrive = tran["v(xchannel.pre)"] - tran["v(vthn)"]
+
+    rms = integrate_noise(noise["frequency"], noise["onoise_spectrum"], *NOISE_BAND)
+    report("noise_pre_mv", rms, "mV")
+    report("noisy_pre_rms_mv", rms_about_mean(time, tran["v(xchannel.pre)"], SETTLED, NOISY_REST), "mV")
+    report("idle_pulses", len(output_pulses(time, output, run.vdd, SETTLED, NOISY_REST)))
+
+    leads, slopes = [], []
+    for index in range(NOISY_PULSES):
+        start = NOISY_REST + index * CHARGE_SPACING
+        stop = min(start + CHARGE_SPACING, time[-1])
+        lead, _ = edge_and_width(output_pulses(time, output, run.vdd, start, stop), start)
+        if lead is not None:
+            leads.append(lead)
+        crossing, slope = slope_at_crossing(time, overdrive, 0.0, "falling", after=start)
+        if crossing < stop:
+            slopes.append(abs(slope))
+    report("fired_once", len(leads))
+    if len(leads) > 1:
+        report("lead_spread_ps", float(np.std(leads)), "ps")
+    else:
+        print(f"lead_spread_ps not measured: {len(leads)} of {NOISY_PULSES} pulses fired exactly once")
+    if slopes:
+        report("jitter_estimate_30fc_ps", jitter(rms, float(np.mean(slopes))), "ps")
+
+
+BENCHES = {"sweep": sweep, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench, "noisy": noisy}
 
 
 def main(arguments):

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
-from alpd_timing.post import Run, jitter_bench, main, mismatch, noise_contributors, pileup, sweep, trip_overdrive
+from alpd_timing.post import (Run, jitter_bench, main, mismatch, noise_contributors, noisy, pileup, rms_about_mean,
+                              sweep, trip_overdrive)
 
 VDD = 1.8
 STEP = 10e-12
@@ -262,3 +263,62 @@ def test_jitter_fails_without_the_pair_noise(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["jitter"]) == 1
+
+
+# NOISY
+def noisy_records(folder, edges):
+    """A 1 GHz sine of 2 mV amplitude on PRE at rest, then ten pulses falling at 10 mV/ns."""
+    noise_record(folder / "noisy_noise.txt", 1e-3 / np.sqrt(1e10 - 1e3))
+    time = np.arange(0, 1200e-9, 10e-12)
+    pre = 1.1 + 2e-3 * np.sin(2 * np.pi * 1e9 * time)
+    for index in range(10):
+        start = 200e-9 + index * 100e-9
+        after = (time > start) & (time < start + 10e-9)
+        pre[after] = 1.1 - 10e6 * (time[after] - start)
+    write_record(folder / "noisy_tran.txt", {
+        "time": time,
+        "v(xchannel.pre)": pre,
+        "v(vthn)": np.full_like(time, 1.075),
+        "v(out)": square_pulses(time, edges),
+    })
+
+
+def test_noisy_counts_pulses_and_their_spread(tmp_path, capsys):
+    leads = [3.0e-9 + (20e-12 if index % 2 else -20e-12) for index in range(10)]
+    edges = [(100e-9, 101e-9)] + [(200e-9 + index * 100e-9 + lead, 205e-9 + index * 100e-9)
+                                  for index, lead in enumerate(leads)]
+    noisy_records(tmp_path, edges)
+    noisy(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["idle_pulses"] == 1
+    assert printed["fired_once"] == 10
+    assert printed["lead_spread_ps"] == pytest.approx(20.0, abs=0.5)
+    assert printed["noisy_pre_rms_mv"] == pytest.approx(2 / np.sqrt(2), rel=0.01)
+    assert printed["noise_pre_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert printed["jitter_estimate_30fc_ps"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_noisy_leaves_out_a_double_and_a_missing_pulse(tmp_path, capsys):
+    edges = [(200e-9 + index * 100e-9 + 3e-9, 205e-9 + index * 100e-9) for index in range(10) if index != 4]
+    edges.append((260e-9, 262e-9))
+    noisy_records(tmp_path, sorted(edges))
+    noisy(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["idle_pulses"] == 0
+    assert printed["fired_once"] == 8
+
+
+def test_rms_about_mean_removes_the_offset():
+    time = np.linspace(0, 1e-6, 100001)
+    values = 0.5 + 3e-3 * np.sign(np.sin(2 * np.pi * 10e6 * time))
+    assert rms_about_mean(time, values, 0, 1e-6) == pytest.approx(3e-3, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        rms_about_mean(time, values, 2e-6, 3e-6)
+
+
+def test_noisy_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    noise_record(tmp_path / "noisy_noise.txt", 1e-9)
+    (tmp_path / "noisy_tran.txt").write_text("time v(xchannel.pre) v(vthn) v(out)\n0 1.1 1.075 0\n1e-9 1.1 oops 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["noisy"]) == 1

@@ -1,0 +1,58 @@
+transient with seeded noise at IN, 200 ns at rest and then ten 30 fC pulses
+.include benches/board.spice
+.include spice/discriminator.spice
+.include spice/channel.spice
+
+xboard vdd vthp vthn ibias in hit out board
+xchannel in hit vthp vthn ibias vdd 0 channel
+
+* SENSOR PULSES
+isensor 0 in dc 0 ac 1 pwl(0 0 200n 0 202.1n 14.29u 204.2n 0 300n 0 302.1n 14.29u 304.2n 0
++ 400n 0 402.1n 14.29u 404.2n 0 500n 0 502.1n 14.29u 504.2n 0 600n 0 602.1n 14.29u 604.2n 0
++ 700n 0 702.1n 14.29u 704.2n 0 800n 0 802.1n 14.29u 804.2n 0 900n 0 902.1n 14.29u 904.2n 0
++ 1000n 0 1002.1n 14.29u 1004.2n 0 1100n 0 1102.1n 14.29u 1104.2n 0)
+
+* NOISE AT IN
+* This is an estimate. ngspice's devices are silent in a transient, so the channel's noise is
+* stood in for by one white current at IN, shaped by the channel on its way to PRE. Its density
+* is chosen in the run so that the rms at PRE equals the integrated .noise there, as the
+* .noise-weighted mean of the input-referred density. trrandom repeats with the run's seed; the
+* held steps of 20 ps are flat to well above the channel's bandwidth.
+vnoise noise_unit 0 dc 0 trrandom(2 20p 0 1 0)
+rnoise noise_unit 0 1k
+gnoise 0 in noise_unit 0 0
+
+* KLU breaks .noise, so this deck keeps the default solver.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* NOISE AT PRE
+noise v(xchannel.pre) isensor dec 20 1k 10G
+setplot noise1
+wrdata noisy_noise.txt onoise_spectrum inoise_spectrum
+
+* SIZE THE NOISE SOURCE
+* A held random step of sigma and length 20 ps has a one-sided density of sigma sqrt(2 x 20 ps).
+let n = length(frequency)
+let df = frequency[1,n-1] - frequency[0,n-2]
+let gain_squared = (onoise_spectrum / inoise_spectrum)^2
+let output_power = mean((onoise_spectrum[1,n-1]^2 + onoise_spectrum[0,n-2]^2) / 2 * df) * (n - 1)
+let gain_power = mean((gain_squared[1,n-1] + gain_squared[0,n-2]) / 2 * df) * (n - 1)
+let density = sqrt(output_power / gain_power)
+let sigma = density / sqrt(2 * 20p)
+let noise_density_pa = density * 1e12
+let output_rms_mv = sqrt(output_power) * 1e3
+print noise_density_pa output_rms_mv
+alter @gnoise[gain] = sigma
+
+* PULSES
+save v(xchannel.pre) v(vthn) v(out)
+tran 10p 1200n 0 10p
+* The noise steps meet the pulse corners in steps too short for wrdata's digits, so the record
+* is written on an even 10 ps grid.
+linearize v(xchannel.pre) v(vthn) v(out)
+wrdata noisy_tran.txt v(xchannel.pre) v(vthn) v(out)
+.endc
+.end
