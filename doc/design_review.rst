@@ -81,8 +81,8 @@ it. No limit was eased. A case whose part is not built yet is listed in
        budgeted.
      - medium
      - Noise list completed, IB2 and M3 at low gm/I, no DC sink.
-     - jitter bench prints the largest noise contributors and a second
-       jitter figure with the first pair's noise added
+     - jitter bench prints the largest noise contributors and the jitter
+       at the first pair's output, its own noise over its own slope
    * - 9
      - The quiet window of 200 ns counted from 20 ns ended after the
        30 fC pulse had been applied.
@@ -133,6 +133,14 @@ worked the review's cases again on it.
      - One disc_stage cell has one size, and the first pair's size is set
        by its offset (2.2 mV sigma at W = 28 um, L = 0.25 um)
      - case 8: the first pair adds 0.22 to 0.28 mV of input noise, which
-       the jitter bench adds in its second figure; the discriminator draws
+       the jitter bench reads at that pair's output; the discriminator draws
        0.89 mA against 0.95 mA in the budget, and the power row covers the
        total
+   * - The hysteresis pair sits on the outputs of stage 3, not stage 2, and
+       the clamp diodes are standard-Vt
+     - On stage 2 the pair's loop gain sat near 1, and the hysteresis went
+       from none at ff_hot to 4 mV at ss_cold; a pair strong enough to
+       hold gave 6 to 15 mV there
+     - own row ``hysteresis`` (3 to 8 mV on the block bench at every
+       corner), 4.0 to 5.5 mV at the five corners and seven crossings;
+       own rows ``noisy_quiet`` and ``noisy_fires`` at ff_hot and ss_hot

@@ -98,6 +98,20 @@ Weak hysteresis
    0.68 mV of hysteresis. At L = 0.15 um it gives 2.7 to 5.2 mV over the
    corners.
 
+Hysteresis lost at fast and hot
+   With the cross pair on stage 2 the hysteresis read 1.06 mV at ff_hot on
+   the 0.2 mV/ns sweep and 4.2 mV at ss_cold on a static sweep, and a
+   static sweep at ff_hot showed almost none. The low-Vt clamp diodes
+   conducted at rest there, but standard-Vt clamps alone still left
+   0.05 mV. The main cause was the pair's loop gain (its gm times the
+   load) sitting near 1, where the hysteresis grows steeply, while gm and
+   res_high_po both fall at fast, hot and low passives. A pair strong
+   enough to hold there gave 6 to 15 mV on stage 2, where only stage 1's
+   gain divides it. The pair now sits on stage 3 (12/0.15 um, 14 bias
+   units, 0.14 mA) with standard-Vt clamps, so a loop gain near 3 holds
+   at every corner and two stage gains divide it. It gives 4.0 to 5.5 mV
+   over the five corners and the seven crossings.
+
 Starved d2c pair
    With 2 um PMOS loads the conducting device of the d2c pair sat in triode
    and the rest current was 168 uA. Wider loads slowed it, so the loads are
@@ -126,3 +140,23 @@ Save list before a noise run
    A save list set before a transient left the later .ac and .noise runs of
    the same deck with no data. The decks run .noise first and set the save
    list only before the transient.
+
+Hysteresis read on a fast sweep
+   Near a trip point the latch flips slowly, so the 0.2 mV/ns sweep read
+   both trip points late and the hysteresis high, by 0.8 to 1.3 mV against
+   a sweep four times slower (8.5 against 7.6 mV at ss_hot_low with the
+   stage 3 pair at 0.15 mA). The block bench now sweeps at 0.05 mV/ns,
+   which still reads about 0.5 mV above a static sweep.
+
+Static sweep without its branch
+   A DC sweep of PRE down and then up, each point starting from the last,
+   gave the static hysteresis in a plain ngspice run. Under the kit's
+   HSPICE compatibility mode, which the sign-off sets, every point of the
+   sweep restarted with gmin stepping and the sweep showed no hysteresis
+   at all. The bench reads the hysteresis from the slow transient sweep
+   instead.
+
+Repeated time points in the noisy record
+   The 20 ps noise steps meet the corners of the pulses in steps shorter
+   than wrdata's ten digits, and the record held the same time twice. The
+   noisy bench writes its record on an even 10 ps grid with linearize.

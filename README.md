@@ -7,13 +7,13 @@ A single-channel leading-edge timing front end for one pixel of a silicon avalan
              |                    |
  IN ---[ preamp_core ]--- PRE ---[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT ---> buf_2 (TDC input, in the benches)
    FVF M1/M2, Rc-Cc at Y,         4 x disc_stage
-   1:6 mirror M3, cascode M4      + disc_hyst on stage 2
+   1:6 mirror M3, cascode M4      + disc_hyst on stage 3
    into R1 || C2, C1/R2, Rs/C3
              ^                    ^                                   ^
              +----------- bias (IBIAS 20 uA in) ----------------------+
 ```
 
-The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 ohm, compensated for the sensor's 10 pF by Rc and Cc at its inner node. An NMOS mirror of gain 6 copies M2's current through the cascode M4 into R1, and the pulse is AC-coupled to a baseline at VTHP and shaped by two poles near 1 ns. The discriminator is four resistively loaded NMOS pairs with clamp diodes and a cross-coupled hysteresis pair, and it fires while PRE is below VTHN, so the threshold is VTHP minus VTHN (25 mV unless stated).
+The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 ohm, compensated for the sensor's 10 pF by Rc and Cc at its inner node. An NMOS mirror of gain 6 copies M2's current through the cascode M4 into R1, and the pulse is AC-coupled to a baseline at VTHP and shaped by two poles near 1 ns. The discriminator is four resistively loaded NMOS pairs with standard-Vt clamp diodes and a cross-coupled hysteresis pair on the outputs of stage 3 (4.0 to 5.5 mV input-referred at every corner and crossing), and it fires while PRE is below VTHN, so the threshold is VTHP minus VTHN (25 mV unless stated).
 
 ## Results
 
@@ -39,7 +39,7 @@ Figures from one `signoff run signoff/channel.toml` on the schematics (no layout
 | model against transistors, leading edge | at most 150 ps | | | | not built |
 | walk residual, stretch | at most 100 ps | | | | not built |
 
-The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. With the first discriminator pair's noise added the 100 fC figure at ss_hot is 29.8 ps.
+The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. The jitter bench also prints the jitter read where the discriminator trips (the threshold plus half the hysteresis, found by a copy of the discriminator on a slow ramp in the same run) and at the first pair's differential output (its own rms noise over its own slope at its zero crossing). At ss_hot with the 2.1 ns edge these are 49.7 and 51.8 ps at 30 fC, and 23.1 and 25.5 ps at 100 fC. The noisy bench runs the channel with a seeded white current at IN sized so that PRE carries the rms of .noise; it is an estimate of the same kind.
 
 At typical the channel gives these leading edges (from the start of the charge) and widths, read at the buffer output at VDD/2, with the sensor at the 2.1 ns edge:
 
