@@ -210,8 +210,10 @@ review. No limit was eased.
        0.337 V and the widths at 342, 400 and 450 fC were flat, so the
        walk fit's upper range could pass for the wrong reason.
      - medium
-     - The mirror and IVOUT stay in saturation to 450 fC at ss_hot, or
-       clip cleanly with the width still rising.
+     - IB2 raised to 5.6 IB1, so M4 carries 0.2 mA and IVOUT rests near
+       1.2 V at ss_hot. M4 still leaves saturation at the 400 and 450 fC
+       peaks there, but the clip is clean and the width rises by 40 ps or
+       more per step at every corner and crossing.
      - range bench (342, 400, 450 fC) at every corner, own row
        ``width_rising_450fc``
    * - 14
