@@ -17,67 +17,77 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-Figures from `signoff sim signoff/channel.toml BENCH` runs of each bench on the schematics (no layout is drawn yet), with the kit's models at the five corners of the configuration (tt; ss at 1.62 V, high passives, 85 C or 0 C; ff at 1.98 V, low passives, 0 C; ff at 1.62 V, low passives, 85 C).
+All figures below come from one `signoff run signoff/channel.toml --only spec` of commit 6193cfa, made before the final CI run, with the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
-| input resistance at 10 MHz | at most 80 ohm | 25.3 ohm | 30.5 ohm | ff_hot | schematic |
-| FVF loop phase margin, sensor attached | at least 50 deg | 63.4 deg | 62.5 deg | ss_cold | schematic |
-| jitter estimate at 100 fC | at most 30 ps rms | 22.3 ps | 24.3 ps | ff_hot, 2.1 ns edge | schematic |
-| jitter estimate at 100 fC, stretch | at most 20 ps rms | 22.3 ps | 24.3 ps (missed) | ff_hot, 2.1 ns edge | schematic |
-| jitter estimate at 30 fC | at most 80 ps rms | 42.9 ps | 50.0 ps | ff_hot, 2.1 ns edge | schematic |
-| rms noise at PRE, 1 kHz to 10 GHz | | 1.03 mV | 1.08 mV | ff_hot | schematic |
-| charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner, sensor and injection | schematic |
-| smallest width step from one charge to the next | at least 1 ps | 494 ps | 365 ps | ff_cold, injection | schematic |
-| mismatch, one pulse on 30 fC | every sample | | 20 of 20 | ss_cold and ss_hot | schematic |
-| mismatch, pulses in 200 ns at rest | none | | 0 | ss_cold and ss_hot | schematic |
-| 30 fC 100 ns after 342 fC fires once | yes | yes | yes | every corner | schematic |
-| its leading-edge shift | at most 500 ps | 37 ps | 100 ps | ss_hot | schematic |
-| power at rest | at most 10 mW | 8.36 mW | | tt only | schematic |
-| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 49.6 mV | 43.4 mV | ff_hot | schematic |
-| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 60 ps | 42 ps | ff_cold | schematic |
-| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.07 V | ff_cold | schematic |
+| input resistance at 10 MHz | at most 80 ohm | 23.1 ohm | 28.6 ohm | ff_hot | extracted core |
+| FVF loop phase margin, sensor attached | at least 50 deg | 68.0 deg | 67.2 deg | ss_cold | extracted core |
+| jitter estimate at 100 fC | at most 30 ps rms | 23.1 ps | 25.2 ps | ss_hot, 2.1 ns edge | extracted core |
+| jitter estimate at 100 fC, stretch | at most 20 ps rms | 23.1 ps | 25.2 ps (missed) | ss_hot, 2.1 ns edge | extracted core |
+| jitter estimate at 30 fC | at most 80 ps rms | 43.9 ps | 50.4 ps | ff_hot, 2.1 ns edge | extracted core |
+| rms noise at PRE, 1 kHz to 10 GHz | | 1.06 mV | 1.09 mV | ss_hot | extracted core |
+| charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner, sensor and injection | extracted core |
+| smallest width step from one charge to the next | at least 1 ps | 466 ps | 466 ps | tt, injection | extracted core |
+| mismatch, one pulse on 30 fC | every sample | | 20 of 20 | ss_cold and ss_hot | extracted core |
+| mismatch, pulses in 200 ns at rest | none | | 0 | ss_cold and ss_hot | extracted core |
+| 30 fC 100 ns after 342 fC fires once | yes | yes | yes | every corner | extracted core |
+| its leading-edge shift | at most 500 ps | 42 ps | 105 ps | ss_hot | extracted core |
+| power at rest | at most 10 mW | 8.50 mW | | tt only | extracted core |
+| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 50.9 mV | 43.8 mV | ff_hot | extracted core |
+| hysteresis, input-referred (own row) | 3 to 8 mV | 4.61 mV | 4.00 mV | ss_cold | schematic (discriminator) |
+| pulses at rest with seeded noise (own row) | none | | 0 | ff_hot and ss_hot | extracted core |
+| 30 fC pulses firing once in seeded noise (own row) | 10 of 10 | | 10 | ff_hot and ss_hot | extracted core |
+| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.08 V | ff_cold, sample 9 | extracted core |
+| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 63 ps | 41 ps | ff_cold | extracted core |
+| input resistance of the core with its bias (preamp_core) | at most 80 ohm | 23.2 ohm | 28.5 ohm | ff_hot | extracted core |
 | model against transistors, leading edge | at most 150 ps | | | | not built |
 | walk residual, stretch | at most 100 ps | | | | not built |
 
-The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. The jitter bench also prints the jitter read where the discriminator trips (the threshold plus half the hysteresis, found by a copy of the discriminator on a slow ramp in the same run) and at the first pair's differential output (its own rms noise over its own slope at its zero crossing). At ss_hot with the 2.1 ns edge these are 49.7 and 51.8 ps at 30 fC, and 23.1 and 25.5 ps at 100 fC. The noisy bench runs the channel with a seeded white current at IN sized so that PRE carries the rms of .noise; it is an estimate of the same kind.
+The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. The jitter bench also prints the jitter read where the discriminator trips (the threshold plus half the hysteresis, found by a copy of the discriminator on a slow ramp in the same run) and at the first pair's differential output (its own rms noise over its own slope at its zero crossing):
+
+| corner, 2.1 ns edge | 30 fC at threshold | at trip point | at first pair | 100 fC at threshold | at trip point | at first pair |
+|---|---|---|---|---|---|---|
+| tt | 43.9 ps | 43.5 ps | 45.4 ps | 23.1 ps | 21.8 ps | 23.7 ps |
+| ss_hot | 49.1 ps | 48.8 ps | 51.4 ps | 25.2 ps | 23.9 ps | 26.4 ps |
+| ff_hot | 50.4 ps | 51.0 ps | 52.8 ps | 24.7 ps | 23.3 ps | 25.8 ps |
+
+The noisy bench is an estimate too. One seeded white current at IN, shaped by the channel, stands in for the noise of every device, and its density is sized in the run from .noise so that PRE carries the integrated .noise figure. Its transient rms at PRE (0.92 mV at ff_hot, 0.90 mV at ss_hot, against 1.08 and 1.09 mV from .noise) is read over 180 ns at rest and so misses the part of the noise below a few MHz. The spread of the ten leading edges is 63 ps at ff_hot and 53 ps at ss_hot, from ten pulses only.
 
 At typical the channel gives these leading edges (from the start of the charge) and widths, read at the buffer output at VDD/2, with the sensor at the 2.1 ns edge:
 
 | charge | PRE peak | leading edge | width |
 |---|---|---|---|
-| 30 fC | 49.6 mV | 4.16 ns | 3.32 ns |
-| 75 fC | 124 mV | 3.26 ns | 5.02 ns |
-| 150 fC | 250 mV | 2.82 ns | 5.83 ns |
-| 342 fC | 564 mV | 2.42 ns | 6.41 ns |
+| 30 fC | 50.9 mV | 4.12 ns | 3.37 ns |
+| 75 fC | 127 mV | 3.26 ns | 5.01 ns |
+| 150 fC | 256 mV | 2.83 ns | 5.77 ns |
+| 342 fC | 574 mV | 2.44 ns | 6.33 ns |
+| 400 fC | | | 6.41 ns |
+| 450 fC | | | 6.48 ns |
+
+The 400 and 450 fC widths come from the range bench. Above 342 fC M4 leaves saturation at the hot corners (IVOUT falls to 0.37 V at ss_hot), and the width still rises by 41 ps or more per step at every corner and crossing.
+
+The test injection must only step up during a run: a step that falls back within a few nanoseconds injects the opposite charge and fires the channel a second time.
+
+The crossings of the specification's ranges that the five corners leave out are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`. Every figure there is met.
+
+Every figure that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
 ## Layout of the preamp core
 
-The preamp core is drawn by `layout/preamp_core.tcl` (`make layout`, a few seconds) from the kit's own Magic generators, and `make layout-png` plots it into `doc/preamp_core_layout.png`. The core measures 17,635 um2 (about 141 x 125 um).
+![preamp core layout](doc/preamp_core_layout.png)
+
+The plot is generated by `layout/plot.py` (`make layout-png`) from the GDS that `make layout` builds. The preamp core is drawn by `layout/preamp_core.tcl` (a few seconds in Magic) from the kit's own generators. It measures 141.3 x 125.5 um, 17,722 um2.
 
 - The mirror row is dummy, M3A to M3C, M2, M3D to M3F, dummy, on one pitch, each unit above its own 200 ohm source resistor. M1 sits right above M2, so IN runs straight up from M2's drain into M1's source strap.
-- IB1's 5 fingers of 22 um are spread among IB2's 27 in one PMOS row (slots 3, 9, 16, 22 and 28 of 32) with a dummy at each end, and the cascodes (5 and 27 units of two 20 um fingers) follow the same order in the row below, so the 5.4 ratio shares one gradient.
+- IB1's 5 fingers of 22 um are spread among IB2's 28 in one PMOS row with a dummy at each end, and the cascodes (fingers of 20 um) follow the same order in the row below, so the 5.6 ratio that sets M4's current shares one gradient.
 - Cb1 lies over the mirror row, Cbp and C1 over the current sources, Cc above the transistors, C2 and C3 in the right column with R1, R2 and Rs. Wiring below the capacitors is met1 and met2.
 - Cc and Cb1 are four kit-sized units each (25 and 22.5 um squares), since the kit's MIM stops at 30 um.
 - Every size is a variable at the top of the script and every position follows from them.
 
-`signoff/preamp_core.toml` holds the drawn core to DRC (KLayout deck and Magic's full rules), LVS and its extraction, with bias and disc_stage taken from their schematics in its bench. `signoff/channel.toml` takes the core from its layout with capacitance extraction, so every channel bench simulates the extracted core. Figures from `signoff sim` on the extracted core, beside the schematic without wire loads:
+`signoff/preamp_core.toml` holds the drawn core to DRC (KLayout deck and Magic's full rules), LVS, its extraction and its area, with bias and disc_stage taken from their schematics in its bench. signoff fails its one row, the input resistance of the core, because those two cells have no layout, although the deck it runs holds the extracted core. That row stands in `signoff/pending` as a tool row, and the channel's row input_resistance on the same extracted core stands in for it. `signoff/channel.toml` takes the core from its layout with capacitance extraction, so every channel bench simulates the extracted core.
 
-| figure | corner | extracted core | schematic |
-|---|---|---|---|
-| input resistance at 10 MHz (zin) | ss_hot | 25.4 ohm | 26.9 ohm |
-| FVF loop phase margin (loop) | ss_cold | 65.0 deg | 61.5 deg |
-| loop crossover (loop) | ss_cold | 183 MHz | 198 MHz |
-| PRE peak at 30 fC, sensor (sweep) | tt | 43.5 mV | 47.8 mV |
-| PRE peak at 30 fC, sensor (sweep) | ff_cold | 40.5 mV | |
-| PRE peak at 30 fC, sensor (sweep) | ff_hot | 33.7 mV | 37.0 mV |
-| input resistance of the core alone (zin_core) | tt, ss_hot, ss_cold, ff_cold, ff_hot | 23.2, 25.4, 20.7, 24.5, 30.4 ohm | |
-
-The extraction puts about 130 fF from IVOUT to the supplies and MD (M4's own straps, C1's bottom plate over the current sources, the route to R1), which takes about 9% off the PRE peak at every corner.
-
-The test injection must only step up during a run: a step that falls back within a few nanoseconds injects the opposite charge and fires the channel a second time.
-
-Every figure that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
+The extraction puts about 0.13 pF on IVOUT (M4's own straps, C1's bottom plate over the current sources, the route to R1). C2 was made smaller by as much, which keeps the PRE peak where the schematic had it.
 
 ## Use
 
@@ -88,7 +98,7 @@ make typical    # netlists the cells, draws the core, runs the channel at typica
 make test       # the measurement library's tests
 ```
 
-`make signoff` runs the whole sign-off, which takes about three minutes on 8 cores. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
+`make signoff` runs the channel's sign-off, which takes about 15 minutes on 8 cores, and `signoff run signoff/preamp_core.toml` the drawn core's, about 20 seconds. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
 
 ## Tools
 
