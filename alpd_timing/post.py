@@ -80,11 +80,34 @@ def ivout_report(run, ivout):
     report("ivout_headroom_v", min(ivout - IVOUT_FLOOR, run.vdd - IVOUT_CEILING_BELOW_VDD - ivout), "V")
 
 
-def mean_between(time, values, start, stop):
+def between(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     if not inside.any():
         raise MeasurementError(f"no samples between {start:.3g} s and {stop:.3g} s")
-    return float(np.mean(values[inside]))
+    return values[inside]
+
+
+def mean_between(time, values, start, stop):
+    return float(np.mean(between(time, values, start, stop)))
+
+
+def lowest_between(time, values, start, stop):
+    return float(np.min(between(time, values, start, stop)))
+
+
+def charge_windows(charges, end):
+    """Each charge with its start and the window in which its pulses are counted."""
+    for index, (charge, start) in enumerate(charges):
+        window_start = SETTLED if index == 0 else start
+        window_stop = start + CHARGE_SPACING if index < len(charges) - 1 else end
+        yield charge, start, window_start, window_stop
+
+
+def report_width_step(widths, count):
+    if len(widths) == count:
+        report("width_step_ps", float(np.min(width_steps(list(widths), list(widths.values())))), "ps")
+    else:
+        print(f"width_step_ps not measured: {len(widths)} of {count} charges gave one ended pulse")
 
 
 # SWEEP
@@ -96,9 +119,7 @@ def sweep(run):
     ivout_report(run, mean_between(time, data["v(xchannel.xpre.ivout)"], 15e-9, SETTLED))
     fired = 0
     widths = {}
-    for index, (charge, start) in enumerate(SWEEP_CHARGES):
-        window_start = SETTLED if index == 0 else start
-        window_stop = start + CHARGE_SPACING if index < len(SWEEP_CHARGES) - 1 else time[-1]
+    for charge, start, window_start, window_stop in charge_windows(SWEEP_CHARGES, time[-1]):
         found = output_pulses(time, output, run.vdd, window_start, window_stop)
         report(f"pulses_{charge}fc", len(found))
         lead, width = edge_and_width(found, start)
@@ -113,29 +134,17 @@ def sweep(run):
             widths[charge] = width
     report("fired_once", fired)
 
-    if len(widths) == len(SWEEP_CHARGES):
-        report("width_step_ps", float(np.min(width_steps(list(widths), list(widths.values())))), "ps")
-    else:
-        print(f"width_step_ps not measured: {len(widths)} of {len(SWEEP_CHARGES)} charges gave one ended pulse")
+    report_width_step(widths, len(SWEEP_CHARGES))
 
 
 # RANGE
-def lowest_between(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if not inside.any():
-        raise MeasurementError(f"no samples between {start:.3g} s and {stop:.3g} s")
-    return float(np.min(values[inside]))
-
-
 def range_bench(run):
     data = run.record("range.txt")
     time, output = data["time"], data["v(out)"]
     ivout, drain = data["v(xchannel.xpre.ivout)"], data["v(xchannel.xpre.md)"]
 
     widths = {}
-    for index, (charge, start) in enumerate(RANGE_CHARGES):
-        window_start = SETTLED if index == 0 else start
-        window_stop = start + CHARGE_SPACING if index < len(RANGE_CHARGES) - 1 else time[-1]
+    for charge, start, window_start, window_stop in charge_windows(RANGE_CHARGES, time[-1]):
         found = output_pulses(time, output, run.vdd, window_start, window_stop)
         report(f"pulses_{charge}fc", len(found))
         report(f"ivout_low_{charge}fc_v", lowest_between(time, ivout, start, window_stop), "V")
@@ -147,10 +156,7 @@ def range_bench(run):
     report("ivout_low_v", lowest_between(time, ivout, RANGE_CHARGES[0][1], time[-1]), "V")
     report("md_low_v", lowest_between(time, drain, RANGE_CHARGES[0][1], time[-1]), "V")
 
-    if len(widths) == len(RANGE_CHARGES):
-        report("width_step_ps", float(np.min(width_steps(list(widths), list(widths.values())))), "ps")
-    else:
-        print(f"width_step_ps not measured: {len(widths)} of {len(RANGE_CHARGES)} charges gave one ended pulse")
+    report_width_step(widths, len(RANGE_CHARGES))
 
 
 # MISMATCH
