@@ -17,7 +17,7 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-All figures below come from one `signoff run signoff/channel.toml --only spec` of commit 6193cfa, made before the final CI run, with the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
+All figures below come from one run of `.ci/run` on a clean clone of commit 01e8e20, with an empty HOME, which took 12 min 32 s on 8 cores. An earlier `signoff run signoff/channel.toml --only spec` of commit 6193cfa, whose circuits are the same, printed the same figures. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ make typical    # netlists the cells, draws the core, runs the channel at typica
 make test       # the measurement library's tests
 ```
 
-`make signoff` runs the channel's sign-off, which takes about 15 minutes on 8 cores, and `signoff run signoff/preamp_core.toml` the drawn core's, about 20 seconds. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
+`make signoff` runs the channel's sign-off, which takes about 12 minutes on 8 cores, and `signoff run signoff/preamp_core.toml` the drawn core's, about 20 seconds. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
 
 ## Tools
 
