@@ -52,9 +52,9 @@ CROSSING_BENCHES := zin loop sweep range disc_block
 
 crossings: cells layout
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "== $$bench $$corner"; \
 		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
-			|| echo "$$bench $$corner: run failed, see build/crossings/$$bench.$$corner.log"; \
+			|| { status=1; echo "$$bench $$corner: run failed, see build/crossings/$$bench.$$corner.log"; }; \
 		grep -E "^$$bench $$corner:|^row " build/crossings/$$bench.$$corner.log; \
-	done; done
+	done; done; exit $$status
