@@ -197,6 +197,14 @@ Repeated time points in the noisy record
    than wrdata's ten digits, and the record held the same time twice. The
    noisy bench writes its record on an even 10 ps grid with linearize.
 
+Stale netlists after a merge
+   A ``signoff run`` started straight after the discriminator's schematics
+   changed read the old netlists in ``build/cells``, and the hysteresis row
+   failed at every corner (0.29 to 1.29 mV, the old stage 2 pair). signoff
+   takes the netlists as they are and does not rebuild them. We run
+   ``make cells layout`` before any sign-off (``make signoff``, ``make
+   crossings`` and ``.ci/run`` do), and the rerun gave 4.0 to 5.0 mV.
+
 Layout of the preamp core
 -------------------------
 
