@@ -4,7 +4,7 @@ CELLS := preamp_core bias disc_stage disc_hyst d2c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells layout layout-png test signoff typical study crossings clean
+.PHONY: all cells layout layout-png test signoff typical study crossings curves curves-png clean FORCE
 
 all: cells
 
@@ -58,3 +58,26 @@ crossings: cells layout
 			|| { status=1; echo "$$bench $$corner: run failed, see build/crossings/$$bench.$$corner.log"; }; \
 		grep -E "^$$bench $$corner:|^row " build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# CURVES
+# The two edges run side by side, one core each; a failed run or a missing figure fails the target.
+CURVE_EDGES := 0.8n 2.1n
+CURVE_TABLES := $(CURVE_EDGES:%=build/curves/curves_tt_%.csv)
+
+curves: cells layout
+	$(MAKE) -j2 $(CURVE_TABLES)
+
+build/curves/curves_tt_%.csv: FORCE
+	@mkdir -p build/curves
+	@echo "== curves tt edge=$*"
+	@git describe --always --dirty --abbrev=7 > build/curves/curves_tt_$*.commit
+	@start=$$(date +%s); \
+	signoff sim benches/curves.toml curves --corner tt --at edge=$* -j 1 --out build/curves/tt_$* \
+		> build/curves/curves_tt_$*.log 2>&1 || { echo "curves edge=$*: run failed, see build/curves/curves_tt_$*.log"; exit 1; }; \
+	echo "curves edge=$*: run took $$(( $$(date +%s) - start )) s"
+	$(PYTHON) -m alpd_timing.curve_table build/curves/curves_tt_$*.log $@
+
+curves-png:
+	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv
+
+FORCE:

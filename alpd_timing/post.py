@@ -16,6 +16,8 @@ NOISE_BAND = (1e3, 1e10)
 SWEEP_CHARGES = ((30, 30e-9), (75, 130e-9), (150, 230e-9), (342, 330e-9))
 RANGE_CHARGES = ((342, 30e-9), (400, 130e-9), (450, 230e-9))
 CHARGE_SPACING = 100e-9
+CURVE_CHARGES = tuple((charge, 30e-9 + index * CHARGE_SPACING)
+                      for index, charge in enumerate((25, 30, 40, 50, 75, 100, 150, 200, 250, 342, 400, 450)))
 
 # IVOUT must sit above IN plus M4's saturation voltage and below VDD less R1's least drop.
 IVOUT_FLOOR = 0.55
@@ -315,7 +317,46 @@ def noisy(run):
         report("jitter_estimate_30fc_ps", jitter(rms, float(np.mean(slopes))), "ps")
 
 
-BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench, "noisy": noisy}
+# CURVES
+def curves(run):
+    noise = run.record("curves_noise.txt")
+    tran = run.record("curves_tran.txt")
+    time, output, pre = tran["time"], tran["v(out)"], tran["v(xchannel.pre)"]
+    overdrive = pre - tran["v(vthn)"]
+
+    rms = integrate_noise(noise["frequency"], noise["onoise_spectrum"], *NOISE_BAND)
+    report("noise_pre_mv", rms, "mV")
+
+    missing = []
+    for charge, start, window_start, window_stop in charge_windows(CURVE_CHARGES, time[-1]):
+        found = output_pulses(time, output, run.vdd, window_start, window_stop)
+        report(f"pulses_{charge}fc", len(found))
+        lead, width = edge_and_width(found, start)
+        if lead is not None:
+            report(f"lead_{charge}fc_ns", lead, "ns")
+        else:
+            missing.append(f"lead_{charge}fc_ns")
+        if width is not None:
+            report(f"width_{charge}fc_ns", width, "ns")
+        else:
+            missing.append(f"width_{charge}fc_ns")
+        report(f"pre_peak_{charge}fc_mv", pre_peak(time, pre, start), "mV")
+        try:
+            _, slope, at_threshold = pulse_jitter(time, overdrive, 0.0, "falling", rms, start, "PRE")
+        except MeasurementError as error:
+            print(f"jitter_{charge}fc_ps not measured: {error}")
+            missing += [f"slope_{charge}fc_mv_per_ns", f"jitter_{charge}fc_ps"]
+            continue
+        report(f"slope_{charge}fc_mv_per_ns", abs(slope) * 1e-6)
+        report(f"jitter_{charge}fc_ps", at_threshold, "ps")
+
+    # Every figure that could be read is printed before a missing one fails the run.
+    if missing:
+        raise MeasurementError(f"{len(missing)} figures not measured: {', '.join(missing)}")
+
+
+BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench,
+           "noisy": noisy, "curves": curves}
 
 
 def main(arguments):
