@@ -61,6 +61,7 @@ crossings: cells layout
 
 # CURVES
 # The two edges run side by side, one core each; a failed run or a missing figure fails the target.
+# signoff's own log shortens the list of figures, so the table is read from the post-processing's log.
 CURVE_EDGES := 0.8n 2.1n
 CURVE_TABLES := $(CURVE_EDGES:%=build/curves/curves_tt_%.csv)
 
@@ -75,7 +76,7 @@ build/curves/curves_tt_%.csv: FORCE
 	signoff sim benches/curves.toml curves --corner tt --at edge=$* -j 1 --out build/curves/tt_$* \
 		> build/curves/curves_tt_$*.log 2>&1 || { echo "curves edge=$*: run failed, see build/curves/curves_tt_$*.log"; exit 1; }; \
 	echo "curves edge=$*: run took $$(( $$(date +%s) - start )) s"
-	$(PYTHON) -m alpd_timing.curve_table build/curves/curves_tt_$*.log $@
+	$(PYTHON) -m alpd_timing.curve_table build/curves/tt_$*/spec/curves/tt_edge_$*/post.log $@
 
 curves-png:
 	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv

@@ -7,16 +7,23 @@ from .post import CURVE_CHARGES
 
 COLUMNS = (("lead_ns", "lead_{}fc_ns"), ("width_ns", "width_{}fc_ns"), ("pre_peak_mv", "pre_peak_{}fc_mv"),
            ("jitter_ps", "jitter_{}fc_ps"))
-FIGURE = re.compile(r"\b([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+class TableError(Exception):
+    pass
 
 
 def figures(log):
-    """Every `name = value` the run printed; a name printed twice keeps its last value."""
+    """Every `name = value` the post-processing printed; a name printed twice keeps its last value."""
     found = {}
     for line in Path(log).read_text().splitlines():
-        match = FIGURE.search(line)
+        match = FIGURE.match(line.strip())
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TableError(f"{log}: {match.group(1)} is {match.group(2)!r}, not a number") from None
     return found
 
 
@@ -38,13 +45,17 @@ def table(log):
 
 def main(arguments):
     if len(arguments) != 2:
-        print("usage: python3 -m alpd_timing.curve_table RUN_LOG CSV", file=sys.stderr)
+        print("usage: python3 -m alpd_timing.curve_table POST_LOG CSV", file=sys.stderr)
         return 2
     log, out = arguments
     if not Path(log).is_file():
-        print(f"{log}: no such run log", file=sys.stderr)
+        print(f"{log}: no such log", file=sys.stderr)
         return 1
-    rows, missing = table(log)
+    try:
+        rows, missing = table(log)
+    except TableError as error:
+        print(error, file=sys.stderr)
+        return 1
     if missing:
         print(f"{log}: {len(missing)} figures missing: {', '.join(missing)}", file=sys.stderr)
         return 1

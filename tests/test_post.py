@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
-from alpd_timing.post import (Run, jitter_bench, main, mismatch, noise_contributors, noisy, pileup, range_bench,
-                               rms_about_mean, sweep, trip_overdrive)
+from alpd_timing.post import (CURVE_CHARGES, Run, curves, jitter_bench, main, mismatch, noise_contributors, noisy,
+                               pileup, range_bench, rms_about_mean, sweep, trip_overdrive)
 
 VDD = 1.8
 STEP = 10e-12
@@ -38,13 +38,17 @@ def sweep_record(folder, edges, stop=430e-9):
     })
 
 
-def figures(capsys):
+def figures_of(output):
     printed = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in output.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             printed[name] = float(value)
     return printed
+
+
+def figures(capsys):
+    return figures_of(capsys.readouterr().out)
 
 
 # SWEEP
@@ -380,3 +384,77 @@ def test_noisy_fails_on_a_garbled_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["noisy"]) == 1
+
+
+# CURVES
+CURVE_STEP = 20e-12
+
+
+def curve_records(folder, fires=lambda charge: True, depth=lambda charge: 2e-3 * charge):
+    """PRE falls linearly for 5 ns to a depth of 2 mV per fC and returns over 10 ns.
+
+    The buffer rises 2 ns plus 10 ps per fC after each start and stays high 3 ns plus
+    10 ps per fC, for each charge that fires.
+    """
+    noise_record(folder / "curves_noise.txt", 1e-3 / np.sqrt(1e10 - 1e3))
+    time = np.arange(0, 1230e-9, CURVE_STEP)
+    pre = np.full_like(time, 1.1)
+    edges = []
+    for charge, start in CURVE_CHARGES:
+        since = time - start
+        falling = (since > 0) & (since <= 5e-9)
+        rising = (since > 5e-9) & (since < 15e-9)
+        pre[falling] = 1.1 - depth(charge) * since[falling] / 5e-9
+        pre[rising] = 1.1 - depth(charge) * (15e-9 - since[rising]) / 10e-9
+        if fires(charge):
+            lead = 2e-9 + 10e-12 * charge
+            edges.append((start + lead, start + lead + 3e-9 + 10e-12 * charge))
+    write_record(folder / "curves_tran.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges),
+        "v(xchannel.pre)": pre,
+        "v(vthn)": np.full_like(time, 1.075),
+    })
+
+
+def test_curves_read_every_charge(tmp_path, capsys):
+    # At 100 fC PRE falls at 40 mV/ns, so 1 mV rms gives 25 ps.
+    curve_records(tmp_path)
+    curves(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    printed = figures_of(output)
+    assert output.count("noise_pre_mv =") == 1
+    assert printed["noise_pre_mv"] == pytest.approx(1.0, rel=1e-3)
+    for charge, _ in CURVE_CHARGES:
+        assert printed[f"pulses_{charge}fc"] == 1
+        assert printed[f"lead_{charge}fc_ns"] == pytest.approx(2 + 0.01 * charge, abs=0.02)
+        assert printed[f"width_{charge}fc_ns"] == pytest.approx(3 + 0.01 * charge, abs=0.02)
+        assert printed[f"pre_peak_{charge}fc_mv"] == pytest.approx(2 * charge, rel=0.01)
+        assert printed[f"slope_{charge}fc_mv_per_ns"] == pytest.approx(2 * charge / 5, rel=1e-3)
+        assert printed[f"jitter_{charge}fc_ps"] == pytest.approx(2500 / charge, rel=1e-3)
+
+
+def test_curves_fail_on_a_charge_that_does_not_fire(tmp_path, capsys):
+    curve_records(tmp_path, fires=lambda charge: charge != 40)
+    with pytest.raises(MeasurementError, match="lead_40fc_ns, width_40fc_ns"):
+        curves(Run(tmp_path, VDD))
+    printed = figures_of(capsys.readouterr().out)
+    assert printed["pulses_40fc"] == 0
+    assert printed["lead_450fc_ns"] == pytest.approx(6.5, abs=0.02)
+
+
+def test_curves_fail_where_pre_stays_above_the_threshold(tmp_path, capsys):
+    curve_records(tmp_path, depth=lambda charge: 20e-3 if charge == 25 else 2e-3 * charge)
+    with pytest.raises(MeasurementError, match="jitter_25fc_ps"):
+        curves(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "jitter_25fc_ps not measured" in output
+    assert figures_of(output)["jitter_30fc_ps"] == pytest.approx(2500 / 30, rel=1e-3)
+
+
+def test_curves_without_the_noise_record_fail(tmp_path, monkeypatch):
+    curve_records(tmp_path)
+    (tmp_path / "curves_noise.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["curves"]) == 1
