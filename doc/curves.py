@@ -8,11 +8,13 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 SIZE = (6.4, 4.0)
 DPI = 100
 SOURCE = "transistors, extracted preamp core (C only), other cells from schematics"
 JITTER_LIMIT = (100, 30)
+CHARGE_TICKS = (25, 50, 100, 200, 450)
 TABLE_NAME = re.compile(r"curves_(?P<corner>[a-z_]+)_(?P<edge>[0-9.]+n)\.csv$")
 
 
@@ -59,6 +61,9 @@ def figure(title, ylabel, note):
     fig, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     axes.set_title(title, fontsize=11)
     axes.set_xscale("log")
+    axes.set_xticks(CHARGE_TICKS)
+    axes.xaxis.set_major_formatter(ScalarFormatter())
+    axes.xaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("charge (fC)")
     axes.set_ylabel(ylabel)
     axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
@@ -67,10 +72,10 @@ def figure(title, ylabel, note):
     return fig, axes
 
 
-def run_note(runs):
+def run_note(runs, extra=""):
     corners = sorted({run["corner"] for run in runs})
     commits = sorted({run["commit"] for run in runs})
-    return (f"make curves, {', '.join(corners)}, commit {', '.join(commits)}\n"
+    return (f"make curves, {', '.join(corners)}, commit {', '.join(commits)}{extra}\n"
             f"from {SOURCE}")
 
 
@@ -80,30 +85,29 @@ def save(fig, path):
     print(f"wrote {path}")
 
 
-def charge_plot(runs, column, title, ylabel, path, limit=None):
-    fig, axes = figure(title, ylabel, run_note(runs))
+def charge_plot(runs, column, title, ylabel, path, limit=None, extra=""):
+    fig, axes = figure(title, ylabel, run_note(runs, extra))
     for run in runs:
         charges = [row["charge_fc"] for row in run["rows"]]
         axes.plot(charges, [row[column] for row in run["rows"]], marker="o", markersize=3,
-                  label=f"sensor edge {run['edge']}s")
+                  label=f"sensor edge {run['edge'][:-1]} ns")
     if limit is not None:
         charge, value = limit
-        axes.plot([charge], [value], marker="v", color="red", linestyle="none",
-                  label=f"limit {value} ps rms at {charge} fC")
-        axes.axhline(value, color="red", linewidth=0.6, linestyle="--")
+        axes.plot([charge], [value], marker="v", markersize=8, color="red", linestyle="none",
+                  label=f"limit, {value} ps rms at {charge} fC")
     axes.legend(fontsize=8)
     save(fig, path)
 
 
 def walk_plot(table, note, path):
-    """Walk residual against charge, one line per threshold, from a model bench's CSV."""
+    """Walk residual against charge, one line per threshold, from a CSV of charge (fC), threshold (mV)
+    and residual_ps."""
     rows = read_table(table, ("charge", "threshold", "residual_ps"))
     fig, axes = figure("Walk residual after correction", "residual (ps)", note)
     for threshold in sorted({row["threshold"] for row in rows}):
         chosen = sorted((row for row in rows if row["threshold"] == threshold), key=lambda row: row["charge"])
-        label = f"threshold {threshold * 1e3:g} mV" if threshold < 1 else f"threshold {threshold:g} mV"
         axes.plot([row["charge"] for row in chosen], [row["residual_ps"] for row in chosen],
-                  marker="o", markersize=3, label=label)
+                  marker="o", markersize=3, label=f"threshold {threshold:g} mV")
     axes.legend(fontsize=8)
     save(fig, path)
 
@@ -112,7 +116,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="doc/curves.py")
     parser.add_argument("tables", nargs="+", help="curves_CORNER_EDGE.csv from make curves")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
-    parser.add_argument("--walk", help="CSV of charge, threshold, residual_ps from a model bench")
+    parser.add_argument("--walk", help="CSV of charge (fC), threshold (mV), residual_ps; adds walk_charge.png")
     parser.add_argument("--walk-note", help="the run and source of the walk CSV, printed under its plot")
     options = parser.parse_args(arguments)
     if options.walk and not options.walk_note:
@@ -126,7 +130,8 @@ def main(arguments):
         charge_plot(runs, "lead_ns", "Leading edge against charge", "leading edge from charge start (ns)",
                     out / "lead_charge.png")
         charge_plot(runs, "jitter_ps", "Jitter estimate against charge", "jitter (ps rms)",
-                    out / "jitter_charge.png", limit=JITTER_LIMIT)
+                    out / "jitter_charge.png", limit=JITTER_LIMIT,
+                    extra=", estimate: rms .noise at PRE over PRE's slope where it crosses VTHN")
         if options.walk:
             walk_plot(options.walk, options.walk_note, out / "walk_charge.png")
     except PlotError as error:

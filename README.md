@@ -71,6 +71,8 @@ The test injection must only step up during a run: a step that falls back within
 
 The crossings of the specification's ranges that the five corners leave out are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`. Every figure there is met.
 
+The datasheet's curves (width, leading edge and jitter estimate from 25 to 450 fC at both sensor edges, tt, extracted core) are run by `make curves`, outside CI, drawn by `make curves-png` and recorded in `doc/curves.rst`.
+
 Every figure that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
 ## Layout of the preamp core
@@ -111,6 +113,7 @@ make test       # the measurement library's tests
 | KLayout's Python module (`$PYTHON_EXE`) | plots the layout |
 | sky130A under `PDK_ROOT` | devices, models and the standard cell that stands for the TDC input |
 | Python 3 with numpy and pytest | the measurement library `alpd_timing` and its tests |
+| matplotlib | the datasheet's curves, `doc/curves.py` |
 
 `.ci/run` installs the Python packages from `requirements.txt`, builds the cells and the core's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
@@ -125,4 +128,4 @@ make test       # the measurement library's tests
 | `alpd_timing/` | measurement of leading edge, width, pulse count, noise and jitter, and the bench post-processing |
 | `signoff/` | the configurations (channel and drawn core), the copies of the locked limits and the pending list |
 | `tests/` | the library's tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures and the layout plot |
+| `doc/` | the design review, the design failures, the crossings and curves records, the layout plot and the curves' plot script and plots |
