@@ -37,8 +37,12 @@ test:
 signoff: cells layout
 	signoff run signoff/channel.toml
 
+# The table reads the figures that signoff sim prints, as its values.csv holds only the judged rows.
 typical: cells layout
-	signoff sim signoff/channel.toml sweep --corner tt
+	@mkdir -p build
+	bash -o pipefail -c 'signoff sim signoff/channel.toml sweep --corner tt -j 2 --out build/typical | tee build/typical.log'
+	@echo
+	$(PYTHON) -m alpd_timing.table build/typical.log
 
 clean:
 	rm -rf build spec

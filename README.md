@@ -94,7 +94,7 @@ The extraction puts about 0.13 pF on IVOUT (M4's own straps, C1's bottom plate o
 Two commands, from the repository's root:
 
 ```
-make typical    # netlists the cells, draws the core, runs the channel at typical and prints leading edge and width for each charge
+make typical    # netlists the cells, draws the core, runs the channel at typical and ends with a table of leading edge, width and PRE peak for each charge and input
 make test       # the measurement library's tests
 ```
 
