@@ -31,7 +31,8 @@ build/layout/preamp_core.gds: layout/preamp_core.tcl
 layout-png: build/layout/preamp_core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png
 
-test:
+# The symbol's test reads the cell netlists that the channel symbol includes.
+test: cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells layout

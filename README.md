@@ -95,10 +95,12 @@ Two commands, from the repository's root:
 
 ```
 make typical    # netlists the cells, draws the core, runs the channel at typical and ends with a table of leading edge, width and PRE peak for each charge and input
-make test       # the measurement library's tests
+make test       # the measurement library's tests and the channel symbol's netlist
 ```
 
 `make signoff` runs the channel's sign-off, which takes about 12 minutes on 8 cores, and `signoff run signoff/preamp_core.toml` the drawn core's, about 20 seconds. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
+
+To place the channel in an xschem schematic, add the repository's `xschem` folder to `XSCHEM_LIBRARY_PATH` and place `channel.sym`. Its netlist includes the hand-written channel and discriminator and the cell netlists of `make cells`, as the datasheet describes under "Placing the channel in xschem".
 
 ## Tools
 
@@ -106,7 +108,7 @@ make test       # the measurement library's tests
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is listed in `signoff/pending` |
 | ngspice | every bench |
-| xschem | netlists the leaf cells into `build/cells` |
+| xschem | netlists the leaf cells into `build/cells`, and the test schematic that places the channel's symbol |
 | Magic | draws the preamp core from the kit's generators into `build/layout` |
 | KLayout's Python module (`$PYTHON_EXE`) | plots the layout |
 | sky130A under `PDK_ROOT` | devices, models and the standard cell that stands for the TDC input |
@@ -118,7 +120,7 @@ make test       # the measurement library's tests
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: preamp_core, bias, disc_stage, disc_hyst, d2c |
+| `xschem/` | leaf cells: preamp_core, bias, disc_stage, disc_hyst, d2c; the channel's symbol |
 | `spice/` | the levels above them: discriminator, channel |
 | `layout/` | the Magic script that draws the preamp core, and the plot script |
 | `benches/` | ngspice decks, one per bench, and the board they share |
