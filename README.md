@@ -127,4 +127,4 @@ To place the channel in an xschem schematic, add the repository's `xschem` folde
 | `alpd_timing/` | measurement of leading edge, width, pulse count, noise and jitter, and the bench post-processing |
 | `signoff/` | the configurations (channel and drawn core), the copies of the locked limits and the pending list |
 | `tests/` | the library's tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures and the layout plot |
+| `doc/` | the datasheet (first draft), the design review, the design failures, the crossing run and the layout plot |
