@@ -31,14 +31,19 @@ build/layout/preamp_core.gds: layout/preamp_core.tcl
 layout-png: build/layout/preamp_core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png
 
-test:
+# The symbol's test reads the cell netlists that the channel symbol includes.
+test: cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells layout
 	signoff run signoff/channel.toml
 
+# The table reads the figures that signoff sim prints, as its values.csv holds only the judged rows.
 typical: cells layout
-	signoff sim signoff/channel.toml sweep --corner tt
+	@mkdir -p build
+	bash -o pipefail -c 'signoff sim signoff/channel.toml sweep --corner tt -j 2 --out build/typical | tee build/typical.log'
+	@echo
+	$(PYTHON) -m alpd_timing.table build/typical.log
 
 clean:
 	rm -rf build spec
