@@ -4,9 +4,9 @@ CELLS := preamp_core bias disc_stage disc_hyst d2c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells layout layout-png test signoff typical study crossings curves curves-png clean FORCE
+.PHONY: all cells model layout layout-png test signoff typical study crossings curves walk curves-png clean FORCE
 
-all: cells
+all: cells model
 
 cells: $(NETLISTS)
 
@@ -15,6 +15,13 @@ build/cells/%.spice: xschem/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# MODEL
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # Magic reads any stale .mag in its folder before the generators run, so the folder starts empty.
@@ -35,7 +42,7 @@ layout-png: build/layout/preamp_core.gds
 test: cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells layout
+signoff: cells model layout
 	signoff run signoff/channel.toml
 
 # The table reads the figures that signoff sim prints, as its values.csv holds only the judged rows.
@@ -83,7 +90,16 @@ build/curves/curves_tt_%.csv: FORCE
 	echo "curves edge=$*: run took $$(( $$(date +%s) - start )) s"
 	$(PYTHON) -m alpd_timing.curve_table build/curves/tt_$*/spec/curves/tt_edge_$*/post.log $@
 
+# The walk bench at tt; its residuals feed the datasheet's walk plot.
+walk: cells model layout
+	@mkdir -p build/walk
+	signoff sim signoff/channel.toml walk --corner tt -j 3 --out build/walk
+	cp build/walk/spec/walk/tt/walk_residuals.csv build/walk/walk_residuals.csv
+	git describe --always --dirty --abbrev=7 > build/walk/walk_residuals.commit
+
 curves-png:
-	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv
+	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv \
+		--walk build/walk/walk_residuals.csv \
+		--walk-note "make walk, tt, commit $$(cat build/walk/walk_residuals.commit); Verilog-A model fitted to the extracted core, transistor points from the extracted core"
 
 FORCE:

@@ -100,14 +100,20 @@ def charge_plot(runs, column, title, ylabel, path, limit=None, extra=""):
 
 
 def walk_plot(table, note, path):
-    """Walk residual against charge, one line per threshold, from a CSV of charge (fC), threshold (mV)
-    and residual_ps."""
+    """Walk residual against charge from a CSV of charge (fC), threshold (mV), residual_ps and source:
+    a line for each threshold on the model, and markers for the transistor points."""
     rows = read_table(table, ("charge", "threshold", "residual_ps"))
+    with Path(table).open(newline="") as handle:
+        sources = [row.get("source") or "model" for row in csv.DictReader(handle)]
     fig, axes = figure("Walk residual after correction", "residual (ps)", note)
-    for threshold in sorted({row["threshold"] for row in rows}):
-        chosen = sorted((row for row in rows if row["threshold"] == threshold), key=lambda row: row["charge"])
-        axes.plot([row["charge"] for row in chosen], [row["residual_ps"] for row in chosen],
-                  marker="o", markersize=3, label=f"threshold {threshold:g} mV")
+    for source in sorted(set(sources)):
+        chosen_rows = [row for row, row_source in zip(rows, sources) if row_source == source]
+        for threshold in sorted({row["threshold"] for row in chosen_rows}):
+            chosen = sorted((row for row in chosen_rows if row["threshold"] == threshold), key=lambda row: row["charge"])
+            axes.plot([row["charge"] for row in chosen], [row["residual_ps"] for row in chosen],
+                      marker="o" if source == "model" else "s", markersize=3 if source == "model" else 5,
+                      linestyle="-" if source == "model" else "none",
+                      label=f"{source}, threshold {threshold:g} mV")
     axes.legend(fontsize=8)
     save(fig, path)
 

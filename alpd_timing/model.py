@@ -1,0 +1,310 @@
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.signal import bilinear, lfilter
+
+from .checks import MeasurementError, waveform
+from .edges import crossings
+
+PREAMP_STEP = 10e-12
+LATCH_STEP = 2e-12
+COMPRESSION_FROM = 342
+
+# HIT swings from 10% to 90% of the supply while tanh goes from -0.8 to 0.8.
+EDGE_SPAN = 2 * np.arctanh(0.8)
+
+
+class Preamp(NamedTuple):
+    input_resistance: float      # ohm
+    input_level: float           # V
+    transimpedance: float        # ohm
+    loop_frequency: float        # Hz
+    loop_damping: float          # ratio
+    first_pole: float            # s
+    second_pole: float           # s
+    coupling_time: float         # s
+    compression_knee: float      # V
+    compressed_slope: float      # ratio
+    knee_softness: float         # V
+
+
+class Discriminator(NamedTuple):
+    offset: float                # V
+    hysteresis: float            # V
+    linear_range: float          # V
+    hysteresis_feedback: float   # V
+    stage_pole: float            # s
+    output_pole: float           # s
+    output_edge: float           # latch state
+
+
+# PREAMP
+def lowpass(signal, time_constant, step):
+    """One pole, discretised by the trapezoidal rule as the simulator does."""
+    a = (2 * time_constant - step) / (2 * time_constant + step)
+    b = step / (2 * time_constant + step)
+    return lfilter([b, b], [1, -a], signal)
+
+
+def loop(signal, frequency, damping, step):
+    """Two poles of natural frequency (Hz) and damping, discretised by the trapezoidal rule."""
+    omega = 2 * np.pi * frequency
+    b, a = bilinear([omega * omega], [1, 2 * damping * omega, omega * omega], 1 / step)
+    return lfilter(b, a, signal)
+
+
+def compress(signal, knee, slope, softness):
+    """Unit gain below the knee, `slope` above it, joined smoothly over `softness`."""
+    return signal - (1 - slope) * softness * np.logaddexp(0, (signal - knee) / softness)
+
+
+def preamp_signal(preamp, sensor_current, sensor_capacitance, step=PREAMP_STEP):
+    """VTHP minus PRE for a sensor current sampled every step from rest.
+
+    The input resistance and the sensor's capacitance make the first pole; the FVF loop
+    follows as two poles, then the I-V stage and the shaper.
+    """
+    current = lowpass(np.asarray(sensor_current, dtype=float), preamp.input_resistance * sensor_capacitance, step)
+    follower = loop(preamp.transimpedance * current, preamp.loop_frequency, preamp.loop_damping, step)
+    shaped = lowpass(lowpass(follower, preamp.first_pole, step), preamp.second_pole, step)
+    compressed = compress(shaped, preamp.compression_knee, preamp.compressed_slope, preamp.knee_softness)
+    return compressed - lowpass(compressed, preamp.coupling_time, step)
+
+
+class PreampRun(NamedTuple):
+    time: np.ndarray
+    sensor_current: np.ndarray   # A, into the sensor node
+    input_current: np.ndarray    # A, from the sensor node into IN
+    input_voltage: np.ndarray    # V, IN
+    signal: np.ndarray           # V, VTHP minus PRE
+    sensor_capacitance: float    # F
+    pulses: list                 # (charge in fC, start in s)
+
+
+def fit_preamp(run):
+    """Preamp parameters from a block run, and the largest error of the fitted rising edges in V.
+
+    The input resistance is IN's excursion over the input current. The gain and the poles
+    come from the pulses below COMPRESSION_FROM, the compression from the rest, each
+    weighted on the rising edge that sets the leading edge.
+    """
+    time, sensor_current = waveform(run.time, run.sensor_current, "sensor current")
+    _, input_current = waveform(time, run.input_current, "input current")
+    _, input_voltage = waveform(time, run.input_voltage, "input voltage")
+    _, signal = waveform(time, run.signal, "preamp signal")
+    pulses = sorted(run.pulses, key=lambda pulse: pulse[1])
+    linear = [pulse for pulse in pulses if pulse[0] < COMPRESSION_FROM]
+    compressed = [pulse for pulse in pulses if pulse[0] >= COMPRESSION_FROM]
+    if len(linear) < 2 or not compressed:
+        raise MeasurementError(f"the preamp fit needs two pulses below {COMPRESSION_FROM} fC and one "
+                               f"at or above it, got {len(linear)} and {len(compressed)}")
+    rest_end = pulses[0][1] - 1e-9
+    if not time[0] < rest_end - 1e-9:
+        raise MeasurementError("the preamp record does not start at rest before its first pulse")
+
+    # SAMPLE AT REST AND ON A GRID
+    rest = (time >= rest_end - 5e-9) & (time <= rest_end)
+    grid = np.arange(time[0], time[-1], PREAMP_STEP)
+    drive = np.interp(grid, time, sensor_current) - np.mean(sensor_current[rest])
+    target = np.interp(grid, time, signal) - np.mean(signal[rest])
+    current = np.interp(grid, time, input_current) - np.mean(input_current[rest])
+    level = float(np.mean(input_voltage[rest]))
+    moved = np.interp(grid, time, input_voltage) - level
+    peak = float(np.max(target))
+    if not peak > -np.min(target):
+        raise MeasurementError("the preamp signal never rises as far as it falls; it should be VTHP minus PRE")
+    if not np.max(drive) > 0:
+        raise MeasurementError("the sensor current never rises above its rest level")
+
+    # INPUT RESISTANCE
+    flowing = np.abs(current) > 0.05 * np.max(np.abs(current))
+    resistance = float(np.sum(moved[flowing] * current[flowing]) / np.sum(current[flowing] ** 2))
+    if not resistance > 0:
+        raise MeasurementError(f"the preamp input resistance comes out at {resistance:.3g} ohm")
+
+    # GAIN AND POLES
+    weight = _rising_weight(grid, target, pulses)
+    before_compression = grid < compressed[0][1]
+
+    def linear_error(values):
+        preamp = Preamp(resistance, level, *values, 10.0, 1.0, 0.05)
+        fitted = preamp_signal(preamp, drive, run.sensor_capacitance)
+        return ((fitted - target) * weight)[before_compression] / peak
+
+    charge = max(charge for charge, _ in linear)
+    start = [_peak_of(grid, target, linear, charge) / (charge * 1e-15) * 2e-9, 400e6, 0.5, 1.4e-9, 0.6e-9, 20e-9]
+    poles = least_squares(linear_error, start, x_scale=[1e3, 1e8, 0.1, 1e-9, 1e-10, 1e-8],
+                          bounds=([1.0, 1e7, 0.05, 1e-12, 1e-12, 1e-10], [1e7, 1e10, 5.0, 2e-8, 2e-8, 1e-5]),
+                          diff_step=1e-4)
+
+    # COMPRESSION
+    def compression_error(values):
+        preamp = Preamp(resistance, level, *poles.x, *values)
+        return (preamp_signal(preamp, drive, run.sensor_capacitance) - target) * weight / peak
+
+    knee = _peak_of(grid, target, compressed, compressed[0][0])
+    clip = least_squares(compression_error, [knee, 0.5, 0.03], x_scale=[0.1, 0.1, 0.01],
+                         bounds=([0.01, 0.0, 0.002], [5.0, 1.0, 0.5]), diff_step=1e-3)
+    preamp = Preamp(resistance, level, *poles.x, *clip.x)
+    fitted = preamp_signal(preamp, drive, run.sensor_capacitance)
+    return preamp, float(np.max(np.abs(fitted - target)[weight == 1.0]))
+
+
+def _rising_weight(grid, target, pulses):
+    """1 from each pulse's start to just past its peak, 0.2 elsewhere."""
+    weight = np.full(grid.shape, 0.2)
+    for _, start in pulses:
+        window = (grid >= start) & (grid < start + 30e-9)
+        if not window.any():
+            raise MeasurementError(f"the preamp record does not cover the pulse at {start:.3g} s")
+        peak_time = grid[window][np.argmax(target[window])]
+        weight[(grid >= start) & (grid <= peak_time + 0.3e-9)] = 1.0
+    return weight
+
+
+def _peak_of(grid, target, pulses, charge):
+    start = next(start for pulse_charge, start in pulses if pulse_charge == charge)
+    window = (grid >= start) & (grid < start + 30e-9)
+    return float(np.max(target[window]))
+
+
+# DISCRIMINATOR
+def hysteresis_feedback(linear_range, hysteresis):
+    """Latch feedback that gives this static hysteresis with a tanh stage of this linear range.
+
+    The idle branch of d = tanh((u + h d) / v) ends where du/dd = 0, at d = -s with
+    s = sqrt(1 - v / h), so the trip points are u = +-(h s - v atanh s).
+    """
+    if not (linear_range > 0 and hysteresis > 0):
+        raise MeasurementError(f"linear range {linear_range:.3g} V and hysteresis {hysteresis:.3g} V must be positive")
+
+    def static_hysteresis(feedback):
+        s = np.sqrt(1 - linear_range / feedback)
+        return 2 * (feedback * s - linear_range * np.arctanh(s))
+
+    low, high = linear_range, linear_range + hysteresis + 10 * linear_range
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if static_hysteresis(middle) > hysteresis:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def latch_response(discriminator, overdrive, step=LATCH_STEP):
+    """Delayed latch state for overdrives sampled every step (rows) of one or more pulses (columns).
+
+    Each pulse starts from the idle state, -1.
+    """
+    overdrive = np.asarray(overdrive, dtype=float)
+    columns = overdrive.reshape(len(overdrive), -1)
+    latch = -np.ones(columns.shape[1])
+    delayed = -np.ones(columns.shape[1])
+    stage = np.exp(-step / discriminator.stage_pole)
+    output = np.exp(-step / discriminator.output_pole)
+    states = np.empty_like(columns)
+    for index, row in enumerate(columns):
+        drive = np.tanh((row - discriminator.offset + discriminator.hysteresis_feedback * latch)
+                        / discriminator.linear_range)
+        latch = drive + (latch - drive) * stage
+        delayed = latch + (delayed - latch) * output
+        states[index] = delayed
+    return states.reshape(overdrive.shape)
+
+
+def state_edges(steps, states):
+    """First rising and then first falling zero crossing of each column, or NaN."""
+    states = np.asarray(states, dtype=float).reshape(len(steps), -1)
+    rising, falling = [], []
+    for column in states.T:
+        up = np.flatnonzero((column[1:] >= 0) & (column[:-1] < 0))
+        rise = _zero(steps, column, up[0]) if len(up) else np.nan
+        down = np.flatnonzero((column[1:] < 0) & (column[:-1] >= 0))
+        down = down[steps[down] > rise] if len(up) else down[:0]
+        fall = _zero(steps, column, down[0]) if len(down) else np.nan
+        rising.append(rise)
+        falling.append(fall)
+    return np.array(rising), np.array(falling)
+
+
+def _zero(steps, column, index):
+    return steps[index] - column[index] * (steps[index + 1] - steps[index]) / (column[index + 1] - column[index])
+
+
+class DiscriminatorRun(NamedTuple):
+    time: np.ndarray
+    overdrive: np.ndarray        # VTHN minus PRE, V
+    hit: np.ndarray              # V
+    vdd: float
+    pulses_end: float            # s, shaped pulses before this, the slow sweep after
+
+
+def fit_discriminator(run, window=(-3e-9, 16e-9)):
+    """Discriminator parameters from shaped pulses and a slow sweep through the threshold.
+
+    Returns the parameters and the largest leading and trailing delay errors of the fit, in s.
+    """
+    time, overdrive = waveform(run.time, run.overdrive, "overdrive")
+    _, hit = waveform(time, run.hit, "HIT")
+    half = run.vdd / 2
+
+    # TRIP POINTS ON THE SWEEP
+    sweep = time >= run.pulses_end
+    fire = crossings(time[sweep], hit[sweep], half, "rising")
+    release = crossings(time[sweep], hit[sweep], half, "falling")
+    if len(fire) != 1 or len(release) != 1:
+        raise MeasurementError(f"the slow sweep gave {len(fire)} rising and {len(release)} falling HIT edges, not one each")
+    trip_fire = float(np.interp(fire[0], time, overdrive))
+    trip_release = float(np.interp(release[0], time, overdrive))
+    hysteresis = trip_fire - trip_release
+    offset = 0.5 * (trip_fire + trip_release)
+    if not hysteresis > 0:
+        raise MeasurementError(f"the slow sweep shows no hysteresis ({hysteresis * 1e3:.3g} mV)")
+
+    # DELAYS ON THE PULSES
+    pulses = time < run.pulses_end
+    starts = crossings(time[pulses], overdrive[pulses], 0.0, "rising")
+    ends = crossings(time[pulses], overdrive[pulses], 0.0, "falling")
+    leads = crossings(time[pulses], hit[pulses], half, "rising")
+    trails = crossings(time[pulses], hit[pulses], half, "falling")
+    if len(starts) < 3 or not len(starts) == len(ends) == len(leads) == len(trails):
+        raise MeasurementError(
+            f"the shaped pulses gave {len(starts)} overdrive pulses and {len(leads)} rising, {len(trails)} falling HIT edges")
+    steps = np.arange(window[0], window[1], LATCH_STEP)
+    drive = np.array([np.interp(start + steps, time, overdrive) for start in starts]).T
+    lead_delay = leads - starts
+    trail_delay = trails - ends
+
+    def error(values):
+        linear_range, stage_pole, output_pole = values
+        discriminator = Discriminator(offset, hysteresis, linear_range,
+                                      hysteresis_feedback(linear_range, hysteresis), stage_pole, output_pole, 1.0)
+        rising, falling = state_edges(steps, latch_response(discriminator, drive))
+        missed = ~np.isfinite(rising) | ~np.isfinite(falling)
+        rising = np.where(missed, window[1], rising)
+        falling = np.where(missed, window[1], falling)
+        return np.concatenate([rising - lead_delay, falling - (ends - starts) - trail_delay]) * 1e12
+
+    fit = least_squares(error, [10e-3, 0.15e-9, 0.75e-9], x_scale=[1e-3, 1e-10, 1e-10],
+                        bounds=([0.2e-3, 1e-12, 1e-12], [0.2, 5e-9, 5e-9]), diff_step=1e-2)
+    linear_range, stage_pole, output_pole = fit.x
+    discriminator = Discriminator(offset, hysteresis, linear_range,
+                                  hysteresis_feedback(linear_range, hysteresis), stage_pole, output_pole, 1.0)
+
+    # OUTPUT EDGE
+    largest = int(np.argmax(np.max(drive, axis=0)))
+    states = latch_response(discriminator, drive[:, largest])
+    rise = float(state_edges(steps, states)[0][0])
+    slope = float(np.interp(rise, steps[1:], np.diff(states) / LATCH_STEP))
+    ten = crossings(time[pulses], hit[pulses], 0.1 * run.vdd, "rising")
+    ninety = crossings(time[pulses], hit[pulses], 0.9 * run.vdd, "rising")
+    if len(ten) != len(leads) or len(ninety) != len(leads):
+        raise MeasurementError("HIT does not swing from 10% to 90% of the supply on every pulse")
+    rise_time = float(ninety[largest] - ten[largest])
+    discriminator = discriminator._replace(output_edge=slope * rise_time / EDGE_SPAN)
+
+    residual = error(fit.x) * 1e-12
+    count = len(starts)
+    return discriminator, float(np.max(np.abs(residual[:count]))), float(np.max(np.abs(residual[count:])))

@@ -1,0 +1,192 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from alpd_timing import MeasurementError
+from alpd_timing.model import (LATCH_STEP, PREAMP_STEP, Discriminator, DiscriminatorRun, Preamp, PreampRun,
+                               fit_discriminator, fit_preamp, hysteresis_feedback, latch_response, lowpass,
+                               preamp_signal)
+from alpd_timing.model_bench import PREAMP_PULSES, Bench, SimulationError, fit_blocks, main, model_card
+
+SENSOR = 10.1e-12
+EDGE = 2.1e-9
+VDD = 1.8
+TRUE_PREAMP = Preamp(input_resistance=30.0, input_level=0.54, transimpedance=7000.0, loop_frequency=350e6,
+                     loop_damping=0.55, first_pole=1.4e-9, second_pole=0.9e-9, coupling_time=20e-9,
+                     compression_knee=0.6, compressed_slope=0.5, knee_softness=0.03)
+TRUE_DISCRIMINATOR = Discriminator(offset=0.5e-3, hysteresis=4e-3, linear_range=12e-3,
+                                   hysteresis_feedback=hysteresis_feedback(12e-3, 4e-3), stage_pole=0.15e-9,
+                                   output_pole=0.75e-9, output_edge=0.05)
+
+
+def triangles(time, pulses):
+    current = np.zeros_like(time)
+    for charge, start in pulses:
+        peak = charge * 1e-15 / EDGE
+        current += peak * np.clip(1 - np.abs(time - start - EDGE) / EDGE, 0, None)
+    return current
+
+
+def preamp_run(preamp, sign=1.0):
+    time = np.arange(0, 730e-9, PREAMP_STEP)
+    sensor = triangles(time, PREAMP_PULSES)
+    current = lowpass(sensor, preamp.input_resistance * SENSOR, PREAMP_STEP)
+    signal = sign * preamp_signal(preamp, sensor, SENSOR)
+    return PreampRun(time, sensor, current, preamp.input_level + preamp.input_resistance * current, signal,
+                     SENSOR, list(PREAMP_PULSES))
+
+
+# PREAMP FIT
+@pytest.fixture(scope="module")
+def fitted_preamp():
+    return fit_preamp(preamp_run(TRUE_PREAMP))
+
+
+def test_preamp_fit_recovers_its_parameters(fitted_preamp):
+    preamp, error = fitted_preamp
+    assert error < 2e-3
+    assert preamp.input_resistance == pytest.approx(30.0, rel=0.02)
+    assert preamp.input_level == pytest.approx(0.54, abs=1e-6)
+    assert preamp.transimpedance == pytest.approx(7000.0, rel=0.05)
+    assert preamp.loop_frequency == pytest.approx(350e6, rel=0.15)
+    assert sorted([preamp.first_pole, preamp.second_pole]) == pytest.approx([0.9e-9, 1.4e-9], rel=0.15)
+    assert preamp.coupling_time == pytest.approx(20e-9, rel=0.1)
+    assert preamp.compression_knee == pytest.approx(0.6, rel=0.1)
+    assert preamp.compressed_slope == pytest.approx(0.5, abs=0.1)
+
+
+def test_preamp_fit_follows_a_gain_twice_as_high():
+    preamp, _ = fit_preamp(preamp_run(TRUE_PREAMP._replace(transimpedance=14000.0, compression_knee=1.2)))
+    assert preamp.transimpedance == pytest.approx(14000.0, rel=0.05)
+
+
+def test_preamp_fit_refuses_a_signal_of_the_wrong_sign():
+    with pytest.raises(MeasurementError, match="never rises as far as it falls"):
+        fit_preamp(preamp_run(TRUE_PREAMP, sign=-1.0))
+
+
+def test_preamp_fit_needs_pulses_on_both_sides_of_the_compression():
+    run = preamp_run(TRUE_PREAMP)
+    with pytest.raises(MeasurementError, match="two pulses below"):
+        fit_preamp(run._replace(pulses=[pulse for pulse in run.pulses if pulse[0] < 342]))
+
+
+def test_preamp_fit_refuses_a_record_that_misses_a_pulse():
+    run = preamp_run(TRUE_PREAMP)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        fit_preamp(run._replace(pulses=run.pulses + [(500, 900e-9)]))
+
+
+# DISCRIMINATOR FIT
+def test_hysteresis_feedback_gives_the_static_hysteresis():
+    feedback = hysteresis_feedback(12e-3, 4e-3)
+    s = np.sqrt(1 - 12e-3 / feedback)
+    assert 2 * (feedback * s - 12e-3 * np.arctanh(s)) == pytest.approx(4e-3, rel=1e-6)
+
+
+def discriminator_run(discriminator):
+    """Shaped pulses of several heights past a 25 mV threshold, then a slow sweep, with HIT from the model."""
+    time = np.arange(0, 1000e-9, LATCH_STEP)
+    overdrive = np.full_like(time, -0.025)
+    for index, peak in enumerate((0.032, 0.045, 0.09, 0.2, 0.45, 0.68)):
+        since = np.clip(time - 20e-9 - index * 50e-9, 0, None)
+        overdrive += peak * (np.exp(-since / 2e-9) - np.exp(-since / 1e-9)) / 0.25
+    sweep = time >= 340e-9
+    ramp = np.clip(np.minimum(time - 340e-9, 980e-9 - time), 0, None) * 0.05e6
+    overdrive[sweep] = -0.008 + ramp[sweep]
+    states = latch_response(discriminator, overdrive)
+    hit = VDD * 0.5 * (1 + np.tanh(states / discriminator.output_edge))
+    return DiscriminatorRun(time, overdrive, hit, VDD, 330e-9)
+
+
+@pytest.fixture(scope="module")
+def fitted_discriminator():
+    return fit_discriminator(discriminator_run(TRUE_DISCRIMINATOR))
+
+
+def test_discriminator_fit_recovers_its_parameters(fitted_discriminator):
+    discriminator, lead_error, trail_error = fitted_discriminator
+    assert lead_error < 20e-12 and trail_error < 20e-12
+    assert discriminator.offset == pytest.approx(0.5e-3, abs=0.3e-3)
+    assert discriminator.hysteresis == pytest.approx(4e-3, rel=0.15)
+    assert discriminator.linear_range == pytest.approx(12e-3, rel=0.25)
+    assert discriminator.stage_pole == pytest.approx(0.15e-9, rel=0.25)
+    assert discriminator.output_pole == pytest.approx(0.75e-9, rel=0.1)
+    assert discriminator.output_edge == pytest.approx(0.05, rel=0.2)
+
+
+def test_discriminator_fit_follows_an_output_pole_twice_as_long():
+    discriminator, _, _ = fit_discriminator(discriminator_run(TRUE_DISCRIMINATOR._replace(output_pole=1.5e-9)))
+    assert discriminator.output_pole == pytest.approx(1.5e-9, rel=0.1)
+
+
+def test_discriminator_fit_refuses_an_inverted_output():
+    run = discriminator_run(TRUE_DISCRIMINATOR)
+    with pytest.raises(MeasurementError):
+        fit_discriminator(run._replace(hit=VDD - run.hit))
+
+
+def test_discriminator_fit_needs_the_sweep():
+    run = discriminator_run(TRUE_DISCRIMINATOR)
+    with pytest.raises(MeasurementError, match="slow sweep"):
+        fit_discriminator(run._replace(pulses_end=run.time[-1] - 1e-9))
+
+
+# MODEL CARD
+def test_model_card_names_every_parameter_of_the_verilog_a():
+    card = model_card(TRUE_PREAMP, TRUE_DISCRIMINATOR, 38e3)
+    names = {item.split("=")[0] for item in card.split()[3:]}
+    with open("model/channel.va") as source:
+        declared = {line.split()[2] for line in source if line.strip().startswith("parameter real")}
+    assert names == declared
+
+
+# BLOCK RUNS
+def bench_folder(tmp_path):
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    return Bench({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                  "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"})
+
+
+def test_a_missing_block_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        fit_blocks(bench_folder(tmp_path))
+
+
+def test_a_garbled_block_run_fails(tmp_path):
+    bench = bench_folder(tmp_path)
+    (tmp_path / "preamp").mkdir()
+    (tmp_path / "preamp" / "preamp.txt").write_text(open("tests/cases/garbled.txt").read())
+    with pytest.raises(MeasurementError):
+        fit_blocks(bench)
+
+
+def test_a_block_run_without_a_vector_fails(tmp_path):
+    bench = bench_folder(tmp_path)
+    (tmp_path / "preamp").mkdir()
+    run = preamp_run(TRUE_PREAMP)
+    rows = np.column_stack([run.time[::50], run.sensor_current[::50]])
+    (tmp_path / "preamp" / "preamp.txt").write_text(
+        "time i(vsource)\n" + "\n".join(f"{a:.9e} {b:.9e}" for a, b in rows) + "\n")
+    with pytest.raises(MeasurementError, match="has no vector"):
+        fit_blocks(bench)
+
+
+def test_a_failed_simulation_fails_the_bench(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    bench = bench_folder(tmp_path)
+    (tmp_path / "broken").mkdir()
+    deck = tmp_path / "broken" / "broken.sp"
+    deck.write_text("broken deck\nv1 a 0 1\nxmissing a nosuch\n.control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="broken.sp"):
+        bench.simulate([deck])
+
+
+def test_the_bench_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["model"]) == 1
+    assert main(["nothing"]) == 2
