@@ -267,3 +267,40 @@ PRE peak lost to the IVOUT wiring
    sources, the route to R1), in parallel with C2. C2 went from 16 to 12 um
    square so that the total stays near the schematic's, which gives
    50.8 mV at tt and 43.8 mV at ff_hot on the extracted core.
+
+Model
+-----
+
+Figures in this section come from ``signoff sim signoff/channel.toml model
+--corner tt`` and from the fit code run by hand on the same block runs,
+with the extracted preamp core.
+
+Two poles from the follower current
+   The first preamp fit drove a transimpedance with two poles and the
+   coupling high-pass from the current entering IN. The poles came out
+   equal, at 1.56 ns, and the model's PRE crossed 27 mV 130 to 217 ps early
+   from 30 to 450 fC, with errors of 18 mV on the rising edges. The real
+   pulse starts later and rises faster than any pair of real poles gives.
+   A third real pole brought the crossing error to a near constant 55 ps
+   early, and four real poles from the sensor current fell back to equal
+   poles and 100 ps. The fix treats the FVF as what it is, a feedback loop
+   with two poles of its own. The model's input is a resistance that makes
+   a pole with the sensor, then the loop as a damped pair (358 MHz, damping
+   0.53), then the I-V stage and shaper poles. The crossing errors are now
+   within 54 ps at 30 fC and 21 ps from 75 fC up, with 2 mV on the edges.
+
+Input resistance from IN's excursion alone
+   The first channel model took the input resistance from IN's excursion
+   over the input current (34 ohm). With the follower's pole fitted on the
+   input current, the model's input pole with the 10 pF sensor then
+   advanced the whole chain, and the Verilog-A channel led the transistors
+   by 126 to 163 ps, beyond the 150 ps of the specification. The loop pair
+   above is now fitted from the sensor's own current, so the input pole is
+   inside the fit, and the leading-edge error at tt is 55 ps.
+
+Synthetic discriminator pulses that outlast the window
+   The first synthetic test of the discriminator fit shaped its pulses as
+   t squared times a 2 ns exponential. The largest pulse stayed above the
+   threshold past the fit's 16 ns window, so no falling edge was found and
+   the fit missed by 15 ns. The test pulses now have the shaper's poles of
+   2 ns and 1 ns, as the block run does.

@@ -1,0 +1,189 @@
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIGURATION = Path("signoff/channel.toml")
+LIMITS = Path("signoff/channel.limits.toml")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+MODEL_ROWS = {"model_delay", "walk_residual"}
+SCHEMATIC_ROWS = {"hysteresis": "discriminator bench, no preamp"}
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+MODEL_PARAMETERS = (
+    ("input_resistance_ohm", "input resistance", "ohm"),
+    ("input_level_v", "IN at rest", "V"),
+    ("bias_resistance_kohm", "IBIAS over its current", "kohm"),
+    ("transimpedance_kohm", "transimpedance", "kohm"),
+    ("loop_frequency_mhz", "FVF loop natural frequency", "MHz"),
+    ("loop_damping", "FVF loop damping", ""),
+    ("first_pole_ns", "I-V stage pole", "ns"),
+    ("second_pole_ns", "shaper pole", "ns"),
+    ("coupling_time_ns", "coupling time constant", "ns"),
+    ("compression_knee_mv", "compression knee", "mV"),
+    ("compressed_slope", "gain above the knee, relative", ""),
+    ("knee_softness_mv", "knee softness", "mV"),
+    ("offset_mv", "discriminator offset", "mV"),
+    ("hysteresis_mv", "hysteresis", "mV"),
+    ("linear_range_mv", "tanh linear range", "mV"),
+    ("hysteresis_feedback_mv", "latch feedback", "mV"),
+    ("stage_pole_ps", "gain stage pole", "ps"),
+    ("output_pole_ps", "d2c delay pole", "ps"),
+    ("output_edge", "latch state over HIT's swing", ""),
+    ("preamp_fit_error_mv", "largest error of the fitted PRE rising edges", "mV"),
+    ("discriminator_lead_fit_error_ps", "largest error of the fitted discriminator delays, rising", "ps"),
+    ("discriminator_trail_fit_error_ps", "largest error of the fitted discriminator delays, falling", "ps"),
+)
+
+
+class FigureError(Exception):
+    pass
+
+
+# READING
+def rows_of_configuration():
+    """Every row, locked and own, in the order of the files, with its limits and words."""
+    rows = []
+    for path in (LIMITS, CONFIGURATION):
+        with path.open("rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def read_values(path):
+    """{row: {condition: [(corner, value)]}} from signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise FigureError(f"{path}: no row, where and value columns")
+        for line, record in enumerate(reader, 2):
+            where = record["where"].split()
+            if not where or where[0] not in CORNERS:
+                raise FigureError(f"{path}:{line}: corner {record['where']!r} is not one of {', '.join(CORNERS)}")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise FigureError(f"{path}:{line}: {record['value']!r} is not a number") from None
+            condition = " ".join(part for part in where[1:] if not part.startswith("sample")
+                                 and not part.isdigit())
+            values.setdefault(record["row"], {}).setdefault(condition, []).append((where[0], value))
+    if not values:
+        raise FigureError(f"{path}: no values")
+    return values
+
+
+def read_figures(path):
+    """{name: value} from the `name = value` lines of a bench's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# WRITING
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{number(row['min'])} to {number(row['max'])}"
+    if "min" in row:
+        return f"at least {number(row['min'])}"
+    return f"at most {number(row['max'])}"
+
+
+def tag(row):
+    if row["name"] in MODEL_ROWS:
+        return "model"
+    if row["name"] in SCHEMATIC_ROWS:
+        return "schematic"
+    return "extracted"
+
+
+def figure_lines(rows, values, run):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Condition", "     - Limit",
+             "     - Minimum", "     - Typical", "     - Maximum", "     - Unit", "     - Tag"]
+    missing = []
+    for row in rows:
+        found = values.get(row["name"])
+        if not found:
+            missing.append(row["name"])
+            continue
+        for condition, points in sorted(found.items()):
+            low = min(points, key=lambda point: point[1])
+            high = max(points, key=lambda point: point[1])
+            typical = [value for corner, value in points if corner == "tt"]
+            one_corner = len({corner for corner, _ in points}) == 1
+            words = row.get("about", row["name"]).split(";")[0]
+            if row.get("stretch"):
+                words += " (stretch)"
+            lines += [f"   * - {row['name']}: {words}",
+                      f"     - {condition or 'as the row states'}",
+                      f"     - {limit_text(row)}",
+                      f"     - {number(low[1])}" + ("" if one_corner else f" ({low[0]})"),
+                      f"     - {number(typical[0]) if len(typical) == 1 else ''}",
+                      f"     - {number(high[1])}" + ("" if one_corner else f" ({high[0]})"),
+                      f"     - {row.get('unit', '')}",
+                      f"     - {tag(row)}"]
+    return lines, missing
+
+
+def write(values_path, model_log, run, out):
+    rows = rows_of_configuration()
+    values = read_values(values_path)
+    figures = read_figures(model_log)
+    table, missing = figure_lines(rows, values, run)
+    lines = [f".. Generated by doc/figures.py from the values and the model bench's log of {run}; do not edit.", "",
+             f"Figures of {run}. Minimum and maximum run over the corners that each row names (the corner in",
+             "brackets), and typical is tt. Rows tagged extracted simulate the preamp core from its Magic",
+             "extraction (capacitance only) and the other cells from their schematics. Rows tagged model are",
+             "the Verilog-A model's, with its parameters fitted in the same run.", ""] + table + [""]
+    if missing:
+        lines += ["Rows with no value in this run: " + ", ".join(missing) + ".", ""]
+    lines += [f"Model parameters fitted at tt in {run}, from the preamp and discriminator block runs on",
+              "transistors (extracted preamp core).", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Parameter", "     - Value", "     - Unit"]
+    absent = []
+    for name, words, unit in MODEL_PARAMETERS:
+        if name not in figures:
+            absent.append(name)
+            continue
+        lines += [f"   * - {words}", f"     - {figures[name]:.4g}", f"     - {unit}"]
+    if absent:
+        raise FigureError(f"{model_log}: no {', '.join(absent)}")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return missing
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="doc/figures.py")
+    parser.add_argument("run_folder", help="signoff's folder of a channel run, build/signoff/channel")
+    parser.add_argument("run", help="the run's name, such as 'the CI run of commit 1234567'")
+    parser.add_argument("--out", default="doc/figures.rst")
+    options = parser.parse_args(arguments)
+    folder = Path(options.run_folder)
+    try:
+        missing = write(folder / "spec" / "values.csv", folder / "spec" / "model" / "tt" / "command.log",
+                        options.run, options.out)
+    except (FigureError, OSError) as error:
+        print(f"doc/figures.py: {error}", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"doc/figures.py: no value for {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
