@@ -181,22 +181,33 @@ def mismatch(run):
 def pileup(run):
     data = run.record("pileup.txt")
     time, output = data["time"], data["v(out)"]
-    lone_start, large_start, late_start = 30e-9, 130e-9, 230e-9
+    lone_start, large_start, late_start, largest_start, last_start = 30e-9, 130e-9, 230e-9, 330e-9, 430e-9
 
     lone = output_pulses(time, output, run.vdd, SETTLED, large_start)
     large = output_pulses(time, output, run.vdd, large_start, late_start)
-    late = output_pulses(time, output, run.vdd, late_start, time[-1])
+    late = output_pulses(time, output, run.vdd, late_start, largest_start)
+    last = output_pulses(time, output, run.vdd, largest_start + CHARGE_SPACING, time[-1])
     report("pulses_lone", len(lone))
     report("pulses_large", len(large))
-    lone_lead, _ = edge_and_width(lone, lone_start)
-    late_lead, _ = edge_and_width(late, late_start)
+    lone_lead, lone_width = edge_and_width(lone, lone_start)
+    late_lead, late_width = edge_and_width(late, late_start)
+    last_lead, last_width = edge_and_width(last, last_start)
     report("fired_once", int(late_lead is not None))
-    if lone_lead is None or late_lead is None:
-        print("shift_ps not measured: the lone or the late 30 fC pulse did not fire exactly once")
+    report("fired_once_after_450fc", int(last_lead is not None))
+    if lone_lead is None:
+        print("shift_ps not measured: the lone 30 fC pulse did not fire exactly once")
         return
     report("lead_lone_ns", lone_lead, "ns")
-    report("lead_late_ns", late_lead, "ns")
-    report("shift_ps", abs(late_lead - lone_lead), "ps")
+    if lone_width is not None:
+        report("width_lone_ns", lone_width, "ns")
+    for name, lead, width, after in (("", late_lead, late_width, "342"), ("_after_450fc", last_lead, last_width, "450")):
+        if lead is None:
+            print(f"shift{name}_ps not measured: the 30 fC pulse after {after} fC did not fire exactly once")
+            continue
+        report(f"lead_late{name}_ns", lead, "ns")
+        report(f"shift{name}_ps", abs(lead - lone_lead), "ps")
+        if width is not None and lone_width is not None:
+            report(f"width_change{name}_ps", width - lone_width, "ps")
 
 
 # JITTER

@@ -1,4 +1,4 @@
-lone 30 fC pulse, then 30 fC arriving 100 ns after 342 fC
+lone 30 fC pulse, then 30 fC arriving 100 ns after 342 fC and 100 ns after 450 fC
 .include benches/board.spice
 .include spice/discriminator.spice
 .include spice/channel.spice
@@ -10,13 +10,15 @@ xchannel in hit vthp vthn ibias vdd 0 channel
 isensor_lone 0 in pwl(0 0 30n 0 32.1n {30f / 2.1n} 34.2n 0)
 isensor_large 0 in pwl(0 0 130n 0 132.1n {342f / 2.1n} 134.2n 0)
 isensor_late 0 in pwl(0 0 230n 0 232.1n {30f / 2.1n} 234.2n 0)
+isensor_largest 0 in pwl(0 0 330n 0 332.1n {450f / 2.1n} 334.2n 0)
+isensor_last 0 in pwl(0 0 430n 0 432.1n {30f / 2.1n} 434.2n 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 10p 300n 0 10p
+tran 10p 500n 0 10p
 wrdata pileup.txt v(out)
 .endc
 .end

@@ -156,23 +156,29 @@ def test_range_record_without_the_drain_fails(tmp_path, monkeypatch):
 # PILEUP
 @pytest.mark.parametrize("late_lead, shift", [(3.2e-9, 200), (2.8e-9, 200)])
 def test_pileup_shift_is_absolute_in_both_directions(tmp_path, capsys, late_lead, shift):
-    time = np.arange(0, 300e-9, STEP)
-    edges = [(33e-9, 35e-9), (132e-9, 137e-9), (230e-9 + late_lead, 233e-9 + late_lead)]
+    time = np.arange(0, 500e-9, STEP)
+    edges = [(33e-9, 36e-9), (132e-9, 137e-9), (230e-9 + late_lead, 233e-9 + late_lead),
+             (332e-9, 338e-9), (430e-9 + late_lead, 432.5e-9 + late_lead)]
     write_record(tmp_path / "pileup.txt", {"time": time, "v(out)": square_pulses(time, edges)})
     pileup(Run(tmp_path, VDD))
     printed = figures(capsys)
     assert printed["fired_once"] == 1
     assert printed["shift_ps"] == pytest.approx(shift, abs=5)
+    assert printed["fired_once_after_450fc"] == 1
+    assert printed["shift_after_450fc_ps"] == pytest.approx(shift, abs=5)
+    assert printed["width_change_ps"] == pytest.approx(0, abs=5)
+    assert printed["width_change_after_450fc_ps"] == pytest.approx(-500, abs=5)
 
 
 def test_pileup_without_the_late_pulse_reports_no_shift(tmp_path, capsys):
-    time = np.arange(0, 300e-9, STEP)
-    edges = [(33e-9, 35e-9), (132e-9, 137e-9)]
+    time = np.arange(0, 500e-9, STEP)
+    edges = [(33e-9, 35e-9), (132e-9, 137e-9), (332e-9, 338e-9), (433e-9, 435e-9)]
     write_record(tmp_path / "pileup.txt", {"time": time, "v(out)": square_pulses(time, edges)})
     pileup(Run(tmp_path, VDD))
     output = capsys.readouterr().out
     assert "fired_once = 0" in output
     assert "shift_ps =" not in output
+    assert "shift_after_450fc_ps =" in output
 
 
 # MISMATCH
