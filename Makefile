@@ -95,7 +95,8 @@ walk: cells model layout
 	@mkdir -p build/walk
 	signoff sim signoff/channel.toml walk --corner tt -j 3 --out build/walk
 	cp build/walk/spec/walk/tt/walk_residuals.csv build/walk/walk_residuals.csv
-	git describe --always --dirty --abbrev=7 > build/walk/walk_residuals.commit
+	@# The plots in doc/ are regenerated from this run, so only a change outside doc/ marks the commit dirty.
+	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/walk/walk_residuals.commit
 
 curves-png:
 	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv \

@@ -1,9 +1,6 @@
 alpd-timing-channel datasheet
 =============================
 
-First draft. Rows and curves marked *to be filled* have no figure from a
-recorded run yet.
-
 The IP
 ------
 
@@ -150,6 +147,12 @@ Thresholds
    input-referred hysteresis over the corners and crossings, and it trips
    at the threshold plus half the hysteresis.
 
+Walk correction
+   The leading edge moves with the charge, and the width tells the charge.
+   The event time is the leading edge less a function of the width, one
+   polynomial of degree 4 in width for each threshold, fitted on the
+   behavioural model from 25 to 450 fC (see Walk correction below).
+
 Test injection
    A voltage step on a 1 pF capacitor to IN injects the step times 1 pF
    (the benches step 30, 75, 150 and 342 mV in 2.5 ns, each from the level
@@ -163,7 +166,7 @@ The preamp core is drawn from the kit's own generators. Its layout
 measures 141.3 x 125.5 um, 17,722 um2, the bounding box of the GDS that
 ``make layout`` builds (read from the GDS of commit 62a8e32 with KLayout).
 The bias block, the discriminator and d2c are not drawn yet, so the
-channel's area is *to be filled*.
+channel has no area of its own.
 
 .. image:: preamp_core_layout.png
    :width: 60%
@@ -196,232 +199,68 @@ takes the order of the symbol's pins, which carry the ``.subckt`` order in
 ``sim_pinnumber``. The symbol's test netlists a schematic placing one
 channel and checks that order and the included files.
 
+Behavioural model
+-----------------
+
+``model/channel.va`` is a continuous-time Verilog-A model of the whole
+channel with the channel's pins, for OpenVAF (``make model`` compiles it
+into ``build/model/channel.osdi``; ngspice loads it with ``pre_osdi``). Its
+equations follow the blocks.
+
+- **Input.** IN is a resistance to its rest level. With the sensor outside
+  the model it makes the first pole, and the current through it is the
+  signal.
+- **FVF loop.** The signal times the transimpedance drives a damped pair of
+  poles, the FVF's own loop.
+- **I-V stage and shaper.** Two real poles follow.
+- **Compression.** Unit gain below a knee and a lower gain above it, joined
+  smoothly, as the mirror and M4 clip above 342 fC.
+- **Coupling.** A high-pass to the baseline, so PRE is VTHP less the
+  coupled signal.
+- **Discriminator.** The overdrive (VTHN less PRE, less an offset) drives
+  a tanh stage with its own pole. Its state is fed back to its input, which
+  gives the hysteresis.
+- **D2C.** A pole delays the discriminator's state, and HIT swings from VSS
+  to VDD through a steep tanh of it.
+
+No parameter is typed in. The model bench (``signoff sim
+signoff/channel.toml model --corner tt``) runs the preamp block (bias and
+extracted core from the sensor, loaded by the discriminator) and the
+discriminator block (discriminator, d2c and the TDC buffer, from shaped
+pulses and a 0.05 mV/ns sweep) on transistors at the corner it runs. It
+fits the parameters in ``alpd_timing.model``, writes the model card into
+its run folder, and runs the model and the transistor channel over 30, 75,
+150 and 342 fC. It prints delay_error_ps, the largest leading-edge
+difference, for the specification's model row (at most 150 ps at tt), and
+the width error beside it. The figures below give both and every fitted
+parameter.
+
+Walk correction
+---------------
+
+The walk bench (``signoff sim signoff/channel.toml walk --corner tt``, or
+``make walk``) fits the model as the model bench does, and runs it over 22
+charges from 25 to 450 fC, 200 ns apart, at the 12 and 25 mV thresholds.
+``alpd_timing.walk`` fits the leading edge against the width with one
+polynomial of degree 4 for each threshold. The event time is then
+
+    event time = leading edge - f(width, threshold)
+
+up to the channel's fixed delay. The bench prints residual_ps, the largest
+residual over both thresholds, for the specification's stretch row on the
+walk residual (at most 100 ps on the model at tt). It then applies the same
+correction to the transistor channel at 25 mV (30, 75, 150 and 342 fC at
+tt). Those points are not used in the fit, and their residual carries the
+model's own width error.
+
 Figures
 -------
 
-Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit 01e8e20 (the CI run), as the readme's Results section gives it. The
-preamp core is its extracted layout (Magic, capacitance only) and the other
-cells are their schematics, which we tag *extracted*. The circuits have
-not changed since. The readme gives the typical figure and the worst corner
-of each row, so the other side of each row stays empty until a run gives
-it. The corner in brackets is the one that gave the figure.
+.. include:: figures.rst
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 20 11 9 11 6 9 8
-
-   * - Figure
-     - Condition
-     - Minimum
-     - Typical
-     - Maximum
-     - Unit
-     - Tag
-     - Run
-   * - Input resistance at 10 MHz
-     - 10 pF sensor attached
-     -
-     - 23.1
-     - 28.6 (ff_hot)
-     - ohm
-     - extracted
-     - CI, 01e8e20
-   * - FVF loop phase margin
-     - 10 pF sensor attached
-     - 67.2 (ss_cold)
-     - 68.0
-     -
-     - deg
-     - extracted
-     - CI, 01e8e20
-   * - rms noise at PRE
-     - 1 kHz to 10 GHz
-     -
-     - 1.06
-     - 1.09 (ss_hot)
-     - mV
-     - extracted
-     - CI, 01e8e20
-   * - Jitter estimate at 100 fC
-     - 2.1 ns edge
-     -
-     - 23.1
-     - 25.2 (ss_hot)
-     - ps rms
-     - extracted
-     - CI, 01e8e20
-   * - Jitter estimate at 30 fC
-     - 2.1 ns edge
-     -
-     - 43.9
-     - 50.4 (ff_hot)
-     - ps rms
-     - extracted
-     - CI, 01e8e20
-   * - PRE peak at 30 fC
-     - sensor, 2.1 ns edge
-     - 43.8 (ff_hot)
-     - 50.9
-     -
-     - mV
-     - extracted
-     - CI, 01e8e20
-   * - Hysteresis, input-referred
-     - 0.05 mV/ns sweep of PRE
-     - 4.00 (ss_cold)
-     - 4.61
-     -
-     - mV
-     - schematic
-     - CI, 01e8e20
-   * - Charges of 30, 75, 150, 342 fC firing once
-     - sensor and injection
-     - 4 of 4
-     - 4 of 4
-     - 4 of 4
-     -
-     - extracted
-     - CI, 01e8e20
-   * - Smallest width step, 30 to 342 fC
-     - tt only, sensor and injection
-     -
-     - 466 (injection)
-     -
-     - ps
-     - extracted
-     - CI, 01e8e20
-   * - Smallest width step, 342 to 400 to 450 fC
-     - sensor
-     - 41 (ff_cold)
-     - 63
-     -
-     - ps
-     - extracted
-     - CI, 01e8e20
-   * - Leading-edge shift of 30 fC 100 ns after 342 fC
-     - against a lone 30 fC pulse
-     -
-     - 42
-     - 105 (ss_hot)
-     - ps
-     - extracted
-     - CI, 01e8e20
-   * - 30 fC firing once, mismatch
-     - 20 samples at ss_cold and ss_hot
-     - 20 of 20
-     -
-     -
-     -
-     - extracted
-     - CI, 01e8e20
-   * - Pulses in 200 ns at rest, mismatch
-     - 20 samples at ss_cold and ss_hot
-     -
-     -
-     - 0
-     -
-     - extracted
-     - CI, 01e8e20
-   * - IVOUT headroom
-     - 20 samples at ss_cold, ss_hot and ff_cold
-     - 0.08 (ff_cold, sample 9)
-     -
-     -
-     - V
-     - extracted
-     - CI, 01e8e20
-   * - Pulses at rest in seeded noise (estimate)
-     - ff_hot and ss_hot
-     -
-     -
-     - 0
-     -
-     - extracted
-     - CI, 01e8e20
-   * - 30 fC pulses firing once in seeded noise (estimate)
-     - ten pulses at ff_hot and ss_hot
-     - 10 of 10
-     -
-     -
-     -
-     - extracted
-     - CI, 01e8e20
-   * - Power at rest
-     - tt only
-     -
-     - 8.50
-     -
-     - mW
-     - extracted
-     - CI, 01e8e20
-   * - Leading-edge delay, model against transistors
-     - 30 to 342 fC, tt
-     - *to be filled*
-     - *to be filled*
-     - *to be filled*
-     - ps
-     - model
-     - *to be filled*
-   * - Walk residual after correction
-     - 30 to 450 fC, 12 and 25 mV, tt
-     - *to be filled*
-     - *to be filled*
-     - *to be filled*
-     - ps
-     - model
-     - *to be filled*
-
-At typical, from the sensor at the 2.1 ns edge, the same run gives these
-leading edges (from the start of the charge) and widths, read at the
-buffer's output at VDD/2. The 400 and 450 fC widths come from the range
-bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Charge
-     - PRE peak
-     - Leading edge
-     - Width
-     - Tag
-     - Run
-   * - 30 fC
-     - 50.9 mV
-     - 4.12 ns
-     - 3.37 ns
-     - extracted
-     - CI, 01e8e20
-   * - 75 fC
-     - 127 mV
-     - 3.26 ns
-     - 5.01 ns
-     - extracted
-     - CI, 01e8e20
-   * - 150 fC
-     - 256 mV
-     - 2.83 ns
-     - 5.77 ns
-     - extracted
-     - CI, 01e8e20
-   * - 342 fC
-     - 574 mV
-     - 2.44 ns
-     - 6.33 ns
-     - extracted
-     - CI, 01e8e20
-   * - 400 fC
-     -
-     -
-     - 6.41 ns
-     - extracted
-     - CI, 01e8e20
-   * - 450 fC
-     -
-     -
-     - 6.48 ns
-     - extracted
-     - CI, 01e8e20
+Leading edge, width, PRE peak and jitter at each charge from 25 to 450 fC
+at tt, at both sensor edges, are in the curves record (``doc/curves.rst``,
+``make curves`` of commit 61c647a, extracted preamp core).
 
 Crossings
 ~~~~~~~~~
@@ -481,35 +320,72 @@ run at the crossings.
 Curves
 ~~~~~~
 
-*To be filled*, each over the five corners and tagged.
+Every plot is drawn by ``doc/curves.py`` (``make curves-png``). The width,
+leading edge and jitter plots come from ``make curves`` of commit 61c647a
+at tt, transistors with the extracted preamp core. The walk plot comes
+from ``make walk`` at tt, the Verilog-A model fitted to the extracted core
+and the transistor points of the same run. Each plot names its run under
+it.
 
-- Leading edge against charge, 30 to 450 fC, at 25 mV and 12 mV.
-- Width against charge, 30 to 450 fC.
-- PRE peak against charge.
-- Jitter estimate against charge, at the 0.8 and 2.1 ns edges.
-- Input impedance against frequency, sensor attached.
+.. figure:: width_charge.png
+   :width: 80%
+
+   Output width against charge, at the 0.8 and 2.1 ns edges (extracted
+   core, ``make curves``, drawn by ``doc/curves.py``).
+
+.. figure:: lead_charge.png
+   :width: 80%
+
+   Leading edge against charge, from the start of the charge (extracted
+   core, ``make curves``, drawn by ``doc/curves.py``).
+
+.. figure:: jitter_charge.png
+   :width: 80%
+
+   Jitter estimate against charge at both edges, with the 30 ps limit at
+   100 fC (extracted core, ``make curves``, drawn by ``doc/curves.py``).
+
+.. figure:: walk_charge.png
+   :width: 80%
+
+   Residual after walk correction at 12 and 25 mV on the model, and at
+   25 mV on the transistors with the model's correction (``make walk``,
+   drawn by ``doc/curves.py``).
+
+.. figure:: preamp_core_layout.png
+   :width: 60%
+
+   Layout of the preamp core (``make layout``, drawn by
+   ``layout/plot.py``).
 
 Known limits
 ------------
 
 - A test injection step that falls back fires the channel again. A step
   that returns within 2.5 ns injects the opposite charge, and the design
-  review (case 7) found a second pulse above about 37 fC. The generator
+  review of the channel plan (finding 7) found a second pulse above about
+  37 fC, 18 fC at 12 mV. No bench of ours steps back down. The generator
   must only step up during a run.
 - A 30 fC pulse 100 ns after 450 fC comes out narrower than a lone 30 fC
-  pulse, so a width-based walk correction mis-corrects piled-up pulses.
-  The pileup bench runs 342 fC before 30 fC, where the late pulse fires
-  once and its leading edge moves by 105 ps at most. No committed bench
-  reads the late pulse's width yet, so that figure is *to be filled*.
+  pulse (the pileup bench's width change in the figures above), while its
+  leading edge moves by a little over 100 ps. A width-based walk
+  correction reads the narrower pulse as a smaller charge, so it
+  mis-corrects piled-up pulses.
 - The jitter figures are estimates, the integrated .noise at PRE divided
   by the slope of PRE where it crosses VTHN, because ngspice's devices are
   silent in a transient. The seeded noise bench is an estimate too, and it
   misses the noise below a few MHz.
-- The stretch target of 20 ps rms at 100 fC is missed, 25.2 ps at ss_hot
-  with the 2.1 ns edge.
-- Above 342 fC M4 leaves saturation at the hot corners (IVOUT falls to
-  0.37 V at ss_hot). The width still rises with charge there.
+- The stretch target of 20 ps rms at 100 fC is missed (the jitter rows
+  above).
+- Above 342 fC M4 leaves saturation at the hot corners. The width still
+  rises with charge there, and the model carries the compression.
+- The model is fitted and compared at tt only. It draws no supply current
+  and has no noise.
+- The walk correction is fitted on the model. On the transistors at 25 mV
+  its residual is larger than on the model, mostly from the model's width
+  error at 342 fC.
 - Only the preamp core is drawn. The bias block, the discriminator and d2c
   are simulated from their schematics with estimated wire loads, so their
   figures carry no extracted parasitics.
-- No recorded run gives figures at the 12 mV threshold yet.
+- The 12 mV threshold is run on the model (walk bench) and on the
+  discriminator block, not on the transistor channel.

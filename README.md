@@ -102,6 +102,8 @@ make test       # the measurement library's tests and the channel symbol's netli
 
 `make signoff` runs the channel's sign-off, which takes about 12 minutes on 8 cores, and `signoff run signoff/preamp_core.toml` the drawn core's, about 20 seconds. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices).
 
+`make model` compiles the Verilog-A model of the channel, `model/channel.va`, with OpenVAF into `build/model/channel.osdi`. The model bench, `signoff sim signoff/channel.toml model --corner tt`, runs the preamp and discriminator blocks on transistors, fits the model's parameters to them, and compares the model's leading edge and width with the transistor channel's over 30 to 342 fC. `make walk` runs the walk bench, which fits the walk correction on the model over 25 to 450 fC at 12 and 25 mV and applies it to the transistors at 25 mV; its residuals feed the datasheet's walk plot. The datasheet, `doc/datasheet.rst`, describes the model and the correction.
+
 To place the channel in an xschem schematic, add the repository's `xschem` folder to `XSCHEM_LIBRARY_PATH` and place `channel.sym`. Its netlist includes the hand-written channel and discriminator and the cell netlists of `make cells`, as the datasheet describes under "Placing the channel in xschem".
 
 ## Tools
@@ -112,9 +114,10 @@ To place the channel in an xschem schematic, add the repository's `xschem` folde
 | ngspice | every bench |
 | xschem | netlists the leaf cells into `build/cells`, and the test schematic that places the channel's symbol |
 | Magic | draws the preamp core from the kit's generators into `build/layout` |
+| OpenVAF | compiles the Verilog-A model into `build/model` |
 | KLayout's Python module (`$PYTHON_EXE`) | plots the layout |
 | sky130A under `PDK_ROOT` | devices, models and the standard cell that stands for the TDC input |
-| Python 3 with numpy and pytest | the measurement library `alpd_timing` and its tests |
+| Python 3 with numpy, scipy and pytest | the measurement library `alpd_timing`, the model and walk fits, and their tests |
 | matplotlib | the datasheet's curves, `doc/curves.py` |
 
 `.ci/run` installs the Python packages from `requirements.txt`, builds the cells and the core's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`.
@@ -126,8 +129,9 @@ To place the channel in an xschem schematic, add the repository's `xschem` folde
 | `xschem/` | leaf cells: preamp_core, bias, disc_stage, disc_hyst, d2c; the channel's symbol |
 | `spice/` | the levels above them: discriminator, channel |
 | `layout/` | the Magic script that draws the preamp core, and the plot script |
-| `benches/` | ngspice decks, one per bench, and the board they share |
-| `alpd_timing/` | measurement of leading edge, width, pulse count, noise and jitter, and the bench post-processing |
+| `benches/` | ngspice decks, one per bench, and the board they share; in `benches/model/` the block and channel decks that the model and walk benches run |
+| `model/` | the Verilog-A model of the channel |
+| `alpd_timing/` | measurement of leading edge, width, pulse count, noise and jitter, the bench post-processing, the model fit and the walk correction |
 | `signoff/` | the configurations (channel and drawn core), the copies of the locked limits and the pending list |
 | `tests/` | the library's tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, the design failures, the crossings and curves records, the layout plot and the curves' plot script and plots |
