@@ -1,4 +1,3 @@
-// Behavioural model of the timing channel, with its parameters fitted from block runs.
 `include "constants.vams"
 `include "disciplines.vams"
 
