@@ -268,6 +268,59 @@ PRE peak lost to the IVOUT wiring
    square so that the total stays near the schematic's, which gives
    50.8 mV at tt and 43.8 mV at ff_hot on the extracted core.
 
+Stretch jitter at 100 fC
+------------------------
+
+The specification's stretch row asks for 20 ps rms at 100 fC; the best
+figure is 25.2 ps at ss_hot with the 2.1 ns edge on the extracted core (CI
+run of 01e8e20), 23.1 ps at tt. The jitter bench's list of contributors
+puts M1, IB1 and M2 first, ahead of every device after the mirror, so a
+change after the mirror moves the slope and the noise together. We made
+three attempts, each a ``signoff sim signoff/channel.toml jitter --corner
+ss_hot --at edge=2.1n --schematic`` on a copy of commit 4325419 with one
+change to the preamp core's schematic. The schematic has no wiring on the
+core, and reads 26.95 ps where the extracted core reads 25.2 ps; the
+attempts are measured against that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Noise at PRE
+     - Slope at 100 fC
+     - Jitter at 100 fC
+     - Other figure
+   * - schematic as drawn
+     - 1.27 mV
+     - 47.0 mV/ns
+     - 26.95 ps
+     - PRE peak 56.2 mV at tt
+   * - R1 from 18 to 21 um long, more gain
+     - 1.34 mV
+     - 47.4 mV/ns
+     - 28.3 ps
+     - PRE peak 60.6 mV at tt, above the 60 mV ceiling
+   * - C3 from 8.5 to 6 um and C2 from 12 to 10 um, a faster shaper
+     - 1.71 mV
+     - 53.3 mV/ns
+     - 32.1 ps
+     - PRE peak 68.0 mV at tt
+   * - IB1 and IB2 1.4 times wider (7 and 39 fingers), more current in M1
+     - 1.13 mV
+     - 44.9 mV/ns
+     - 25.1 ps
+     - 10.87 mW at tt, over the 10 mW limit
+
+- The longer R1 slows IVOUT's pole as much as it raises the gain, and
+  the input stage's noise follows the signal.
+- The faster shaper lets in more noise than it adds slope.
+- More current in the input stage is the only change that helps, and 40%
+  more gives 7% less jitter for 2.4 mW more. The 26% that 20 ps needs
+  would take several times the current, far beyond the 10 mW of the
+  specification.
+
+The row stays in ``signoff/pending`` as unmet, with its best figure.
+
 Model
 -----
 
