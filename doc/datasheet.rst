@@ -259,8 +259,8 @@ Figures
 .. include:: figures.rst
 
 Leading edge, width, PRE peak and jitter at each charge from 25 to 450 fC
-at tt, at both sensor edges, are in the curves record (``doc/curves.rst``,
-``make curves`` of commit 61c647a, extracted preamp core).
+at tt, at both sensor edges, are in Datasheet curves, section Figures
+(``make curves`` of commit 61c647a, extracted preamp core).
 
 Crossings
 ~~~~~~~~~
