@@ -150,7 +150,7 @@ def figure_lines(rows, values, run):
             low = min(points, key=lambda point: point[1])
             high = max(points, key=lambda point: point[1])
             typical = [value for corner, value in points if corner == "tt"]
-            one_corner = len({corner for corner, _ in points}) == 1
+            one_corner = len({corner for corner, _ in points}) == 1 or low[1] == high[1]
             words = row.get("about", row["name"]).split(";")[0]
             if row.get("stretch"):
                 words += " (stretch)"
@@ -176,7 +176,7 @@ def bench_lines(folder):
         low = min(points, key=lambda point: point[1])
         high = max(points, key=lambda point: point[1])
         typical = [value for where, value in points if where == "tt"]
-        one_corner = len(points) == 1
+        one_corner = len(points) == 1 or low[1] == high[1]
         lines += [f"   * - {words}", f"     - {number(low[1])}" + ("" if one_corner else f" ({low[0]})"),
                   f"     - {number(typical[0]) if typical else ''}",
                   f"     - {number(high[1])}" + ("" if one_corner else f" ({high[0]})"),

@@ -17,7 +17,7 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 01e8e20, with an empty HOME, which took 12 min 32 s on 8 cores. An earlier `signoff run signoff/channel.toml --only spec` of commit 6193cfa, whose circuits are the same, printed the same figures. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
+All figures below come from one run of `.ci/run` on a clean clone of commit 6bfa7f2, with an empty HOME, which took 17 min 2 s on 8 cores. pytest passed 146 tests, the channel's sign-off ended SIGNOFF PASS, and the drawn core's ended SIGNOFF OPEN on its one tool row. The earlier CI run of commit 01e8e20, whose circuits are the same, printed the same transistor figures. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
@@ -41,8 +41,10 @@ All figures below come from one run of `.ci/run` on a clean clone of commit 01e8
 | IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.08 V | ff_cold, sample 9 | extracted core |
 | smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 63 ps | 41 ps | ff_cold | extracted core |
 | input resistance of the core with its bias (preamp_core) | at most 80 ohm | 23.2 ohm | 28.5 ohm | ff_hot | extracted core |
-| model against transistors, leading edge | at most 150 ps | | | | not built |
-| walk residual, stretch | at most 100 ps | | | | not built |
+| model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 55.3 ps | | tt only | model and extracted core |
+| model against transistors, largest width difference, 30 to 342 fC | | 83.1 ps | | tt only | model and extracted core |
+| walk residual after correction, 25 to 450 fC at 12 and 25 mV, stretch | at most 100 ps | 13.6 ps | | tt only | model |
+| walk residual on the transistors at 25 mV with the model's correction, 30 to 342 fC | | 95 ps | | tt only | extracted core, not fitted |
 
 The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. The jitter bench also prints the jitter read where the discriminator trips (the threshold plus half the hysteresis, found by a copy of the discriminator on a slow ramp in the same run) and at the first pair's differential output (its own rms noise over its own slope at its zero crossing):
 
@@ -72,6 +74,8 @@ The test injection must only step up during a run: a step that falls back within
 The crossings of the specification's ranges that the five corners leave out are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`. Every figure there is met.
 
 The datasheet's curves (width, leading edge and jitter estimate from 25 to 450 fC at both sensor edges, tt, extracted core) are run by `make curves`, outside CI, drawn by `make curves-png` and recorded in `doc/curves.rst`.
+
+The model and walk rows come from the model and walk benches, which fit the Verilog-A model's parameters from block runs on transistors in the same run (see Use). The datasheet, `doc/datasheet.rst`, gives every row's minimum, typical and maximum over the corners, the fitted parameters and the curves.
 
 Every figure that is not met, and every part not built yet, stands in `signoff/pending`, which CI prints.
 
