@@ -40,7 +40,7 @@ All figures below come from one run of `.ci/run` on a clean clone of commit 6bfa
 | 30 fC pulses firing once in seeded noise (own row) | 10 of 10 | | 10 | ff_hot and ss_hot | extracted core |
 | IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.08 V | ff_cold, sample 9 | extracted core |
 | smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 63 ps | 41 ps | ff_cold | extracted core |
-| input resistance of the core with its bias (preamp_core) | at most 80 ohm | 23.2 ohm | 28.5 ohm | ff_hot | extracted core |
+| input resistance of the core with its bias (preamp_core) | at most 80 ohm | 23.1 ohm | 28.5 ohm | ff_hot | extracted core |
 | model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 55.3 ps | | tt only | model and extracted core |
 | model against transistors, largest width difference, 30 to 342 fC | | 83.1 ps | | tt only | model and extracted core |
 | walk residual after correction, 25 to 450 fC at 12 and 25 mV, stretch | at most 100 ps | 13.6 ps | | tt only | model |
