@@ -132,7 +132,7 @@ Functions
 Leading edge
    HIT rises when PRE falls below VTHN. The leading edge moves earlier as
    the charge grows (the walk), from 4.12 ns at 30 fC to 2.44 ns at 342 fC
-   at typical from the sensor (the CI run of commit 01e8e20, extracted
+   at typical from the sensor (the CI run of commit 6bfa7f2, extracted
    core).
 
 Width
