@@ -277,11 +277,13 @@ def fit_discriminator(run, window=(-3e-9, 16e-9)):
     lead_delay = leads - starts
     trail_delay = trails - ends
 
-    def error(values):
+    def candidate(values):
         linear_range, stage_pole, output_pole = values
-        discriminator = Discriminator(offset, hysteresis, linear_range,
-                                      hysteresis_feedback(linear_range, hysteresis), stage_pole, output_pole, 1.0)
-        rising, falling = state_edges(steps, latch_response(discriminator, drive))
+        return Discriminator(offset, hysteresis, linear_range, hysteresis_feedback(linear_range, hysteresis),
+                             stage_pole, output_pole, 1.0)
+
+    def error(values):
+        rising, falling = state_edges(steps, latch_response(candidate(values), drive))
         missed = ~np.isfinite(rising) | ~np.isfinite(falling)
         rising = np.where(missed, window[1], rising)
         falling = np.where(missed, window[1], falling)
@@ -289,9 +291,7 @@ def fit_discriminator(run, window=(-3e-9, 16e-9)):
 
     fit = least_squares(error, [10e-3, 0.15e-9, 0.75e-9], x_scale=[1e-3, 1e-10, 1e-10],
                         bounds=([0.2e-3, 1e-12, 1e-12], [0.2, 5e-9, 5e-9]), diff_step=1e-2)
-    linear_range, stage_pole, output_pole = fit.x
-    discriminator = Discriminator(offset, hysteresis, linear_range,
-                                  hysteresis_feedback(linear_range, hysteresis), stage_pole, output_pole, 1.0)
+    discriminator = candidate(fit.x)
 
     # OUTPUT EDGE
     largest = int(np.argmax(np.max(drive, axis=0)))
@@ -305,6 +305,6 @@ def fit_discriminator(run, window=(-3e-9, 16e-9)):
     rise_time = float(ninety[largest] - ten[largest])
     discriminator = discriminator._replace(output_edge=slope * rise_time / EDGE_SPAN)
 
-    residual = error(fit.x) * 1e-12
+    residual = fit.fun * 1e-12
     count = len(starts)
     return discriminator, float(np.max(np.abs(residual[:count]))), float(np.max(np.abs(residual[count:])))

@@ -8,7 +8,7 @@ import numpy as np
 
 from .checks import MeasurementError
 from .model import DiscriminatorRun, PreampRun, fit_discriminator, fit_preamp
-from .post import SWEEP_CHARGES, Record, charge_windows, edge_and_width, output_pulses
+from .post import SWEEP_CHARGES, Record, charge_windows, edge_and_width, output_pulses, spaced_charges
 from .report import report
 from .walk import WalkPoint, fit_walk, residuals
 from .wrdata import read_wrdata
@@ -28,8 +28,8 @@ PREAMP_PULSES = ((10, 30e-9), (30, 130e-9), (75, 230e-9), (150, 330e-9), (342, 4
 DISCRIMINATOR_PULSES_END = 570e-9
 THRESHOLD = 0.025
 WALK_THRESHOLDS = (0.012, 0.025)
-WALK_CHARGES = (25, 30, 35, 40, 50, 60, 75, 90, 110, 130, 150, 175, 200, 225, 250, 275, 300, 342, 375, 400, 425, 450)
-WALK_SPACING = 200e-9
+WALK_CHARGES = spaced_charges((25, 30, 35, 40, 50, 60, 75, 90, 110, 130, 150, 175, 200, 225, 250, 275, 300, 342,
+                               375, 400, 425, 450), 200e-9)
 FAILED = re.compile(r"(^Error|^ERROR|simulation\(s\) aborted|Timestep too small|doAnalyses: )", re.MULTILINE)
 
 
@@ -101,11 +101,10 @@ def block_decks(bench):
 def fit_blocks(bench):
     """Fit the model's parameters from the preamp and discriminator runs, and print them."""
     data = bench.record("preamp", "preamp.txt")
-    pulse_starts = [start for _, start in PREAMP_PULSES]
     preamp, preamp_error = fit_preamp(PreampRun(
         data["time"], data["i(vsource)"], data["i(vprobe)"], data["v(in)"], data["v(vthp)"] - data["v(pre)"],
         SENSOR_CAPACITANCE, list(PREAMP_PULSES)))
-    rest = data["time"] < pulse_starts[0]
+    rest = data["time"] < PREAMP_PULSES[0][1]
     bias_resistance = float(np.mean(data["v(ibias)"][rest])) / BIAS_CURRENT
 
     data = bench.record("discriminator", "discriminator.txt")
@@ -156,8 +155,8 @@ def sweep_pulses(time, output, vdd, charges):
     return found
 
 
-def walk_starts():
-    return tuple((charge, 30e-9 + index * WALK_SPACING) for index, charge in enumerate(WALK_CHARGES))
+def walk_run(threshold):
+    return f"walk_{round(threshold * 1e3)}mv"
 
 
 # MODEL BENCH
@@ -193,14 +192,14 @@ def model(bench):
 def walk(bench):
     bench.simulate(block_decks(bench))
     card = fit_blocks(bench)
-    decks = [bench.deck(f"walk_{round(threshold * 1e3)}mv", "walk_model.cir", [("threshold", threshold)], card)
+    decks = [bench.deck(walk_run(threshold), "walk_model.cir", [("threshold", threshold)], card)
              for threshold in WALK_THRESHOLDS]
     bench.simulate(decks)
 
     points = []
     for threshold in WALK_THRESHOLDS:
-        data = bench.record(f"walk_{round(threshold * 1e3)}mv", "walk_model.txt")
-        found = sweep_pulses(data["time"], data["v(out)"], bench.vdd, walk_starts())
+        data = bench.record(walk_run(threshold), "walk_model.txt")
+        found = sweep_pulses(data["time"], data["v(out)"], bench.vdd, WALK_CHARGES)
         points += [WalkPoint(threshold, charge, width, lead) for charge, (lead, width) in found.items()]
     correction = fit_walk(points)
 

@@ -16,8 +16,14 @@ NOISE_BAND = (1e3, 1e10)
 SWEEP_CHARGES = ((30, 30e-9), (75, 130e-9), (150, 230e-9), (342, 330e-9))
 RANGE_CHARGES = ((342, 30e-9), (400, 130e-9), (450, 230e-9))
 CHARGE_SPACING = 100e-9
-CURVE_CHARGES = tuple((charge, 30e-9 + index * CHARGE_SPACING)
-                      for index, charge in enumerate((25, 30, 40, 50, 75, 100, 150, 200, 250, 342, 400, 450)))
+
+
+def spaced_charges(charges, spacing, first=30e-9):
+    """Each charge with its start, the first at `first` and the rest `spacing` apart."""
+    return tuple((charge, first + index * spacing) for index, charge in enumerate(charges))
+
+
+CURVE_CHARGES = spaced_charges((25, 30, 40, 50, 75, 100, 150, 200, 250, 342, 400, 450), CHARGE_SPACING)
 
 # IVOUT must sit above IN plus M4's saturation voltage and below VDD less R1's least drop.
 IVOUT_FLOOR = 0.55
