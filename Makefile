@@ -4,7 +4,7 @@ CELLS := preamp_core bias disc_stage disc_hyst d2c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells model layout layout-png test signoff typical study crossings curves walk curves-png clean FORCE
+.PHONY: all cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance clean FORCE
 
 all: cells model
 
@@ -102,5 +102,29 @@ curves-png:
 	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv \
 		--walk build/walk/walk_residuals.csv \
 		--walk-note "make walk, tt, commit $$(cat build/walk/walk_residuals.commit); Verilog-A model fitted to the extracted core, transistor points from the extracted core"
+
+# NOISE BUDGET
+# The jitter bench at tt and ss_hot with the 2.1 ns edge, then each run's noise split by kind and the shaper model.
+BUDGET_CORNERS := tt ss_hot
+
+noise-budget: cells layout
+	@mkdir -p build/budget
+	@status=0; for corner in $(BUDGET_CORNERS); do \
+		signoff sim signoff/channel.toml jitter --corner $$corner --at edge=2.1n --out build/budget/$$corner \
+			> build/budget/jitter_$$corner.log 2>&1 || { status=1; echo "jitter $$corner: run failed, see build/budget/jitter_$$corner.log"; continue; }; \
+		$(PYTHON) -m alpd_timing.budget 2.1e-9 build/budget/$$corner/spec/jitter/$${corner}_edge_2.1n | tee build/budget/budget_$$corner.txt || status=1; \
+	done; exit $$status
+
+# BIAS TOLERANCE
+# IBIAS at 16, 20 and 24 uA where IVOUT is lowest and highest.
+BIAS_CORNERS := ss_hot ff_cold
+
+bias-tolerance: cells layout
+	@mkdir -p build/bias
+	@status=0; for corner in $(BIAS_CORNERS); do \
+		signoff sim benches/bias_tolerance.toml bias_tolerance --corner $$corner --at bias_current=16u,20u,24u -j 3 \
+			--out build/bias/$$corner > build/bias/$$corner.log 2>&1 || { status=1; echo "bias $$corner: run failed, see build/bias/$$corner.log"; }; \
+		grep -E "^bias_tolerance $$corner" build/bias/$$corner.log; \
+	done; exit $$status
 
 FORCE:

@@ -24,6 +24,7 @@ def spaced_charges(charges, spacing, first=30e-9):
 
 
 CURVE_CHARGES = spaced_charges((25, 30, 40, 50, 75, 100, 150, 200, 250, 342, 400, 450), CHARGE_SPACING)
+BIAS_CHARGES = spaced_charges((30, 342, 450), CHARGE_SPACING)
 
 # IVOUT must sit above IN plus M4's saturation voltage and below VDD less R1's least drop.
 IVOUT_FLOOR = 0.55
@@ -165,6 +166,26 @@ def range_bench(run):
     report("md_low_v", lowest_between(time, drain, RANGE_CHARGES[0][1], time[-1]), "V")
 
     report_width_step(widths, len(RANGE_CHARGES))
+
+
+# BIAS TOLERANCE
+def bias_tolerance(run):
+    data = run.record("bias_tolerance.txt")
+    time, output, pre = data["time"], data["v(out)"], data["v(xchannel.pre)"]
+    ivout, drain = data["v(xchannel.xpre.ivout)"], data["v(xchannel.xpre.md)"]
+
+    report("ivout_dc_v", mean_between(time, ivout, 15e-9, SETTLED), "V")
+    for charge, start, window_start, window_stop in charge_windows(BIAS_CHARGES, time[-1]):
+        found = output_pulses(time, output, run.vdd, window_start, window_stop)
+        report(f"pulses_{charge}fc", len(found))
+        report(f"pre_peak_{charge}fc_mv", pre_peak(time, pre, start), "mV")
+        report(f"ivout_low_{charge}fc_v", lowest_between(time, ivout, start, window_stop), "V")
+        report(f"md_low_{charge}fc_v", lowest_between(time, drain, start, window_stop), "V")
+        lead, width = edge_and_width(found, start)
+        if lead is not None:
+            report(f"lead_{charge}fc_ns", lead, "ns")
+        if width is not None:
+            report(f"width_{charge}fc_ns", width, "ns")
 
 
 # MISMATCH
@@ -373,7 +394,7 @@ def curves(run):
 
 
 BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench,
-           "noisy": noisy, "curves": curves}
+           "noisy": noisy, "curves": curves, "bias_tolerance": bias_tolerance}
 
 
 def main(arguments):

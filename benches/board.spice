@@ -1,4 +1,4 @@
-.subckt board VDD VTHP VTHN IBIAS IN HIT OUT params: threshold=0.025
+.subckt board VDD VTHP VTHN IBIAS IN HIT OUT params: threshold=0.025 bias_current=20u
 
 * SUPPLY AND REFERENCES
 vsupply supply 0 {vdd}
@@ -9,7 +9,7 @@ vthreshold threshold_node 0 {1.10 - threshold}
 rthreshold threshold_node VTHN 50
 
 * BIAS CURRENT
-ibias 0 IBIAS 20u
+ibias 0 IBIAS {bias_current}
 rbias IBIAS 0 10meg
 cbias IBIAS 0 2p
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
-from alpd_timing.post import (CURVE_CHARGES, Run, curves, jitter_bench, main, mismatch, noise_contributors, noisy,
+from alpd_timing.post import (BIAS_CHARGES, CURVE_CHARGES, Run, bias_tolerance, curves, jitter_bench, main, mismatch, noise_contributors, noisy,
                                pileup, range_bench, rms_about_mean, sweep, trip_overdrive)
 
 VDD = 1.8
@@ -151,6 +151,56 @@ def test_range_record_without_the_drain_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["range"]) == 1
+
+
+# BIAS TOLERANCE
+def bias_record(folder, edges, peaks=(0.05, 0.50, 0.60), ivout_lows=(1.15, 0.70, 0.60)):
+    """PRE pulses of the given depths, with IVOUT dipping to the given levels after each start."""
+    time = np.arange(0, 330e-9, STEP)
+    pre = np.full_like(time, 1.1)
+    ivout = np.full_like(time, 1.2)
+    for (_, start), peak, ivout_low in zip(BIAS_CHARGES, peaks, ivout_lows):
+        dip = np.exp(-((time - start - 4e-9) / 1e-9) ** 2)
+        pre -= peak * dip
+        ivout -= (1.2 - ivout_low) * dip
+    write_record(folder / "bias_tolerance.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges),
+        "v(xchannel.pre)": pre,
+        "v(xchannel.xpre.ivout)": ivout,
+        "v(xchannel.xpre.md)": np.full_like(time, 0.55),
+    })
+
+
+def test_bias_tolerance_reads_each_charge(tmp_path, capsys):
+    leads, widths = (4.1e-9, 2.4e-9, 2.3e-9), (3.4e-9, 6.3e-9, 6.5e-9)
+    bias_record(tmp_path, [(s + l, s + l + w) for (_, s), l, w in zip(BIAS_CHARGES, leads, widths)])
+    bias_tolerance(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["ivout_dc_v"] == pytest.approx(1.2, abs=0.001)
+    assert printed["lead_30fc_ns"] == pytest.approx(4.1, abs=0.02)
+    assert printed["width_342fc_ns"] == pytest.approx(6.3, abs=0.02)
+    assert printed["pre_peak_342fc_mv"] == pytest.approx(500, abs=2)
+    assert printed["pre_peak_450fc_mv"] == pytest.approx(600, abs=2)
+    assert printed["ivout_low_342fc_v"] == pytest.approx(0.70, abs=0.005)
+    assert printed["ivout_low_450fc_v"] == pytest.approx(0.60, abs=0.005)
+
+
+def test_bias_tolerance_without_a_pulse_reports_no_edge(tmp_path, capsys):
+    bias_record(tmp_path, [(134e-9, 140e-9), (234e-9, 241e-9)])
+    bias_tolerance(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "pulses_30fc = 0" in output
+    assert "lead_30fc_ns =" not in output
+    assert "width_450fc_ns =" in output
+
+
+def test_bias_tolerance_without_the_drain_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 330e-9, STEP)
+    write_record(tmp_path / "bias_tolerance.txt", {"time": time, "v(out)": np.zeros_like(time)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["bias_tolerance"]) == 1
 
 
 # PILEUP
