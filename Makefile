@@ -105,12 +105,13 @@ curves-png:
 
 # NOISE BUDGET
 # The jitter bench at tt and ss_hot with the 2.1 ns edge, then each run's noise split by kind and the shaper model.
+# The runs take the core from its schematic, because the extracted netlist renumbers the devices that the split names.
 BUDGET_CORNERS := tt ss_hot
 
-noise-budget: cells layout
+noise-budget: cells
 	@mkdir -p build/budget
 	@status=0; for corner in $(BUDGET_CORNERS); do \
-		signoff sim signoff/channel.toml jitter --corner $$corner --at edge=2.1n --out build/budget/$$corner \
+		signoff sim signoff/channel.toml jitter --corner $$corner --schematic --at edge=2.1n --out build/budget/$$corner \
 			> build/budget/jitter_$$corner.log 2>&1 || { status=1; echo "jitter $$corner: run failed, see build/budget/jitter_$$corner.log"; continue; }; \
 		$(PYTHON) -m alpd_timing.budget 2.1e-9 build/budget/$$corner/spec/jitter/$${corner}_edge_2.1n | tee build/budget/budget_$$corner.txt || status=1; \
 	done; exit $$status

@@ -252,12 +252,20 @@ def print_budget(folder, edge, input_tau):
     # What 20 ps asks of the series density at the best shaping, for three cuts of the parallel density.
     for cut in (1.0, 0.5, 0.25):
         needed = needed_scale(shaper, input_tau, edge, lambda k: (series * k, parallel * cut), other)
-        print(f"20 ps at the best shaping with the parallel density at {cut:.2f} of today's needs the series density "
-              f"at {needed:.2f} of today's")
+        if needed is None:
+            print(f"20 ps at the best shaping with the parallel density at {cut:.2f} of today's is met with today's series density")
+        else:
+            print(f"20 ps at the best shaping with the parallel density at {cut:.2f} of today's needs the series density "
+                  f"at {needed:.2f} of today's")
 
 
 def needed_scale(shaper, input_tau, edge, scaled, other, target=20.0):
-    """The scale of one density, found by bisection, that gives the target jitter at 100 fC; 0 if none does."""
+    """The scale of one density, found by bisection, that gives the target jitter at 100 fC.
+
+    None when today's density already meets the target, 0 when even none misses it.
+    """
+    if jitter_at(shaper, input_tau, edge, *scaled(1.0), other)["jitter_100fc_ps"] <= target:
+        return None
     if jitter_at(shaper, input_tau, edge, *scaled(0.0), other)["jitter_100fc_ps"] > target:
         return 0.0
     low, high = 0.0, 1.0
