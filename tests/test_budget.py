@@ -3,7 +3,7 @@ import pytest
 
 from alpd_timing import MeasurementError
 from alpd_timing.budget import (COUPLING_TAU, OTHER, STEP, Shaper, budget, crossing_slope, fit_shaper, kind_of,
-                                main, noise_rms, pulse, read_jitter_log)
+                                main, needed_scale, noise_rms, pulse, read_jitter_log)
 
 LOG = """noise_pre_mv = 1.0
 slope_100fc_mv_per_ns = 50
@@ -100,3 +100,11 @@ def test_fit_recovers_a_known_pulse():
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert main(["2.1e-9", str(tmp_path / "absent")]) == 1
     assert "budget:" in capsys.readouterr().err
+
+
+def test_needed_scale_says_met_when_met_and_zero_when_out_of_reach():
+    shaper = Shaper(gain=1e4, slow_pole=1e-9, **FLAT)
+    assert needed_scale(shaper, 1e-15, 2.1e-9, lambda k: (0.0, 1e-12 * k), 0.0) is None
+    assert needed_scale(shaper, 1e-15, 2.1e-9, lambda k: (0.0, 1e-12 * k), 5.0) == 0.0
+    scale = needed_scale(shaper, 1e-15, 2.1e-9, lambda k: (0.0, 2e-10 * k), 0.0)
+    assert 0.0 < scale < 1.0
