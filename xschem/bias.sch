@@ -144,9 +144,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2740 30 0 1 {name=l25 lab=PR}
 C {devices/lab_pin.sym} 2700 0 0 0 {name=l26 lab=VBP}
-C {devices/lab_pin.sym} 2740 -30 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 2740 -30 0 1 {name=l27 lab=SDR}
 C {devices/lab_pin.sym} 2740 0 0 1 {name=l28 lab=VDD}
-T {one finger of IB1, 20 uA} 2790 -20 0 0 0.2 0.2 {}
+T {one finger of IB1 at a fifth of its width, 20 uA, on RDR as IB1 on its source resistors} 2790 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 0 0 0 {name=MCR
 W=8
 L=0.35
@@ -168,14 +168,14 @@ C {devices/lab_pin.sym} 3160 0 0 1 {name=l32 lab=VDD}
 T {one finger of the IB1 cascode, 8 um} 3210 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3560 0 0 0 {name=RB
 W=0.69
-L=16
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3560 -30 0 0 {name=l33 lab=VBP}
 C {devices/lab_pin.sym} 3560 30 0 0 {name=l34 lab=VBPC}
 C {devices/lab_pin.sym} 3540 0 0 0 {name=l35 lab=VSS}
-T {8.1 kohm, VBPC 0.16 V below VBP, both IB1 devices saturated at ss_hot} 3630 -20 0 0 0.2 0.2 {}
+T {5.2 kohm, VBPC 0.1 V below VBP, so MC1 gets back the 0.1 V of the source resistors and both IB1 devices stay saturated at ss_hot} 3630 -20 0 0 0.2 0.2 {}
 T {REPLICAS} 160 460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MPB1
 W=4.4
@@ -193,7 +193,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 630 0 1 {name=l36 lab=VB1}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l37 lab=VBP}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l38 lab=SDB1}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l39 lab=VDD}
 T {20 uA, no cascode for headroom} 270 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 600 0 0 {name=MR1
@@ -241,7 +241,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 630 0 1 {name=l47 lab=VCAS}
 C {devices/lab_pin.sym} 1440 600 0 0 {name=l48 lab=VBP}
-C {devices/lab_pin.sym} 1480 570 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 1480 570 0 1 {name=l49 lab=SDB2}
 C {devices/lab_pin.sym} 1480 600 0 1 {name=l50 lab=VDD}
 T {20 uA, no cascode for headroom} 1530 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 600 0 0 {name=MR4
@@ -290,7 +290,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1230 0 1 {name=l58 lab=PCVBN}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l59 lab=VBP}
-C {devices/lab_pin.sym} 220 1170 0 1 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l60 lab=SDVBN}
 C {devices/lab_pin.sym} 220 1200 0 1 {name=l61 lab=VDD}
 T {20 uA, as MPR} 270 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1200 0 0 {name=MCVBN
@@ -366,7 +366,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 1230 0 1 {name=l74 lab=PCVBH}
 C {devices/lab_pin.sym} 1860 1200 0 0 {name=l75 lab=VBP}
-C {devices/lab_pin.sym} 1900 1170 0 1 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 1900 1170 0 1 {name=l76 lab=SDVBH}
 C {devices/lab_pin.sym} 1900 1200 0 1 {name=l77 lab=VDD}
 T {20 uA, as MPR} 1950 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1200 0 0 {name=MCVBH
@@ -435,3 +435,54 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1800 0 0 {name=CBV model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l92 lab=VCAS}
 C {devices/lab_pin.sym} 620 1830 0 0 {name=l93 lab=VSS}
 T {0.8 pF} 690 1780 0 0 0.2 0.2 {}
+T {SOURCE RESISTORS} 160 2260 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2400 0 0 {name=RDR
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2370 0 0 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 200 2430 0 0 {name=l201 lab=SDR}
+C {devices/lab_pin.sym} 180 2400 0 0 {name=l202 lab=VSS}
+T {5.2 kohm, 0.1 V at 20 uA as RD1A at 100 uA, so VBP sets IB1 and IB2 through the same drop} 270 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 2400 0 0 {name=RDB1
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=l204 lab=SDB1}
+C {devices/lab_pin.sym} 600 2400 0 0 {name=l205 lab=VSS}
+T {as RDR} 690 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 2400 0 0 {name=RDB2
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 2370 0 0 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 1040 2430 0 0 {name=l207 lab=SDB2}
+C {devices/lab_pin.sym} 1020 2400 0 0 {name=l208 lab=VSS}
+T {as RDR} 1110 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 2400 0 0 {name=RDVBN
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 2370 0 0 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 1460 2430 0 0 {name=l210 lab=SDVBN}
+C {devices/lab_pin.sym} 1440 2400 0 0 {name=l211 lab=VSS}
+T {as RDR} 1530 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 2400 0 0 {name=RDVBH
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 2370 0 0 {name=l212 lab=VDD}
+C {devices/lab_pin.sym} 1880 2430 0 0 {name=l213 lab=SDVBH}
+C {devices/lab_pin.sym} 1860 2400 0 0 {name=l214 lab=VSS}
+T {as RDR} 1950 2380 0 0 0.2 0.2 {}

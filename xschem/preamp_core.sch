@@ -31,7 +31,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=YD}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VB1}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VB1F}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=IN}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
 T {gm1 11 mS at 0.5 mA, L 0.25 for ro1 and loop gain} 270 -20 0 0 0.2 0.2 {}
@@ -49,11 +49,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 lab=SD1}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l6 lab=VBP}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l7 lab=P1}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=VDD}
-T {IB1 0.5 mA in 5 fingers of 22 um interleaved with IB2, gm/I near 5 for low noise} 690 -20 0 0 0.2 0.2 {}
+T {IB1 0.5 mA in 5 fingers of 22 um interleaved with IB2, gm/I near 5, each finger on its own 1 kohm source resistor} 690 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MC1
 W=200
 L=0.35
@@ -345,11 +345,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1770 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 220 1770 0 1 {name=l75 lab=SD2}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l76 lab=VBP}
 C {devices/lab_pin.sym} 220 1830 0 1 {name=l77 lab=P2}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l78 lab=VDD}
-T {IB2, 28 fingers as MP1's, so IB2 is 5.6 IB1} 270 1780 0 0 0.2 0.2 {}
+T {IB2, 28 fingers as MP1's, each on its own source resistor, so IB2 is 5.6 IB1} 270 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1800 0 0 {name=MC2
 W=1120
 L=0.35
@@ -369,6 +369,347 @@ C {devices/lab_pin.sym} 600 1800 0 0 {name=l80 lab=VBPC}
 C {devices/lab_pin.sym} 640 1830 0 1 {name=l81 lab=MD}
 C {devices/lab_pin.sym} 640 1800 0 1 {name=l82 lab=VDD}
 T {IB2 cascode, 56 fingers as MC1's} 690 1780 0 0 0.2 0.2 {}
+T {SOURCE RESISTORS} 160 1960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2100 0 0 {name=RD1A
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2070 0 0 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 200 2130 0 0 {name=l301 lab=SD1}
+C {devices/lab_pin.sym} 180 2100 0 0 {name=l302 lab=VSS}
+T {1 kohm for one 100 uA finger, 0.1 V, halves the noise of IB1; one resistor a finger keeps the 5.6 ratio} 270 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 2100 0 0 {name=RD1B
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 2070 0 0 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 620 2130 0 0 {name=l304 lab=SD1}
+C {devices/lab_pin.sym} 600 2100 0 0 {name=l305 lab=VSS}
+T {as RD1A} 690 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 2100 0 0 {name=RD1C
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 2070 0 0 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} 1040 2130 0 0 {name=l307 lab=SD1}
+C {devices/lab_pin.sym} 1020 2100 0 0 {name=l308 lab=VSS}
+T {as RD1A} 1110 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 2100 0 0 {name=RD1D
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 2070 0 0 {name=l309 lab=VDD}
+C {devices/lab_pin.sym} 1460 2130 0 0 {name=l310 lab=SD1}
+C {devices/lab_pin.sym} 1440 2100 0 0 {name=l311 lab=VSS}
+T {as RD1A} 1530 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 2100 0 0 {name=RD1E
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 2070 0 0 {name=l312 lab=VDD}
+C {devices/lab_pin.sym} 1880 2130 0 0 {name=l313 lab=SD1}
+C {devices/lab_pin.sym} 1860 2100 0 0 {name=l314 lab=VSS}
+T {as RD1A} 1950 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 2100 0 0 {name=RD2A
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 2070 0 0 {name=l315 lab=VDD}
+C {devices/lab_pin.sym} 2300 2130 0 0 {name=l316 lab=SD2}
+C {devices/lab_pin.sym} 2280 2100 0 0 {name=l317 lab=VSS}
+T {as RD1A, one a finger of MP2} 2370 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 2100 0 0 {name=RD2B
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2720 2070 0 0 {name=l318 lab=VDD}
+C {devices/lab_pin.sym} 2720 2130 0 0 {name=l319 lab=SD2}
+C {devices/lab_pin.sym} 2700 2100 0 0 {name=l320 lab=VSS}
+T {as RD1A} 2790 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3140 2100 0 0 {name=RD2C
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3140 2070 0 0 {name=l321 lab=VDD}
+C {devices/lab_pin.sym} 3140 2130 0 0 {name=l322 lab=SD2}
+C {devices/lab_pin.sym} 3120 2100 0 0 {name=l323 lab=VSS}
+T {as RD1A} 3210 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3560 2100 0 0 {name=RD2D
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3560 2070 0 0 {name=l324 lab=VDD}
+C {devices/lab_pin.sym} 3560 2130 0 0 {name=l325 lab=SD2}
+C {devices/lab_pin.sym} 3540 2100 0 0 {name=l326 lab=VSS}
+T {as RD1A} 3630 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3980 2100 0 0 {name=RD2E
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3980 2070 0 0 {name=l327 lab=VDD}
+C {devices/lab_pin.sym} 3980 2130 0 0 {name=l328 lab=SD2}
+C {devices/lab_pin.sym} 3960 2100 0 0 {name=l329 lab=VSS}
+T {as RD1A} 4050 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 2100 0 0 {name=RD2F
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4400 2070 0 0 {name=l330 lab=VDD}
+C {devices/lab_pin.sym} 4400 2130 0 0 {name=l331 lab=SD2}
+C {devices/lab_pin.sym} 4380 2100 0 0 {name=l332 lab=VSS}
+T {as RD1A} 4470 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4820 2100 0 0 {name=RD2G
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4820 2070 0 0 {name=l333 lab=VDD}
+C {devices/lab_pin.sym} 4820 2130 0 0 {name=l334 lab=SD2}
+C {devices/lab_pin.sym} 4800 2100 0 0 {name=l335 lab=VSS}
+T {as RD1A} 4890 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5240 2100 0 0 {name=RD2H
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5240 2070 0 0 {name=l336 lab=VDD}
+C {devices/lab_pin.sym} 5240 2130 0 0 {name=l337 lab=SD2}
+C {devices/lab_pin.sym} 5220 2100 0 0 {name=l338 lab=VSS}
+T {as RD1A} 5310 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5660 2100 0 0 {name=RD2I
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5660 2070 0 0 {name=l339 lab=VDD}
+C {devices/lab_pin.sym} 5660 2130 0 0 {name=l340 lab=SD2}
+C {devices/lab_pin.sym} 5640 2100 0 0 {name=l341 lab=VSS}
+T {as RD1A} 5730 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2260 0 0 {name=RD2J
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2230 0 0 {name=l342 lab=VDD}
+C {devices/lab_pin.sym} 200 2290 0 0 {name=l343 lab=SD2}
+C {devices/lab_pin.sym} 180 2260 0 0 {name=l344 lab=VSS}
+T {as RD1A} 270 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 2260 0 0 {name=RD2K
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 2230 0 0 {name=l345 lab=VDD}
+C {devices/lab_pin.sym} 620 2290 0 0 {name=l346 lab=SD2}
+C {devices/lab_pin.sym} 600 2260 0 0 {name=l347 lab=VSS}
+T {as RD1A} 690 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 2260 0 0 {name=RD2L
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 2230 0 0 {name=l348 lab=VDD}
+C {devices/lab_pin.sym} 1040 2290 0 0 {name=l349 lab=SD2}
+C {devices/lab_pin.sym} 1020 2260 0 0 {name=l350 lab=VSS}
+T {as RD1A} 1110 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 2260 0 0 {name=RD2M
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 2230 0 0 {name=l351 lab=VDD}
+C {devices/lab_pin.sym} 1460 2290 0 0 {name=l352 lab=SD2}
+C {devices/lab_pin.sym} 1440 2260 0 0 {name=l353 lab=VSS}
+T {as RD1A} 1530 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 2260 0 0 {name=RD2N
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 2230 0 0 {name=l354 lab=VDD}
+C {devices/lab_pin.sym} 1880 2290 0 0 {name=l355 lab=SD2}
+C {devices/lab_pin.sym} 1860 2260 0 0 {name=l356 lab=VSS}
+T {as RD1A} 1950 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 2260 0 0 {name=RD2O
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 2230 0 0 {name=l357 lab=VDD}
+C {devices/lab_pin.sym} 2300 2290 0 0 {name=l358 lab=SD2}
+C {devices/lab_pin.sym} 2280 2260 0 0 {name=l359 lab=VSS}
+T {as RD1A} 2370 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 2260 0 0 {name=RD2P
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2720 2230 0 0 {name=l360 lab=VDD}
+C {devices/lab_pin.sym} 2720 2290 0 0 {name=l361 lab=SD2}
+C {devices/lab_pin.sym} 2700 2260 0 0 {name=l362 lab=VSS}
+T {as RD1A} 2790 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3140 2260 0 0 {name=RD2Q
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3140 2230 0 0 {name=l363 lab=VDD}
+C {devices/lab_pin.sym} 3140 2290 0 0 {name=l364 lab=SD2}
+C {devices/lab_pin.sym} 3120 2260 0 0 {name=l365 lab=VSS}
+T {as RD1A} 3210 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3560 2260 0 0 {name=RD2R
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3560 2230 0 0 {name=l366 lab=VDD}
+C {devices/lab_pin.sym} 3560 2290 0 0 {name=l367 lab=SD2}
+C {devices/lab_pin.sym} 3540 2260 0 0 {name=l368 lab=VSS}
+T {as RD1A} 3630 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3980 2260 0 0 {name=RD2S
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3980 2230 0 0 {name=l369 lab=VDD}
+C {devices/lab_pin.sym} 3980 2290 0 0 {name=l370 lab=SD2}
+C {devices/lab_pin.sym} 3960 2260 0 0 {name=l371 lab=VSS}
+T {as RD1A} 4050 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 2260 0 0 {name=RD2T
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4400 2230 0 0 {name=l372 lab=VDD}
+C {devices/lab_pin.sym} 4400 2290 0 0 {name=l373 lab=SD2}
+C {devices/lab_pin.sym} 4380 2260 0 0 {name=l374 lab=VSS}
+T {as RD1A} 4470 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4820 2260 0 0 {name=RD2U
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4820 2230 0 0 {name=l375 lab=VDD}
+C {devices/lab_pin.sym} 4820 2290 0 0 {name=l376 lab=SD2}
+C {devices/lab_pin.sym} 4800 2260 0 0 {name=l377 lab=VSS}
+T {as RD1A} 4890 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5240 2260 0 0 {name=RD2V
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5240 2230 0 0 {name=l378 lab=VDD}
+C {devices/lab_pin.sym} 5240 2290 0 0 {name=l379 lab=SD2}
+C {devices/lab_pin.sym} 5220 2260 0 0 {name=l380 lab=VSS}
+T {as RD1A} 5310 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5660 2260 0 0 {name=RD2W
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5660 2230 0 0 {name=l381 lab=VDD}
+C {devices/lab_pin.sym} 5660 2290 0 0 {name=l382 lab=SD2}
+C {devices/lab_pin.sym} 5640 2260 0 0 {name=l383 lab=VSS}
+T {as RD1A} 5730 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2420 0 0 {name=RD2X
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 2390 0 0 {name=l384 lab=VDD}
+C {devices/lab_pin.sym} 200 2450 0 0 {name=l385 lab=SD2}
+C {devices/lab_pin.sym} 180 2420 0 0 {name=l386 lab=VSS}
+T {as RD1A} 270 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 2420 0 0 {name=RD2Y
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 2390 0 0 {name=l387 lab=VDD}
+C {devices/lab_pin.sym} 620 2450 0 0 {name=l388 lab=SD2}
+C {devices/lab_pin.sym} 600 2420 0 0 {name=l389 lab=VSS}
+T {as RD1A} 690 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 2420 0 0 {name=RD2Z
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 2390 0 0 {name=l390 lab=VDD}
+C {devices/lab_pin.sym} 1040 2450 0 0 {name=l391 lab=SD2}
+C {devices/lab_pin.sym} 1020 2420 0 0 {name=l392 lab=VSS}
+T {as RD1A} 1110 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 2420 0 0 {name=RD2AA
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 2390 0 0 {name=l393 lab=VDD}
+C {devices/lab_pin.sym} 1460 2450 0 0 {name=l394 lab=SD2}
+C {devices/lab_pin.sym} 1440 2420 0 0 {name=l395 lab=VSS}
+T {as RD1A} 1530 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 2420 0 0 {name=RD2AB
+W=2.85
+L=8.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 2390 0 0 {name=l396 lab=VDD}
+C {devices/lab_pin.sym} 1880 2450 0 0 {name=l397 lab=SD2}
+C {devices/lab_pin.sym} 1860 2420 0 0 {name=l398 lab=VSS}
+T {as RD1A} 1950 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 3300 0 0 {name=RFB1
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 3270 0 0 {name=l399 lab=VB1}
+C {devices/lab_pin.sym} 1040 3330 0 0 {name=l400 lab=VB1F}
+C {devices/lab_pin.sym} 1020 3300 0 0 {name=l401 lab=VSS}
+T {about 100 kohm into CB1, so the noise of the VB1 replica stops at 0.4 MHz; the gate draws no current} 1110 3280 0 0 0.2 0.2 {}
 T {I-V STAGE AND SHAPING} 160 2560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2700 0 0 {name=M4
 W=240
@@ -403,10 +744,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=12
 C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
 C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
 T {0.31 pF, with 0.13 pF of extracted IVOUT wiring, M4 drain and C1 the IVOUT pole is near 1 ns} 1110 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2670 0 0 {name=l124 lab=AC}
 C {devices/lab_pin.sym} 1460 2730 0 0 {name=l125 lab=IVOUT}
-T {1.5 pF, ten times C3} 1530 2680 0 0 0.2 0.2 {}
+T {1.8 pF, the kit's largest unit, for the C1 to C3 division} 1530 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1880 2700 0 0 {name=R2
 W=0.69
 L=15
@@ -416,7 +757,7 @@ mult=1}
 C {devices/lab_pin.sym} 1880 2670 0 0 {name=l126 lab=VTHP}
 C {devices/lab_pin.sym} 1880 2730 0 0 {name=l127 lab=AC}
 C {devices/lab_pin.sym} 1860 2700 0 0 {name=l128 lab=VSS}
-T {7.6 kohm, R2 C1 11 ns} 1950 2680 0 0 0.2 0.2 {}
+T {7.6 kohm, R2 C1 14 ns} 1950 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2700 0 0 {name=RS
 W=0.69
 L=10
@@ -427,15 +768,15 @@ C {devices/lab_pin.sym} 2300 2670 0 0 {name=l129 lab=AC}
 C {devices/lab_pin.sym} 2300 2730 0 0 {name=l130 lab=PRE}
 C {devices/lab_pin.sym} 2280 2700 0 0 {name=l131 lab=VSS}
 T {5.2 kohm} 2370 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2670 0 0 {name=l132 lab=PRE}
 C {devices/lab_pin.sym} 2720 2730 0 0 {name=l133 lab=VSS}
-T {0.15 pF, Rs C3 1 ns with the first pair} 2790 2680 0 0 0.2 0.2 {}
+T {0.25 pF, Rs C3 1.4 ns with the first pair, which cuts the series noise more than the 100 fC slope; PRE peak 42 mV at ff_hot} 2790 2680 0 0 0.2 0.2 {}
 T {DECOUPLING} 160 3160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3300 0 0 {name=CB1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 200 3270 0 0 {name=l134 lab=VB1}
+C {devices/lab_pin.sym} 200 3270 0 0 {name=l134 lab=VB1F}
 C {devices/lab_pin.sym} 200 3330 0 0 {name=l135 lab=VSS}
-T {4 pF in four kit-sized units, filters replica and RR1 noise at the M1 gate} 270 3280 0 0 0.2 0.2 {}
+T {4 pF in four kit-sized units behind RFB1, holds the M1 gate} 270 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 3300 0 0 {name=CBP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 3270 0 0 {name=l136 lab=VBP}
 C {devices/lab_pin.sym} 620 3330 0 0 {name=l137 lab=VDD}
