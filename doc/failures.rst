@@ -321,6 +321,66 @@ attempts are measured against that.
 
 The row stays in ``signoff/pending`` as unmet, with its best figure.
 
+Parallel noise cut without current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts above never touched the parallel noise at IN, which was about
+half of the power at PRE. We then cut it at the same current. Figures are
+schematic, from ``signoff sim signoff/channel.toml jitter --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold --schematic --at edge=0.8n,2.1n`` on the
+commit that adds this section.
+
+- Each finger of IB1 and IB2 has its own 1 kohm source resistor (0.1 V), and
+  each 20 uA PMOS on VBP in the bias cell a 5.2 kohm one, so the 5.6 ratio
+  holds. RB gives MC1 back the 0.1 V, and both IB1 devices stay saturated at
+  ss_hot.
+- M1's gate and CB1 sit behind 100 kohm from VB1, which removes the
+  replica's noise (0.17 and 0.10 mV before).
+- C3 of 0.23 pF slows the second pole and leaves the 30 fC PRE peak at
+  42.3 mV at ff_hot, the lowest corner. C1 stays at 1.5 pF, because at
+  1.8 pF the width stopped rising from 342 to 400 fC at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 2.1 ns edge
+     - Noise at PRE
+     - Slope at 100 fC
+     - Jitter at 100 fC
+     - Jitter at 30 fC
+   * - ss_hot, before
+     - 1.27 mV
+     - 47.0 mV/ns
+     - 26.95 ps
+     - 49.6 ps
+   * - ss_hot, now
+     - 0.97 mV
+     - 42.4 mV/ns
+     - 23.0 ps
+     - 45.7 ps
+   * - ff_hot, now (worst)
+     - 1.03 mV
+     - 44.0 mV/ns
+     - 23.3 ps
+     - 48.5 ps
+
+The parallel share stays near half of the power (0.46 of 0.95 mV2 at
+ss_hot) and M1 gives 0.44 mV2. 20 ps at that slope needs 0.72 mV2 in all.
+Three further steps reached or neared 20 ps and each broke another row.
+
+- 0.2 V on the source resistors, with the old shaping, gave 24.4 ps against
+  25.5 ps at 0.1 V, with MP1 and MC1 both out of saturation at ss_hot and
+  M4's current 10% low from the IB1 to IB2 ratio.
+- C3 of 0.44 pF gave 19.4 ps, with the 30 fC PRE peak at 33.1 mV at ff_hot,
+  under the 40 mV floor.
+- M1 600 um wide gave 22.4 ps (with C1 at 1.8 pF), with 37.3 ohm at IN at
+  ff_hot, over 35 ohm.
+
+The IB1 stack has about 0.72 V between VDD and Y at ss_hot, and the
+source resistors and the two saturation voltages take nearly all of it. The
+next cut in parallel noise needs that headroom (a lower Y, which M2's
+gm_eff sets) or a smaller mirror current, not more sizing.
+
 Model
 -----
 

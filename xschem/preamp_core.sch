@@ -744,10 +744,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=12
 C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
 C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
 T {0.31 pF, with 0.13 pF of extracted IVOUT wiring, M4 drain and C1 the IVOUT pole is near 1 ns} 1110 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2670 0 0 {name=l124 lab=AC}
 C {devices/lab_pin.sym} 1460 2730 0 0 {name=l125 lab=IVOUT}
-T {1.8 pF, the kit's largest unit, for the C1 to C3 division} 1530 2680 0 0 0.2 0.2 {}
+T {1.5 pF, seven times C3; larger, the 342 to 450 fC widths stop rising at ss_hot} 1530 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1880 2700 0 0 {name=R2
 W=0.69
 L=15
@@ -757,7 +757,7 @@ mult=1}
 C {devices/lab_pin.sym} 1880 2670 0 0 {name=l126 lab=VTHP}
 C {devices/lab_pin.sym} 1880 2730 0 0 {name=l127 lab=AC}
 C {devices/lab_pin.sym} 1860 2700 0 0 {name=l128 lab=VSS}
-T {7.6 kohm, R2 C1 14 ns} 1950 2680 0 0 0.2 0.2 {}
+T {7.6 kohm, R2 C1 11 ns} 1950 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2700 0 0 {name=RS
 W=0.69
 L=10
@@ -768,10 +768,10 @@ C {devices/lab_pin.sym} 2300 2670 0 0 {name=l129 lab=AC}
 C {devices/lab_pin.sym} 2300 2730 0 0 {name=l130 lab=PRE}
 C {devices/lab_pin.sym} 2280 2700 0 0 {name=l131 lab=VSS}
 T {5.2 kohm} 2370 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2670 0 0 {name=l132 lab=PRE}
 C {devices/lab_pin.sym} 2720 2730 0 0 {name=l133 lab=VSS}
-T {0.25 pF, Rs C3 1.4 ns with the first pair, which cuts the series noise more than the 100 fC slope; PRE peak 42 mV at ff_hot} 2790 2680 0 0 0.2 0.2 {}
+T {0.23 pF, Rs C3 1.3 ns with the first pair, which cuts the series noise more than the 100 fC slope; PRE peak 42 mV at ff_hot} 2790 2680 0 0 0.2 0.2 {}
 T {DECOUPLING} 160 3160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3300 0 0 {name=CB1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 3270 0 0 {name=l134 lab=VB1F}
