@@ -16,13 +16,13 @@ from .wrdata import read_wrdata
 # KINDS OF NOISE
 # Each kind is where a source enters the signal path, matched on the schematic instance in order.
 KINDS = (
-    ("series", "M1 and its gate line", r"xpre\.xm1$|xpre\.xrf1|xpre\.xcb1|xbias\.(xmpb1|xmr1|xrr1|xmnia|xmnib|xmnic)$"),
-    ("parallel at IN", "IB1, M2 and its source resistor, Rc, the VBP lines",
-     r"xpre\.(xmp1|xmc1|xm2|xrs2|xrc|xrd1|xrfp|xrfc)|xbias\.(xmpr|xmcr|xrb|xmnr.)$"),
-    ("parallel at MD", "IB2, the M3 units and their resistors, M4, the VCAS line",
-     r"xpre\.(xmp2|xmc2|xm3.|xrs3.|xm4|xrd2|xrfv)|xbias\.(xmpb2|xmr4|xrr4)$"),
-    ("shaper", "R1, R2, Rs and the reference replica", r"xpre\.(xr1|xr2|xrs)|xpre\.x\w*replica"),
-    ("discriminator", "first pair and later stages", r"xdisc\."),
+    ("series", "M1 and its gate line", r"xpre\.(xm1|xrfb1|xcb1)$|xbias\.(xmpb1|xrdb1|xmr1|xrr1|xmni[abc])$"),
+    ("parallel at IN", "IB1 and its source resistors, M2 and its source resistor, Rc, the VBP lines",
+     r"xpre\.(xmp1|xmc1|xm2|xrs2|xrc|xrd1.)$|xbias\.(xmpr|xrdr|xmcr|xrb|xmnr.)$"),
+    ("parallel at MD", "IB2 and its source resistors, the M3 units and theirs, M4, the VCAS line",
+     r"xpre\.(xmp2|xmc2|xm3.|xrs3.|xm4|xrd2.+)$|xbias\.(xmpb2|xrdb2|xmr4|xrr4)$"),
+    ("shaper", "R1, R2, Rs and the reference replica", r"xpre\.(xr1|xr2|xrs|\w*replica\w*)$"),
+    ("discriminator", "its stages and its bias lines", r"xdisc\.|xbias\.(xmpvb.|xrdvb.|xmcvb.|xmdvb..)$"),
 )
 OTHER = "other"
 

@@ -304,7 +304,7 @@ def jitter_bench(run):
         _, _, at_pair = pulse_jitter(time, pair, 0.0, "rising", rms_pair, start, "the first pair's output")
         report(f"jitter_pair_{charge}fc_ps", at_pair, "ps")
 
-    for rank, (device, value) in enumerate(noise_contributors(run.folder / "jitter_devices.txt"), 1):
+    for rank, (device, value) in enumerate(noise_contributors(run.folder / "jitter_devices.txt", count=80), 1):
         print(f"noise contributor {rank}: {device} {value * 1e3:.3f} mV rms")
 
 
