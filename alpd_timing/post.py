@@ -334,6 +334,47 @@ def noisy(run):
         report("jitter_estimate_30fc_ps", jitter(rms, float(np.mean(slopes))), "ps")
 
 
+# SUPPLY
+# The deck steps VDD up at 60 ns and back at 160 ns; the baseline is read after settling and before the step.
+SUPPLY_STEP_UP = 60e-9
+REJECTION_BAND = (1e6, 200e6)
+
+
+def largest_excursion(time, values, baseline_start, baseline_stop, stop=None):
+    """The largest departure of a record from its mean between the baseline bounds, after baseline_stop."""
+    time, values = waveform(time, values)
+    baseline = mean_between(time, values, baseline_start, baseline_stop)
+    after = between(time, values, baseline_stop, time[-1] if stop is None else stop)
+    return float(np.max(np.abs(after - baseline)))
+
+
+def largest_transfer(frequency, transfer, low, high):
+    """The largest magnitude of a complex transfer between low and high, and the frequency where it lies."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(transfer))
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than 2 frequencies between {low:.3g} Hz and {high:.3g} Hz")
+    if not np.all(np.isfinite(magnitude[inside])):
+        raise MeasurementError("the transfer holds NaN or infinite values")
+    index = int(np.argmax(magnitude[inside]))
+    return float(magnitude[inside][index]), float(frequency[inside][index])
+
+
+def supply(run):
+    tran = run.record("supply_tran.txt")
+    time, output = tran["time"], tran["v(out)"]
+    report("supply_step_excursion_mv",
+           largest_excursion(time, tran["pre_less_reference"], SETTLED, SUPPLY_STEP_UP), "mV")
+    report("supply_step_pulses", len(output_pulses(time, output, run.vdd, SETTLED, time[-1])))
+
+    for name in ("supply", "reference"):
+        data = run.record(f"{name}_transfer.txt")
+        largest, frequency = largest_transfer(data["frequency"], data["transfer"], *REJECTION_BAND)
+        report(f"{name}_transfer_max", largest)
+        report(f"{name}_transfer_peak_mhz", frequency / 1e6)
+
+
 # CURVES
 def curves(run):
     noise = run.record("curves_noise.txt")
@@ -373,7 +414,7 @@ def curves(run):
 
 
 BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench,
-           "noisy": noisy, "curves": curves}
+           "noisy": noisy, "curves": curves, "supply": supply}
 
 
 def main(arguments):

@@ -1,11 +1,19 @@
-.subckt board VDD VTHP VTHN IBIAS IN HIT OUT params: threshold=0.025
+.subckt board VDD VTHP VTHN IBIAS IN HIT OUT params: threshold=0.025 supply_ac=0 reference_ac=0
++ supply_step=0 step_up=60n step_down=160n
 
 * SUPPLY AND REFERENCES
-vsupply supply 0 {vdd}
-rsupply supply VDD 1
-vbaseline baseline 0 1.10
+* Only the supply bench sets supply_ac, reference_ac and supply_step; at zero they change nothing.
+* The step, 1 ns up and 1 ns down, is a behavioural source because a PWL source would put its
+* breakpoints into every bench. ngspice writes a braced sum into a B source without brackets, so
+* each time offset is bracketed here.
+vsupply supply 0 dc {vdd} ac {supply_ac}
+bsupply_step stepped supply v={supply_step / 1n} * (uramp(time - {step_up}) - uramp(time - ({step_up} + 1n))
++ - uramp(time - {step_down}) + uramp(time - ({step_down} + 1n)))
+rsupply stepped VDD 1
+vripple ripple 0 dc 0 ac {reference_ac}
+vbaseline baseline ripple 1.10
 rbaseline baseline VTHP 50
-vthreshold threshold_node 0 {1.10 - threshold}
+vthreshold threshold_node ripple {1.10 - threshold}
 rthreshold threshold_node VTHN 50
 
 * BIAS CURRENT

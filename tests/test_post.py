@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
-from alpd_timing.post import (CURVE_CHARGES, Run, curves, jitter_bench, main, mismatch, noise_contributors, noisy,
-                               pileup, range_bench, rms_about_mean, sweep, trip_overdrive)
+from alpd_timing.post import (CURVE_CHARGES, Run, curves, jitter_bench, largest_excursion, largest_transfer, main,
+                               mismatch, noise_contributors, noisy, pileup, range_bench, rms_about_mean, supply, sweep,
+                               trip_overdrive)
 
 VDD = 1.8
 STEP = 10e-12
@@ -464,3 +465,82 @@ def test_curves_without_the_noise_record_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["curves"]) == 1
+
+
+# SUPPLY
+def transfer_record(path, frequency, transfer):
+    """An AC record as wrdata writes it, the complex transfer in two columns of one name."""
+    rows = np.column_stack([frequency, transfer.real, transfer.imag])
+    lines = ["frequency transfer transfer"] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def supply_records(folder, dip=10e-3, edges=()):
+    """PRE less REFERENCE sits at 25 mV, dips by `dip` for 5 ns after the step back at 160 ns and
+    rises by half of it after the step up at 60 ns. The supply transfer is a band-pass of peak 0.5
+    at 30 MHz, the reference transfer a first-order high-pass at 100 MHz."""
+    time = np.arange(0, 260e-9, STEP)
+    difference = np.full_like(time, 25e-3)
+    difference[(time > 62e-9) & (time < 67e-9)] += dip / 2
+    difference[(time > 162e-9) & (time < 167e-9)] -= dip
+    write_record(folder / "supply_tran.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges),
+        "v(vdd)": np.full_like(time, 1.8),
+        "pre_less_reference": difference,
+    })
+    frequency = np.logspace(6, np.log10(200e6), 93)
+    s = 1j * frequency / 30e6
+    transfer_record(folder / "supply_transfer.txt", frequency, s / (1 + s) ** 2)
+    s = 1j * frequency / 100e6
+    transfer_record(folder / "reference_transfer.txt", frequency, s / (1 + s))
+
+
+def test_supply_reads_excursion_pulses_and_largest_transfers(tmp_path, capsys):
+    supply_records(tmp_path)
+    supply(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["supply_step_excursion_mv"] == pytest.approx(10.0, rel=1e-6)
+    assert printed["supply_step_pulses"] == 0
+    assert printed["supply_transfer_max"] == pytest.approx(0.5, rel=1e-3)
+    assert printed["supply_transfer_peak_mhz"] == pytest.approx(30, rel=0.05)
+    assert printed["reference_transfer_max"] == pytest.approx(2 / np.sqrt(5), rel=1e-6)
+    assert printed["reference_transfer_peak_mhz"] == pytest.approx(200, rel=1e-6)
+
+
+def test_supply_counts_pulses_after_settling_only(tmp_path, capsys):
+    supply_records(tmp_path, dip=40e-3, edges=[(5e-9, 8e-9), (163e-9, 166e-9)])
+    supply(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["supply_step_excursion_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert printed["supply_step_pulses"] == 1
+
+
+def test_largest_excursion_is_taken_after_the_baseline_in_both_directions():
+    time = np.arange(0, 100e-9, 1e-9)
+    values = np.where(time < 10e-9, 1.0, 0.5)
+    values[(time > 50e-9) & (time < 55e-9)] = 0.53
+    values[(time > 70e-9) & (time < 75e-9)] = 0.48
+    assert largest_excursion(time, values, 20e-9, 40e-9) == pytest.approx(0.03)
+
+
+def test_largest_transfer_stays_inside_the_band():
+    frequency = np.logspace(5, 9, 41)
+    transfer = frequency / 1e9 + 0j
+    largest, at = largest_transfer(frequency, transfer, 1e6, 200e6)
+    assert at <= 200e6
+    assert largest == pytest.approx(at / 1e9)
+
+
+def test_largest_transfer_needs_points_in_the_band():
+    frequency = np.logspace(8, 9, 5)
+    with pytest.raises(MeasurementError):
+        largest_transfer(frequency, np.ones(5, dtype=complex), 1e6, 50e6)
+
+
+def test_supply_without_the_reference_transfer_fails(tmp_path, monkeypatch):
+    supply_records(tmp_path)
+    (tmp_path / "reference_transfer.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["supply"]) == 1
