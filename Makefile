@@ -4,7 +4,7 @@ CELLS := preamp_core bias disc_stage disc_hyst d2c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells model layout layout-png test signoff typical study crossings curves walk curves-png clean FORCE
+.PHONY: all cells model layout layout-png test signoff typical study crossings curves walk curves-png rejection clean FORCE
 
 all: cells model
 
@@ -102,5 +102,16 @@ curves-png:
 	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv \
 		--walk build/walk/walk_residuals.csv \
 		--walk-note "make walk, tt, commit $$(cat build/walk/walk_residuals.commit); Verilog-A model fitted to the extracted core, transistor points from the extracted core"
+
+# REJECTION
+# The supply bench at the five corners on the extracted core, two at a time, and its plot.
+REJECTION_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+rejection: cells layout
+	@mkdir -p build/rejection
+	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/rejection.commit
+	signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS) -j 2 --out build/rejection | tee build/rejection.log
+	$(PYTHON) doc/rejection.py build/rejection doc/rejection.png \
+		--note "make rejection (signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS)), commit $$(cat build/rejection.commit); extracted preamp core (C only), other cells from schematics"
 
 FORCE:

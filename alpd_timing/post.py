@@ -271,7 +271,7 @@ def jitter_bench(run):
     trip = trip_overdrive(time, tran["v(copy_pre)"], tran["v(copy_vthn)"], tran["v(copy_out)"], run.vdd, SETTLED)
     report("trip_overdrive_mv", trip, "mV")
 
-    overdrive = tran["v(xchannel.pre)"] - tran["v(vthn)"]
+    overdrive = tran["v(xchannel.pre)"] - tran["v(xchannel.reference)"]
     pair = tran["v(xchannel.xdisc.s1p)"] - tran["v(xchannel.xdisc.s1n)"]
     for charge, start in ((30, 20e-9), (100, 120e-9)):
         crossing, slope, at_threshold = pulse_jitter(time, overdrive, 0.0, "falling", rms, start, "PRE")
@@ -308,7 +308,7 @@ def noisy(run):
     noise = run.record("noisy_noise.txt")
     tran = run.record("noisy_tran.txt")
     time, output = tran["time"], tran["v(out)"]
-    overdrive = tran["v(xchannel.pre)"] - tran["v(vthn)"]
+    overdrive = tran["v(xchannel.pre)"] - tran["v(xchannel.reference)"]
 
     rms = integrate_noise(noise["frequency"], noise["onoise_spectrum"], *NOISE_BAND)
     report("noise_pre_mv", rms, "mV")
@@ -380,7 +380,7 @@ def curves(run):
     noise = run.record("curves_noise.txt")
     tran = run.record("curves_tran.txt")
     time, output, pre = tran["time"], tran["v(out)"], tran["v(xchannel.pre)"]
-    overdrive = pre - tran["v(vthn)"]
+    overdrive = pre - tran["v(xchannel.reference)"]
 
     rms = integrate_noise(noise["frequency"], noise["onoise_spectrum"], *NOISE_BAND)
     report("noise_pre_mv", rms, "mV")

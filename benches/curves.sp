@@ -31,13 +31,14 @@ set wr_singlescale
 set wr_vecnames
 
 * NOISE AT PRE
-noise v(xchannel.pre) isensor dec 20 1k 10G
+* Taken against the reference replica's output, so that its noise counts too.
+noise v(xchannel.pre, xchannel.reference) isensor dec 20 1k 10G
 setplot noise1
 wrdata curves_noise.txt onoise_spectrum
 
 * PULSES
-save v(out) v(xchannel.pre) v(vthn)
+save v(out) v(xchannel.pre) v(xchannel.reference)
 tran 10p 1230n 0 10p
-wrdata curves_tran.txt v(out) v(xchannel.pre) v(vthn)
+wrdata curves_tran.txt v(out) v(xchannel.pre) v(xchannel.reference)
 .endc
 .end

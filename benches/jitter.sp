@@ -39,7 +39,8 @@ set wr_singlescale
 set wr_vecnames
 
 * NOISE AT PRE
-noise v(xchannel.pre) isensor dec 20 1k 10G 1
+* Taken against the reference replica's output, so that its noise counts too.
+noise v(xchannel.pre, xchannel.reference) isensor dec 20 1k 10G 1
 setplot noise2
 print all > jitter_devices.txt
 setplot noise1
@@ -51,8 +52,8 @@ setplot noise3
 wrdata jitter_noise_pair.txt onoise_spectrum
 
 * PULSES
-save v(xchannel.pre) v(vthn) v(xchannel.xdisc.s1p) v(xchannel.xdisc.s1n) v(copy_pre) v(copy_vthn) v(copy_out)
+save v(xchannel.pre) v(xchannel.reference) v(xchannel.xdisc.s1p) v(xchannel.xdisc.s1n) v(copy_pre) v(copy_vthn) v(copy_out)
 tran 10p 140n 0 10p
-wrdata jitter_tran.txt v(xchannel.pre) v(vthn) v(xchannel.xdisc.s1p) v(xchannel.xdisc.s1n) v(copy_pre) v(copy_vthn) v(copy_out)
+wrdata jitter_tran.txt v(xchannel.pre) v(xchannel.reference) v(xchannel.xdisc.s1p) v(xchannel.xdisc.s1n) v(copy_pre) v(copy_vthn) v(copy_out)
 .endc
 .end

@@ -29,7 +29,8 @@ set wr_singlescale
 set wr_vecnames
 
 * NOISE AT PRE
-noise v(xchannel.pre) isensor dec 20 1k 10G
+* Taken against the reference replica's output, so that its noise counts too.
+noise v(xchannel.pre, xchannel.reference) isensor dec 20 1k 10G
 setplot noise1
 wrdata noisy_noise.txt onoise_spectrum inoise_spectrum
 
@@ -48,11 +49,11 @@ print noise_density_pa output_rms_mv
 alter @gnoise[gain] = sigma
 
 * PULSES
-save v(xchannel.pre) v(vthn) v(out)
+save v(xchannel.pre) v(xchannel.reference) v(out)
 tran 10p 1200n 0 10p
 * The noise steps meet the pulse corners in steps too short for wrdata's digits, so the record
 * is written on an even 10 ps grid.
-linearize v(xchannel.pre) v(vthn) v(out)
-wrdata noisy_tran.txt v(xchannel.pre) v(vthn) v(out)
+linearize v(xchannel.pre) v(xchannel.reference) v(out)
+wrdata noisy_tran.txt v(xchannel.pre) v(xchannel.reference) v(out)
 .endc
 .end

@@ -13,15 +13,15 @@ set wr_singlescale
 set wr_vecnames
 
 * SUPPLY STEP
-save v(out) v(vdd) v(xchannel.pre) v(vthn)
+save v(out) v(vdd) v(xchannel.pre) v(xchannel.reference)
 tran 10p 260n 0 10p
-let pre_less_reference = v(xchannel.pre) - v(vthn)
+let pre_less_reference = v(xchannel.pre) - v(xchannel.reference)
 wrdata supply_tran.txt v(out) v(vdd) pre_less_reference
 
 * SUPPLY TRANSFER
 * Referred to the channel's VDD pin, after the board's 1 ohm.
 ac dec 40 1meg 200meg
-let transfer = (v(xchannel.pre) - v(vthn)) / v(vdd)
+let transfer = (v(xchannel.pre) - v(xchannel.reference)) / v(vdd)
 wrdata supply_transfer.txt transfer
 
 * REFERENCE TRANSFER
@@ -29,7 +29,7 @@ wrdata supply_transfer.txt transfer
 alter @v.xboard.vsupply[acmag] = 0
 alter @v.xboard.vripple[acmag] = 1
 ac dec 40 1meg 200meg
-let transfer = v(xchannel.pre) - v(vthn)
+let transfer = v(xchannel.pre) - v(xchannel.reference)
 wrdata reference_transfer.txt transfer
 .endc
 .end

@@ -27,8 +27,8 @@ cinject inject_node in {max(inject * 1p, 1a)}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xchannel.pre) v(vthn) v(xchannel.xpre.ivout)
+save v(out) v(xchannel.pre) v(xchannel.reference) v(xchannel.xpre.ivout)
 tran 10p 430n 0 10p
-wrdata sweep.txt v(out) v(xchannel.pre) v(vthn) v(xchannel.xpre.ivout)
+wrdata sweep.txt v(out) v(xchannel.pre) v(xchannel.reference) v(xchannel.xpre.ivout)
 .endc
 .end

@@ -22,8 +22,8 @@ vprobe sensor in 0
 
 * CORE, BIAS AND FIRST PAIR
 xbias ibias vb1 vcas vbp vbpc vbn vbh vdd 0 bias
-xpre in y y pre vthp vb1 vcas vbp vbpc vdd 0 preamp_core
-xpair vthn pre s1p s1n vbn vdd 0 disc_stage
+xpre in y y pre reference vthp vthn vb1 vcas vbp vbpc vdd 0 preamp_core
+xpair reference pre s1p s1n vbn vdd 0 disc_stage
 
 * WIRE LOADS
 cwire_vb1 vb1 0 20f

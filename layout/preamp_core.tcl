@@ -13,6 +13,13 @@ set r2_w 0.69;    set r2_l 15
 set rs_w 0.69;    set rs_l 10
 set cc_side 25;   set cb1_side 22.5                  ;# four units each
 set cbp_side 30;  set c1_side 27.4;  set c2_side 12;  set c3_side 8.5
+set cmd_side 13.6
+# The replica's sizes equal the originals' but are set apart, so that each copy can be trimmed alone.
+set m4_replica_w 10;    set m4_replica_l 0.25;  set m4_replica_nf 24
+set r1_replica_w 2.85;  set r1_replica_l 18
+set r2_replica_w 0.69;  set r2_replica_l 15
+set rs_replica_w 0.69;  set rs_replica_l 10
+set c1_replica_side 27.4;  set c2_replica_side 12;  set c3_replica_side 8.5
 
 # SPACING
 set gap 1.2          ;# between device rings
@@ -670,6 +677,136 @@ rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr 
 rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$d + 1.5}]
 stack metal4 $x_pre [expr {$d + 1.0}]
 rect metal1 [expr {$x_pre - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
+
+# REFERENCE REPLICA
+# A copy of R1, C2, C1, R2, Rs and C3 in a second column right of the first, with M4's copy held off
+# below it: IVOUT_REPLICA and VSS risers on its left, REFERENCE and AC_REPLICA risers on its right,
+# C2's copy above R1's, C1's copy above the first column and Cmd between them.
+set x_ivout_replica [expr {$x_ac + 0.5 + $channel}]
+set x_vss_replica [expr {$x_ivout_replica + 1.5}]
+set x_replica [expr {$x_vss_replica + $channel}]
+set m4_replica_params [list w $m4_replica_w l $m4_replica_l nf $m4_replica_nf botc 0 viagb 100]
+set r1_replica_params [list w $r1_replica_w l $r1_replica_l viagb 100]
+set r2_replica_params [list w $r2_replica_w l $r2_replica_l viagb 100]
+set rs_replica_params [list w $rs_replica_w l $rs_replica_l viagb 100]
+resistor R1_REPLICA [res_gen $r1_replica_w] $x_replica $y_m1 $r1_replica_params
+resistor R2_REPLICA [res_gen $r2_replica_w] [expr {[lindex $dev(R1_REPLICA,bbox) 2] + $gap}] $y_m1 $r2_replica_params
+resistor RS_REPLICA [res_gen $rs_replica_w] [expr {[lindex $dev(R2_REPLICA,bbox) 2] + $gap}] $y_m1 $rs_replica_params
+mim CAP3_REPLICA $x_replica [expr {$ring_high + 2.0}] $c3_replica_side
+mos M4_REPLICA sky130_fd_pr__nfet_01v8_lvt $x_replica [expr {[lindex $dev(CAP3_REPLICA,m3) 3] + $channel}] $m4_replica_params
+set x_pre_replica [expr {max([lindex $dev(RS_REPLICA,bbox) 2], [lindex $dev(M4_REPLICA,bbox) 2]) + $channel}]
+set x_ac_replica [expr {$x_pre_replica + 2.0}]
+
+# VSS riser from the bottom rail to the substrate rail under the resistors
+rect metal1 [expr {$x_column + 1.0}] $ring_low [expr {$x_replica + 1.0}] $ring_high
+lassign $dev(RS_REPLICA,ring) e f g h
+rect metal1 [expr {$x_vss_replica - 0.3}] $f $g $h
+rect metal1 [expr {$x_vss_replica - 0.3}] $ring_low [expr {$x_vss_replica + 0.3}] $h
+
+# M4's copy: drains to the IVOUT_REPLICA riser, sources, gate and ring to the VSS riser
+set even {}; set odd {}
+set k 0
+foreach c $dev(M4_REPLICA,cols) { if {$k % 2} { lappend odd $c } else { lappend even $c }; incr k }
+set first [lindex $dev(M4_REPLICA,cols) 0 0]
+set last [lindex $dev(M4_REPLICA,cols) end 2]
+lassign [strap_y M4_REPLICA 1 2] s_low s_high
+lassign [strap_y M4_REPLICA 0 2] d_low d_high
+strap [expr {$x_vss_replica - 0.3}] $last $s_low $s_high $even
+via via1 [expr {$x_vss_replica - 0.3}] [expr {$s_low + 0.1}] [expr {$x_vss_replica + 0.3}] [expr {$s_high - 0.1}]
+strap [expr {$x_ivout_replica - 0.5}] $last $d_low $d_high $odd
+gate_bar M4_REPLICA M4_REPLICA
+lassign $dev(M4_REPLICA,gate) a b
+rect metal1 [expr {$x_vss_replica - 0.3}] $a $first $b
+lassign $dev(M4_REPLICA,ring) a b
+rect metal1 [expr {$x_vss_replica - 0.3}] $a $last $b
+
+# IVOUT_REPLICA: R1's copy at its foot
+lassign $dev(R1_REPLICA,minus) e f g h
+set y_foot [expr {($f + $h) / 2.0}]
+via via1 [expr {[mid_x R1_REPLICA] - 0.3}] [expr {$y_foot - 0.3}] [expr {[mid_x R1_REPLICA] + 0.3}] [expr {$y_foot + 0.3}]
+rect metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {[mid_x R1_REPLICA] + 0.5}] [expr {$y_foot + 0.5}]
+netlabel IVOUT_REPLICA metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {$x_ivout_replica + 0.5}] [expr {$y_foot + 0.5}]
+
+# AC_REPLICA bar across the feet of the copies of R2 and Rs
+lassign $dev(R2_REPLICA,minus) a b c d
+lassign $dev(RS_REPLICA,minus) e f g h
+rect metal1 $a [expr {max($b, $f)}] $g [expr {min($d, $h)}]
+set y_ac_replica [expr {(max($b, $f) + min($d, $h)) / 2.0}]
+via via1 [expr {[mid_x RS_REPLICA] - 0.3}] [expr {$y_ac_replica - 0.3}] [expr {[mid_x RS_REPLICA] + 0.3}] [expr {$y_ac_replica + 0.3}]
+rect metal2 [expr {[mid_x RS_REPLICA] - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$y_ac_replica + 0.5}]
+netlabel AC_REPLICA metal2 [expr {$x_ac_replica - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$y_ac_replica + 0.5}]
+
+# REFERENCE at the head of Rs's copy, VTHN at the head of R2's
+lassign $dev(RS_REPLICA,plus) a b c d
+set y_reference [expr {($b + $d) / 2.0}]
+rect metal1 [expr {[mid_x RS_REPLICA] - 0.5}] [expr {$y_reference - 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$y_reference + 0.5}]
+pin REFERENCE metal1 [expr {$x_pre_replica - 0.5}] [expr {$y_reference - 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$y_reference + 0.5}]
+lassign $dev(R2_REPLICA,plus) a b c d
+pin VTHN metal1 $a $b $c $d
+
+# VDD: the rail carried on to the head of R1's copy
+lassign $dev(R1_REPLICA,plus) a b c d
+set x_vdd_replica [mid_x R1_REPLICA]
+rect metal1 $x_vdd $vdd_low [expr {$x_vdd_replica + 0.5}] $vdd_high
+rect metal1 [expr {$x_vdd_replica - 0.5}] $b [expr {$x_vdd_replica + 0.5}] $vdd_high
+
+# C3's copy: REFERENCE plate up to the head of Rs's copy, VSS plate to the bottom rail
+lassign $dev(CAP3_REPLICA,m3) a b c d
+rect metal3 $a [expr {$ring_low - 0.5}] [expr {$a + 1.0}] $d
+stack metal3 [expr {$a + 0.5}] [expr {($ring_low + $ring_high) / 2.0}]
+lassign $dev(CAP3_REPLICA,top) e f g h
+set x_tab [expr {($e + $g) / 2.0}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$d + 1.5}]
+stack metal4 $x_pre_replica [expr {$d + 1.0}]
+rect metal1 [expr {$x_pre_replica - 0.5}] [expr {$d + 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$y_reference + 0.5}]
+
+# C2's copy above R1's: IVOUT_REPLICA plate on top, VDD plate below
+mim CAP2_REPLICA $x_replica $y_c2 $c2_replica_side
+lassign $dev(CAP2_REPLICA,m3) a b c d
+rect metal3 [expr {$x_vdd_replica - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd_replica + 0.5}] [expr {$b + 0.5}]
+rect metal1 [expr {$x_vdd_replica - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd_replica + 0.5}] $vdd_high
+stack metal3 $x_vdd_replica [expr {$b - 1.0}]
+lassign $dev(CAP2_REPLICA,top) e f g h
+rect metal4 [expr {$e - 1.0}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
+rect metal4 [expr {$x_ivout_replica - 0.5}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
+stack metal4 $x_ivout_replica [expr {$f + 1.5}]
+
+# CMD above it: VDD plate down to the rail, MD plate on metal4 over the first column to the MD strap
+lassign [mim_size $cmd_side] cmd_width cmd_height
+set y_cmd [expr {$vdd_high + 1.5}]
+mim CMD $x_replica $y_cmd $cmd_side
+lassign $dev(CMD,m3) a b c d
+set y_vdd [expr {($vdd_low + $vdd_high) / 2.0}]
+rect metal3 [expr {$x_vdd_replica - 0.5}] [expr {$y_vdd - 0.5}] [expr {$x_vdd_replica + 0.5}] [expr {$b + 0.5}]
+stack metal3 $x_vdd_replica $y_vdd
+set y_cmd_top $d
+lassign $dev(CMD,top) e f g h
+set y_md_route [expr {($f + $h) / 2.0}]
+set x_md_drop [expr {$x_mdc + 0.8}]
+lassign $cas_strap(MDC) md_strap_low md_strap_high
+set y_md_strap [expr {($md_strap_low + $md_strap_high) / 2.0}]
+rect metal4 [expr {$x_md_drop - 0.3}] [expr {$y_md_route - 0.5}] [expr {$e + 1.0}] [expr {$y_md_route + 0.5}]
+rect metal4 [expr {$x_md_drop - 0.3}] [expr {$y_md_strap - 0.3}] [expr {$x_md_drop + 0.3}] [expr {$y_md_route + 0.5}]
+via via3 [expr {$x_md_drop - 0.3}] [expr {$y_md_strap - 0.3}] [expr {$x_md_drop + 0.3}] [expr {$y_md_strap + 0.3}]
+via via2 [expr {$x_md_drop - 0.3}] [expr {$y_md_strap - 0.3}] [expr {$x_md_drop + 0.3}] [expr {$y_md_strap + 0.3}]
+rect metal2 [expr {$x_mdc}] $md_strap_low [expr {$x_md_drop + 0.36}] $md_strap_high
+
+# C1's copy above the first column: IVOUT_REPLICA plate down to its riser, AC_REPLICA plate over the top
+lassign $dev(CAP1,m3) a b c d
+set y_c1_replica [expr {max($d + 3.0, $y_cmd_top + $channel)}]
+# It keeps 1.5 um from the first column's edge, as Cc's last plate reaches past that edge on metal3.
+mim CAP1_REPLICA [expr {$x_column + 1.5}] $y_c1_replica $c1_replica_side
+lassign $dev(CAP1_REPLICA,m3) a b c d
+rect metal3 [expr {$x_ivout_replica - 0.5}] [expr {$b - 1.5}] [expr {$x_ivout_replica + 0.5}] [expr {$b + 0.5}]
+stack metal3 $x_ivout_replica [expr {$b - 1.0}]
+rect metal2 [expr {$x_ivout_replica - 0.5}] $d_low [expr {$x_ivout_replica + 0.5}] [expr {$b - 1.0}]
+lassign $dev(CAP1_REPLICA,top) e f g h
+set x_tab [expr {($e + $g) / 2.0}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
+rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$d + 1.5}]
+stack metal4 $x_ac_replica [expr {$d + 1.0}]
+rect metal2 [expr {$x_ac_replica - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$d + 1.0}]
 
 # OUTPUT
 select top cell

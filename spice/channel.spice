@@ -1,7 +1,7 @@
 .subckt channel IN HIT VTHP VTHN IBIAS VDD VSS
 xbias IBIAS VB1 VCAS VBP VBPC VBN VBH VDD VSS bias
-xpre IN Y Y PRE VTHP VB1 VCAS VBP VBPC VDD VSS preamp_core
-xdisc PRE VTHN HITP HITN VBN VBH VDD VSS discriminator
+xpre IN Y Y PRE REFERENCE VTHP VTHN VB1 VCAS VBP VBPC VDD VSS preamp_core
+xdisc PRE REFERENCE HITP HITN VBN VBH VDD VSS discriminator
 xd2c HITP HITN HIT VBN VDD VSS d2c
 
 * WIRE LOADS

@@ -34,7 +34,7 @@ def sweep_record(folder, edges, stop=430e-9):
         "time": time,
         "v(out)": square_pulses(time, edges),
         "v(xchannel.pre)": pre,
-        "v(vthn)": np.full_like(time, 1.075),
+        "v(xchannel.reference)": np.full_like(time, 1.075),
         "v(xchannel.xpre.ivout)": np.full_like(time, 1.05),
     })
 
@@ -285,7 +285,7 @@ def jitter_records(folder, copy_fire=80e-9):
     write_record(folder / "jitter_tran.txt", {
         "time": time,
         "v(xchannel.pre)": pre,
-        "v(vthn)": np.full_like(time, 1.075),
+        "v(xchannel.reference)": np.full_like(time, 1.075),
         "v(xchannel.xdisc.s1p)": pair / 2 + 1.5,
         "v(xchannel.xdisc.s1n)": -pair / 2 + 1.5,
         "v(copy_pre)": copy_pre,
@@ -347,7 +347,7 @@ def noisy_records(folder, edges):
     write_record(folder / "noisy_tran.txt", {
         "time": time,
         "v(xchannel.pre)": pre,
-        "v(vthn)": np.full_like(time, 1.075),
+        "v(xchannel.reference)": np.full_like(time, 1.075),
         "v(out)": square_pulses(time, edges),
     })
 
@@ -387,7 +387,7 @@ def test_rms_about_mean_removes_the_offset():
 
 def test_noisy_fails_on_a_garbled_record(tmp_path, monkeypatch):
     noise_record(tmp_path / "noisy_noise.txt", 1e-9)
-    (tmp_path / "noisy_tran.txt").write_text("time v(xchannel.pre) v(vthn) v(out)\n0 1.1 1.075 0\n1e-9 1.1 oops 0\n")
+    (tmp_path / "noisy_tran.txt").write_text("time v(xchannel.pre) v(xchannel.reference) v(out)\n0 1.1 1.075 0\n1e-9 1.1 oops 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["noisy"]) == 1
@@ -420,7 +420,7 @@ def curve_records(folder, fires=lambda charge: True, depth=lambda charge: 2e-3 *
         "time": time,
         "v(out)": square_pulses(time, edges),
         "v(xchannel.pre)": pre,
-        "v(vthn)": np.full_like(time, 1.075),
+        "v(xchannel.reference)": np.full_like(time, 1.075),
     })
 
 

@@ -8,13 +8,15 @@ C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -400 -580 0 0 {name=p2 lab=YD}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=YG}
 C {devices/opin.sym} -400 -540 0 0 {name=p4 lab=PRE}
-C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=VTHP}
-C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=VB1}
-C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=VCAS}
-C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=VBP}
-C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=VBPC}
-C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=VDD}
-C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=VSS}
+C {devices/opin.sym} -400 -520 0 0 {name=p12 lab=REFERENCE}
+C {devices/ipin.sym} -400 -500 0 0 {name=p5 lab=VTHP}
+C {devices/ipin.sym} -400 -480 0 0 {name=p13 lab=VTHN}
+C {devices/ipin.sym} -400 -460 0 0 {name=p6 lab=VB1}
+C {devices/ipin.sym} -400 -440 0 0 {name=p7 lab=VCAS}
+C {devices/ipin.sym} -400 -420 0 0 {name=p8 lab=VBP}
+C {devices/ipin.sym} -400 -400 0 0 {name=p9 lab=VBPC}
+C {devices/iopin.sym} -400 -380 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -400 -360 0 0 {name=p11 lab=VSS}
 T {FVF INPUT} 160 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1
 W=400
@@ -440,3 +442,69 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 3300 0 0 {name=CBP model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 620 3270 0 0 {name=l136 lab=VBP}
 C {devices/lab_pin.sym} 620 3330 0 0 {name=l137 lab=VDD}
 T {1.8 pF, filters reference noise on IB1 and IB2} 690 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3300 0 0 {name=CMD model=cap_mim_m3_1 W=13.6 L=13.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 3270 0 0 {name=l157 lab=MD}
+C {devices/lab_pin.sym} 1040 3330 0 0 {name=l158 lab=VDD}
+T {0.4 pF, adds to IB2's output capacitance so that VDD reaches MD as it reaches the mirror through IB1's, and M4 stays quiet up to 200 MHz} 1110 3280 0 0 0.2 0.2 {}
+T {REFERENCE REPLICA} 160 3760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3900 0 0 {name=M4_REPLICA
+W=240
+L=0.25
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3870 0 1 {name=l138 lab=IVOUT_REPLICA}
+C {devices/lab_pin.sym} 180 3900 0 0 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 220 3930 0 1 {name=l140 lab=VSS}
+C {devices/lab_pin.sym} 220 3900 0 1 {name=l141 lab=VSS}
+T {off, as M4, gives the replica M4's drain capacitance} 270 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 3900 0 0 {name=R1_REPLICA
+W=2.85
+L=18
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 3870 0 0 {name=l142 lab=VDD}
+C {devices/lab_pin.sym} 620 3930 0 0 {name=l143 lab=IVOUT_REPLICA}
+C {devices/lab_pin.sym} 600 3900 0 0 {name=l144 lab=VSS}
+T {as R1, carries no current so its IVOUT sits at VDD} 690 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3900 0 0 {name=C2_REPLICA model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 3870 0 0 {name=l145 lab=IVOUT_REPLICA}
+C {devices/lab_pin.sym} 1040 3930 0 0 {name=l146 lab=VDD}
+T {as C2} 1110 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 3900 0 0 {name=C1_REPLICA model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 3870 0 0 {name=l147 lab=AC_REPLICA}
+C {devices/lab_pin.sym} 1460 3930 0 0 {name=l148 lab=IVOUT_REPLICA}
+T {as C1} 1530 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 3900 0 0 {name=R2_REPLICA
+W=0.69
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1880 3870 0 0 {name=l149 lab=VTHN}
+C {devices/lab_pin.sym} 1880 3930 0 0 {name=l150 lab=AC_REPLICA}
+C {devices/lab_pin.sym} 1860 3900 0 0 {name=l151 lab=VSS}
+T {as R2, the baseline of REFERENCE is VTHN} 1950 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 3900 0 0 {name=RS_REPLICA
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 3870 0 0 {name=l152 lab=AC_REPLICA}
+C {devices/lab_pin.sym} 2300 3930 0 0 {name=l153 lab=REFERENCE}
+C {devices/lab_pin.sym} 2280 3900 0 0 {name=l154 lab=VSS}
+T {as Rs} 2370 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 3900 0 0 {name=C3_REPLICA model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3870 0 0 {name=l155 lab=REFERENCE}
+C {devices/lab_pin.sym} 2720 3930 0 0 {name=l156 lab=VSS}
+T {as C3, with the first pair's other gate} 2790 3880 0 0 0.2 0.2 {}

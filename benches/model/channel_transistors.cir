@@ -19,7 +19,7 @@ isensor342 0 sensor pwl(0 0 330n 0 {330n + edge} {342f / edge} {330n + 2 * edge}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(hit) v(xchannel.pre) v(vthn) v(vthp) i(vprobe)
+save v(out) v(hit) v(xchannel.pre) v(xchannel.reference) v(vthp) i(vprobe)
 tran 10p 430n 0 10p
-wrdata channel_transistors.txt v(out) v(hit) v(xchannel.pre) v(vthn) v(vthp) i(vprobe)
+wrdata channel_transistors.txt v(out) v(hit) v(xchannel.pre) v(xchannel.reference) v(vthp) i(vprobe)
 .endc

@@ -8,8 +8,8 @@ xboard vdd vthp vthn ibias sensor hit out board
 vsource source sensor 0
 vprobe sensor in 0
 xbias ibias vb1 vcas vbp vbpc vbn vbh vdd 0 bias
-xpre in y y pre vthp vb1 vcas vbp vbpc vdd 0 preamp_core
-xdisc pre vthn hitp hitn vbn vbh vdd 0 discriminator
+xpre in y y pre reference vthp vthn vb1 vcas vbp vbpc vdd 0 preamp_core
+xdisc pre reference hitp hitn vbn vbh vdd 0 discriminator
 
 * WIRE LOADS
 * As in the channel, on each net between cells that are not drawn.
