@@ -1,5 +1,6 @@
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -55,8 +56,8 @@ def main(arguments):
     axes.set_title("Supply and reference rejection, no charge", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, ncol=2, loc="lower right")
-    figure.text(0.01, 0.01, options.note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, textwrap.fill(options.note, 130), fontsize=6)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(options.output)
     print(f"wrote {options.output}")
 
