@@ -240,3 +240,92 @@ review. No limit was eased.
      - low
      - Case 6 corrected above.
      - the crossing run
+
+Review of the built specification
+---------------------------------
+
+With every row of the specification built, the channel was run from a clean
+clone, its netlists were read, and supply, reference, mismatch, bias and
+operating-point cases that no bench held were run through a copy of the
+channel's configuration. Cases 20 and 22 are on the discriminator side and
+wait for the discriminator's repair and layout; they stand in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The core's row ``input_resistance_core`` was listed as a tool fault.
+       It is not. signoff holds a row to its schematic item while a cell
+       of its bench has no layout, and the zin_core bench holds bias and
+       disc_stage.
+     - medium
+     - The pending row now says that it waits for bias and disc_stage to be
+       drawn, and that the figure is met on the extracted core.
+     - ``signoff run signoff/preamp_core.toml``, which ends SIGNOFF PASS
+       once both cells are drawn
+   * - 18
+     - VDD reached PRE at 0.62 in band (0.65 at 21 MHz at ss_hot), because
+       R1 and C2 hang IVOUT from VDD and only PRE went through the coupling
+       network. A 51 mV droop fired HIT with no charge at tt.
+     - high
+     - A replica of R1, C2, C1, R2, Rs and C3 inside the core, at the same
+       sizes and with a copy of M4 held off, carries VTHN to the first
+       pair as REFERENCE, so both inputs see the same supply path. A 0.4 pF
+       MIM from MD to VDD balances the supply current that reaches MD
+       directly against the one that comes through IB1 and the mirror.
+       The transfer still peaks above 0.1 near 200 MHz at every corner but
+       ff_cold (see Design failures, section Supply rejection).
+     - supply bench at every corner: own rows ``supply_step_quiet`` and
+       ``supply_rejection``; ``make rejection`` draws both transfers
+   * - 19
+     - Ripple common to VTHP and VTHN reached PRE less VTHN at 0.88 at
+       50 MHz, because VTHN went straight to the first pair's gate.
+     - high
+     - VTHN reaches the pair through the replica, the same network that
+       carries VTHP to PRE.
+     - supply bench at every corner, own row ``reference_rejection``
+   * - 20
+     - The untrimmed threshold spread is stated nowhere. Over 20 samples at
+       ss_hot the trip point runs from 23.5 to 35.2 mV (sigma 2.76 mV).
+     - high
+     - Not built yet. The first pair is to be sized for about half that
+       sigma, with a mismatch run on the discriminator.
+     - pending as ``threshold_spread``
+   * - 21
+     - The tolerance of IBIAS is stated nowhere. At ss_hot 16 against
+       24 uA moved IVOUT by 0.15 V and compressed the 342 fC PRE peak from
+       539 to 423 mV.
+     - medium
+     - Tolerance and sensitivity are stated in the datasheet. M4 still
+       leaves saturation at the 342 fC peak at ss_hot, at 20 uA as at
+       24 uA, because more headroom at ss_hot breaks IVOUT's ceiling at
+       ff_cold (see Design failures, section Bias current tolerance).
+     - ``make bias-tolerance``: IBIAS at 16, 20 and 24 uA at ss_hot and
+       ff_cold, recorded in the datasheet; pending as
+       ``bias_tolerance_headroom``
+   * - 22
+     - The converter is biased in triode with L = 0.15 um mirrors, so the
+       release lags the fire by 268 ps at 45 mV and 497 ps at 600 mV of
+       overdrive at tt.
+     - medium
+     - Not built yet. The converter is to be biased in saturation with
+       mirrors of L 0.35 um or more.
+     - pending as ``converter_saturation``
+   * - 23
+     - The stretch jitter was judged out of reach on attempts that never
+       touched the parallel noise, half of the noise power at PRE.
+     - high
+     - A noise budget split into series and parallel noise (datasheet,
+       section Noise budget). IB1 and IB2 degenerated finger by finger,
+       the bias PMOS degenerated alike, M1's gate filtered behind
+       100 kohm, C3 enlarged for a slower second pole. The stretch row
+       is still missed and stays pending with three recorded attempts.
+     - ``make noise-budget``; jitter bench at every corner and both
+       edges on the extracted core; the stretch row

@@ -381,6 +381,91 @@ source resistors and the two saturation voltages take nearly all of it. The
 next cut in parallel noise needs that headroom (a lower Y, which M2's
 gm_eff sets) or a smaller mirror current, not more sizing.
 
+Supply rejection
+----------------
+
+The supply bench's own row asks for at most 0.1 from VDD to PRE less
+REFERENCE between 1 and 200 MHz. Before the replica the channel gave 0.62 at
+27 MHz at tt and 0.65 at 21 MHz at ss_hot (extracted core, commit f1c3d9f).
+The replica removes the path through R1, C2 and the coupling network, and
+the reference transfer falls below 0.02 at every corner. The supply transfer
+is still above 0.1 near 200 MHz at four corners, and the row stays in
+``signoff/pending`` with its best figure.
+
+Figures below are schematic, from the supply bench run through a scratch
+copy of ``signoff/channel.toml`` on netlists of commit a8ad7d8 edited for
+each attempt. The edits were not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - ff_hot
+   * - replica alone
+     - 0.196
+     - 0.368
+     - 0.316
+   * - replica and 0.4 pF from MD to VDD (Cmd), as built
+     - 0.078
+     - 0.270
+     - 0.217
+   * - Cmd of 0.72 pF, with VCAS filtered
+     - 0.218
+     - 0.225
+     - 0.180
+   * - both PMOS cascodes half as wide, Cmd 0.18 pF, VCAS filtered
+     - 0.096
+     - 0.232
+     - 0.214
+   * - IB1 and IB2 in an n-well fed through 10 kohm and 5 pF
+     - 0.579
+     - 0.545
+     - 0.600
+
+- Cmd trades tt against the hot corners. The sweep over 0.2 to 0.72 pF
+  never took ss_hot below 0.22.
+- VCAS carried 0.19 of the supply at 10 MHz, through the bias cell's
+  26.6 kohm diode, and MD followed it. A 100 kohm and 2 pF filter in the
+  core took MD's ripple from 0.14 to 0.015 and the transfer at 10 MHz from
+  0.21 to 0.14, but left the peak near 200 MHz where it was. We did not
+  keep it, since 2 pF of MIM does not fit the core's area goal for no gain
+  on the row.
+- A quiet n-well moves the junction current away but adds the body effect
+  of a source that follows VDD, which is worse.
+
+We traced the rest by moving groups of devices onto a quiet copy of the
+supply. With IB1, IB2 and their source resistors quiet, the transfer falls
+to 0.03, so the replica copies the I-V load well. IB1 alone on the noisy
+supply gives 9 and IB2 alone 9, and together they cancel to the figures
+above. A change in IB1 reaches MD six times over through the mirror, but
+only in the part H(f) of its current that the FVF loop passes to M2 rather
+than to the sensor's 10 pF, while a change in IB2 reaches MD directly. What
+is left is about (5.6 - 6 H(f)) times the change in IB1, which grows as the
+loop runs out of gain near its 190 to 250 MHz crossover. The junction and
+gate capacitance of the PMOS cascodes carries it at those frequencies. A
+passive replica cannot copy a term shaped by the loop. Meeting the row
+needs the supply kept off both current sources above 100 MHz, or a faster
+loop, and both reach into the input stage's headroom and stability.
+
+Bias current tolerance
+----------------------
+
+``make bias-tolerance`` runs IBIAS at 16, 20 and 24 uA at ss_hot and
+ff_cold. M4 leaves saturation at the peak of 342 fC at ss_hot at every one
+of the three currents (IVOUT falls to within 0.04 to 0.08 V of MD), so
+24 uA compresses the 342 fC PRE peak by 8% against 20 uA, and 16 uA is 10%
+above it (schematic, commit a8ad7d8). More headroom at ss_hot needs less
+drop on R1, which is M4's current times R1. The same drop at ff_cold must
+stay above 0.2 V in every mismatch sample, and today it does so by 0.11 V
+in the worst of 20. R1 scales with the sheet resistance and M4's current
+with IBIAS at both corners, so the drop cannot rise at one corner and fall
+at the other without a bias that tracks the resistors. The finding stays
+in ``signoff/pending``. At 24 uA and ss_hot IB1's cascode also leaves
+saturation (0.13 V across it), and the 30 fC PRE peak falls from 46.4 to
+43.3 mV, still above the 40 mV floor.
+
 Model
 -----
 
