@@ -101,8 +101,11 @@ def block_decks(bench):
 def fit_blocks(bench):
     """Fit the model's parameters from the preamp and discriminator runs, and print them."""
     data = bench.record("preamp", "preamp.txt")
+    # The first pair sees PRE less REFERENCE, and REFERENCE follows PRE a little through the pair's gates,
+    # so the preamp is fitted to the pair's differential input.
+    pair_input = data["v(vthp)"] - data["v(pre)"] - (data["v(vthn)"] - data["v(reference)"])
     preamp, preamp_error = fit_preamp(PreampRun(
-        data["time"], data["i(vsource)"], data["i(vprobe)"], data["v(in)"], data["v(vthp)"] - data["v(pre)"],
+        data["time"], data["i(vsource)"], data["i(vprobe)"], data["v(in)"], pair_input,
         SENSOR_CAPACITANCE, list(PREAMP_PULSES)))
     rest = data["time"] < PREAMP_PULSES[0][1]
     bias_resistance = float(np.mean(data["v(ibias)"][rest])) / BIAS_CURRENT

@@ -12,19 +12,22 @@ for the pixel's time-to-digital converter. A flipped voltage follower of
 about 25 ohm takes the sensor's charge, an NMOS mirror of gain 6 copies it
 into an I-V stage whose output is AC-coupled to a baseline at VTHP and
 shaped by two poles near 1 ns, and a four-stage discriminator with
-hysteresis fires while PRE is below VTHN. A differential-to-CMOS converter
-drives HIT.
+hysteresis fires while PRE is below REFERENCE. REFERENCE is VTHN carried
+through a replica of the I-V load and the coupling network inside the core,
+so that supply ripple and ripple common to VTHP and VTHN reach both inputs
+of the first pair alike. A differential-to-CMOS converter drives HIT.
 
 ::
 
-               VTHP                 VTHN
-                |                    |
-    IN ---[ preamp_core ]--- PRE ---[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT
-      FVF M1/M2, Rc-Cc at Y,         4 x disc_stage
-      1:6 mirror M3, cascode M4      + disc_hyst on stage 3
-      into R1 || C2, C1/R2, Rs/C3
-                ^                    ^                                   ^
-                +----------- bias (IBIAS 20 uA in) ----------------------+
+               VTHP   VTHN
+                |      |
+    IN ---[ preamp_core ]--- PRE -------[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT
+      FVF M1/M2, Rc-Cc at Y,  REFERENCE --[               ]
+      1:6 mirror M3, cascode M4           4 x disc_stage
+      into R1 || C2, C1/R2, Rs/C3         + disc_hyst on stage 3
+      replica of R1 to C3 from VTHN
+                ^                           ^                                   ^
+                +----------- bias (IBIAS 20 uA in) -----------------------------+
 
 Pins
 ----
@@ -62,8 +65,9 @@ symbol. Levels are those of the board that every bench shares.
      - in
      - bias
      - VTHP less the threshold, 1.075 V for 25 mV
-     - Threshold reference of the discriminator's first pair. The benches
-       drive it from a 50 ohm source.
+     - Threshold reference. It reaches the discriminator's first pair
+       through the core's replica network as REFERENCE. The benches drive
+       it from a 50 ohm source.
    * - IBIAS
      - in
      - bias
@@ -100,8 +104,9 @@ Operating conditions
      - 0 to 85 C
      - 27 C typical
    * - Bias current into IBIAS
-     - 20 uA
-     - the bench source has 10 Mohm and 2 pF across it
+     - 20 uA, characterised from 16 to 24 uA
+     - the bench source has 10 Mohm and 2 pF across it; see Bias current
+       tolerance
    * - VTHP
      - 1.10 V
      - from 50 ohm
@@ -198,6 +203,120 @@ holds the ``.subckt`` line or is a single ``.include``. Ours holds seven
 takes the order of the symbol's pins, which carry the ``.subckt`` order in
 ``sim_pinnumber``. The symbol's test netlists a schematic placing one
 channel and checks that order and the included files.
+
+Noise budget
+------------
+
+The jitter at 100 fC is the rms noise at the first pair's input, PRE less
+REFERENCE, over the slope of PRE at the threshold. ``make noise-budget``
+runs the jitter bench at tt and ss_hot with the 2.1 ns edge and splits the
+noise by where each source enters the signal path (``alpd_timing.budget``).
+
+- **Series.** M1's channel noise acts across the sensor's 10 pF and rises
+  with frequency. M1's gate line (the VB1 reference and, since it is
+  filtered, RFB1) belongs here too.
+- **Parallel at IN.** IB1 with its source resistors, M2 with RS2, Rc and
+  the VBP lines. Each is a current into IN or Y that the mirror copies
+  with the signal.
+- **Parallel at MD.** IB2 with its source resistors, the M3 units with
+  RS3, M4 and the VCAS line, a sixth as strong referred to IN.
+- **Shaper.** R1, R2 and Rs, and the same three in the reference replica.
+- **Discriminator.** The first pair and the stages after it.
+
+The runs take the core from its schematic, because the extracted netlist
+renumbers the devices that the split names. Figures are rms at PRE less
+REFERENCE (PRE alone before the replica) and the share of the noise power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - ss_hot, before
+     - ss_hot, now
+     - tt, before
+     - tt, now
+   * - series
+     - 0.877 mV, 48%
+     - 0.594 mV, 43%
+     - 0.892 mV, 51%
+     - 0.619 mV, 46%
+   * - parallel at IN
+     - 0.832 mV, 43%
+     - 0.607 mV, 45%
+     - 0.802 mV, 41%
+     - 0.595 mV, 43%
+   * - parallel at MD
+     - 0.328 mV, 7%
+     - 0.251 mV, 8%
+     - 0.312 mV, 6%
+     - 0.239 mV, 7%
+   * - shaper
+     - 0.151 mV, 1%
+     - 0.174 mV, 4%
+     - 0.145 mV, 1%
+     - 0.167 mV, 3%
+   * - discriminator and the rest
+     - 0.11 mV, 1%
+     - 0.07 mV, 1%
+     - 0.11 mV, 1%
+     - 0.07 mV, 1%
+   * - total
+     - 1.266 mV
+     - 0.905 mV
+     - 1.253 mV
+     - 0.909 mV
+   * - slope at 100 fC
+     - 47.0 mV/ns
+     - 41.5 mV/ns
+     - 50.4 mV/ns
+     - 45.0 mV/ns
+   * - jitter at 100 fC
+     - 26.95 ps
+     - 21.8 ps
+     - 24.9 ps
+     - 20.2 ps
+
+"Before" is ``make noise-budget`` of commit 67d6394, whose circuits are
+those of commit f1c3d9f, and "now" the same target on commit a8ad7d8. The
+five largest contributors at ss_hot were M1 (0.854 mV), IB1's source MP1
+(0.590 mV), M2 (0.451 mV), RS2 (0.344 mV) and IB2's source MP2 (0.209 mV).
+They are now M1 (0.592 mV), M2 (0.367 mV), RS2 (0.279 mV), MP1 (0.270 mV)
+and each of IB1's five source resistors (0.118 mV).
+
+What changed:
+
+- Each finger of IB1 and IB2 stands on its own 1 kohm source resistor and
+  each 20 uA PMOS of the bias cell on 5.2 kohm, 0.1 V in every case, which
+  halves the noise power of the current sources at the same current and
+  keeps the 5:28 ratio set by matched units.
+- M1's gate and its 4 pF sit behind 100 kohm from VB1, so the bias
+  reference's noise (0.17 and 0.10 mV from MPB1 and RR1) stops near
+  0.4 MHz.
+- C3 grew to 0.23 pF, so the second pole slows to 1.3 ns with the first
+  pair's input. It cuts the series noise more than the slope.
+
+**Shaping.** The budget fits an ideal shaper to PRE's 30 fC pulse (the
+input pole of 25 ohm and 10.1 pF, the FVF loop as a damped pair, two real
+poles, the 10 ns coupling and a delay; rms misfit 0.06 mV) and sizes a
+series and a parallel density that give the measured split through it,
+1.61 nV/rtHz and 9.6 pA/rtHz at IN at ss_hot. It then scans both real
+poles with the gain reset so that 30 fC peaks where it does now, which
+holds the PRE window. The best pair at ss_hot (4.0 and 0.25 ns) gives
+22.6 ps against 22.4 ps for the shaper as fitted, so the shaping is at its
+optimum and no change of poles buys jitter at this gain. The model
+reproduces the bench within 0.6 ps at both corners.
+
+**What 20 ps asks.** At the best shaping and today's parallel density, the
+series density must fall to 0.72 of today's at ss_hot (0.94 at tt), which
+takes about twice M1's transconductance and so about twice the FVF
+current, and the mirror copies it six times over. With the parallel
+density halved, 20 ps is met with today's series density at both corners.
+The parallel noise is now limited by headroom rather than current. There
+are about 0.72 V between VDD and Y at ss_hot, and the source resistors and
+the saturation voltages of MP1 and MC1 take nearly all of it, while a
+larger RS2 raises Y by as much as it drops. The stretch row stays missed,
+with the attempts in Design failures, section Parallel noise cut without
+current.
 
 Behavioural model
 -----------------

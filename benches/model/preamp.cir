@@ -35,7 +35,7 @@ isensor450 0 source pwl(0 0 630n 0 {630n + edge} {450f / edge} {630n + 2 * edge}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsource) i(vprobe) v(in) v(pre) v(vthp) v(ibias)
+save i(vsource) i(vprobe) v(in) v(pre) v(vthp) v(reference) v(vthn) v(ibias)
 tran 10p 730n 0 10p
-wrdata preamp.txt i(vsource) i(vprobe) v(in) v(pre) v(vthp) v(ibias)
+wrdata preamp.txt i(vsource) i(vprobe) v(in) v(pre) v(vthp) v(reference) v(vthn) v(ibias)
 .endc

@@ -3,14 +3,15 @@
 A single-channel leading-edge timing front end for one pixel of a silicon avalanche photodiode array, in SKY130 at 1.8 V. It turns the current pulse of a 10 pF sensor into a CMOS pulse whose rising edge marks the arrival time and whose width grows with the charge, and it feeds the pixel's time-to-digital converter. It follows the front end of "An ultrafast front-end ASIC for APD array detectors in X-ray time-resolved experiments", section 2.
 
 ```
-            VTHP                 VTHN
-             |                    |
- IN ---[ preamp_core ]--- PRE ---[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT ---> buf_2 (TDC input, in the benches)
-   FVF M1/M2, Rc-Cc at Y,         4 x disc_stage
-   1:6 mirror M3, cascode M4      + disc_hyst on stage 3
-   into R1 || C2, C1/R2, Rs/C3
-             ^                    ^                                   ^
-             +----------- bias (IBIAS 20 uA in) ----------------------+
+            VTHP   VTHN
+            |      |
+IN ---[ preamp_core ]--- PRE -------[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT
+  FVF M1/M2, Rc-Cc at Y,  REFERENCE --[               ]
+  1:6 mirror M3, cascode M4           4 x disc_stage
+  into R1 || C2, C1/R2, Rs/C3         + disc_hyst on stage 3
+  replica of R1 to C3 from VTHN
+            ^                           ^                                   ^
+            +----------- bias (IBIAS 20 uA in) -----------------------------+
 ```
 
 The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 ohm, compensated for the sensor's 10 pF by Rc and Cc at its inner node. An NMOS mirror of gain 6 copies M2's current through the cascode M4 into R1, and the pulse is AC-coupled to a baseline at VTHP and shaped by two poles near 1 ns. The discriminator is four resistively loaded NMOS pairs with standard-Vt clamp diodes and a cross-coupled hysteresis pair on the outputs of stage 3 (4.0 to 5.5 mV input-referred at every corner and crossing), and it fires while PRE is below VTHN, so the threshold is VTHP minus VTHN (25 mV unless stated).
