@@ -504,12 +504,14 @@ Synthetic discriminator pulses that outlast the window
    2 ns and 1 ns, as the block run does.
 
 **Reference replica.** Once the first pair compared PRE with REFERENCE,
-the model bench's delay error at tt rose from 55 to 134 ps on the
-schematic (commit a8ad7d8), 30 fC being the worst charge. REFERENCE comes
+the model bench's delay error at tt rose from 55 ps (extracted core, CI
+run of 6bfa7f2) to 134 ps on the schematic of commit a8ad7d8, 30 fC being
+the worst charge. REFERENCE comes
 from Rs and C3 of the replica, so it follows PRE a little through the
 pair's gates, and the transistors cross later than a model that compares
 PRE with a fixed VTHN. The preamp block is now fitted to the pair's
 differential input, VTHP less PRE less (VTHN less REFERENCE), which took
-the delay error to 72 ps. The width error grew from 56 to 174 ps, because
+the delay error to 72 ps on the same schematic. The width error grew from
+56 to 174 ps, because
 at large charges the saturated pair pulls REFERENCE further than the
 model's compression follows. The width error is printed and is no row.
