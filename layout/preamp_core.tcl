@@ -7,19 +7,21 @@ set rs3_w 5.73;   set rs3_l 2.2                      ;# mirror source resistors
 set ib_w 22;      set ib_l 1                         ;# IB1 and IB2 unit, one finger
 set cas_w 20;     set cas_l 0.35                     ;# cascode unit, two fingers
 set ib1_units 5;  set ib2_units 28
+set rd_w 1.41;    set rd_l 3.41                      ;# IB1 and IB2 source resistors, one a finger
 set rc_w 2.85;    set rc_l 63
 set r1_w 2.85;    set r1_l 18
 set r2_w 0.69;    set r2_l 15
 set rs_w 0.69;    set rs_l 10
 set cc_side 25;   set cb1_side 22.5                  ;# four units each
-set cbp_side 30;  set c1_side 27.4;  set c2_side 12;  set c3_side 8.5
+set cbp_side 30;  set c1_side 27.4;  set c2_side 12;  set c3_side 10.5
 set cmd_side 13.6
+set rfb1_w 0.35;  set rfb1_l 100                     ;# VB1 filter
 # The replica's sizes equal the originals' but are set apart, so that each copy can be trimmed alone.
 set m4_replica_w 10;    set m4_replica_l 0.25;  set m4_replica_nf 24
 set r1_replica_w 2.85;  set r1_replica_l 18
 set r2_replica_w 0.69;  set r2_replica_l 15
 set rs_replica_w 0.69;  set rs_replica_l 10
-set c1_replica_side 27.4;  set c2_replica_side 12;  set c3_replica_side 8.5
+set c1_replica_side 27.4;  set c2_replica_side 12;  set c3_replica_side 10.5
 
 # SPACING
 set gap 1.2          ;# between device rings
@@ -316,15 +318,21 @@ set rc_params [list w $rc_w l $rc_l viagb 100]
 set r1_params [list w $r1_w l $r1_l viagb 100]
 set r2_params [list w $r2_w l $r2_l viagb 100]
 set rs_params [list w $rs_w l $rs_l viagb 100]
+set rd_params [list w $rd_w l $rd_l viagb 100]
+set rfb1_params [list w $rfb1_w l $rfb1_l viagb 100]
 
 lassign [device_size sky130_fd_pr__nfet_01v8_lvt $unit_params] unit_width unit_height
 lassign [device_size [res_gen $rs3_w] $rs3_params] rs3_width rs3_height
 lassign [device_size [res_gen $rc_w] $rc_params] rc_width rc_height
 lassign [device_size sky130_fd_pr__nfet_01v8_lvt $m1_params] m1_width m1_height
 lassign [device_size sky130_fd_pr__nfet_01v8_lvt $m4_params] m4_width m4_height
+lassign [device_size [res_gen $rd_w] $rd_params] rd_width rd_height
+lassign [device_size [res_gen $rfb1_w] $rfb1_params] rfb1_width rfb1_height
 
 # FLOORPLAN
-set x_rc 1.0
+set x_rfb1 1.0                                         ;# Rfb1 on the left edge
+set x_rc [expr {$x_rfb1 + $rfb1_width + $gap}]        ;# Rc beside it
+set x_vss [expr {$x_rc + $rc_width + 0.8}]            ;# VSS riser
 set x_yd [expr {$x_rc + $rc_width + $channel}]        ;# YD riser
 set x_p1 [expr {$x_yd + 1.5}]                         ;# P1 riser
 set x_left [expr {$x_p1 + $channel}]                  ;# left edge of the transistor rows
@@ -411,7 +419,7 @@ lassign $source(M1) a b c d
 rect metal2 [expr {$x_in - 0.5}] [expr {$dev(M2,top) - 1.0}] [expr {$x_in + 0.5}] $d
 pin IN metal2 [expr {$x_in - 0.5}] $b [expr {$x_in + 0.5}] $d
 lassign $dev(M1,gate) a b
-pin VB1 metal1 [expr {$x_in - 1.0}] $a [expr {$x_in + 1.0}] $b
+netlabel VB1F metal1 [expr {$x_in - 1.0}] $a [expr {$x_in + 1.0}] $b
 lassign $dev(M4,gate) a b
 pin VCAS metal1 [expr {[mid_x M4] - 1.0}] $a [expr {[mid_x M4] + 1.0}] $b
 
@@ -437,9 +445,10 @@ lassign [device_size sky130_fd_pr__pfet_01v8_lvt $ib_params] ib_width ib_height
 set y_cas [expr {$y_m1 + max($m1_height, $m4_height) + 2 * $channel}]
 set y_ib [expr {$y_cas + $cas_height + $channel}]
 set cas_row {}; set ib_row {}
+set ib_pitch [expr {$ib_width + 0.6}]
 for {set k 0} {$k < $units + 2} {incr k} {
     mos C$k sky130_fd_pr__pfet_01v8_lvt [expr {$x_left + $k * ($cas_width + 0.6)}] $y_cas $cas_params
-    mos B$k sky130_fd_pr__pfet_01v8_lvt [expr {$x_left + $k * ($ib_width + 0.6)}] $y_ib $ib_params
+    mos B$k sky130_fd_pr__pfet_01v8_lvt [expr {$x_left + $k * $ib_pitch}] $y_ib $ib_params
 }
 set last [expr {$units + 1}]
 set x_pmos_end [expr {$x_left + ($units + 2) * (max($cas_width, $ib_width) + 0.6)}]
@@ -486,16 +495,23 @@ gate_bar C1 C$units
 lassign $dev(C1,gate) a b
 pin VBPC metal1 [expr {$x_first + 2.0}] $a [expr {$x_first + 4.0}] $b
 
-# current source straps: P1 above P2; sources to the well rail
-foreach {index name} {0 P1 1 P2} { set ib_strap($name) [strap_y B1 $index 2] }
-set p1_drains {}; set p2_drains {}
+# current source straps: SD1 and SD2 on the sources, P1 and P2 on the drains
+foreach {index name} {0 SD1 1 SD2 2 P1 3 P2} { set ib_strap($name) [strap_y B1 $index 4] }
+set p1_drains {}; set p2_drains {}; set sd1_sources {}; set sd2_sources {}
 for {set k 1} {$k <= $units} {incr k} {
-    if {[lindex $slot_net [expr {$k - 1}]] == 1} { lappend p1_drains [col B$k 1] } else { lappend p2_drains [col B$k 1] }
-    lassign [col B$k 0] a b c d
-    rect metal1 $a [lindex $dev(B$k,ring) 0] $c [expr {$b + 0.5}]
+    if {[lindex $slot_net [expr {$k - 1}]] == 1} {
+        lappend p1_drains [col B$k 1]; lappend sd1_sources [col B$k 0]
+    } else {
+        lappend p2_drains [col B$k 1]; lappend sd2_sources [col B$k 0]
+    }
 }
 set x_first_ib [lindex [col B1 0] 0]
 set x_last_ib [lindex [col B$units 1] 2]
+foreach name {SD1 SD2} sources [list $sd1_sources $sd2_sources] {
+    lassign $ib_strap($name) a b
+    strap $x_first_ib $x_last_ib $a $b $sources
+    netlabel $name metal2 $x_first_ib $a [expr {$x_first_ib + 1.0}] $b
+}
 lassign $ib_strap(P1) a b; strap [expr {$x_p1 - 0.5}] $x_last_ib $a $b $p1_drains
 netlabel P1 metal2 [expr {$x_p1 - 0.5}] $a [expr {$x_p1 + 0.5}] $b
 lassign $ib_strap(P2) a b; strap $x_first_ib [expr {$x_p2 + 0.5}] $a $b $p2_drains
@@ -521,10 +537,62 @@ rect metal2 [expr {$x_yd - 0.5}] $f [expr {$x_yd + 0.5}] $b
 rect metal2 [expr {$x_yd - 0.5}] $f $e $h
 pin YD metal2 [expr {$x_yd - 0.5}] $f [expr {$x_yd + 0.5}] $h
 
+# SOURCE RESISTORS
+# One unit above the source of each finger, so the row follows the fingers' interleaving, and a dummy
+# above each dummy finger. Heads on a VDD bar, feet down to their sources on metal2, rings on a VSS rail.
+# The row lies under the Cc row, whose plates are on metal3 and metal4, so it costs no area.
+set y_rd [expr {[lindex $dev(B0,bbox) 3] + 0.6 + $gap}]
+set letters {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z AA AB}
+array set used {1 0 2 0}
+set rd_row {}
+for {set k 0} {$k <= $last} {incr k} {
+    if {$k == 0} {
+        set inst RD_DUMMY1
+    } elseif {$k == $last} {
+        set inst RD_DUMMY2
+    } else {
+        set net [lindex $slot_net [expr {$k - 1}]]
+        set inst RD$net[lindex $letters $used($net)]
+        incr used($net)
+    }
+    lappend rd_row $inst
+    resistor $inst [res_gen $rd_w] [expr {[cx B$k 0] - $rd_width / 2.0}] $y_rd $rd_params
+}
+
+# VSS rail on the rings, VDD bar on the heads
+set rd_first [lindex $rd_row 0]
+set rd_last [lindex $rd_row end]
+lassign $dev($rd_first,ring) a b c d
+rect metal1 [expr {$x_vss - 0.3}] $b [lindex $dev($rd_last,ring) 2] $d
+lassign $dev($rd_first,plus) a b c d
+rect metal1 $a $b [lindex $dev($rd_last,plus) 2] $d
+
+# feet to the sources
+for {set k 0} {$k <= $last} {incr k} {
+    set inst [lindex $rd_row $k]
+    set x [cx B$k 0]
+    lassign $dev($inst,minus) a b c d
+    set y_foot [expr {($b + $d) / 2.0}]
+    via via1 [expr {$x - 0.16}] [expr {$y_foot - 0.3}] [expr {$x + 0.16}] [expr {$y_foot + 0.3}]
+    if {$k == 0 || $k == $last} {
+        # The dummies are shorted and carry VDD from their dummy fingers up to the bar.
+        lassign $dev($inst,plus) a b c d
+        set y_head [expr {($b + $d) / 2.0}]
+        via via1 [expr {$x - 0.16}] [expr {$y_head - 0.3}] [expr {$x + 0.16}] [expr {$y_head + 0.3}]
+        lassign $dev(B$k,gate) e f
+        set y_low [expr {($e + $f) / 2.0}]
+        via via1 [expr {$x - 0.16}] [expr {$y_low - 0.16}] [expr {$x + 0.16}] [expr {$y_low + 0.16}]
+        rect metal2 [expr {$x - 0.25}] [expr {$y_low - 0.3}] [expr {$x + 0.25}] [expr {$y_head + 0.3}]
+    } else {
+        set y_low [expr {$dev(B$k,top) - 0.9}]
+        column_via [col B$k 0] $y_low [expr {$dev(B$k,top) - 0.3}]
+        rect metal2 [expr {$x - 0.25}] $y_low [expr {$x + 0.25}] [expr {$y_foot + 0.3}]
+    }
+}
+
 # RC AND THE LEFT EDGE
-# Rc runs up the left edge: YD at its foot, YC at its head under the Cc row.
+# Rc runs up beside Rfb1: YD at its foot, YC at its head under the Cc row.
 resistor RC [res_gen $rc_w] $x_rc $y_m1 $rc_params
-set x_vss [expr {$x_rc + $rc_width + 0.8}]
 lassign $dev(RC,minus) a b c d
 set y_rc_foot [expr {($b + $d) / 2.0}]
 via via1 [expr {($a + $c) / 2.0 - 0.3}] [expr {$y_rc_foot - 0.3}] [expr {($a + $c) / 2.0 + 0.3}] [expr {$y_rc_foot + 0.3}]
@@ -534,6 +602,9 @@ lassign $dev(RC,ring) a b c d
 rect metal1 $a $b [expr {$x_vss + 0.3}] $d
 lassign $dev(RM3A,ring) a ring_low c ring_high
 rect metal1 [expr {$x_vss - 0.3}] $ring_low $x_left $ring_high
+resistor RFB1 [res_gen $rfb1_w] $x_rfb1 $y_rs3 $rfb1_params
+lassign $dev(RFB1,ring) a b c d
+rect metal1 $a $b $x_vss $d
 pin VSS metal1 [expr {$x_vss - 0.3}] $ring_low $x_left $ring_high
 
 # RIGHT COLUMN
@@ -613,7 +684,9 @@ rect metal3 [expr {$x_dummy - 0.5}] [expr {$y_vdd - 0.5}] [expr {$a + 0.5}] [exp
 stack metal3 $x_dummy $y_vdd
 lassign $dev(CBP,top) a b c d
 lassign $dev(B1,gate) e f
-set x_vbp [expr {($a + $c) / 2.0}]
+# The stack down to the gate line sits midway between two source drops of the resistor row.
+set slot [expr {int((($a + $c) / 2.0 - [cx B0 0]) / $ib_pitch)}]
+set x_vbp [expr {[cx B$slot 0] + $ib_pitch / 2.0}]
 rect metal4 [expr {$x_vbp - 0.5}] [expr {$d - 1.0}] [expr {$x_vbp + 0.5}] [expr {$f + 0.9}]
 rect metal1 [expr {$x_vbp - 0.5}] $e [expr {$x_vbp + 0.5}] [expr {$f + 0.9}]
 stack metal4 $x_vbp [expr {$f + 0.4}]
@@ -677,6 +750,19 @@ rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr 
 rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$d + 1.5}]
 stack metal4 $x_pre [expr {$d + 1.0}]
 rect metal1 [expr {$x_pre - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
+
+# VB1 FILTER
+# Rfb1 runs up the left edge: VB1F from its foot to Cb1's top plates on metal4, the VB1 port at its head.
+lassign $dev(RFB1,minus) a b c d
+set x_rfb1_mid [mid_x RFB1]
+set y_vb1f [expr {($b + $d) / 2.0}]
+stack metal4 $x_rfb1_mid $y_vb1f
+lassign $dev(CB1,bar) a b c d
+rect metal4 [expr {$x_rfb1_mid - 0.5}] [expr {$y_vb1f - 0.5}] [expr {$x_rfb1_mid + 0.5}] $d
+rect metal4 [expr {$x_rfb1_mid - 0.5}] $b $a $d
+lassign $dev(RFB1,plus) a b c d
+rect metal1 [expr {$x_rfb1_mid - 0.3}] $b [expr {$x_rfb1_mid + 0.3}] $d
+pin VB1 metal1 [expr {$x_rfb1_mid - 0.3}] $b [expr {$x_rfb1_mid + 0.3}] $d
 
 # REFERENCE REPLICA
 # A copy of R1, C2, C1, R2, Rs and C3 in a second column right of the first, with M4's copy held off

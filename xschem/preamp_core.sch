@@ -373,18 +373,18 @@ C {devices/lab_pin.sym} 640 1800 0 1 {name=l82 lab=VDD}
 T {IB2 cascode, 56 fingers as MC1's} 690 1780 0 0 0.2 0.2 {}
 T {SOURCE RESISTORS} 160 1960 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2100 0 0 {name=RD1A
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 2070 0 0 {name=l300 lab=VDD}
 C {devices/lab_pin.sym} 200 2130 0 0 {name=l301 lab=SD1}
 C {devices/lab_pin.sym} 180 2100 0 0 {name=l302 lab=VSS}
-T {1 kohm for one 100 uA finger, 0.1 V, halves the noise of IB1; one resistor a finger keeps the 5.6 ratio} 270 2080 0 0 0.2 0.2 {}
+T {1 kohm for one 100 uA finger, 0.1 V, halves the noise of IB1; one resistor a finger keeps the 5.6 ratio; W 1.41 so that each unit fits above its finger in the drawn row, whose pitch of 3.03 um a 2.85 um unit exceeds, and L 3.41 for the same 1.04 kohm with the kit's end resistance} 270 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 2100 0 0 {name=RD1B
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -393,8 +393,8 @@ C {devices/lab_pin.sym} 620 2130 0 0 {name=l304 lab=SD1}
 C {devices/lab_pin.sym} 600 2100 0 0 {name=l305 lab=VSS}
 T {as RD1A} 690 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 2100 0 0 {name=RD1C
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -403,8 +403,8 @@ C {devices/lab_pin.sym} 1040 2130 0 0 {name=l307 lab=SD1}
 C {devices/lab_pin.sym} 1020 2100 0 0 {name=l308 lab=VSS}
 T {as RD1A} 1110 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 2100 0 0 {name=RD1D
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -413,8 +413,8 @@ C {devices/lab_pin.sym} 1460 2130 0 0 {name=l310 lab=SD1}
 C {devices/lab_pin.sym} 1440 2100 0 0 {name=l311 lab=VSS}
 T {as RD1A} 1530 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1880 2100 0 0 {name=RD1E
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -423,8 +423,8 @@ C {devices/lab_pin.sym} 1880 2130 0 0 {name=l313 lab=SD1}
 C {devices/lab_pin.sym} 1860 2100 0 0 {name=l314 lab=VSS}
 T {as RD1A} 1950 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2100 0 0 {name=RD2A
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -433,8 +433,8 @@ C {devices/lab_pin.sym} 2300 2130 0 0 {name=l316 lab=SD2}
 C {devices/lab_pin.sym} 2280 2100 0 0 {name=l317 lab=VSS}
 T {as RD1A, one a finger of MP2} 2370 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 2100 0 0 {name=RD2B
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -443,8 +443,8 @@ C {devices/lab_pin.sym} 2720 2130 0 0 {name=l319 lab=SD2}
 C {devices/lab_pin.sym} 2700 2100 0 0 {name=l320 lab=VSS}
 T {as RD1A} 2790 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3140 2100 0 0 {name=RD2C
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -453,8 +453,8 @@ C {devices/lab_pin.sym} 3140 2130 0 0 {name=l322 lab=SD2}
 C {devices/lab_pin.sym} 3120 2100 0 0 {name=l323 lab=VSS}
 T {as RD1A} 3210 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3560 2100 0 0 {name=RD2D
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -463,8 +463,8 @@ C {devices/lab_pin.sym} 3560 2130 0 0 {name=l325 lab=SD2}
 C {devices/lab_pin.sym} 3540 2100 0 0 {name=l326 lab=VSS}
 T {as RD1A} 3630 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3980 2100 0 0 {name=RD2E
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -473,8 +473,8 @@ C {devices/lab_pin.sym} 3980 2130 0 0 {name=l328 lab=SD2}
 C {devices/lab_pin.sym} 3960 2100 0 0 {name=l329 lab=VSS}
 T {as RD1A} 4050 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 2100 0 0 {name=RD2F
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -483,8 +483,8 @@ C {devices/lab_pin.sym} 4400 2130 0 0 {name=l331 lab=SD2}
 C {devices/lab_pin.sym} 4380 2100 0 0 {name=l332 lab=VSS}
 T {as RD1A} 4470 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4820 2100 0 0 {name=RD2G
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -493,8 +493,8 @@ C {devices/lab_pin.sym} 4820 2130 0 0 {name=l334 lab=SD2}
 C {devices/lab_pin.sym} 4800 2100 0 0 {name=l335 lab=VSS}
 T {as RD1A} 4890 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5240 2100 0 0 {name=RD2H
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -503,8 +503,8 @@ C {devices/lab_pin.sym} 5240 2130 0 0 {name=l337 lab=SD2}
 C {devices/lab_pin.sym} 5220 2100 0 0 {name=l338 lab=VSS}
 T {as RD1A} 5310 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5660 2100 0 0 {name=RD2I
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -513,8 +513,8 @@ C {devices/lab_pin.sym} 5660 2130 0 0 {name=l340 lab=SD2}
 C {devices/lab_pin.sym} 5640 2100 0 0 {name=l341 lab=VSS}
 T {as RD1A} 5730 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2260 0 0 {name=RD2J
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -523,8 +523,8 @@ C {devices/lab_pin.sym} 200 2290 0 0 {name=l343 lab=SD2}
 C {devices/lab_pin.sym} 180 2260 0 0 {name=l344 lab=VSS}
 T {as RD1A} 270 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 2260 0 0 {name=RD2K
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -533,8 +533,8 @@ C {devices/lab_pin.sym} 620 2290 0 0 {name=l346 lab=SD2}
 C {devices/lab_pin.sym} 600 2260 0 0 {name=l347 lab=VSS}
 T {as RD1A} 690 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 2260 0 0 {name=RD2L
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -543,8 +543,8 @@ C {devices/lab_pin.sym} 1040 2290 0 0 {name=l349 lab=SD2}
 C {devices/lab_pin.sym} 1020 2260 0 0 {name=l350 lab=VSS}
 T {as RD1A} 1110 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 2260 0 0 {name=RD2M
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -553,8 +553,8 @@ C {devices/lab_pin.sym} 1460 2290 0 0 {name=l352 lab=SD2}
 C {devices/lab_pin.sym} 1440 2260 0 0 {name=l353 lab=VSS}
 T {as RD1A} 1530 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1880 2260 0 0 {name=RD2N
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -563,8 +563,8 @@ C {devices/lab_pin.sym} 1880 2290 0 0 {name=l355 lab=SD2}
 C {devices/lab_pin.sym} 1860 2260 0 0 {name=l356 lab=VSS}
 T {as RD1A} 1950 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2260 0 0 {name=RD2O
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -573,8 +573,8 @@ C {devices/lab_pin.sym} 2300 2290 0 0 {name=l358 lab=SD2}
 C {devices/lab_pin.sym} 2280 2260 0 0 {name=l359 lab=VSS}
 T {as RD1A} 2370 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 2260 0 0 {name=RD2P
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -583,8 +583,8 @@ C {devices/lab_pin.sym} 2720 2290 0 0 {name=l361 lab=SD2}
 C {devices/lab_pin.sym} 2700 2260 0 0 {name=l362 lab=VSS}
 T {as RD1A} 2790 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3140 2260 0 0 {name=RD2Q
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -593,8 +593,8 @@ C {devices/lab_pin.sym} 3140 2290 0 0 {name=l364 lab=SD2}
 C {devices/lab_pin.sym} 3120 2260 0 0 {name=l365 lab=VSS}
 T {as RD1A} 3210 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3560 2260 0 0 {name=RD2R
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -603,8 +603,8 @@ C {devices/lab_pin.sym} 3560 2290 0 0 {name=l367 lab=SD2}
 C {devices/lab_pin.sym} 3540 2260 0 0 {name=l368 lab=VSS}
 T {as RD1A} 3630 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3980 2260 0 0 {name=RD2S
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -613,8 +613,8 @@ C {devices/lab_pin.sym} 3980 2290 0 0 {name=l370 lab=SD2}
 C {devices/lab_pin.sym} 3960 2260 0 0 {name=l371 lab=VSS}
 T {as RD1A} 4050 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 2260 0 0 {name=RD2T
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -623,8 +623,8 @@ C {devices/lab_pin.sym} 4400 2290 0 0 {name=l373 lab=SD2}
 C {devices/lab_pin.sym} 4380 2260 0 0 {name=l374 lab=VSS}
 T {as RD1A} 4470 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4820 2260 0 0 {name=RD2U
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -633,8 +633,8 @@ C {devices/lab_pin.sym} 4820 2290 0 0 {name=l376 lab=SD2}
 C {devices/lab_pin.sym} 4800 2260 0 0 {name=l377 lab=VSS}
 T {as RD1A} 4890 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5240 2260 0 0 {name=RD2V
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -643,8 +643,8 @@ C {devices/lab_pin.sym} 5240 2290 0 0 {name=l379 lab=SD2}
 C {devices/lab_pin.sym} 5220 2260 0 0 {name=l380 lab=VSS}
 T {as RD1A} 5310 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5660 2260 0 0 {name=RD2W
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -653,8 +653,8 @@ C {devices/lab_pin.sym} 5660 2290 0 0 {name=l382 lab=SD2}
 C {devices/lab_pin.sym} 5640 2260 0 0 {name=l383 lab=VSS}
 T {as RD1A} 5730 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2420 0 0 {name=RD2X
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -663,8 +663,8 @@ C {devices/lab_pin.sym} 200 2450 0 0 {name=l385 lab=SD2}
 C {devices/lab_pin.sym} 180 2420 0 0 {name=l386 lab=VSS}
 T {as RD1A} 270 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 2420 0 0 {name=RD2Y
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -673,8 +673,8 @@ C {devices/lab_pin.sym} 620 2450 0 0 {name=l388 lab=SD2}
 C {devices/lab_pin.sym} 600 2420 0 0 {name=l389 lab=VSS}
 T {as RD1A} 690 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 2420 0 0 {name=RD2Z
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -683,8 +683,8 @@ C {devices/lab_pin.sym} 1040 2450 0 0 {name=l391 lab=SD2}
 C {devices/lab_pin.sym} 1020 2420 0 0 {name=l392 lab=VSS}
 T {as RD1A} 1110 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 2420 0 0 {name=RD2AA
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -693,8 +693,8 @@ C {devices/lab_pin.sym} 1460 2450 0 0 {name=l394 lab=SD2}
 C {devices/lab_pin.sym} 1440 2420 0 0 {name=l395 lab=VSS}
 T {as RD1A} 1530 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1880 2420 0 0 {name=RD2AB
-W=2.85
-L=8.1
+W=1.41
+L=3.41
 model=res_high_po
 spiceprefix=X
 mult=1}
