@@ -732,24 +732,24 @@ C {devices/lab_pin.sym} 620 2670 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 620 2730 0 0 {name=l120 lab=IVOUT}
 C {devices/lab_pin.sym} 600 2700 0 0 {name=l121 lab=VSS}
 T {2.2 kohm for 50 mV at 30 fC at tt, and with M4 at 0.2 mA IVOUT rests near 1.17 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
 C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
-T {0.31 pF, with 0.13 pF of extracted IVOUT wiring, M4 drain and C1 the IVOUT pole is near 1 ns} 1110 2680 0 0 0.2 0.2 {}
+T {0.25 pF, with about 0.2 pF of extracted IVOUT wiring, M4 drain and C1 the IVOUT pole is near 1 ns} 1110 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2670 0 0 {name=l124 lab=AC}
 C {devices/lab_pin.sym} 1460 2730 0 0 {name=l125 lab=IVOUT}
 T {1.5 pF, seven times C3; larger, the 342 to 450 fC widths stop rising at ss_hot} 1530 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1880 2700 0 0 {name=R2
 W=0.69
-L=15
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1880 2670 0 0 {name=l126 lab=VTHP}
 C {devices/lab_pin.sym} 1880 2730 0 0 {name=l127 lab=AC}
 C {devices/lab_pin.sym} 1860 2700 0 0 {name=l128 lab=VSS}
-T {7.6 kohm, R2 C1 11 ns} 1950 2680 0 0 0.2 0.2 {}
+T {9.1 kohm, R2 C1 14 ns, for gain; longer, the width stops rising above 342 fC at ss_hot} 1950 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2700 0 0 {name=RS
 W=0.69
 L=10
@@ -760,10 +760,10 @@ C {devices/lab_pin.sym} 2300 2670 0 0 {name=l129 lab=AC}
 C {devices/lab_pin.sym} 2300 2730 0 0 {name=l130 lab=PRE}
 C {devices/lab_pin.sym} 2280 2700 0 0 {name=l131 lab=VSS}
 T {5.2 kohm} 2370 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2670 0 0 {name=l132 lab=PRE}
 C {devices/lab_pin.sym} 2720 2730 0 0 {name=l133 lab=VSS}
-T {0.23 pF, Rs C3 1.3 ns with the first pair, which cuts the series noise more than the 100 fC slope; PRE peak 42 mV at ff_hot} 2790 2680 0 0 0.2 0.2 {}
+T {0.17 pF, Rs C3 about 1 ns with the first pair; larger cuts the series noise but takes the 30 fC peak under 40 mV at ff_hot} 2790 2680 0 0 0.2 0.2 {}
 T {DECOUPLING} 160 3160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3300 0 0 {name=CB1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 3270 0 0 {name=l134 lab=VB1F}
@@ -817,7 +817,7 @@ C {devices/lab_pin.sym} 620 3870 0 0 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 620 3930 0 0 {name=l143 lab=IVOUT_REPLICA}
 C {devices/lab_pin.sym} 600 3900 0 0 {name=l144 lab=VSS}
 T {as R1, carries no current so its IVOUT sits at VDD} 690 3880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3900 0 0 {name=C2_REPLICA model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3900 0 0 {name=C2_REPLICA model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 3870 0 0 {name=l145 lab=IVOUT_REPLICA}
 C {devices/lab_pin.sym} 1040 3930 0 0 {name=l146 lab=VDD}
 T {as C2} 1110 3880 0 0 0.2 0.2 {}
@@ -827,7 +827,7 @@ C {devices/lab_pin.sym} 1460 3930 0 0 {name=l148 lab=IVOUT_REPLICA}
 T {as C1} 1530 3880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1880 3900 0 0 {name=R2_REPLICA
 W=0.69
-L=15
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -845,7 +845,7 @@ C {devices/lab_pin.sym} 2300 3870 0 0 {name=l152 lab=AC_REPLICA}
 C {devices/lab_pin.sym} 2300 3930 0 0 {name=l153 lab=REFERENCE}
 C {devices/lab_pin.sym} 2280 3900 0 0 {name=l154 lab=VSS}
 T {as Rs} 2370 3880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 3900 0 0 {name=C3_REPLICA model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 3900 0 0 {name=C3_REPLICA model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 3870 0 0 {name=l155 lab=REFERENCE}
 C {devices/lab_pin.sym} 2720 3930 0 0 {name=l156 lab=VSS}
 T {as C3, with the first pair's other gate} 2790 3880 0 0 0.2 0.2 {}
