@@ -237,51 +237,52 @@ REFERENCE (PRE alone before the replica) and the share of the noise power.
      - tt, now
    * - series
      - 0.877 mV, 48%
-     - 0.594 mV, 43%
+     - 0.737 mV, 46%
      - 0.892 mV, 51%
-     - 0.619 mV, 46%
+     - 0.764 mV, 49%
    * - parallel at IN
      - 0.832 mV, 43%
-     - 0.607 mV, 45%
+     - 0.709 mV, 43%
      - 0.802 mV, 41%
-     - 0.595 mV, 43%
+     - 0.694 mV, 41%
    * - parallel at MD
      - 0.328 mV, 7%
-     - 0.251 mV, 8%
+     - 0.292 mV, 7%
      - 0.312 mV, 6%
-     - 0.239 mV, 7%
+     - 0.278 mV, 7%
    * - shaper
      - 0.151 mV, 1%
-     - 0.174 mV, 4%
+     - 0.195 mV, 3%
      - 0.145 mV, 1%
-     - 0.167 mV, 3%
+     - 0.187 mV, 3%
    * - discriminator and the rest
      - 0.11 mV, 1%
-     - 0.07 mV, 1%
+     - 0.07 mV, 0%
      - 0.11 mV, 1%
-     - 0.07 mV, 1%
+     - 0.07 mV, 0%
    * - total
      - 1.266 mV
-     - 0.905 mV
+     - 1.084 mV
      - 1.253 mV
-     - 0.909 mV
+     - 1.088 mV
    * - slope at 100 fC
      - 47.0 mV/ns
-     - 41.5 mV/ns
+     - 44.9 mV/ns
      - 50.4 mV/ns
-     - 45.0 mV/ns
+     - 48.6 mV/ns
    * - jitter at 100 fC
      - 26.95 ps
-     - 21.8 ps
+     - 24.1 ps
      - 24.9 ps
-     - 20.2 ps
+     - 22.4 ps
 
 "Before" is ``make noise-budget`` of commit 67d6394, whose circuits are
-those of commit f1c3d9f, and "now" the same target on commit a8ad7d8. The
+those of commit f1c3d9f, and "now" the same target on commit b5a0bdf. Both
+are schematic; the extracted core reads about 1.5 ps lower at ss_hot. The
 five largest contributors at ss_hot were M1 (0.854 mV), IB1's source MP1
 (0.590 mV), M2 (0.451 mV), RS2 (0.344 mV) and IB2's source MP2 (0.209 mV).
-They are now M1 (0.592 mV), M2 (0.367 mV), RS2 (0.279 mV), MP1 (0.270 mV)
-and each of IB1's five source resistors (0.118 mV).
+They are now M1 (0.735 mV), M2 (0.425 mV), RS2 (0.323 mV), MP1 (0.320 mV)
+and each of IB1's five source resistors (0.139 mV).
 
 What changed:
 
@@ -292,31 +293,40 @@ What changed:
 - M1's gate and its 4 pF sit behind 100 kohm from VB1, so the bias
   reference's noise (0.17 and 0.10 mV from MPB1 and RR1) stops near
   0.4 MHz.
-- C3 grew to 0.23 pF, so the second pole slows to 1.3 ns with the first
-  pair's input. It cuts the series noise more than the slope.
+- C3 grew from 0.15 to 0.17 pF and C2 fell from 0.29 to 0.25 pF, and R2
+  grew from 7.6 to 9.1 kohm. The larger C3 cuts series noise, and the
+  other two hold the 30 fC peak above 40 mV at ff_hot on the extracted
+  core. A C3 of 0.23 pF, which gave 23.0 ps at ss_hot on the schematic,
+  left 36.8 mV there.
+- The reference replica adds the noise of its R1, R2 and Rs, but its
+  REFERENCE also follows PRE a little through the first pair's gates, and
+  the pair's input noise falls by more than the replica adds.
 
 **Shaping.** The budget fits an ideal shaper to PRE's 30 fC pulse (the
 input pole of 25 ohm and 10.1 pF, the FVF loop as a damped pair, two real
-poles, the 10 ns coupling and a delay; rms misfit 0.06 mV) and sizes a
+poles, the 10 ns coupling and a delay; rms misfit 0.09 mV) and sizes a
 series and a parallel density that give the measured split through it,
-1.61 nV/rtHz and 9.6 pA/rtHz at IN at ss_hot. It then scans both real
+1.58 nV/rtHz and 9.6 pA/rtHz at IN at ss_hot. It then scans both real
 poles with the gain reset so that 30 fC peaks where it does now, which
 holds the PRE window. The best pair at ss_hot (4.0 and 0.25 ns) gives
-22.6 ps against 22.4 ps for the shaper as fitted, so the shaping is at its
+24.9 ps against 24.6 ps for the shaper as fitted, so the shaping is at its
 optimum and no change of poles buys jitter at this gain. The model
-reproduces the bench within 0.6 ps at both corners.
+reproduces the bench within 0.5 ps at both corners.
 
 **What 20 ps asks.** At the best shaping and today's parallel density, the
-series density must fall to 0.72 of today's at ss_hot (0.94 at tt), which
-takes about twice M1's transconductance and so about twice the FVF
-current, and the mirror copies it six times over. With the parallel
+series density must fall to 0.49 of today's at ss_hot (0.72 at tt), which
+takes about four times M1's transconductance and so about four times the
+FVF current, and the mirror copies it six times over. With the parallel
 density halved, 20 ps is met with today's series density at both corners.
 The parallel noise is now limited by headroom rather than current. There
 are about 0.72 V between VDD and Y at ss_hot, and the source resistors and
 the saturation voltages of MP1 and MC1 take nearly all of it, while a
-larger RS2 raises Y by as much as it drops. The stretch row stays missed,
-with the attempts in Design failures, section Parallel noise cut without
-current.
+larger RS2 raises Y by as much as it drops. The gain window sets the rest.
+Less gain improves the 100 fC figure (a C3 of 0.44 pF gave 19.4 ps at
+ss_hot on the schematic), but the 30 fC peak at ff_hot is only 2.7 mV
+above its 40 mV floor on the extracted core. The stretch row stays missed, with the attempts in Design failures,
+sections Parallel noise cut without current and Gain on the extracted
+core.
 
 Behavioural model
 -----------------

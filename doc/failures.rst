@@ -381,6 +381,44 @@ source resistors and the two saturation voltages take nearly all of it. The
 next cut in parallel noise needs that headroom (a lower Y, which M2's
 gm_eff sets) or a smaller mirror current, not more sizing.
 
+Gain on the extracted core
+--------------------------
+
+The input stage above was sized on the schematic, where the 30 fC peak at
+ff_hot was 42.3 mV with C3 at 0.23 pF. Drawn, the core read 36.8 mV there
+(``signoff sim signoff/channel.toml sweep --corner ff_hot --at inject=0``
+on commit 081671d), under the 40 mV floor. The extraction puts about
+0.2 pF on IVOUT, from M4's straps, C1's bottom plate and the route over the
+current sources, and the drawn core loses 4.6 mV at ff_hot against its
+schematic, as it did before the change. We tried on the extracted core, at
+ff_hot, and with the 100 fC jitter at ss_hot (2.1 ns edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - C2, C3, R2
+     - PRE peak at 30 fC, ff_hot
+     - Jitter at 100 fC, ss_hot
+   * - 0.29 pF, 0.23 pF, 7.6 kohm
+     - 36.8 mV
+     - 20.9 ps
+   * - 0.25 pF, 0.21 pF, 9.1 kohm
+     - 40.1 mV
+     - 21.7 ps
+   * - 0.21 pF, 0.21 pF, 9.1 kohm
+     - 40.7 mV
+     - 21.8 ps
+   * - 0.25 pF, 0.17 pF, 9.1 kohm (kept)
+     - 42.7 mV
+     - 22.7 ps
+
+- On the schematic, a longer R2 raised the gain cheapest in jitter, but at
+  15.2 kohm the width fell from 342 to 400 fC at ss_hot and the pile-up
+  shift grew to 358 ps, and at 9.1 kohm the smallest step is 36 ps.
+- A longer R1 costs IVOUT's headroom at ss_hot and a larger C1 the width
+  step above 342 fC, so neither was used.
+- The replica follows every change, since its sizes equal the originals'.
+
 Supply rejection
 ----------------
 
