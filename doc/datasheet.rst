@@ -293,7 +293,7 @@ What changed:
 - M1's gate and its 4 pF sit behind 100 kohm from VB1, so the bias
   reference's noise (0.17 and 0.10 mV from MPB1 and RR1) stops near
   0.4 MHz.
-- C3 grew from 0.15 to 0.17 pF and C2 fell from 0.29 to 0.25 pF, and R2
+- C3 grew from 0.15 to 0.17 pF and C2 fell from 0.31 to 0.25 pF, and R2
   grew from 7.6 to 9.1 kohm. The larger C3 cuts series noise, and the
   other two hold the 30 fC peak above 40 mV at ff_hot on the extracted
   core. A C3 of 0.23 pF, which gave 23.0 ps at ss_hot on the schematic,

@@ -399,7 +399,7 @@ ff_hot, and with the 100 fC jitter at ss_hot (2.1 ns edge):
    * - C2, C3, R2
      - PRE peak at 30 fC, ff_hot
      - Jitter at 100 fC, ss_hot
-   * - 0.29 pF, 0.23 pF, 7.6 kohm
+   * - 0.31 pF, 0.23 pF, 7.6 kohm
      - 36.8 mV
      - 20.9 ps
    * - 0.25 pF, 0.21 pF, 9.1 kohm
