@@ -168,10 +168,11 @@ Area
 ----
 
 The preamp core is drawn from the kit's own generators. Its layout
-measures 141.3 x 125.5 um, 17,722 um2, the bounding box of the GDS that
-``make layout`` builds (read from the GDS of commit 62a8e32 with KLayout).
-The bias block, the discriminator and d2c are not drawn yet, so the
-channel has no area of its own.
+measures 171.0 x 125.5 um, 21,458 um2, the area that ``signoff run
+signoff/preamp_core.toml`` reports for the GDS of commit 9c8c9f8, against
+the plan's 22,500 um2. It holds the reference replica and the 33 source
+resistors of IB1 and IB2. The bias block, the discriminator and d2c are not
+drawn yet, so the channel has no area of its own.
 
 .. image:: preamp_core_layout.png
    :width: 60%
@@ -620,12 +621,18 @@ Known limits
   leading edge moves by a little over 100 ps. A width-based walk
   correction reads the narrower pulse as a smaller charge, so it
   mis-corrects piled-up pulses.
-- The jitter figures are estimates, the integrated .noise at PRE divided
-  by the slope of PRE where it crosses VTHN, because ngspice's devices are
+- The jitter figures are estimates, the integrated .noise at PRE less
+  REFERENCE divided by the slope of PRE where it crosses the threshold,
+  because ngspice's devices are
   silent in a transient. The seeded noise bench is an estimate too, and it
   misses the noise below a few MHz.
 - The stretch target of 20 ps rms at 100 fC is missed (the jitter rows
-  above).
+  above, and Noise budget).
+- Supply ripple reaches PRE less REFERENCE at up to 0.38 near 200 MHz at
+  ss_hot, against the 0.1 of our own row (Supply and reference rejection).
+  A 30 mV step on VDD fires nothing at any corner.
+- M4 leaves saturation at the 342 fC peak at ss_hot, so the width there
+  follows IBIAS by 15.5 ps per percent (Bias current tolerance).
 - Above 342 fC M4 leaves saturation at the hot corners. The width still
   rises with charge there, and the model carries the compression.
 - The model is fitted and compared at tt only. It draws no supply current
