@@ -7,7 +7,7 @@ crossings`` runs the shortest bench of each block there, outside CI: zin,
 loop, sweep (the 30 fC figures), range and disc_block. Each is one
 ``signoff sim benches/crossings.toml BENCH --corner CORNER``.
 
-The figures below come from one ``make crossings`` of commit 6193cfa. The
+The figures below come from one ``make crossings`` of commit 04f81b3. The
 preamp core is its extracted layout (capacitance only) and the other cells
 are their schematics, as in the channel's configuration.
 
@@ -72,63 +72,64 @@ Results
      - Hysteresis (3 to 8 mV)
      - IN at rest
    * - ss_hot_low
-     - 43.5 mV
-     - 24.3 ohm
-     - 67.2 deg
-     - 5.515, 5.574, 5.621 ns
-     - 5.47 mV
-     - 0.47 V
-   * - ff_cold_high
-     - 52.7 mV
-     - 27.6 ohm
-     - 71.5 deg
-     - 7.563, 7.642, 7.732 ns
-     - 4.04 mV
-     - 0.62 V
-   * - sf_hot
-     - 49.3 mV
-     - 27.6 ohm
-     - 68.7 deg
-     - 6.523, 6.594, 6.646 ns
-     - 5.09 mV
-     - 0.54 V
-   * - sf_cold
-     - 52.2 mV
-     - 23.2 ohm
-     - 68.5 deg
-     - 6.287, 6.344, 6.404 ns
-     - 4.39 mV
-     - 0.55 V
-   * - fs_hot
-     - 46.9 mV
-     - 25.8 ohm
+     - 42.4 mV
+     - 25.7 ohm
      - 70.0 deg
-     - 6.543, 6.616, 6.676 ns
-     - 5.11 mV
-     - 0.52 V
-   * - fs_cold
+     - 5.875, 5.925, 5.966 ns
+     - 5.47 mV
+     - 0.46 V
+   * - ff_cold_high
      - 51.5 mV
-     - 21.3 ohm
-     - 67.9 deg
-     - 6.299, 6.356, 6.415 ns
-     - 4.30 mV
+     - 29.1 ohm
+     - 73.4 deg
+     - 8.239, 8.290, 8.393 ns
+     - 4.04 mV
+     - 0.61 V
+   * - sf_hot
+     - 48.0 mV
+     - 29.1 ohm
+     - 71.2 deg
+     - 7.069, 7.131, 7.189 ns
+     - 5.09 mV
+     - 0.53 V
+   * - sf_cold
+     - 51.2 mV
+     - 24.3 ohm
+     - 70.9 deg
+     - 6.808, 6.850, 6.910 ns
+     - 4.39 mV
      - 0.54 V
+   * - fs_hot
+     - 44.7 mV
+     - 28.1 ohm
+     - 73.8 deg
+     - 7.101, 7.156, 7.219 ns
+     - 5.11 mV
+     - 0.51 V
+   * - fs_cold
+     - 50.6 mV
+     - 22.7 ohm
+     - 70.0 deg
+     - 6.828, 6.870, 6.929 ns
+     - 4.30 mV
+     - 0.53 V
    * - ss_cold_high_supply
-     - 53.9 mV
-     - 21.2 ohm
-     - 67.1 deg
-     - 7.339, 7.418, 7.504 ns
+     - 52.8 mV
+     - 22.9 ohm
+     - 69.1 deg
+     - 7.997, 8.050, 8.149 ns
      - 4.03 mV
-     - 0.60 V
+     - 0.59 V
 
 - Every crossing fires exactly once on each of 30, 75, 150 and 342 fC,
   from the sensor and from the test injection, and the width rises with
-  charge to 450 fC (the smallest step is 46.5 ps, at ss_hot_low).
+  charge to 450 fC (the smallest step is 41.4 ps, at sf_cold).
 - No figure misses a limit or a design window at any crossing, so none is
   listed in ``signoff/pending``.
-- The lowest PRE peak is 43.5 mV, with slow transistors at 1.62 V and
-  85 C with low passives, where the first circuit gave 33.6 mV.
-- IVOUT's lowest level at 450 fC is 0.37 to 0.48 V, so M4 leaves
+- The lowest PRE peak is 42.4 mV, with slow transistors at 1.62 V and
+  85 C with low passives, where the first circuit gave 33.6 mV and the
+  core before its noise work 43.5 mV.
+- IVOUT's lowest level at 450 fC is 0.38 to 0.49 V, so M4 leaves
   saturation at the top of the range at the hot crossings, as at ss_hot.
   The width still rises there.
 
