@@ -47,7 +47,7 @@ symbol. Levels are those of the board that every bench shares.
    * - IN
      - in
      - signal
-     - sensor node, rests at 0.47 to 0.62 V over the crossings
+     - sensor node, rests at 0.46 to 0.61 V over the crossings
      - Sensor input. The sensor's charge enters here, into about 25 ohm.
        Also the test injection point.
    * - HIT
@@ -84,7 +84,7 @@ symbol. Levels are those of the board that every bench shares.
      - 0 V
      - Ground and substrate.
 
-IN's level at rest comes from one ``make crossings`` of commit 6193cfa on
+IN's level at rest comes from one ``make crossings`` of commit 04f81b3 on
 the extracted core (Crossing corners, section Results).
 
 Operating conditions
@@ -515,8 +515,8 @@ at tt, at both sensor edges, are in Datasheet curves, section Figures
 Crossings
 ~~~~~~~~~
 
-One ``make crossings`` of commit 6193cfa, whose circuits are those of
-commit 01e8e20, ran the short benches at seven crossings of the ranges
+One ``make crossings`` of commit 04f81b3, whose circuits are those of
+commit b5a0bdf, ran the short benches at seven crossings of the ranges
 outside the five corners, on the extracted core (Crossing corners, section
 Results). Over the seven we read these ranges.
 
@@ -529,40 +529,40 @@ Results). Over the seven we read these ranges.
      - Tag
      - Run
    * - PRE peak at 30 fC
-     - 43.5 mV (ss_hot_low)
-     - 53.9 mV (ss_cold_high_supply)
+     - 42.4 mV (ss_hot_low)
+     - 52.8 mV (ss_cold_high_supply)
      - extracted
-     - make crossings, 6193cfa
+     - make crossings, 04f81b3
    * - Input resistance at 10 MHz
-     - 21.2 ohm (ss_cold_high_supply)
-     - 27.6 ohm (ff_cold_high, sf_hot)
+     - 22.7 ohm (fs_cold)
+     - 29.1 ohm (ff_cold_high, sf_hot)
      - extracted
-     - make crossings, 6193cfa
+     - make crossings, 04f81b3
    * - FVF loop phase margin
-     - 67.1 deg (ss_cold_high_supply)
-     - 71.5 deg (ff_cold_high)
+     - 69.1 deg (ss_cold_high_supply)
+     - 73.8 deg (fs_hot)
      - extracted
-     - make crossings, 6193cfa
+     - make crossings, 04f81b3
    * - Hysteresis, input-referred
      - 4.03 mV (ss_cold_high_supply)
      - 5.47 mV (ss_hot_low)
      - schematic
-     - make crossings, 6193cfa
+     - make crossings, 04f81b3
    * - Width at 342 fC
-     - 5.515 ns (ss_hot_low)
-     - 7.563 ns (ff_cold_high)
+     - 5.875 ns (ss_hot_low)
+     - 8.239 ns (ff_cold_high)
      - extracted
-     - make crossings, 6193cfa
+     - make crossings, 04f81b3
    * - Width at 450 fC
-     - 5.621 ns (ss_hot_low)
-     - 7.732 ns (ff_cold_high)
+     - 5.966 ns (ss_hot_low)
+     - 8.393 ns (ff_cold_high)
      - extracted
-     - make crossings, 6193cfa
+     - make crossings, 04f81b3
    * - Smallest width step, 342 to 450 fC
-     - 46.5 ps (ss_hot_low)
+     - 41.4 ps (sf_cold)
      -
      - extracted
-     - make crossings, 6193cfa
+     - make crossings, 04f81b3
 
 Jitter, pileup, power, the seeded noise and the mismatch samples were not
 run at the crossings.
