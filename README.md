@@ -18,61 +18,68 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 6bfa7f2, with an empty HOME, which took 17 min 2 s on 8 cores. pytest passed 146 tests, the channel's sign-off ended SIGNOFF PASS, and the drawn core's ended SIGNOFF OPEN on its one tool row. The earlier CI run of commit 01e8e20, whose circuits are the same, printed the same transistor figures. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
+All figures below come from one run of `.ci/run` on a clean clone of commit 45d64e2, with an empty HOME, which took 17 min 53 s on 8 cores. pytest passed 178 tests. The channel's sign-off ended SIGNOFF OPEN, on its one row in `signoff/pending` (supply rejection), and the drawn core's ended SIGNOFF OPEN on its one row that waits for the bias and disc_stage layouts. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
-| input resistance at 10 MHz | at most 80 ohm | 23.1 ohm | 28.6 ohm | ff_hot | extracted core |
-| FVF loop phase margin, sensor attached | at least 50 deg | 68.0 deg | 67.2 deg | ss_cold | extracted core |
-| jitter estimate at 100 fC | at most 30 ps rms | 23.1 ps | 25.2 ps | ss_hot, 2.1 ns edge | extracted core |
-| jitter estimate at 100 fC, stretch | at most 20 ps rms | 23.1 ps | 25.2 ps (missed) | ss_hot, 2.1 ns edge | extracted core |
-| jitter estimate at 30 fC | at most 80 ps rms | 43.9 ps | 50.4 ps | ff_hot, 2.1 ns edge | extracted core |
-| rms noise at PRE, 1 kHz to 10 GHz | | 1.06 mV | 1.09 mV | ss_hot | extracted core |
+| input resistance at 10 MHz | at most 80 ohm | 24.6 ohm | 29.9 ohm | ff_hot | extracted core |
+| FVF loop phase margin, sensor attached | at least 50 deg | 70.4 deg | 69.4 deg | ss_cold | extracted core |
+| jitter estimate at 100 fC, 0.8 / 2.1 ns edge | at most 30 ps rms | 11.1 / 20.7 ps | 13.4 / 22.7 ps | ss_hot | extracted core |
+| jitter estimate at 100 fC, stretch | at most 20 ps rms | 20.7 ps | 22.7 ps (missed) | ss_hot, 2.1 ns edge | extracted core |
+| jitter estimate at 30 fC, 0.8 / 2.1 ns edge | at most 80 ps rms | 22.8 / 40.8 ps | 29.9 (ss_hot) / 48.0 ps (ff_hot) | | extracted core |
+| rms noise at PRE less REFERENCE, 1 kHz to 10 GHz | | 0.91 mV | 0.93 mV | ff_hot | extracted core |
 | charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner, sensor and injection | extracted core |
-| smallest width step from one charge to the next | at least 1 ps | 466 ps | 466 ps | tt, injection | extracted core |
+| smallest width step from one charge to the next | at least 1 ps | 505 ps | 505 ps | tt, injection | extracted core |
 | mismatch, one pulse on 30 fC | every sample | | 20 of 20 | ss_cold and ss_hot | extracted core |
 | mismatch, pulses in 200 ns at rest | none | | 0 | ss_cold and ss_hot | extracted core |
 | 30 fC 100 ns after 342 fC fires once | yes | yes | yes | every corner | extracted core |
-| its leading-edge shift | at most 500 ps | 42 ps | 105 ps | ss_hot | extracted core |
-| power at rest | at most 10 mW | 8.50 mW | | tt only | extracted core |
-| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 50.9 mV | 43.8 mV | ff_hot | extracted core |
+| its leading-edge shift | at most 500 ps | 76 ps | 185 ps | ss_hot | extracted core |
+| power at rest | at most 10 mW | 8.39 mW | | tt only | extracted core |
+| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 49.9 mV | 42.7 mV | ff_hot | extracted core |
 | hysteresis, input-referred (own row) | 3 to 8 mV | 4.61 mV | 4.00 mV | ss_cold | schematic (discriminator) |
 | pulses at rest with seeded noise (own row) | none | | 0 | ff_hot and ss_hot | extracted core |
 | 30 fC pulses firing once in seeded noise (own row) | 10 of 10 | | 10 | ff_hot and ss_hot | extracted core |
-| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.08 V | ff_cold, sample 9 | extracted core |
-| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 63 ps | 41 ps | ff_cold | extracted core |
-| input resistance of the core with its bias (preamp_core) | at most 80 ohm | 23.1 ohm | 28.5 ohm | ff_hot | extracted core |
-| model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 55.3 ps | | tt only | model and extracted core |
-| model against transistors, largest width difference, 30 to 342 fC | | 83.1 ps | | tt only | model and extracted core |
-| walk residual after correction, 25 to 450 fC at 12 and 25 mV, stretch | at most 100 ps | 13.6 ps | | tt only | model |
-| walk residual on the transistors at 25 mV with the model's correction, 30 to 342 fC | | 95 ps | | tt only | extracted core, not fitted |
+| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.08 V | ff_cold, sample 6 | extracted core |
+| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 60 ps | 36 ps | ss_hot | extracted core |
+| pulses on a 30 mV, 1 ns step of VDD, no charge (own row) | none | 0 | 0 | every corner | extracted core |
+| VDD to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.158 | 0.382 (missed) | ss_hot | extracted core |
+| VTHP and VTHN together to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.014 | 0.016 | ff_hot | extracted core |
+| input resistance of the core with its bias (preamp_core) | at most 80 ohm | 24.6 ohm | 29.9 ohm | ff_hot | extracted core |
+| model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 82.5 ps | | tt only | model and extracted core |
+| model against transistors, largest width difference, 30 to 342 fC | | 190 ps | | tt only | model and extracted core |
+| walk residual after correction, 25 to 450 fC at 12 and 25 mV, stretch | at most 100 ps | 15.0 ps | | tt only | model |
+| walk residual on the transistors at 25 mV with the model's correction, 30 to 342 fC | | 152 ps | | tt only | extracted core, not fitted |
 
-The jitter figures are estimates, the integrated .noise at PRE divided by the slope of PRE where it crosses VTHN, as ngspice's devices are silent in a transient. The jitter bench also prints the jitter read where the discriminator trips (the threshold plus half the hysteresis, found by a copy of the discriminator on a slow ramp in the same run) and at the first pair's differential output (its own rms noise over its own slope at its zero crossing):
+The jitter figures are estimates, the integrated .noise at the first pair's input (PRE less REFERENCE) divided by the slope of that difference where it crosses zero, as ngspice's devices are silent in a transient. The jitter bench also prints the jitter read where the discriminator trips (the threshold plus half the hysteresis, found by a copy of the discriminator on a slow ramp in the same run) and at the first pair's differential output (its own rms noise over its own slope at its zero crossing):
 
 | corner, 2.1 ns edge | 30 fC at threshold | at trip point | at first pair | 100 fC at threshold | at trip point | at first pair |
 |---|---|---|---|---|---|---|
-| tt | 43.9 ps | 43.5 ps | 45.4 ps | 23.1 ps | 21.8 ps | 23.7 ps |
-| ss_hot | 49.1 ps | 48.8 ps | 51.4 ps | 25.2 ps | 23.9 ps | 26.4 ps |
-| ff_hot | 50.4 ps | 51.0 ps | 52.8 ps | 24.7 ps | 23.3 ps | 25.8 ps |
+| tt | 40.8 ps | 40.7 ps | 42.6 ps | 20.7 ps | 19.6 ps | 21.5 ps |
+| ss_hot | 46.6 ps | 46.9 ps | 49.4 ps | 22.7 ps | 21.3 ps | 23.8 ps |
+| ff_hot | 48.0 ps | 49.3 ps | 51.0 ps | 22.3 ps | 21.0 ps | 23.6 ps |
 
-The noisy bench is an estimate too. One seeded white current at IN, shaped by the channel, stands in for the noise of every device, and its density is sized in the run from .noise so that PRE carries the integrated .noise figure. Its transient rms at PRE (0.92 mV at ff_hot, 0.90 mV at ss_hot, against 1.08 and 1.09 mV from .noise) is read over 180 ns at rest and so misses the part of the noise below a few MHz. The spread of the ten leading edges is 63 ps at ff_hot and 53 ps at ss_hot, from ten pulses only.
+The noise budget behind these figures, split into series and parallel noise with the shaping that minimises the jitter and what 20 ps would need, is in the datasheet, section Noise budget (`make noise-budget`, schematic).
+
+The noisy bench is an estimate too. One seeded white current at IN, shaped by the channel, stands in for the noise of every device, and its density is sized in the run from .noise so that PRE carries the integrated .noise figure. Its transient rms at PRE (0.83 mV at ff_hot, 0.80 mV at ss_hot, against 0.93 and 0.92 mV from .noise) is read over 180 ns at rest and so misses the part of the noise below a few MHz. The spread of the ten leading edges is 50 ps at ff_hot and 39 ps at ss_hot, from ten pulses only.
 
 At typical the channel gives these leading edges (from the start of the charge) and widths, read at the buffer output at VDD/2, with the sensor at the 2.1 ns edge:
 
 | charge | PRE peak | leading edge | width |
 |---|---|---|---|
-| 30 fC | 50.9 mV | 4.12 ns | 3.37 ns |
-| 75 fC | 127 mV | 3.26 ns | 5.01 ns |
-| 150 fC | 256 mV | 2.83 ns | 5.77 ns |
-| 342 fC | 574 mV | 2.44 ns | 6.33 ns |
-| 400 fC | | | 6.41 ns |
-| 450 fC | | | 6.48 ns |
+| 30 fC | 49.9 mV | 4.33 ns | 3.49 ns |
+| 75 fC | 125 mV | 3.40 ns | 5.40 ns |
+| 150 fC | 251 mV | 2.94 ns | 6.26 ns |
+| 342 fC | 564 mV | 2.54 ns | 6.86 ns |
+| 400 fC | | | 6.94 ns |
+| 450 fC | | | 7.01 ns |
 
-The 400 and 450 fC widths come from the range bench. Above 342 fC M4 leaves saturation at the hot corners (IVOUT falls to 0.37 V at ss_hot), and the width still rises by 41 ps or more per step at every corner and crossing.
+The 400 and 450 fC widths come from the range bench. Above 342 fC M4 leaves saturation at the hot corners (IVOUT falls to 0.38 V at ss_hot), and the width still rises by 36 ps or more per step at every corner and crossing.
+
+The supply bench steps VDD by 30 mV with no charge and takes the transfers from VDD and from ripple common to VTHP and VTHN to the first pair's input. No step fires HIT at any corner, and the reference transfer is 0.016 at most. The supply transfer misses our own 0.1 at four corners, largest near 200 MHz, because the change of IB1 and IB2 with VDD cancels at MD only where the FVF loop has gain (datasheet, section Supply and reference rejection, and `doc/rejection.png`). IBIAS is characterised from 16 to 24 uA (datasheet, section Bias current tolerance).
 
 The test injection must only step up during a run: a step that falls back within a few nanoseconds injects the opposite charge and fires the channel a second time.
 
-The crossings of the specification's ranges that the five corners leave out are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`. Every figure there is met.
+The crossings of the specification's ranges that the five corners leave out are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst` (commit 04f81b3). Every figure there is met; the lowest 30 fC PRE peak is 42.4 mV, at ss_hot_low.
 
 The datasheet's curves (width, leading edge and jitter estimate from 25 to 450 fC at both sensor edges, tt, extracted core) are run by `make curves`, outside CI, drawn by `make curves-png` and recorded in `doc/curves.rst`.
 
