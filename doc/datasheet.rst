@@ -136,8 +136,8 @@ Functions
 
 Leading edge
    HIT rises when PRE falls below VTHN. The leading edge moves earlier as
-   the charge grows (the walk), from 4.12 ns at 30 fC to 2.44 ns at 342 fC
-   at typical from the sensor (the CI run of commit 6bfa7f2, extracted
+   the charge grows (the walk), from 4.33 ns at 30 fC to 2.54 ns at 342 fC
+   at typical from the sensor (the CI run of commit 45d64e2, extracted
    core).
 
 Width
