@@ -11,10 +11,10 @@ curves-png`` draws the plots from its tables.
 What was run
 ------------
 
-- ``make curves`` on commit 61c647a, which ran ``signoff sim
+- ``make curves`` on commit 9b5b815, which ran ``signoff sim
   benches/curves.toml curves --corner tt --at edge=0.8n`` and the same at
-  ``edge=2.1n``, side by side on one core each. The 0.8 ns run took 187 s
-  and the 2.1 ns run 176 s.
+  ``edge=2.1n``, side by side on one core each. The 0.8 ns run took 208 s
+  and the 2.1 ns run 190 s.
 - The preamp core is its extracted layout (Magic, capacitance only) and the
   other cells are their schematics, as in the channel's configuration.
 - Only tt was run. The other corners and the crossings were not.
@@ -25,9 +25,9 @@ Figures
 Leading edge is read at the buffer output at VDD/2 from the start of the
 charge, and width at the same level. PRE peak is the depth of the pulse
 below the baseline just before it. The jitter is an estimate, the rms of
-.noise at PRE from 1 kHz to 10 GHz (1.06 mV at both edges) over the slope
-of PRE where it crosses VTHN on that pulse, as in the jitter rows. Each
-charge gave exactly one output pulse.
+.noise at PRE less REFERENCE from 1 kHz to 10 GHz (0.91 mV at both edges)
+over the slope of that difference where it crosses zero on that pulse, as
+in the jitter rows. Each charge gave exactly one output pulse.
 
 .. list-table::
    :header-rows: 2
@@ -51,122 +51,123 @@ charge gave exactly one output pulse.
      - PRE peak
      - Jitter
    * - 25 fC
-     - 2.97 ns
-     - 2.89 ns
-     - 52.6 mV
-     - 27.8 ps
-     - 4.39 ns
-     - 2.88 ns
-     - 42.4 mV
-     - 52.4 ps
+     - 3.15 ns
+     - 2.99 ns
+     - 50.4 mV
+     - 27.3 ps
+     - 4.63 ns
+     - 2.91 ns
+     - 41.5 mV
+     - 49.8 ps
    * - 30 fC
-     - 2.82 ns
-     - 3.22 ns
-     - 63.2 mV
-     - 23.7 ps
-     - 4.13 ns
-     - 3.36 ns
-     - 50.9 mV
-     - 43.8 ps
-   * - 40 fC
-     - 2.62 ns
-     - 3.66 ns
-     - 84.3 mV
-     - 19.3 ps
-     - 3.79 ns
-     - 3.99 ns
-     - 67.8 mV
-     - 35.6 ps
-   * - 50 fC
-     - 2.50 ns
-     - 3.96 ns
-     - 105 mV
-     - 16.9 ps
-     - 3.58 ns
-     - 4.39 ns
-     - 84.7 mV
-     - 31.3 ps
-   * - 75 fC
-     - 2.30 ns
-     - 4.41 ns
-     - 159 mV
-     - 13.8 ps
-     - 3.26 ns
-     - 5.00 ns
-     - 127 mV
-     - 25.8 ps
-   * - 100 fC
-     - 2.19 ns
-     - 4.67 ns
-     - 212 mV
-     - 12.1 ps
-     - 3.07 ns
-     - 5.36 ns
-     - 170 mV
+     - 2.97 ns
+     - 3.39 ns
+     - 60.7 mV
      - 22.8 ps
+     - 4.33 ns
+     - 3.47 ns
+     - 49.9 mV
+     - 40.7 ps
+   * - 40 fC
+     - 2.75 ns
+     - 3.94 ns
+     - 80.9 mV
+     - 18.2 ps
+     - 3.97 ns
+     - 4.20 ns
+     - 66.5 mV
+     - 32.5 ps
+   * - 50 fC
+     - 2.61 ns
+     - 4.31 ns
+     - 101.2 mV
+     - 15.7 ps
+     - 3.74 ns
+     - 4.68 ns
+     - 83.1 mV
+     - 28.4 ps
+   * - 75 fC
+     - 2.41 ns
+     - 4.86 ns
+     - 152.2 mV
+     - 12.7 ps
+     - 3.40 ns
+     - 5.39 ns
+     - 124.8 mV
+     - 23.2 ps
+   * - 100 fC
+     - 2.28 ns
+     - 5.18 ns
+     - 203.5 mV
+     - 11.1 ps
+     - 3.20 ns
+     - 5.80 ns
+     - 166.8 mV
+     - 20.4 ps
    * - 150 fC
-     - 2.05 ns
-     - 4.96 ns
-     - 320 mV
-     - 10.5 ps
-     - 2.83 ns
-     - 5.77 ns
-     - 257 mV
-     - 19.6 ps
+     - 2.13 ns
+     - 5.52 ns
+     - 306.4 mV
+     - 9.3 ps
+     - 2.95 ns
+     - 6.26 ns
+     - 251.3 mV
+     - 17.3 ps
    * - 200 fC
-     - 1.97 ns
-     - 5.12 ns
-     - 426 mV
-     - 9.4 ps
-     - 2.68 ns
-     - 5.99 ns
-     - 343 mV
-     - 17.5 ps
+     - 2.04 ns
+     - 5.70 ns
+     - 408.0 mV
+     - 8.4 ps
+     - 2.79 ns
+     - 6.50 ns
+     - 336.0 mV
+     - 15.5 ps
    * - 250 fC
-     - 1.91 ns
-     - 5.23 ns
-     - 524 mV
-     - 8.6 ps
-     - 2.58 ns
-     - 6.14 ns
-     - 429 mV
-     - 16.1 ps
+     - 1.98 ns
+     - 5.81 ns
+     - 503.7 mV
+     - 7.8 ps
+     - 2.68 ns
+     - 6.66 ns
+     - 419.9 mV
+     - 14.3 ps
    * - 342 fC
-     - 1.83 ns
-     - 5.37 ns
-     - 640 mV
-     - 7.9 ps
-     - 2.44 ns
-     - 6.32 ns
-     - 574 mV
-     - 14.4 ps
+     - 1.90 ns
+     - 5.98 ns
+     - 626.1 mV
+     - 7.0 ps
+     - 2.54 ns
+     - 6.84 ns
+     - 564.4 mV
+     - 12.6 ps
    * - 400 fC
-     - 1.79 ns
-     - 5.42 ns
-     - 677 mV
-     - 7.4 ps
-     - 2.38 ns
-     - 6.41 ns
-     - 639 mV
-     - 13.4 ps
+     - 1.86 ns
+     - 6.03 ns
+     - 667.0 mV
+     - 6.6 ps
+     - 2.48 ns
+     - 6.94 ns
+     - 632.5 mV
+     - 11.9 ps
    * - 450 fC
-     - 1.77 ns
-     - 5.43 ns
-     - 700 mV
-     - 7.4 ps
-     - 2.34 ns
-     - 6.48 ns
-     - 676 mV
-     - 12.9 ps
+     - 1.83 ns
+     - 6.06 ns
+     - 691.1 mV
+     - 6.3 ps
+     - 2.43 ns
+     - 7.01 ns
+     - 671.8 mV
+     - 11.4 ps
 
 - The 30 fC figures at the 2.1 ns edge agree with the typical figures of
-  the sweep and jitter benches (4.12 ns lead, 3.37 ns width, 50.9 mV,
-  43.9 ps) to within 0.01 ns and 0.1 ps. At 100 fC and the 2.1 ns edge the
-  jitter reads 22.8 ps against 23.1 ps from the jitter bench. The pulse 100 ns ahead differs (75 fC here, 30 fC there), and
-  we have not checked that this is the cause.
+  the sweep and jitter benches in the CI run of commit 45d64e2 (4.33 ns
+  lead, 3.49 ns width, 49.9 mV, 40.8 ps) to within 0.02 ns and 0.1 ps. At
+  100 fC and the 2.1 ns edge the jitter reads 20.4 ps against 20.7 ps from
+  the jitter bench. The pulse 100 ns ahead differs (75 fC here, 30 fC
+  there), and we have not checked that this is the cause.
 - At the 0.8 ns edge the width flattens above 342 fC, as PRE nears 700 mV.
-  The smallest width step is 17 ps, from 400 to 450 fC; at the 2.1 ns edge
-  it is 64 ps over the same step.
+  The smallest width step is 25 ps, from 400 to 450 fC; at the 2.1 ns edge
+  it is 70 ps over the same step.
 
 Plots
 -----
