@@ -137,7 +137,7 @@ def main(arguments):
                     out / "lead_charge.png")
         charge_plot(runs, "jitter_ps", "Jitter estimate against charge", "jitter (ps rms)",
                     out / "jitter_charge.png", limit=JITTER_LIMIT,
-                    extra=", estimate: rms .noise at PRE over PRE's slope where it crosses VTHN")
+                    extra=", estimate: rms .noise at PRE less REFERENCE over its slope at the threshold")
         if options.walk:
             walk_plot(options.walk, options.walk_note, out / "walk_charge.png")
     except PlotError as error:

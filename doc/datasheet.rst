@@ -510,7 +510,7 @@ Figures
 
 Leading edge, width, PRE peak and jitter at each charge from 25 to 450 fC
 at tt, at both sensor edges, are in Datasheet curves, section Figures
-(``make curves`` of commit 61c647a, extracted preamp core).
+(``make curves`` of commit 9b5b815, extracted preamp core).
 
 Crossings
 ~~~~~~~~~
@@ -571,7 +571,7 @@ Curves
 ~~~~~~
 
 Every plot is drawn by ``doc/curves.py`` (``make curves-png``). The width,
-leading edge and jitter plots come from ``make curves`` of commit 61c647a
+leading edge and jitter plots come from ``make curves`` of commit 9b5b815
 at tt, transistors with the extracted preamp core. The walk plot comes
 from ``make walk`` at tt, the Verilog-A model fitted to the extracted core
 and the transistor points of the same run. Each plot names its run under
