@@ -7,10 +7,11 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from .checks import MeasurementError
+from .curve_table import TableError, figures as printed_figures
 from .edges import slope_at_crossing
-from .model import loop, lowpass
+from .model import Preamp, preamp_signal
 from .noise import integrate_noise
-from .post import NOISE_BAND
+from .post import JITTER_PULSES, NOISE_BAND
 from .wrdata import read_wrdata
 
 # KINDS OF NOISE
@@ -27,7 +28,6 @@ KINDS = (
 OTHER = "other"
 
 CONTRIBUTOR = re.compile(r"^noise contributor \d+: xchannel\.(\S+) ([0-9.eE+-]+) mV rms$")
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([0-9.eE+-]+)$")
 
 # IDEAL SHAPER
 SENSOR_CAPACITANCE = 10.1e-12
@@ -35,7 +35,6 @@ SENSOR_CAPACITANCE = 10.1e-12
 INPUT_RESISTANCE = 25.0
 COUPLING_TAU = 10e-9
 THRESHOLD = 0.025
-PULSE_STARTS = {30: 20e-9, 100: 120e-9}
 STEP = 2e-12
 # The fit covers the pulse and not the coupling's undershoot, which the jitter does not see.
 FIT_WINDOW = 9e-9
@@ -48,18 +47,14 @@ def kind_of(instance):
     return OTHER
 
 
-def read_jitter_log(text):
+def read_jitter_log(log):
     """Contributors (instance, mV rms) and figures of one jitter post.log."""
-    contributors, figures = [], {}
-    for line in text.splitlines():
-        line = line.strip()
-        match = CONTRIBUTOR.match(line)
+    contributors = []
+    for line in Path(log).read_text().splitlines():
+        match = CONTRIBUTOR.match(line.strip())
         if match:
             contributors.append((match.group(1), float(match.group(2))))
-            continue
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = printed_figures(log)
     for name in ("noise_pre_mv", "slope_100fc_mv_per_ns", "jitter_100fc_ps"):
         if name not in figures:
             raise MeasurementError(f"the jitter log has no {name}")
@@ -83,8 +78,9 @@ def budget(contributors, total_mv):
 
 # SHAPER MODEL
 # PRE = A I / (1 + s Rin Cin) * w^2 / (s^2 + 2 z w s + w^2) / ((1 + s T1) (1 + s T2)) * s Tc / (1 + s Tc)
-# The FVF loop is the damped pair (w, z), as in the channel model. Parallel noise i_n enters as the
-# signal does; series noise e_n across the sensor drives s Cin e_n into the same node.
+# This is the channel model's preamp without its compression, and the pulse runs through its code.
+# Parallel noise i_n enters as the signal does; series noise e_n across the sensor drives s Cin e_n
+# into the same node.
 class Shaper(NamedTuple):
     gain: float                  # ohm
     loop_frequency: float        # Hz
@@ -103,10 +99,12 @@ def triangle(time, charge, edge, start=0.0):
 
 def pulse(shaper, charge, edge, input_tau, stop=30e-9):
     time = np.arange(0, stop, STEP)
-    current = lowpass(triangle(time, charge, edge, shaper.delay), input_tau, STEP)
-    follower = loop(shaper.gain * current, shaper.loop_frequency, shaper.loop_damping, STEP)
-    shaped = lowpass(lowpass(follower, shaper.slow_pole, STEP), shaper.fast_pole, STEP)
-    return time, shaped - lowpass(shaped, COUPLING_TAU, STEP)
+    # A compressed slope of 1 leaves the signal linear whatever the knee.
+    preamp = Preamp(input_resistance=input_tau / SENSOR_CAPACITANCE, input_level=0.0, transimpedance=shaper.gain,
+                    loop_frequency=shaper.loop_frequency, loop_damping=shaper.loop_damping,
+                    first_pole=shaper.slow_pole, second_pole=shaper.fast_pole, coupling_time=COUPLING_TAU,
+                    compression_knee=1.0, compressed_slope=1.0, knee_softness=1.0)
+    return time, preamp_signal(preamp, triangle(time, charge, edge, shaper.delay), SENSOR_CAPACITANCE, STEP)
 
 
 def crossing_slope(time, output, threshold=THRESHOLD):
@@ -150,8 +148,7 @@ def fit_shaper(time, pre_pulse, edge, input_tau):
             best = result
     if best is None:
         raise MeasurementError("the shaper fit did not converge from any starting delay")
-    result = best
-    return shaper_of(result.x), float(np.sqrt(np.mean(result.fun ** 2))) * 1e-3
+    return shaper_of(best.x), float(np.sqrt(np.mean(best.fun ** 2))) * 1e-3
 
 
 def with_peak(shaper, peak_30fc, edge, input_tau):
@@ -176,7 +173,7 @@ def jitter_at(shaper, input_tau, edge, series, parallel, other_mv):
 # RUN FOLDER
 def read_run(folder):
     folder = Path(folder)
-    contributors, figures = read_jitter_log((folder / "post.log").read_text())
+    contributors, figures = read_jitter_log(folder / "post.log")
     tran = read_wrdata(folder / "jitter_tran.txt")
     return contributors, figures, tran
 
@@ -184,7 +181,7 @@ def read_run(folder):
 def thirty_fc_pulse(tran):
     """PRE's 30 fC pulse below its baseline, on the model's time grid from the pulse's start."""
     time, pre = tran["time"], tran["v(xchannel.pre)"]
-    start = PULSE_STARTS[30]
+    start = dict(JITTER_PULSES)[30]
     baseline = float(np.mean(pre[(time > start - 2e-9) & (time <= start)]))
     grid = np.arange(0, FIT_WINDOW, STEP)
     return grid, baseline - np.interp(grid + start, time, pre)
@@ -198,7 +195,7 @@ def main(arguments):
         edge = float(arguments[0])
         for folder in arguments[1:]:
             print_budget(folder, edge, INPUT_RESISTANCE * SENSOR_CAPACITANCE)
-    except (MeasurementError, OSError, ValueError) as error:
+    except (MeasurementError, TableError, OSError, ValueError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
     return 0
@@ -276,6 +273,7 @@ def needed_scale(shaper, input_tau, edge, scaled, other, target=20.0):
         else:
             low = middle
     return low
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

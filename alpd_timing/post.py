@@ -16,6 +16,8 @@ NOISE_BAND = (1e3, 1e10)
 SWEEP_CHARGES = ((30, 30e-9), (75, 130e-9), (150, 230e-9), (342, 330e-9))
 RANGE_CHARGES = ((342, 30e-9), (400, 130e-9), (450, 230e-9))
 CHARGE_SPACING = 100e-9
+# The jitter deck's two pulses, each with its start.
+JITTER_PULSES = ((30, 20e-9), (100, 120e-9))
 
 
 def spaced_charges(charges, spacing, first=30e-9):
@@ -294,7 +296,7 @@ def jitter_bench(run):
 
     overdrive = tran["v(xchannel.pre)"] - tran["v(xchannel.reference)"]
     pair = tran["v(xchannel.xdisc.s1p)"] - tran["v(xchannel.xdisc.s1n)"]
-    for charge, start in ((30, 20e-9), (100, 120e-9)):
+    for charge, start in JITTER_PULSES:
         crossing, slope, at_threshold = pulse_jitter(time, overdrive, 0.0, "falling", rms, start, "PRE")
         report(f"cross_{charge}fc_ns", crossing, "ns")
         report(f"slope_{charge}fc_mv_per_ns", abs(slope) * 1e-6)

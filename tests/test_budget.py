@@ -31,8 +31,14 @@ def test_m1_is_not_taken_for_a_mirror_unit():
     assert kind_of("xpre.xm1") != kind_of("xpre.xm3a")
 
 
-def test_budget_adds_power_and_gives_the_rest_to_other():
-    contributors, figures = read_jitter_log(LOG)
+def write_log(folder, text=LOG):
+    path = folder / "post.log"
+    path.write_text(text)
+    return path
+
+
+def test_budget_adds_power_and_gives_the_rest_to_other(tmp_path):
+    contributors, figures = read_jitter_log(write_log(tmp_path))
     power = budget(contributors, figures["noise_pre_mv"])
     assert power["series"] == pytest.approx(0.36)
     assert power["parallel at IN"] == pytest.approx(0.25)
@@ -42,17 +48,17 @@ def test_budget_adds_power_and_gives_the_rest_to_other():
     assert sum(power.values()) == pytest.approx(1.0)
 
 
-def test_contributors_above_the_total_fail():
-    contributors, _ = read_jitter_log(LOG)
+def test_contributors_above_the_total_fail(tmp_path):
+    contributors, _ = read_jitter_log(write_log(tmp_path))
     with pytest.raises(MeasurementError, match="more than"):
         budget(contributors, 0.5)
 
 
 @pytest.mark.parametrize("missing", ["noise_pre_mv", "slope_100fc_mv_per_ns", "noise contributor"])
-def test_a_log_without_a_figure_fails(missing):
+def test_a_log_without_a_figure_fails(tmp_path, missing):
     text = "\n".join(line for line in LOG.splitlines() if not line.startswith(missing))
     with pytest.raises(MeasurementError):
-        read_jitter_log(text)
+        read_jitter_log(write_log(tmp_path, text))
 
 
 # SHAPER MODEL
