@@ -295,6 +295,28 @@ proc cx {inst k} { return [center_x [col $inst $k]] }
 proc mid {inst} { global dev; return [expr {($dev($inst,top) + $dev($inst,bottom)) / 2.0}] }
 proc mid_x {inst} { global dev; return [expr {([lindex $dev($inst,bbox) 0] + [lindex $dev($inst,bbox) 2]) / 2.0}] }
 
+# The coupling network's taps, drawn alike for the network and its replica: a bar across the feet of
+# R2 and Rs out to the AC riser at x_ac, the output from the head of Rs to its riser at x_out, and the
+# baseline pin on the head of R2. Returns the heights of the bar and of the output.
+proc coupling_taps {r2 rs ac_net x_ac out_net x_out baseline_net} {
+    global dev
+    lassign $dev($r2,minus) a b c d
+    lassign $dev($rs,minus) e f g h
+    rect metal1 $a [expr {max($b, $f)}] $g [expr {min($d, $h)}]
+    set y_ac [expr {(max($b, $f) + min($d, $h)) / 2.0}]
+    via via1 [expr {[mid_x $rs] - 0.3}] [expr {$y_ac - 0.3}] [expr {[mid_x $rs] + 0.3}] [expr {$y_ac + 0.3}]
+    rect metal2 [expr {[mid_x $rs] - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
+    netlabel $ac_net metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
+
+    lassign $dev($rs,plus) a b c d
+    set y_out [expr {($b + $d) / 2.0}]
+    rect metal1 [expr {[mid_x $rs] - 0.5}] [expr {$y_out - 0.5}] [expr {$x_out + 0.5}] [expr {$y_out + 0.5}]
+    pin $out_net metal1 [expr {$x_out - 0.5}] [expr {$y_out - 0.5}] [expr {$x_out + 0.5}] [expr {$y_out + 0.5}]
+    lassign $dev($r2,plus) a b c d
+    pin $baseline_net metal1 $a $b $c $d
+    return [list $y_ac $y_out]
+}
+
 # Straps in a finger region: n straps from the top down, each $strap tall.
 proc strap_y {inst index count} {
     global dev strap
@@ -631,22 +653,8 @@ via via1 [expr {[mid_x R1] - 0.3}] [expr {$y_r1_foot - 0.3}] [expr {[mid_x R1] +
 rect metal2 [expr {[mid_x R1] - 0.5}] [expr {$y_r1_foot - 0.5}] [expr {[mid_x R1] + 0.5}] $d
 netlabel IVOUT metal2 [expr {$c + 0.5}] $b [expr {$c + 1.5}] $d
 
-# AC bar across the feet of R2 and Rs, out to the AC riser
-lassign $dev(R2,minus) a b c d
-lassign $dev(RS,minus) e f g h
-rect metal1 $a [expr {max($b, $f)}] $g [expr {min($d, $h)}]
-set y_ac [expr {(max($b, $f) + min($d, $h)) / 2.0}]
-via via1 [expr {[mid_x RS] - 0.3}] [expr {$y_ac - 0.3}] [expr {[mid_x RS] + 0.3}] [expr {$y_ac + 0.3}]
-rect metal2 [expr {[mid_x RS] - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
-netlabel AC metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
-
-# PRE at the head of Rs, VTHP at the head of R2
-lassign $dev(RS,plus) a b c d
-set y_pre [expr {($b + $d) / 2.0}]
-rect metal1 [expr {[mid_x RS] - 0.5}] [expr {$y_pre - 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
-pin PRE metal1 [expr {$x_pre - 0.5}] [expr {$y_pre - 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
-lassign $dev(R2,plus) a b c d
-pin VTHP metal1 $a $b $c $d
+# AC bar, PRE and VTHP at the feet and heads of R2 and Rs
+lassign [coupling_taps R2 RS AC $x_ac PRE $x_pre VTHP] y_ac y_pre
 
 # VDD: the well rail of the current sources out to R1's head
 lassign $dev(B0,ring) vdd_low vdd_high
@@ -813,22 +821,8 @@ via via1 [expr {[mid_x R1_REPLICA] - 0.3}] [expr {$y_foot - 0.3}] [expr {[mid_x 
 rect metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {[mid_x R1_REPLICA] + 0.5}] [expr {$y_foot + 0.5}]
 netlabel IVOUT_REPLICA metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {$x_ivout_replica + 0.5}] [expr {$y_foot + 0.5}]
 
-# AC_REPLICA bar across the feet of the copies of R2 and Rs
-lassign $dev(R2_REPLICA,minus) a b c d
-lassign $dev(RS_REPLICA,minus) e f g h
-rect metal1 $a [expr {max($b, $f)}] $g [expr {min($d, $h)}]
-set y_ac_replica [expr {(max($b, $f) + min($d, $h)) / 2.0}]
-via via1 [expr {[mid_x RS_REPLICA] - 0.3}] [expr {$y_ac_replica - 0.3}] [expr {[mid_x RS_REPLICA] + 0.3}] [expr {$y_ac_replica + 0.3}]
-rect metal2 [expr {[mid_x RS_REPLICA] - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$y_ac_replica + 0.5}]
-netlabel AC_REPLICA metal2 [expr {$x_ac_replica - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$y_ac_replica + 0.5}]
-
-# REFERENCE at the head of Rs's copy, VTHN at the head of R2's
-lassign $dev(RS_REPLICA,plus) a b c d
-set y_reference [expr {($b + $d) / 2.0}]
-rect metal1 [expr {[mid_x RS_REPLICA] - 0.5}] [expr {$y_reference - 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$y_reference + 0.5}]
-pin REFERENCE metal1 [expr {$x_pre_replica - 0.5}] [expr {$y_reference - 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$y_reference + 0.5}]
-lassign $dev(R2_REPLICA,plus) a b c d
-pin VTHN metal1 $a $b $c $d
+# AC_REPLICA bar, REFERENCE and VTHN at the feet and heads of the copies of R2 and Rs
+lassign [coupling_taps R2_REPLICA RS_REPLICA AC_REPLICA $x_ac_replica REFERENCE $x_pre_replica VTHN] y_ac_replica y_reference
 
 # VDD: the rail carried on to the head of R1's copy
 lassign $dev(R1_REPLICA,plus) a b c d
