@@ -317,6 +317,30 @@ proc coupling_taps {r2 rs ac_net x_ac out_net x_out baseline_net} {
     return [list $y_ac $y_out]
 }
 
+# A MIM's top plate taken up over the capacitor's top edge on metal4 and across to a riser at x_riser,
+# stacked down there; returns the height of the stack.
+proc top_tab {cap x_riser} {
+    global dev
+    set d [lindex $dev($cap,m3) 3]
+    lassign $dev($cap,top) e f g h
+    set x_tab [expr {($e + $g) / 2.0}]
+    rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
+    rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_riser + 0.5}] [expr {$d + 1.5}]
+    stack metal4 $x_riser [expr {$d + 1.0}]
+    return [expr {$d + 1.0}]
+}
+
+# C3 and its copy alike: the bottom plate down to the VSS rail, the top plate over to the output's
+# riser at x_out and up it to the output at y_out.
+proc c3_taps {cap x_out y_out} {
+    global dev ring_low ring_high
+    lassign $dev($cap,m3) a b c d
+    rect metal3 $a [expr {$ring_low - 0.5}] [expr {$a + 1.0}] $d
+    stack metal3 [expr {$a + 0.5}] [expr {($ring_low + $ring_high) / 2.0}]
+    set y_tab [top_tab $cap $x_out]
+    rect metal1 [expr {$x_out - 0.5}] [expr {$y_tab - 0.5}] [expr {$x_out + 0.5}] [expr {$y_out + 0.5}]
+}
+
 # Straps in a finger region: n straps from the top down, each $strap tall.
 proc strap_y {inst index count} {
     global dev strap
@@ -723,12 +747,8 @@ lassign $dev(CAP1,m3) a b c d
 set y_c1_tab [expr {$b + 4.0}]
 rect metal3 $c [expr {$y_c1_tab - 0.5}] [expr {$x_ivout + 0.5}] [expr {$y_c1_tab + 0.5}]
 stack metal3 $x_ivout $y_c1_tab
-lassign $dev(CAP1,top) e f g h
-set x_tab [expr {($e + $g) / 2.0}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_ac + 0.5}] [expr {$d + 1.5}]
-stack metal4 $x_ac [expr {$d + 1.0}]
-rect metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$d + 1.0}]
+set y_tab [top_tab CAP1 $x_ac]
+rect metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] $y_tab
 set y_ivout_top $y_c1_tab
 
 # CAP2 above the right column: IVOUT plate on top, VDD plate below
@@ -749,15 +769,7 @@ rect metal2 [expr {$x_ivout - 0.5}] [lindex $drain(M4) 1] [expr {$x_ivout + 0.5}
 lassign [mim_size $c3_side] c3_width c3_height
 mim CAP3 $x_column [expr {$ring_high + 2.0}] $c3_side
 rect metal1 $x_row_end $ring_low [expr {$x_column + 1.0}] $ring_high
-lassign $dev(CAP3,m3) a b c d
-rect metal3 $a [expr {$ring_low - 0.5}] [expr {$a + 1.0}] $d
-stack metal3 [expr {$a + 0.5}] [expr {($ring_low + $ring_high) / 2.0}]
-lassign $dev(CAP3,top) e f g h
-set x_tab [expr {($e + $g) / 2.0}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$d + 1.5}]
-stack metal4 $x_pre [expr {$d + 1.0}]
-rect metal1 [expr {$x_pre - 0.5}] [expr {$d + 0.5}] [expr {$x_pre + 0.5}] [expr {$y_pre + 0.5}]
+c3_taps CAP3 $x_pre $y_pre
 
 # VB1 FILTER
 # Rfb1 runs up the left edge: VB1F from its foot to Cb1's top plates on metal4, the VB1 port at its head.
@@ -831,15 +843,7 @@ rect metal1 $x_vdd $vdd_low [expr {$x_vdd_replica + 0.5}] $vdd_high
 rect metal1 [expr {$x_vdd_replica - 0.5}] $b [expr {$x_vdd_replica + 0.5}] $vdd_high
 
 # C3's copy: REFERENCE plate up to the head of Rs's copy, VSS plate to the bottom rail
-lassign $dev(CAP3_REPLICA,m3) a b c d
-rect metal3 $a [expr {$ring_low - 0.5}] [expr {$a + 1.0}] $d
-stack metal3 [expr {$a + 0.5}] [expr {($ring_low + $ring_high) / 2.0}]
-lassign $dev(CAP3_REPLICA,top) e f g h
-set x_tab [expr {($e + $g) / 2.0}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$d + 1.5}]
-stack metal4 $x_pre_replica [expr {$d + 1.0}]
-rect metal1 [expr {$x_pre_replica - 0.5}] [expr {$d + 0.5}] [expr {$x_pre_replica + 0.5}] [expr {$y_reference + 0.5}]
+c3_taps CAP3_REPLICA $x_pre_replica $y_reference
 
 # C2's copy above R1's: IVOUT_REPLICA plate on top, VDD plate below
 mim CAP2_REPLICA $x_replica $y_c2 $c2_replica_side
@@ -881,12 +885,8 @@ lassign $dev(CAP1_REPLICA,m3) a b c d
 rect metal3 [expr {$x_ivout_replica - 0.5}] [expr {$b - 1.5}] [expr {$x_ivout_replica + 0.5}] [expr {$b + 0.5}]
 stack metal3 $x_ivout_replica [expr {$b - 1.0}]
 rect metal2 [expr {$x_ivout_replica - 0.5}] $d_low [expr {$x_ivout_replica + 0.5}] [expr {$b - 1.0}]
-lassign $dev(CAP1_REPLICA,top) e f g h
-set x_tab [expr {($e + $g) / 2.0}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
-rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$d + 1.5}]
-stack metal4 $x_ac_replica [expr {$d + 1.0}]
-rect metal2 [expr {$x_ac_replica - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] [expr {$d + 1.0}]
+set y_tab [top_tab CAP1_REPLICA $x_ac_replica]
+rect metal2 [expr {$x_ac_replica - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] $y_tab
 
 # OUTPUT
 select top cell
