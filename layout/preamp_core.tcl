@@ -330,6 +330,21 @@ proc top_tab {cap x_riser} {
     return [expr {$d + 1.0}]
 }
 
+# C2 and its copy alike: the bottom plate down to the VDD rail at x_vdd, the top plate on metal4 over
+# to the IVOUT riser at x_ivout, stacked down there; returns the height of the stack.
+proc c2_taps {cap x_vdd x_ivout} {
+    global dev vdd_high
+    lassign $dev($cap,m3) a b c d
+    rect metal3 [expr {$x_vdd - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd + 0.5}] [expr {$b + 0.5}]
+    rect metal1 [expr {$x_vdd - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd + 0.5}] $vdd_high
+    stack metal3 $x_vdd [expr {$b - 1.0}]
+    lassign $dev($cap,top) e f g h
+    rect metal4 [expr {$e - 1.0}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
+    rect metal4 [expr {$x_ivout - 0.5}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
+    stack metal4 $x_ivout [expr {$f + 1.5}]
+    return [expr {$f + 1.5}]
+}
+
 # C3 and its copy alike: the bottom plate down to the VSS rail, the top plate over to the output's
 # riser at x_out and up it to the output at y_out.
 proc c3_taps {cap x_out y_out} {
@@ -755,15 +770,8 @@ set y_ivout_top $y_c1_tab
 lassign [mim_size $c2_side] c2_width c2_height
 set y_c2 [expr {[lindex $dev(R1,bbox) 3] + $channel}]
 mim CAP2 $x_column $y_c2 $c2_side
-lassign $dev(CAP2,m3) a b c d
-rect metal3 [expr {$x_vdd - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd + 0.5}] [expr {$b + 0.5}]
-rect metal1 [expr {$x_vdd - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd + 0.5}] $vdd_high
-stack metal3 $x_vdd [expr {$b - 1.0}]
-lassign $dev(CAP2,top) e f g h
-rect metal4 [expr {$e - 1.0}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
-rect metal4 [expr {$x_ivout - 0.5}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
-stack metal4 $x_ivout [expr {$f + 1.5}]
-rect metal2 [expr {$x_ivout - 0.5}] [lindex $drain(M4) 1] [expr {$x_ivout + 0.5}] [expr {max($y_ivout_top, $f + 1.5)}]
+set y_ivout_tab [c2_taps CAP2 $x_vdd $x_ivout]
+rect metal2 [expr {$x_ivout - 0.5}] [lindex $drain(M4) 1] [expr {$x_ivout + 0.5}] [expr {max($y_ivout_top, $y_ivout_tab)}]
 
 # C3 at the foot of the column: PRE plate up to Rs's head on metal1, VSS plate to the bottom rail
 lassign [mim_size $c3_side] c3_width c3_height
@@ -847,14 +855,7 @@ c3_taps CAP3_REPLICA $x_pre_replica $y_reference
 
 # C2's copy above R1's: IVOUT_REPLICA plate on top, VDD plate below
 mim CAP2_REPLICA $x_replica $y_c2 $c2_replica_side
-lassign $dev(CAP2_REPLICA,m3) a b c d
-rect metal3 [expr {$x_vdd_replica - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd_replica + 0.5}] [expr {$b + 0.5}]
-rect metal1 [expr {$x_vdd_replica - 0.5}] [expr {$b - 1.5}] [expr {$x_vdd_replica + 0.5}] $vdd_high
-stack metal3 $x_vdd_replica [expr {$b - 1.0}]
-lassign $dev(CAP2_REPLICA,top) e f g h
-rect metal4 [expr {$e - 1.0}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
-rect metal4 [expr {$x_ivout_replica - 0.5}] [expr {$f + 1.0}] [expr {$e + 1.0}] [expr {$f + 2.0}]
-stack metal4 $x_ivout_replica [expr {$f + 1.5}]
+c2_taps CAP2_REPLICA $x_vdd_replica $x_ivout_replica
 
 # CMD above it: VDD plate down to the rail, MD plate on metal4 over the first column to the MD strap
 lassign [mim_size $cmd_side] cmd_width cmd_height
