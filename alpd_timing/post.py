@@ -121,6 +121,12 @@ def report_width_step(widths, count):
         print(f"width_step_ps not measured: {len(widths)} of {count} charges gave one ended pulse")
 
 
+def report_lowest_levels(charge, time, ivout, drain, start, stop):
+    """IVOUT's and the mirror drain's lowest levels while one charge passes."""
+    report(f"ivout_low_{charge}fc_v", lowest_between(time, ivout, start, stop), "V")
+    report(f"md_low_{charge}fc_v", lowest_between(time, drain, start, stop), "V")
+
+
 # SWEEP
 def sweep(run):
     data = run.record("sweep.txt")
@@ -158,8 +164,7 @@ def range_bench(run):
     for charge, start, window_start, window_stop in charge_windows(RANGE_CHARGES, time[-1]):
         found = output_pulses(time, output, run.vdd, window_start, window_stop)
         report(f"pulses_{charge}fc", len(found))
-        report(f"ivout_low_{charge}fc_v", lowest_between(time, ivout, start, window_stop), "V")
-        report(f"md_low_{charge}fc_v", lowest_between(time, drain, start, window_stop), "V")
+        report_lowest_levels(charge, time, ivout, drain, start, window_stop)
         _, width = edge_and_width(found, start)
         if width is not None:
             report(f"width_{charge}fc_ns", width, "ns")
@@ -181,8 +186,7 @@ def bias_tolerance(run):
         found = output_pulses(time, output, run.vdd, window_start, window_stop)
         report(f"pulses_{charge}fc", len(found))
         report(f"pre_peak_{charge}fc_mv", pre_peak(time, pre, start), "mV")
-        report(f"ivout_low_{charge}fc_v", lowest_between(time, ivout, start, window_stop), "V")
-        report(f"md_low_{charge}fc_v", lowest_between(time, drain, start, window_stop), "V")
+        report_lowest_levels(charge, time, ivout, drain, start, window_stop)
         lead, width = edge_and_width(found, start)
         if lead is not None:
             report(f"lead_{charge}fc_ns", lead, "ns")
