@@ -94,6 +94,14 @@ Mirror out of saturation above 342 fC
    42 ps or more from one charge to the next at the five corners. MR4 was
    widened to M4's new current density so that MD stays at the level of IN.
 
+Two additions placed on one spot of the schematic
+   The VB1 filter resistor RFB1 and the supply-balancing capacitor Cmd were
+   added to the core's schematic in two separate edits, both at the same
+   coordinates. Merged, xschem joined their pins, and the netlist showed Cmd
+   from VB1 to VB1F. The netlist was checked device by device against those
+   of the two edits, which caught it; RFB1 now sits in the decoupling row
+   and every device of both edits netlists as drawn in its own.
+
 Discriminator
 -------------
 
