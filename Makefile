@@ -24,16 +24,20 @@ build/model/channel.osdi: model/channel.va
 	openvaf $< -o $@
 
 # LAYOUT
-# Magic reads any stale .mag in its folder before the generators run, so the folder starts empty.
+# Each cell is drawn in its own folder, which starts empty because Magic reads any stale .mag there
+# before the generators run.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := preamp_core
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/preamp_core.gds
+layout: $(LAYOUTS)
 
-build/layout/preamp_core.gds: layout/preamp_core.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp_core.tcl < /dev/null > magic.log 2>&1
-	@grep -q "Error parsing" build/layout/magic.log && { grep "Error parsing" build/layout/magic.log; rm -f $@; exit 1; } || true
-	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@grep -q "Error parsing" build/layout/$*/magic.log && { grep "Error parsing" build/layout/$*/magic.log; exit 1; } || true
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
+	mv build/layout/$*/$*.gds $@
 
 layout-png: build/layout/preamp_core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png

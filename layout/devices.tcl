@@ -1,0 +1,274 @@
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# A contact with its metals carried 0.06 um past it, vertically only on via1 where columns are close.
+proc via {layer x1 y1 x2 y2} {
+    array set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} viali {locali metal1}}
+    set side [expr {$layer eq "via1" ? 0.0 : 0.06}]
+    foreach metal $metals($layer) { rect $metal [expr {$x1 - $side}] [expr {$y1 - 0.06}] [expr {$x2 + $side}] [expr {$y2 + 0.06}] }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make
+}
+
+proc netlabel {name layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+}
+
+# Read a generated cell back from its .mag file: rectangles by layer in um, with FIXED_BBOX.
+proc read_mag {def} {
+    set file [open $def.mag r]
+    set layer ""
+    set shapes [dict create]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict set shapes fixed [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $file
+    return $shapes
+}
+
+# Size of a device before it is placed, from a copy placed aside and deleted.
+proc device_size {gen params} {
+    set shapes [device_shapes probe $gen -500 -500 $params]
+    select cell probe
+    delete
+    lassign [lindex [dict get $shapes fixed] 0] a b c d
+    return [list [expr {$c - $a}] [expr {$d - $b}]]
+}
+
+# Place a kit device with its FIXED_BBOX lower left at x y; return its shapes in absolute um.
+proc device_shapes {inst gen x y params} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    eval magic::gencell sky130::$gen $inst $params
+    set def [instance list celldef $inst]
+    writeall force $def
+    set shapes [read_mag $def]
+    set fixed [dict get $shapes fixed]
+    set dx [expr {[grid $x] - [lindex $fixed 0]}]
+    set dy [expr {[grid $y] - [lindex $fixed 1]}]
+    set placed [dict create]
+    dict for {layer rects} $shapes {
+        if {$layer eq "fixed"} { set rects [list $rects] }
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend placed $layer [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+        }
+    }
+    return $placed
+}
+
+# MOS: columns of source and drain metal, gate pads above them, guard ring strip below.
+array set dev {}
+proc mos {inst gen x y params} {
+    global dev
+    set shapes [device_shapes $inst $gen $x $y $params]
+    set metal {}
+    foreach layer {metal1 viali} {
+        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
+    }
+    set tall {}
+    foreach r $metal {
+        if {[lindex $r 3] - [lindex $r 1] > 1.0} { lappend tall $r }
+    }
+    set tall [lsort -real -index 0 $tall]
+    set columns {}
+    foreach r $tall {
+        lassign $r a b c d
+        if {[llength $columns] && $a <= [lindex $columns end 2] + 0.05} {
+            lassign [lindex $columns end] pa pb pc pd
+            lset columns end [list [expr {min($pa, $a)}] [expr {min($pb, $b)}] [expr {max($pc, $c)}] [expr {max($pd, $d)}]]
+        } else {
+            lappend columns $r
+        }
+    }
+    # caps of each column, which are short rectangles within its width
+    set k 0
+    foreach col $columns {
+        lassign $col ca cb cc cd
+        foreach r $metal {
+            lassign $r a b c d
+            if {$a >= $ca - 0.01 && $c <= $cc + 0.01 && $d >= $cb - 0.1 && $b <= $cd + 0.1} {
+                set cb [expr {min($cb, $b)}]; set cd [expr {max($cd, $d)}]
+            }
+        }
+        lset columns $k [list $ca $cb $cc $cd]
+        incr k
+    }
+    set top -1e9; set bottom 1e9
+    foreach col $columns {
+        set top [expr {max($top, [lindex $col 3])}]
+        set bottom [expr {min($bottom, [lindex $col 1])}]
+    }
+    # Short gates get their contacts on alternate ends even with botc 0, so pads below are gates too.
+    set floor [expr {[lindex [dict get $shapes fixed] 0 1] + 0.3}]
+    set gate_low 1e9; set gate_high -1e9; set ring_low 1e9; set ring_high -1e9
+    set foot_low 1e9; set foot_high -1e9
+    foreach r $metal {
+        lassign $r a b c d
+        if {$b > $top + 0.01} { set gate_low [expr {min($gate_low, $b)}]; set gate_high [expr {max($gate_high, $d)}] }
+        if {$d < $bottom - 0.01 && $b <= $floor} { set ring_low [expr {min($ring_low, $b)}]; set ring_high [expr {max($ring_high, $d)}] }
+        if {$d < $bottom - 0.01 && $b > $floor} { set foot_low [expr {min($foot_low, $b)}]; set foot_high [expr {max($foot_high, $d)}] }
+    }
+    set dev($inst,foot) [expr {$foot_low < 1e8 ? [list $foot_low $foot_high] : {}}]
+    set dev($inst,bbox) [lindex [dict get $shapes fixed] 0]
+    set dev($inst,cols) $columns
+    set dev($inst,gate) [list $gate_low $gate_high]
+    set dev($inst,ring) [list $ring_low $ring_high]
+    set dev($inst,top) $top
+    set dev($inst,bottom) $bottom
+}
+
+# Resistor: top and bottom terminal pads, guard ring strip below.
+proc resistor {inst gen x y params} {
+    global dev
+    set shapes [device_shapes $inst $gen $x $y $params]
+    set fixed [lindex [dict get $shapes fixed] 0]
+    set middle [expr {([lindex $fixed 1] + [lindex $fixed 3]) / 2.0}]
+    set metal {}
+    foreach layer {metal1 viali} {
+        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
+    }
+    set upper {}; set lower {}; set ring {}
+    foreach r $metal {
+        lassign $r a b c d
+        if {$d <= [lindex $fixed 1] + 0.3} {
+            lappend ring $r
+        } elseif {$b > $middle} {
+            lappend upper $r
+        } else {
+            lappend lower $r
+        }
+    }
+    set dev($inst,bbox) $fixed
+    set dev($inst,plus) [bounds $upper]
+    set dev($inst,minus) [bounds $lower]
+    set dev($inst,ring) [bounds $ring]
+}
+
+# MIM: bottom plate on metal3, capacitor area, top plate on metal4.
+# The plate reaches past FIXED_BBOX on the right, where the generator brings it up to metal4.
+proc mim {inst x y side} {
+    global dev
+    set shapes [device_shapes $inst sky130_fd_pr__cap_mim_m3_1 $x $y [list w $side l $side]]
+    set dev($inst,m3) [bounds [concat [dict get $shapes metal3] [dict get $shapes via3]]]
+    set dev($inst,bbox) $dev($inst,m3)
+    set dev($inst,top) [bounds [dict get $shapes mimcapcontact]]
+}
+
+proc mim_size {side} {
+    set shapes [device_shapes probe sky130_fd_pr__cap_mim_m3_1 -500 -500 [list w $side l $side]]
+    select cell probe
+    delete
+    lassign [bounds [concat [dict get $shapes metal3] [dict get $shapes via3]]] a b c d
+    return [list [expr {$c - $a}] [expr {$d - $b}]]
+}
+
+# A row of MIM units: bottom plates joined on metal3 below them, top plates on a metal4 bar above.
+proc mim_row {name count side x y} {
+    global dev
+    lassign [mim_size $side] w h
+    for {set k 0} {$k < $count} {incr k} {
+        mim $name$k [expr {$x + $k * ($w + 2.0)}] $y $side
+    }
+    set last [expr {$count - 1}]
+    set x1 [lindex $dev(${name}0,m3) 0]
+    set x2 [lindex $dev($name$last,m3) 2]
+    rect metal3 $x1 [expr {$y - 1.5}] $x2 [expr {$y + 0.5}]
+    set y_top [lindex $dev(${name}0,m3) 3]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign $dev($name$k,top) a b c d
+        rect metal4 $a [expr {$d - 1.0}] $c [expr {$y_top + 1.5}]
+    }
+    rect metal4 [lindex $dev(${name}0,top) 0] [expr {$y_top + 0.5}] [lindex $dev($name$last,top) 2] [expr {$y_top + 1.5}]
+    set dev($name,bottom) [list $x1 [expr {$y - 1.5}] $x2 [expr {$y + 0.5}]]
+    set dev($name,bar) [list [lindex $dev(${name}0,top) 0] [expr {$y_top + 0.5}] [lindex $dev($name$last,top) 2] [expr {$y_top + 1.5}]]
+}
+
+# Via stacks centred on x y, from the named top layer down to metal1.
+proc stack {from x y} {
+    set layers {via3 via2 via1}
+    set start [lsearch {metal4 metal3 metal2} $from]
+    foreach layer [lrange $layers $start end] {
+        via $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+proc bounds {rects} {
+    set a 1e9; set b 1e9; set c -1e9; set d -1e9
+    foreach r $rects {
+        set a [expr {min($a, [lindex $r 0])}]; set b [expr {min($b, [lindex $r 1])}]
+        set c [expr {max($c, [lindex $r 2])}]; set d [expr {max($d, [lindex $r 3])}]
+    }
+    return [list $a $b $c $d]
+}
+
+proc center_x {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
+
+# Via1 across a column between y1 and y2.
+proc column_via {col y1 y2} {
+    set x [center_x $col]
+    via via1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+}
+
+# Horizontal m2 strap from x1 to x2, joined to the listed columns.
+proc strap {x1 x2 y1 y2 columns} {
+    rect metal2 $x1 $y1 $x2 $y2
+    foreach col $columns { column_via $col [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] }
+}
+
+# Shorted dummy: one m1 sheet over its columns, gate pads and ring strip.
+proc short_device {inst} {
+    global dev
+    set cols $dev($inst,cols)
+    rect metal1 [lindex $cols 0 0] [lindex $dev($inst,ring) 0] [lindex $cols end 2] [lindex $dev($inst,gate) 1]
+}
+
+# Gate line over the pads above the fingers, and below them too with a link round the left end.
+proc gate_bar {first last} {
+    global dev
+    set x1 [lindex $dev($first,cols) 0 0]
+    set x2 [lindex $dev($last,cols) end 2]
+    lassign $dev($first,gate) y1 y2
+    rect metal1 $x1 $y1 $x2 $y2
+    if {[llength $dev($first,foot)]} {
+        lassign $dev($first,foot) y3 y4
+        rect metal1 $x1 $y3 $x2 $y4
+        rect metal1 [expr {$x1 - 0.9}] $y3 [expr {$x1 - 0.4}] $y2
+        rect metal1 [expr {$x1 - 0.9}] $y3 $x1 $y4
+        rect metal1 [expr {$x1 - 0.9}] $y1 $x1 $y2
+    }
+}
+
+proc width {inst} { global dev; return [expr {[lindex $dev($inst,bbox) 2] - [lindex $dev($inst,bbox) 0]}] }
+proc height {inst} { global dev; return [expr {[lindex $dev($inst,bbox) 3] - [lindex $dev($inst,bbox) 1]}] }
+
+
+proc res_gen {w} { return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] }
+proc col {inst k} { global dev; return [lindex $dev($inst,cols) $k] }
+proc cx {inst k} { return [center_x [col $inst $k]] }
+proc mid {inst} { global dev; return [expr {($dev($inst,top) + $dev($inst,bottom)) / 2.0}] }
+proc mid_x {inst} { global dev; return [expr {([lindex $dev($inst,bbox) 0] + [lindex $dev($inst,bbox) 2]) / 2.0}] }
+
+# Straps in a finger region: n straps from the top down, each $strap tall.
+proc strap_y {inst index count} {
+    global dev strap
+    set span [expr {$dev($inst,top) - $dev($inst,bottom) - 1.0}]
+    set step [expr {$span / $count}]
+    set y2 [expr {$dev($inst,top) - 0.5 - $index * $step - ($step - $strap) / 2.0}]
+    return [list [expr {$y2 - $strap}] $y2]
+}
