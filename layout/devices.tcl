@@ -272,3 +272,29 @@ proc strap_y {inst index count} {
     set y2 [expr {$dev($inst,top) - 0.5 - $index * $step - ($step - $strap) / 2.0}]
     return [list [expr {$y2 - $strap}] $y2]
 }
+
+# Straps in a finger region as strap_y, each as tall as the fingers allow up to 1.2 um.
+proc finger_strap {inst index count} {
+    global dev
+    set pitch [expr {($dev($inst,top) - $dev($inst,bottom)) / $count}]
+    set height [expr {min(1.2, $pitch - 0.3)}]
+    if {$height < 0.5} { error "fingers of $inst are too short for $count straps" }
+    set y2 [expr {$dev($inst,top) - $index * $pitch - ($pitch - $height) / 2.0}]
+    return [list [expr {$y2 - $height}] $y2]
+}
+
+# Order of 2n units of two devices A and B: ABBA repeated, so both share one centroid when n is even;
+# an odd n ends on AB and leaves the centroids 1/n of a pitch apart.
+proc centroid_order {n} {
+    set order {}
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        lappend order [lindex {A B B A} [expr {$k % 4}]]
+    }
+    return $order
+}
+
+# Centre of a unit's gate, between its outer columns.
+proc gate_x {inst} {
+    global dev
+    return [expr {([center_x [lindex $dev($inst,cols) 0]] + [center_x [lindex $dev($inst,cols) end]]) / 2.0}]
+}
