@@ -66,12 +66,51 @@ cwhn hitn 0 5f
 cwhit hit 0 5f
 cload out 0 10f
 
+* CONVERTER PROBES
+* Vds less Vdsat of each converter device is read on a copy of it here, the same kit device and size,
+* whose terminals follow the converter's nets through unit-gain sources. The extracted layout renumbers
+* its devices, so @m probes inside xd2c would not find them; the nets keep their labelled names.
+econverter_vdd copy_vdd 0 vdd_d2c 0 1
+econverter_inp copy_inp 0 hitp 0 1
+econverter_inn copy_inn 0 hitn 0 1
+econverter_vbn copy_vbn 0 vbn 0 1
+econverter_gp copy_gp 0 xd2c.gp 0 1
+econverter_gn copy_gn 0 xd2c.gn 0 1
+econverter_tail copy_tail 0 xd2c.tail 0 1
+econverter_idle copy_idle 0 xd2c.idle 0 1
+econverter_fire copy_fire 0 xd2c.fire 0 1
+econverter_pbias copy_pbias 0 xd2c.pbias 0 1
+econverter_swing copy_swing 0 xd2c.swing 0 1
+xprobe_mfp copy_vdd copy_inp copy_gp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprobe_mfn copy_vdd copy_inn copy_gn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprobe_msp copy_gp copy_vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xprobe_msn copy_gn copy_vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xprobe_m1 copy_idle copy_gp copy_tail copy_vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xprobe_m2 copy_fire copy_gn copy_tail copy_vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xprobe_m3 copy_tail copy_pbias copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xprobe_m4 copy_idle copy_idle 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_m5 copy_fire copy_fire 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_m8 copy_pbias copy_pbias copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprobe_m9 copy_pbias copy_vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprobe_m6 copy_swing copy_fire 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xprobe_m7 copy_swing copy_pbias copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
 * The hysteresis latch starts in its idle state, so that the operating points below are not metastable.
 .nodeset v(xdisc.s3p)=1.3 v(xdisc.s3n)=1.75
 
 .control
 set num_threads=1
 save v(pre) v(vthn) v(out) v(vdd_buf) i(VIDISC) i(VID2C) i(VIPRE) v(xdisc.s1p) v(xdisc.s1n)
+save v(hitp) v(hitn)
+foreach device mfp mfn m4 m5 m6
+  save @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
+foreach device msp msn m9
+  save @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach device m1 m2 m3 m7 m8
+  save @m.xprobe_{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xprobe_{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
 tran 5p 2080n 0 10p
 
 let over = v(vthn) - v(pre)
@@ -122,6 +161,68 @@ foreach pulse 45mv 110mv 225mv 500mv 600mv 45mv_after
 end
 let recovery_shift_ps = delay_45mv_after_ps - delay_45mv_ps
 print recovery_shift_ps
+
+* CONVERTER
+* The change of release less fire from 45 to 600 mV, for the whole discriminator and converter, and for
+* the converter alone, timed from where HITP crosses HITN.
+let release_change_ps = abs((release_600mv_ps - delay_600mv_ps) - (release_45mv_ps - delay_45mv_ps))
+let difference = v(hitp) - v(hitn)
+compose window_starts values 20n 420n
+compose window_stops values 120n 440n
+let index = 0
+foreach pulse 45mv 600mv
+  let start = window_starts[index]
+  let stop = window_stops[index]
+  meas tran turn_$pulse when difference=0 rise=1 from=$&start to=$&stop
+  meas tran return_$pulse when difference=0 fall=1 from=$&start to=$&stop
+  let converter_delay_{$pulse}_ps = (lead_$pulse - turn_$pulse) * 1e12
+  let converter_release_{$pulse}_ps = (trail_$pulse - return_$pulse) * 1e12
+  print converter_delay_{$pulse}_ps converter_release_{$pulse}_ps
+  let index = index + 1
+end
+let converter_release_change_ps = abs((converter_release_600mv_ps - converter_delay_600mv_ps) - (converter_release_45mv_ps - converter_delay_45mv_ps))
+print release_change_ps converter_release_change_ps
+
+* Vds less Vdsat on the probe copies, at rest before the first pulse and while the 600 mV pulse fires.
+* The analog part (followers, their sinks, pair, tail, diode loads, bias) counts in converter_headroom_v.
+* The output stage's M6 and M7 switch SWING rail to rail, so each leaves saturation in one state; they
+* are printed but not counted. ngspice compares no strings, so each device model has its own loop.
+let converter_headroom_v = 1
+compose moments values 15n 427n
+let index = 0
+foreach state rest firing
+  let moment = moments[index]
+  foreach device mfp mfn m4 m5
+    meas tran vds_{$device}_$state find @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&moment
+    meas tran vdsat_{$device}_$state find @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&moment
+    let headroom_{$device}_{$state}_v = abs(vds_{$device}_$state) - abs(vdsat_{$device}_$state)
+    let converter_headroom_v = min(converter_headroom_v, headroom_{$device}_{$state}_v)
+    print headroom_{$device}_{$state}_v
+  end
+  foreach device msp msn m9
+    meas tran vds_{$device}_$state find @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8[vds] at=$&moment
+    meas tran vdsat_{$device}_$state find @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8[vdsat] at=$&moment
+    let headroom_{$device}_{$state}_v = abs(vds_{$device}_$state) - abs(vdsat_{$device}_$state)
+    let converter_headroom_v = min(converter_headroom_v, headroom_{$device}_{$state}_v)
+    print headroom_{$device}_{$state}_v
+  end
+  foreach device m1 m2 m3 m8
+    meas tran vds_{$device}_$state find @m.xprobe_{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&moment
+    meas tran vdsat_{$device}_$state find @m.xprobe_{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&moment
+    let headroom_{$device}_{$state}_v = abs(vds_{$device}_$state) - abs(vdsat_{$device}_$state)
+    let converter_headroom_v = min(converter_headroom_v, headroom_{$device}_{$state}_v)
+    print headroom_{$device}_{$state}_v
+  end
+  meas tran vds_m6_$state find @m.xprobe_m6.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&moment
+  meas tran vdsat_m6_$state find @m.xprobe_m6.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&moment
+  meas tran vds_m7_$state find @m.xprobe_m7.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&moment
+  meas tran vdsat_m7_$state find @m.xprobe_m7.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&moment
+  let output_headroom_m6_{$state}_v = abs(vds_m6_$state) - abs(vdsat_m6_$state)
+  let output_headroom_m7_{$state}_v = abs(vds_m7_$state) - abs(vdsat_m7_$state)
+  print output_headroom_m6_{$state}_v output_headroom_m7_{$state}_v
+  let index = index + 1
+end
+print converter_headroom_v
 
 * RAMPS TO A FIXED OVERDRIVE
 * A sample whose trip point lies beyond the overdrive does not fire; its delay is left out.
