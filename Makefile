@@ -1,12 +1,26 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := preamp_core bias disc_stage disc_hyst d2c
+CELLS := preamp_core bias disc_input disc_stage disc_hyst d2c
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-PYTHON ?= python3
 
-.PHONY: all cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection clean FORCE
+# PYTHON
+# The Python packages go into a virtual environment under build/, because the system's own python3
+# refuses pip installs (externally managed). Its bin folder leads PATH, so the benches' post scripts
+# that signoff starts as python3 find the same packages.
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection offset clean FORCE
 
 all: cells model
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 cells: $(NETLISTS)
 
@@ -27,7 +41,7 @@ build/model/channel.osdi: model/channel.va
 # Each cell is drawn in its own folder, which starts empty because Magic reads any stale .mag there
 # before the generators run.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := preamp_core
+DRAWN := preamp_core bias disc_input disc_stage disc_hyst d2c
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
@@ -43,14 +57,14 @@ layout-png: build/layout/preamp_core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png
 
 # The symbol's test reads the cell netlists that the channel symbol includes.
-test: cells
+test: cells venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells model layout
+signoff: cells model layout venv
 	signoff run signoff/channel.toml
 
 # The table reads the figures that signoff sim prints, as its values.csv holds only the judged rows.
-typical: cells layout
+typical: cells layout venv
 	@mkdir -p build
 	bash -o pipefail -c 'signoff sim signoff/channel.toml sweep --corner tt -j 2 --out build/typical | tee build/typical.log'
 	@echo
@@ -66,7 +80,7 @@ study:
 CROSSING_CORNERS := ss_hot_low ff_cold_high sf_hot sf_cold fs_hot fs_cold ss_cold_high_supply
 CROSSING_BENCHES := zin loop sweep range disc_block
 
-crossings: cells layout
+crossings: cells layout venv
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "== $$bench $$corner"; \
@@ -81,7 +95,7 @@ crossings: cells layout
 CURVE_EDGES := 0.8n 2.1n
 CURVE_TABLES := $(CURVE_EDGES:%=build/curves/curves_tt_%.csv)
 
-curves: cells layout
+curves: cells layout venv
 	$(MAKE) -j2 $(CURVE_TABLES)
 
 build/curves/curves_tt_%.csv: FORCE
@@ -95,14 +109,14 @@ build/curves/curves_tt_%.csv: FORCE
 	$(PYTHON) -m alpd_timing.curve_table build/curves/tt_$*/spec/curves/tt_edge_$*/post.log $@
 
 # The walk bench at tt; its residuals feed the datasheet's walk plot.
-walk: cells model layout
+walk: cells model layout venv
 	@mkdir -p build/walk
 	signoff sim signoff/channel.toml walk --corner tt -j 3 --out build/walk
 	cp build/walk/spec/walk/tt/walk_residuals.csv build/walk/walk_residuals.csv
 	@# The plots in doc/ are regenerated from this run, so only a change outside doc/ marks the commit dirty.
 	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/walk/walk_residuals.commit
 
-curves-png:
+curves-png: venv
 	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv \
 		--walk build/walk/walk_residuals.csv \
 		--walk-note "make walk, tt, commit $$(cat build/walk/walk_residuals.commit); Verilog-A model fitted to the extracted core, transistor points from the extracted core"
@@ -112,7 +126,7 @@ curves-png:
 # The runs take the core from its schematic, because the extracted netlist renumbers the devices that the split names.
 BUDGET_CORNERS := tt ss_hot
 
-noise-budget: cells
+noise-budget: cells venv
 	@mkdir -p build/budget
 	@status=0; for corner in $(BUDGET_CORNERS); do \
 		signoff sim signoff/channel.toml jitter --corner $$corner --schematic --at edge=2.1n --out build/budget/$$corner \
@@ -124,7 +138,7 @@ noise-budget: cells
 # IBIAS at 16, 20 and 24 uA where IVOUT is lowest and highest.
 BIAS_CORNERS := ss_hot ff_cold
 
-bias-tolerance: cells layout
+bias-tolerance: cells layout venv
 	@mkdir -p build/bias
 	@status=0; for corner in $(BIAS_CORNERS); do \
 		signoff sim benches/bias_tolerance.toml bias_tolerance --corner $$corner --at bias_current=16u,20u,24u -j 3 \
@@ -136,11 +150,33 @@ bias-tolerance: cells layout
 # The supply bench at the five corners on the extracted core, two at a time, and its plot.
 REJECTION_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
-rejection: cells layout
+rejection: cells layout venv
 	@mkdir -p build/rejection
 	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/rejection.commit
 	signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS) -j 2 --out build/rejection | tee build/rejection.log
 	$(PYTHON) doc/rejection.py build/rejection doc/rejection.png \
 		--note "make rejection (signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS)), commit $$(cat build/rejection.commit); extracted preamp core (C only), other cells from schematics"
+
+# OFFSET
+# The discriminator's trip point over 100 mismatch samples (the default draw, seeds 1 to 100) at both
+# slow corners, two at a time; then signoff's sigma, and the mean and the samples that trip highest
+# and lowest, read from each sample's log.
+OFFSET_CORNERS := ss_hot ss_cold
+
+offset: cells
+	@mkdir -p build/offset
+	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/offset/commit
+	@status=0; for corner in $(OFFSET_CORNERS); do \
+		signoff sim signoff/channel.toml disc_offset --corner $$corner --samples 100 -j 2 --out build/offset/$$corner \
+			> build/offset/$$corner.log 2>&1 || { status=1; echo "offset $$corner: run failed, see build/offset/$$corner.log"; continue; }; \
+		grep "^row trip_point_sigma" build/offset/$$corner.log; \
+		grep -H "^trip_point_mv" build/offset/$$corner/spec/disc_offset/$${corner}_sample_*/run.log \
+			| sed 's/.*_sample_\([0-9]*\)\/run.log:trip_point_mv *= */\1 /' \
+			| awk -v corner=$$corner '{ n++; sum += $$2; if (n == 1 || $$2 > high) { high = $$2; at_high = $$1 } \
+				if (n == 1 || $$2 < low) { low = $$2; at_low = $$1 } } \
+				END { if (n != 100) { print corner ": " n " of 100 samples printed a trip point"; exit 1 } \
+				printf "%s: trip point mean %.3f mV, highest %.3f mV (sample %d), lowest %.3f mV (sample %d), %d samples\n", \
+				corner, sum / n, high, at_high, low, at_low, n }' || status=1; \
+	done; exit $$status
 
 FORCE:

@@ -329,6 +329,129 @@ above its 40 mV floor on the extracted core. The stretch row stays missed, with 
 sections Parallel noise cut without current and Gain on the extracted
 core.
 
+Threshold spread
+----------------
+
+The channel is not trimmed, so the discriminator's trip point (its input
+offset plus half its hysteresis) differs from pixel to pixel. The first
+stage is its own cell, ``disc_input``, with a pair of 84/0.5 um (42 um2 a
+device) on 0.40 mA and 1.18 kohm loads, so that it gains 3.9 at ss_hot.
+The budget is worked from Pelgrom's law with the kit's mismatch figures
+and checked by running each source alone over the disc_offset bench's 20
+samples at ss_hot, with every other device's mismatch off (``doc/offset.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - By hand, ss_hot
+     - Alone, ss_hot, 20 samples
+   * - first pair, 84/0.5 um
+     - 0.79 mV
+     - 0.67 mV
+   * - first loads, 5.73/20 um
+     - 0.22 mV
+     - 0.22 mV
+   * - stage 2, 34/0.3 um, over stage 1's gain
+     - 0.46 mV
+     - 0.41 mV
+   * - stages 3 and 4
+     - 0.13 mV
+     - 0.12 mV
+   * - hysteresis pair, 12/0.15 um
+     -
+     - 0.08 mV
+   * - bias diodes of VBN and VBH, half the hysteresis spread
+     -
+     - 0.25 mV
+   * - tails, clamps, d2c and the buffer
+     -
+     - 0.04 mV
+   * - all at once
+     - 0.99 mV
+     - 0.91 mV
+
+The trip point below is the overdrive past the threshold at which HIT
+rises on a 0.05 mV/ns sweep of PRE (disc_offset bench, schematic). The
+20-sample figures are the channel's row trip_point_sigma (at most
+1.5 mV), and the 100-sample figures come from ``make offset``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, samples
+     - Sigma
+     - Mean
+     - Highest
+     - Lowest
+   * - ss_hot, 20
+     - 0.910 mV
+     - 2.29 mV
+     - 3.77 mV
+     - 0.29 mV
+   * - ss_cold, 20
+     - 0.859 mV
+     - 1.84 mV
+     - 3.24 mV
+     - -0.09 mV
+   * - ss_hot, 100
+     - 0.983 mV
+     - 2.38 mV
+     - 4.96 mV
+     - -0.20 mV
+   * - ss_cold, 100
+     - 0.936 mV
+     - 1.92 mV
+     - 4.49 mV
+     - -0.49 mV
+
+The spread turns into a time offset of sigma over the slope of PRE at the
+threshold. The slopes come from the jitter bench at each corner
+(``signoff sim signoff/channel.toml jitter``, extracted core) on the same
+tree, in which the larger pair loads PRE and C3 has not yet given up the
+capacitance it adds. The figures use the 100-sample sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge
+     - Slope at 30 fC
+     - Offset at 30 fC
+     - Slope at 100 fC
+     - Offset at 100 fC
+   * - ss_hot, 2.1 ns
+     - 10.9 mV/ns
+     - 90 ps
+     - 33.6 mV/ns
+     - 29 ps
+   * - ss_hot, 0.8 ns
+     - 16.5 mV/ns
+     - 60 ps
+     - 53.4 mV/ns
+     - 18 ps
+   * - ss_cold, 2.1 ns
+     - 12.3 mV/ns
+     - 76 ps
+     - 36.1 mV/ns
+     - 26 ps
+   * - ss_cold, 0.8 ns
+     - 20.4 mV/ns
+     - 46 ps
+     - 61.0 mV/ns
+     - 15 ps
+
+With PRE's slope as it was before the larger pair (about 19.7 and
+40.5 mV/ns at ss_hot with the 2.1 ns edge, the README's jitter estimates
+of 46.6 and 22.7 ps over its 0.92 mV of rms noise, CI run of 45d64e2), the
+same sigma gives 50 ps at 30 fC and 24 ps at 100 fC. The 28/0.25 um pair gave 2.01 mV over 20 samples at ss_hot, about
+100 ps at 30 fC.
+
+- The pair adds about 150 fF at rest to PRE and to REFERENCE (44.6 to
+  196.9 fF at tt, disc_block), which C3 and its replica give up.
+- The hysteresis varies by 0.50 mV rms from sample to sample, mostly
+  from the bias diodes, and over 20 samples at ss_cold it runs from 2.82
+  to 4.83 mV.
+
 Supply and reference rejection
 ------------------------------
 

@@ -5,7 +5,10 @@ xdisc PRE REFERENCE HITP HITN VBN VBH VDD VSS discriminator
 xd2c HITP HITN HIT VBN VDD VSS d2c
 
 * WIRE LOADS
-* Estimated route capacitance of each net between cells that are not drawn.
+* Estimated route capacitance of each net between cells, until the channel is drawn as one block.
+* PRE and REFERENCE each run about 60 um from the core's right column to the input pair.
+cwire_pre PRE VSS 10f
+cwire_reference REFERENCE VSS 10f
 cwire_hitp HITP VSS 5f
 cwire_hitn HITN VSS 5f
 cwire_hit HIT VSS 5f

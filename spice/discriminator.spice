@@ -1,7 +1,7 @@
 .subckt discriminator PRE VTHN HITP HITN VBN VBH VDD VSS
 
 * GAIN STAGES
-x1 VTHN PRE S1P S1N VBN VDD VSS disc_stage
+x1 VTHN PRE S1P S1N VBN VDD VSS disc_input
 x2 S1P S1N S2P S2N VBN VDD VSS disc_stage
 x3 S2P S2N S3P S3N VBN VDD VSS disc_stage
 x4 S3P S3N HITP HITN VBN VDD VSS disc_stage

@@ -12,8 +12,8 @@ C {devices/ipin.sym} 0 -320 0 0 {name=p5 lab=VBN}
 C {devices/iopin.sym} 0 -300 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 0 -280 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
-W=28
-L=0.25
+W=34
+L=0.3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=OUTN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-T {input pair, 7 um2 for 2.2 mV offset sigma} 240 -60 0 0 0.2 0.2 {}
+T {input pair, 10 um2 for 1.75 mV offset sigma, 0.45 mV behind stage 1's gain; larger gates slow stages 3 and 4} 240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2
-W=28
-L=0.25
+W=34
+L=0.3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

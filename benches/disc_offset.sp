@@ -1,0 +1,69 @@
+discriminator trip points on a slow sweep, one mismatch sample
+
+* SUPPLY
+VDD supply 0 {vdd}
+RDD supply vdd 1 noisy=0
+VBUF vdd_buf 0 {vdd}
+
+* BIAS
+* Each bias line is a diode of two 2/0.5 units fed by a 20 uA bench source, as in disc_block.
+IBN vdd vbn 20u
+XBN1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+IBH vdd vbh 20u
+XBH1 vbh vbh 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBH2 vbh vbh 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* THRESHOLD
+.param threshold = 25m
+VTHN vthn_source 0 {1.1 - threshold}
+RTHN vthn_source vthn 50 noisy=0
+
+* PRE
+* PRE rests at VTHP for 20 ns, steps to 12 mV short of the threshold, then sweeps at 0.05 mV/ns
+* to 15 mV past it by 570 ns and back by 1110 ns. The rate is disc_block's, so both benches read
+* the same hysteresis.
+VPRE pre_source 0 PWL( 0 1.1 20n 1.1 30n {1.1 - threshold + 0.012}
++ 570n {1.1 - threshold - 0.015} 1110n {1.1 - threshold + 0.012})
+RPRE pre_source pre 50 noisy=0
+
+* DEVICE UNDER TEST
+.include spice/discriminator.spice
+xdisc pre vthn hitp hitn vbn vbh vdd 0 discriminator
+xd2c hitp hitn hit vbn vdd 0 d2c
+xbuf hit 0 0 vdd_buf vdd_buf out sky130_fd_sc_hd__buf_2
+
+* WIRE LOAD ESTIMATES
+cwhp hitp 0 5f
+cwhn hitn 0 5f
+cwhit hit 0 5f
+cload out 0 10f
+
+* The hysteresis latch starts in its idle state, so that the operating point is not metastable.
+.nodeset v(xdisc.s3p)=1.3 v(xdisc.s3n)=1.75
+
+.control
+set num_threads=1
+save v(pre) v(vthn) v(out) v(vdd_buf)
+tran 20p 1110n 0 50p
+
+let over = v(vthn) - v(pre)
+let level = v(out) / v(vdd_buf)
+
+* HIT at rest
+meas tran level_rest avg level from=10n to=20n
+print level_rest
+
+* TRIP POINTS
+* Each is the overdrive past the threshold where HIT crosses half the supply.
+meas tran fire when level=0.5 rise=1 from=30n to=570n
+meas tran release when level=0.5 fall=1 from=570n
+meas tran trip_fire find over at=fire
+meas tran trip_release find over at=release
+let trip_point_mv = trip_fire * 1000
+let release_point_mv = trip_release * 1000
+let hysteresis_mv = (trip_fire - trip_release) * 1000
+let offset_mv = (trip_fire + trip_release) * 500
+print trip_point_mv release_point_mv hysteresis_mv offset_mv
+.endc
+.end
