@@ -29,14 +29,23 @@ class Preamp(NamedTuple):
     knee_softness: float         # V
 
 
+class Reference(NamedTuple):
+    reference_coupling: float    # ratio
+    reference_time: float        # s
+    pair_range: float            # V
+
+
 class Discriminator(NamedTuple):
     offset: float                # V
     hysteresis: float            # V
+    input_range: float           # V
+    gain_pole: float             # s
     linear_range: float          # V
     hysteresis_feedback: float   # V
     stage_pole: float            # s
     output_pole: float           # s
-    output_edge: float           # latch state
+    switch_level: float          # delayed latch state
+    output_edge: float           # delayed latch state
 
 
 # PREAMP
@@ -44,7 +53,7 @@ def lowpass(signal, time_constant, step):
     """One pole, discretised by the trapezoidal rule as the simulator does."""
     a = (2 * time_constant - step) / (2 * time_constant + step)
     b = step / (2 * time_constant + step)
-    return lfilter([b, b], [1, -a], signal)
+    return lfilter([b, b], [1, -a], signal, axis=0)
 
 
 def loop(signal, frequency, damping, step):
@@ -169,6 +178,53 @@ def _peak_of(grid, target, pulses, charge):
     return float(np.max(target[window]))
 
 
+# REFERENCE
+class ReferenceRun(NamedTuple):
+    time: np.ndarray
+    signal: np.ndarray           # V, VTHP minus PRE
+    shift: np.ndarray            # V, VTHN minus REFERENCE
+    pulses: list                 # (charge in fC, start in s)
+
+
+def reference_shift(reference, signal, step=PREAMP_STEP):
+    """VTHN minus REFERENCE for a PRE signal (VTHP minus PRE) sampled every step from rest.
+
+    The pair's common source follows PRE until the pair has switched, and REFERENCE follows
+    the common source through the other gate, high-passed by the replica that holds it.
+    """
+    source = reference.pair_range * np.tanh(np.asarray(signal, dtype=float) / reference.pair_range)
+    return reference.reference_coupling * (source - lowpass(source, reference.reference_time, step))
+
+
+def fit_reference(run):
+    """REFERENCE's pull by PRE through the first pair, and the largest error on the rising edges in V."""
+    time, signal = waveform(run.time, run.signal, "preamp signal")
+    _, shift = waveform(time, run.shift, "reference shift")
+    pulses = sorted(run.pulses, key=lambda pulse: pulse[1])
+    if not pulses:
+        raise MeasurementError("the reference fit needs at least one pulse")
+    rest_end = pulses[0][1] - 1e-9
+    if not time[0] < rest_end - 1e-9:
+        raise MeasurementError("the preamp record does not start at rest before its first pulse")
+    rest = (time >= rest_end - 5e-9) & (time <= rest_end)
+    grid = np.arange(time[0], time[-1], PREAMP_STEP)
+    pre = np.interp(grid, time, signal) - np.mean(signal[rest])
+    target = np.interp(grid, time, shift) - np.mean(shift[rest])
+    weight = _rising_weight(grid, pre, pulses)
+    rising = weight == 1.0
+    ratio = float(np.sum(target[rising] * pre[rising]) / np.sum(pre[rising] ** 2))
+    if not ratio > 0:
+        raise MeasurementError(f"REFERENCE moves against PRE on the rising edges (ratio {ratio:.3g})")
+
+    def error(values):
+        return (reference_shift(Reference(*values), pre) - target) * weight
+
+    fit = least_squares(error, [min(2 * ratio, 0.9), 2e-9, 0.1], x_scale=[0.1, 1e-9, 0.01],
+                        bounds=([0.0, 1e-11, 1e-3], [1.0, 1e-6, 5.0]), diff_step=1e-3)
+    reference = Reference(*(float(value) for value in fit.x))
+    return reference, float(np.max(np.abs(reference_shift(reference, pre) - target)[rising]))
+
+
 # DISCRIMINATOR
 def hysteresis_feedback(linear_range, hysteresis):
     """Latch feedback that gives this static hysteresis with a tanh stage of this linear range.
@@ -193,25 +249,44 @@ def hysteresis_feedback(linear_range, hysteresis):
     return 0.5 * (low + high)
 
 
-def latch_response(discriminator, overdrive, step=LATCH_STEP):
-    """Delayed latch state for overdrives sampled every step (rows) of one or more pulses (columns).
+def latch_hysteresis(input_range, hysteresis):
+    """Hysteresis at the latch's input that gives this hysteresis at the discriminator's input.
 
-    Each pulse starts from the idle state, -1.
+    Stages 1 and 2 pass u as r tanh(u / r), so trip points of +-a at the latch are
+    +-r atanh(a / r) at the input.
+    """
+    return 2 * input_range * np.tanh(hysteresis / (2 * input_range))
+
+
+def latch_response(discriminator, overdrive, step=LATCH_STEP):
+    """Delayed latch state less the switch level, for overdrives sampled every step (rows) of
+    one or more pulses (columns).
+
+    Stages 1 and 2 are linear over the input range and have the gain pole each. Stage 3 is the
+    latch with the hysteresis, stage 4 has the gain pole again, and the D2C the output pole.
+    Each pulse starts from rest, with the latch at -1.
     """
     overdrive = np.asarray(overdrive, dtype=float)
     columns = overdrive.reshape(len(overdrive), -1)
+
+    # STAGES 1 AND 2
+    span = discriminator.input_range
+    limited = span * np.tanh((columns - discriminator.offset) / span)
+    stages = lowpass(lowpass(limited - limited[0], discriminator.gain_pole, step), discriminator.gain_pole, step)
+    stages += limited[0]
+
+    # STAGE 3 AND THE HYSTERESIS
     latch = -np.ones(columns.shape[1])
-    delayed = -np.ones(columns.shape[1])
-    stage = np.exp(-step / discriminator.stage_pole)
-    output = np.exp(-step / discriminator.output_pole)
+    settle = np.exp(-step / discriminator.stage_pole)
     states = np.empty_like(columns)
-    for index, row in enumerate(columns):
-        drive = np.tanh((row - discriminator.offset + discriminator.hysteresis_feedback * latch)
-                        / discriminator.linear_range)
-        latch = drive + (latch - drive) * stage
-        delayed = latch + (delayed - latch) * output
-        states[index] = delayed
-    return states.reshape(overdrive.shape)
+    for index, row in enumerate(stages):
+        drive = np.tanh((row + discriminator.hysteresis_feedback * latch) / discriminator.linear_range)
+        latch = drive + (latch - drive) * settle
+        states[index] = latch
+
+    # STAGE 4 AND THE D2C
+    delayed = lowpass(lowpass(states + 1, discriminator.gain_pole, step), discriminator.output_pole, step) - 1
+    return (delayed - discriminator.switch_level).reshape(overdrive.shape)
 
 
 def state_edges(steps, states):
@@ -245,6 +320,8 @@ def fit_discriminator(run, window=(-3e-9, 16e-9)):
     """Discriminator parameters from shaped pulses and a slow sweep through the threshold.
 
     Returns the parameters and the largest leading and trailing delay errors of the fit, in s.
+    The offset and the hysteresis come from the sweep, the stages and the D2C from the delays
+    of both edges of every pulse, where the switch level sets fire against release.
     """
     time, overdrive = waveform(run.time, run.overdrive, "overdrive")
     _, hit = waveform(time, run.hit, "HIT")
@@ -278,9 +355,10 @@ def fit_discriminator(run, window=(-3e-9, 16e-9)):
     trail_delay = trails - ends
 
     def candidate(values):
-        linear_range, stage_pole, output_pole = values
-        return Discriminator(offset, hysteresis, linear_range, hysteresis_feedback(linear_range, hysteresis),
-                             stage_pole, output_pole, 1.0)
+        input_range, gain_pole, linear_range, stage_pole, output_pole, switch_level = values
+        feedback = hysteresis_feedback(linear_range, latch_hysteresis(input_range, hysteresis))
+        return Discriminator(offset, hysteresis, input_range, gain_pole, linear_range, feedback,
+                             stage_pole, output_pole, switch_level, 1.0)
 
     def error(values):
         rising, falling = state_edges(steps, latch_response(candidate(values), drive))
@@ -289,8 +367,10 @@ def fit_discriminator(run, window=(-3e-9, 16e-9)):
         falling = np.where(missed, window[1], falling)
         return np.concatenate([rising - lead_delay, falling - (ends - starts) - trail_delay]) * 1e12
 
-    fit = least_squares(error, [10e-3, 0.15e-9, 0.75e-9], x_scale=[1e-3, 1e-10, 1e-10],
-                        bounds=([0.2e-3, 1e-12, 1e-12], [0.2, 5e-9, 5e-9]), diff_step=1e-2)
+    # The D2C's release outlasts its fire, so the switch level starts below the middle.
+    fit = least_squares(error, [0.2, 0.3e-9, 3e-3, 0.3e-9, 0.7e-9, -0.4], x_scale=[0.01, 1e-10, 1e-3, 1e-10, 1e-10, 0.1],
+                        bounds=([2e-3, 1e-12, 0.2e-3, 1e-12, 1e-12, -0.95], [2.0, 5e-9, 0.2, 5e-9, 5e-9, 0.95]),
+                        diff_step=1e-2)
     discriminator = candidate(fit.x)
 
     # OUTPUT EDGE

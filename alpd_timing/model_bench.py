@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .checks import MeasurementError
-from .model import DiscriminatorRun, PreampRun, fit_discriminator, fit_preamp
+from .model import DiscriminatorRun, PreampRun, ReferenceRun, fit_discriminator, fit_preamp, fit_reference
 from .post import SWEEP_CHARGES, Record, charge_windows, edge_and_width, output_pulses, spaced_charges
 from .report import report
 from .walk import WalkPoint, fit_walk, residuals
@@ -101,12 +101,13 @@ def block_decks(bench):
 def fit_blocks(bench):
     """Fit the model's parameters from the preamp and discriminator runs, and print them."""
     data = bench.record("preamp", "preamp.txt")
-    # The first pair sees PRE less REFERENCE, and REFERENCE follows PRE a little through the pair's gates,
-    # so the preamp is fitted to the pair's differential input.
-    pair_input = data["v(vthp)"] - data["v(pre)"] - (data["v(vthn)"] - data["v(reference)"])
+    # REFERENCE follows PRE through the first pair's gates, so PRE and REFERENCE are fitted apart.
+    signal = data["v(vthp)"] - data["v(pre)"]
     preamp, preamp_error = fit_preamp(PreampRun(
-        data["time"], data["i(vsource)"], data["i(vprobe)"], data["v(in)"], pair_input,
+        data["time"], data["i(vsource)"], data["i(vprobe)"], data["v(in)"], signal,
         SENSOR_CAPACITANCE, list(PREAMP_PULSES)))
+    reference, reference_error = fit_reference(ReferenceRun(
+        data["time"], signal, data["v(vthn)"] - data["v(reference)"], list(PREAMP_PULSES)))
     rest = data["time"] < PREAMP_PULSES[0][1]
     bias_resistance = float(np.mean(data["v(ibias)"][rest])) / BIAS_CURRENT
 
@@ -127,21 +128,29 @@ def fit_blocks(bench):
     report("compressed_slope", preamp.compressed_slope)
     report("knee_softness_mv", preamp.knee_softness, "mV")
     report("preamp_fit_error_mv", preamp_error, "mV")
+    report("reference_coupling", reference.reference_coupling)
+    report("reference_time_ns", reference.reference_time, "ns")
+    report("pair_range_mv", reference.pair_range, "mV")
+    report("reference_fit_error_mv", reference_error, "mV")
     report("offset_mv", discriminator.offset, "mV")
     report("hysteresis_mv", discriminator.hysteresis, "mV")
+    report("input_range_mv", discriminator.input_range, "mV")
+    report("gain_pole_ps", discriminator.gain_pole, "ps")
     report("linear_range_mv", discriminator.linear_range, "mV")
     report("hysteresis_feedback_mv", discriminator.hysteresis_feedback, "mV")
     report("stage_pole_ps", discriminator.stage_pole, "ps")
     report("output_pole_ps", discriminator.output_pole, "ps")
+    report("switch_level", discriminator.switch_level)
     report("output_edge", discriminator.output_edge)
     report("discriminator_lead_fit_error_ps", lead_error, "ps")
     report("discriminator_trail_fit_error_ps", trail_error, "ps")
-    return model_card(preamp, discriminator, bias_resistance)
+    return model_card(preamp, reference, discriminator, bias_resistance)
 
 
-def model_card(preamp, discriminator, bias_resistance, name="channel_fit"):
+def model_card(preamp, reference, discriminator, bias_resistance, name="channel_fit"):
     """The .model line of the Verilog-A channel with these parameters."""
     values = dict(preamp._asdict())
+    values.update(reference._asdict())
     values.update(discriminator._asdict())
     del values["hysteresis"]
     values["bias_resistance"] = bias_resistance

@@ -11,17 +11,17 @@ set rd_w 1.41;    set rd_l 3.41                      ;# IB1 and IB2 source resis
 set rc_w 2.85;    set rc_l 63
 set r1_w 2.85;    set r1_l 18
 set r2_w 0.69;    set r2_l 18
-set rs_w 0.69;    set rs_l 10
+set rs_w 0.69;    set rs_l 7.5
 set cc_side 25;   set cb1_side 22.5                  ;# four units each
-set cbp_side 30;  set c1_side 27.4;  set c2_side 11;  set c3_side 3   ;# C3 small, the first pair's gates hold PRE's pole
+set cbp_side 30;  set c1_side 27.4;  set c2_side 11;  set c3_side 2   ;# C3 at the least, the first pair's gates hold PRE's pole
 set cmd_side 13.6
 set rfb1_w 0.35;  set rfb1_l 100                     ;# VB1 filter
 # The replica's sizes equal the originals' but are set apart, so that each copy can be trimmed alone.
 set m4_replica_w 10;    set m4_replica_l 0.25;  set m4_replica_nf 24
 set r1_replica_w 2.85;  set r1_replica_l 18
 set r2_replica_w 0.69;  set r2_replica_l 18
-set rs_replica_w 0.69;  set rs_replica_l 10
-set c1_replica_side 27.4;  set c2_replica_side 11;  set c3_replica_side 3
+set rs_replica_w 0.69;  set rs_replica_l 7.5
+set c1_replica_side 27.4;  set c2_replica_side 11;  set c3_replica_side 2
 
 # SPACING
 set gap 1.2          ;# between device rings

@@ -4,7 +4,7 @@
 module channel(IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS);
     inout IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS;
     electrical IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS;
-    electrical loop, loop_rate, ivout, shaped, baseline, latch, delayed;
+    electrical loop, loop_rate, ivout, shaped, baseline, source, stage1, stage2, latch, stage4, delayed;
 
     // INPUT
     parameter real input_resistance = 34 from (0:inf);          // ohm, FVF input over the pulse
@@ -22,16 +22,24 @@ module channel(IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS);
     parameter real compressed_slope = 0.5 from [0:1];           // gain above the knee over gain below it
     parameter real knee_softness = 0.03 from (0:inf);           // V
 
+    // REFERENCE
+    parameter real reference_coupling = 0.5 from [0:1];         // share of the pair's common-source swing on REFERENCE
+    parameter real reference_time = 2e-9 from (0:inf);          // s, REFERENCE's return through the replica
+    parameter real pair_range = 0.2 from (0:inf);               // V, PRE signal over which the common source follows
+
     // DISCRIMINATOR
     parameter real offset = 0;                                  // V, input-referred
-    parameter real linear_range = 0.01 from (0:inf);            // V, overdrive over which the tanh stage is linear
-    parameter real hysteresis_feedback = 0.012 from (0:inf);    // V, latch state fed back to the input
-    parameter real stage_pole = 0.15e-9 from (0:inf);           // s, gain stages
+    parameter real input_range = 0.1 from (0:inf);              // V, overdrive over which stages 1 and 2 are linear
+    parameter real gain_pole = 0.3e-9 from (0:inf);             // s, each of stages 1, 2 and 4
+    parameter real linear_range = 0.01 from (0:inf);            // V, stage 3 input over which the latch is linear
+    parameter real hysteresis_feedback = 0.012 from (0:inf);    // V, latch state fed back to its input
+    parameter real stage_pole = 0.15e-9 from (0:inf);           // s, stage 3 with the hysteresis
     parameter real output_pole = 0.75e-9 from (0:inf);          // s, d2c delay
-    parameter real output_edge = 0.05 from (0:inf);             // latch state over which HIT swings
+    parameter real switch_level = 0 from (-1:1);                // delayed latch state at which HIT switches
+    parameter real output_edge = 0.05 from (0:inf);             // delayed latch state over which HIT swings
     parameter real output_resistance = 500 from (0:inf);        // ohm, HIT driver
 
-    real omega, signal_current, signal, compressed, excess, overdrive, level;
+    real omega, signal_current, signal, compressed, excess, follower, overdrive, level;
 
     analog begin
         // INPUT
@@ -65,16 +73,30 @@ module channel(IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS);
         I(baseline) <+ ddt(coupling_time * V(baseline));
         signal = compressed - V(baseline);
 
+        // REFERENCE
+        // The pair's common source follows PRE until the pair has switched, and REFERENCE follows
+        // the common source through the other gate until the replica pulls it back.
+        follower = pair_range * tanh(signal / pair_range);
+        I(source) <+ V(source) - follower;
+        I(source) <+ ddt(reference_time * V(source));
+
         // DISCRIMINATOR
-        // PRE is VTHP less the signal, and the channel fires while PRE is below VTHN.
-        overdrive = V(VTHN, VSS) - (V(VTHP, VSS) - signal) - offset;
-        I(latch) <+ V(latch) - tanh((overdrive + hysteresis_feedback * V(latch)) / linear_range);
+        // PRE is VTHP less the signal, REFERENCE is VTHN less its share, and the channel fires
+        // while PRE is below REFERENCE.
+        overdrive = V(VTHN, VSS) - reference_coupling * (follower - V(source)) - (V(VTHP, VSS) - signal) - offset;
+        I(stage1) <+ V(stage1) - input_range * tanh(overdrive / input_range);
+        I(stage1) <+ ddt(gain_pole * V(stage1));
+        I(stage2) <+ V(stage2) - V(stage1);
+        I(stage2) <+ ddt(gain_pole * V(stage2));
+        I(latch) <+ V(latch) - tanh((V(stage2) + hysteresis_feedback * V(latch)) / linear_range);
         I(latch) <+ ddt(stage_pole * V(latch));
+        I(stage4) <+ V(stage4) - V(latch);
+        I(stage4) <+ ddt(gain_pole * V(stage4));
 
         // D2C
-        I(delayed) <+ V(delayed) - V(latch);
+        I(delayed) <+ V(delayed) - V(stage4);
         I(delayed) <+ ddt(output_pole * V(delayed));
-        level = 0.5 * (1 + tanh(V(delayed) / output_edge));
+        level = 0.5 * (1 + tanh((V(delayed) - switch_level) / output_edge));
         I(HIT, VSS) <+ (V(HIT, VSS) - level * V(VDD, VSS)) / output_resistance;
     end
 endmodule

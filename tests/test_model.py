@@ -5,8 +5,9 @@ import pytest
 
 from alpd_timing import MeasurementError
 from alpd_timing.model import (LATCH_STEP, PREAMP_STEP, Discriminator, DiscriminatorRun, Preamp, PreampRun,
-                               fit_discriminator, fit_preamp, hysteresis_feedback, latch_response, lowpass,
-                               preamp_signal)
+                               Reference, ReferenceRun, fit_discriminator, fit_preamp, fit_reference,
+                               hysteresis_feedback, latch_hysteresis, latch_response, lowpass, preamp_signal,
+                               reference_shift, state_edges)
 from alpd_timing.model_bench import PREAMP_PULSES, Bench, SimulationError, fit_blocks, main, model_card
 
 SENSOR = 10.1e-12
@@ -15,9 +16,11 @@ VDD = 1.8
 TRUE_PREAMP = Preamp(input_resistance=30.0, input_level=0.54, transimpedance=7000.0, loop_frequency=350e6,
                      loop_damping=0.55, first_pole=1.4e-9, second_pole=0.9e-9, coupling_time=20e-9,
                      compression_knee=0.6, compressed_slope=0.5, knee_softness=0.03)
-TRUE_DISCRIMINATOR = Discriminator(offset=0.5e-3, hysteresis=4e-3, linear_range=12e-3,
-                                   hysteresis_feedback=hysteresis_feedback(12e-3, 4e-3), stage_pole=0.15e-9,
-                                   output_pole=0.75e-9, output_edge=0.05)
+TRUE_REFERENCE = Reference(reference_coupling=0.5, reference_time=1.7e-9, pair_range=0.2)
+TRUE_DISCRIMINATOR = Discriminator(offset=0.5e-3, hysteresis=4e-3, input_range=0.05, gain_pole=0.35e-9,
+                                   linear_range=4e-3,
+                                   hysteresis_feedback=hysteresis_feedback(4e-3, latch_hysteresis(0.05, 4e-3)),
+                                   stage_pole=0.25e-9, output_pole=0.55e-9, switch_level=-0.45, output_edge=0.05)
 
 
 def triangles(time, pulses):
@@ -78,11 +81,75 @@ def test_preamp_fit_refuses_a_record_that_misses_a_pulse():
         fit_preamp(run._replace(pulses=run.pulses + [(500, 900e-9)]))
 
 
+# REFERENCE FIT
+def reference_run(reference, sign=1.0):
+    preamp = preamp_run(TRUE_PREAMP)
+    return ReferenceRun(preamp.time, preamp.signal, sign * reference_shift(reference, preamp.signal), preamp.pulses)
+
+
+def test_reference_shift_of_a_small_step():
+    """A step well inside the pair's range reaches REFERENCE by the coupling and decays with the replica."""
+    time = np.arange(0, 20e-9, PREAMP_STEP)
+    step = np.where(time >= 1e-9, 0.01, 0.0)
+    shift = reference_shift(TRUE_REFERENCE, step)
+    assert np.max(shift) == pytest.approx(0.5 * 0.01, rel=0.01)
+    after = np.interp(1e-9 + 1.7e-9, time, shift)
+    assert after == pytest.approx(0.5 * 0.01 * np.exp(-1), rel=0.02)
+
+
+def test_reference_shift_stops_at_the_pair_range():
+    time = np.arange(0, 20e-9, PREAMP_STEP)
+    shift = reference_shift(TRUE_REFERENCE, np.where(time >= 1e-9, 2.0, 0.0))
+    assert np.max(shift) == pytest.approx(0.5 * 0.2, rel=0.01)
+
+
+def test_reference_fit_recovers_its_parameters():
+    reference, error = fit_reference(reference_run(TRUE_REFERENCE))
+    assert error < 0.5e-3
+    assert reference.reference_coupling == pytest.approx(0.5, rel=0.05)
+    assert reference.reference_time == pytest.approx(1.7e-9, rel=0.05)
+    assert reference.pair_range == pytest.approx(0.2, rel=0.1)
+
+
+def test_reference_fit_follows_a_coupling_half_as_large_and_a_replica_twice_as_slow():
+    reference, _ = fit_reference(reference_run(TRUE_REFERENCE._replace(reference_coupling=0.25, reference_time=3.4e-9)))
+    assert reference.reference_coupling == pytest.approx(0.25, rel=0.05)
+    assert reference.reference_time == pytest.approx(3.4e-9, rel=0.05)
+
+
+def test_reference_fit_refuses_a_reference_that_moves_against_pre():
+    with pytest.raises(MeasurementError, match="moves against PRE"):
+        fit_reference(reference_run(TRUE_REFERENCE, sign=-1.0))
+
+
+def test_reference_fit_refuses_a_record_that_misses_a_pulse():
+    run = reference_run(TRUE_REFERENCE)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        fit_reference(run._replace(pulses=run.pulses + [(500, 900e-9)]))
+
+
 # DISCRIMINATOR FIT
 def test_hysteresis_feedback_gives_the_static_hysteresis():
     feedback = hysteresis_feedback(12e-3, 4e-3)
     s = np.sqrt(1 - 12e-3 / feedback)
     assert 2 * (feedback * s - 12e-3 * np.arctanh(s)) == pytest.approx(4e-3, rel=1e-6)
+
+
+def test_latch_hysteresis_passes_the_trip_points_through_the_stages():
+    inner = latch_hysteresis(0.05, 4e-3)
+    assert 2 * 0.05 * np.arctanh(inner / 2 / 0.05) == pytest.approx(4e-3, rel=1e-9)
+    assert inner < 4e-3
+
+
+def test_switch_level_sets_fire_against_release():
+    """With fast stages, the D2C pole alone delays the edges by its time constant times
+    ln(2 / (1 - s)) to fire and ln(2 / (1 + s)) to release."""
+    fast = TRUE_DISCRIMINATOR._replace(gain_pole=1e-13, stage_pole=1e-13, output_pole=1e-9, switch_level=-0.5)
+    steps = np.arange(0, 30e-9, LATCH_STEP)
+    overdrive = np.where((steps >= 2e-9) & (steps < 15e-9), 0.5, -0.5)
+    rise, fall = state_edges(steps, latch_response(fast, overdrive))
+    assert rise[0] - 2e-9 == pytest.approx(1e-9 * np.log(2 / 1.5), abs=10e-12)
+    assert fall[0] - 15e-9 == pytest.approx(1e-9 * np.log(2 / 0.5), abs=10e-12)
 
 
 def discriminator_run(discriminator):
@@ -110,15 +177,23 @@ def test_discriminator_fit_recovers_its_parameters(fitted_discriminator):
     assert lead_error < 20e-12 and trail_error < 20e-12
     assert discriminator.offset == pytest.approx(0.5e-3, abs=0.3e-3)
     assert discriminator.hysteresis == pytest.approx(4e-3, rel=0.15)
-    assert discriminator.linear_range == pytest.approx(12e-3, rel=0.25)
-    assert discriminator.stage_pole == pytest.approx(0.15e-9, rel=0.25)
-    assert discriminator.output_pole == pytest.approx(0.75e-9, rel=0.1)
+    assert discriminator.input_range == pytest.approx(0.05, rel=0.3)
+    assert discriminator.gain_pole == pytest.approx(0.35e-9, rel=0.2)
+    assert discriminator.linear_range == pytest.approx(4e-3, rel=0.3)
+    assert discriminator.stage_pole == pytest.approx(0.25e-9, rel=0.3)
+    assert discriminator.output_pole == pytest.approx(0.55e-9, rel=0.15)
+    assert discriminator.switch_level == pytest.approx(-0.45, abs=0.1)
     assert discriminator.output_edge == pytest.approx(0.05, rel=0.2)
 
 
 def test_discriminator_fit_follows_an_output_pole_twice_as_long():
-    discriminator, _, _ = fit_discriminator(discriminator_run(TRUE_DISCRIMINATOR._replace(output_pole=1.5e-9)))
-    assert discriminator.output_pole == pytest.approx(1.5e-9, rel=0.1)
+    discriminator, _, _ = fit_discriminator(discriminator_run(TRUE_DISCRIMINATOR._replace(output_pole=1.1e-9)))
+    assert discriminator.output_pole == pytest.approx(1.1e-9, rel=0.15)
+
+
+def test_discriminator_fit_follows_a_release_faster_than_fire():
+    discriminator, _, _ = fit_discriminator(discriminator_run(TRUE_DISCRIMINATOR._replace(switch_level=0.45)))
+    assert discriminator.switch_level == pytest.approx(0.45, abs=0.1)
 
 
 def test_discriminator_fit_refuses_an_inverted_output():
@@ -135,7 +210,7 @@ def test_discriminator_fit_needs_the_sweep():
 
 # MODEL CARD
 def test_model_card_names_every_parameter_of_the_verilog_a():
-    card = model_card(TRUE_PREAMP, TRUE_DISCRIMINATOR, 38e3)
+    card = model_card(TRUE_PREAMP, TRUE_REFERENCE, TRUE_DISCRIMINATOR, 38e3)
     names = {item.split("=")[0] for item in card.split()[3:]}
     with open("model/channel.va") as source:
         declared = {line.split()[2] for line in source if line.strip().startswith("parameter real")}
@@ -171,6 +246,19 @@ def test_a_block_run_without_a_vector_fails(tmp_path):
     (tmp_path / "preamp" / "preamp.txt").write_text(
         "time i(vsource)\n" + "\n".join(f"{a:.9e} {b:.9e}" for a, b in rows) + "\n")
     with pytest.raises(MeasurementError, match="has no vector"):
+        fit_blocks(bench)
+
+
+def test_a_preamp_run_without_reference_fails(tmp_path):
+    bench = bench_folder(tmp_path)
+    (tmp_path / "preamp").mkdir()
+    run = preamp_run(TRUE_PREAMP)
+    names = ["i(vsource)", "i(vprobe)", "v(in)", "v(pre)", "v(vthp)", "v(vthn)", "v(ibias)"]
+    rows = np.column_stack([run.time, run.sensor_current, run.input_current, run.input_voltage, 1.1 - run.signal,
+                            np.full_like(run.time, 1.1), np.full_like(run.time, 1.075), np.full_like(run.time, 0.77)])
+    (tmp_path / "preamp" / "preamp.txt").write_text(
+        "time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    with pytest.raises(MeasurementError, match="has no vector v\\(reference\\)"):
         fit_blocks(bench)
 
 

@@ -752,18 +752,18 @@ C {devices/lab_pin.sym} 1860 2700 0 0 {name=l128 lab=VSS}
 T {9.1 kohm, R2 C1 14 ns, for gain; longer, the width stops rising above 342 fC at ss_hot} 1950 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2700 0 0 {name=RS
 W=0.69
-L=10
+L=7.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 2670 0 0 {name=l129 lab=AC}
 C {devices/lab_pin.sym} 2300 2730 0 0 {name=l130 lab=PRE}
 C {devices/lab_pin.sym} 2280 2700 0 0 {name=l131 lab=VSS}
-T {5.2 kohm} 2370 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {4.0 kohm, with the first pair's gates the 1 ns pole at PRE; 5.2 kohm left the 30 fC peak at 40.3 mV at ff_hot once the pair grew} 2370 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2670 0 0 {name=l132 lab=PRE}
 C {devices/lab_pin.sym} 2720 2730 0 0 {name=l133 lab=VSS}
-T {20 fF, the least of the pole at PRE: the first pair's gates (0.19 to 0.24 pF) and the route make the rest of Rs's 1 ns; larger takes the 30 fC peak under 40 mV at ff_hot} 2790 2680 0 0 0.2 0.2 {}
+T {10 fF, the kit's smallest: the first pair's gates (0.19 to 0.24 pF) and the route now hold PRE's pole, and a larger C3 takes the 30 fC peak under 40 mV at ff_hot} 2790 2680 0 0 0.2 0.2 {}
 T {DECOUPLING} 160 3160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3300 0 0 {name=CB1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 3270 0 0 {name=l134 lab=VB1F}
@@ -837,7 +837,7 @@ C {devices/lab_pin.sym} 1860 3900 0 0 {name=l151 lab=VSS}
 T {as R2, the baseline of REFERENCE is VTHN} 1950 3880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 3900 0 0 {name=RS_REPLICA
 W=0.69
-L=10
+L=7.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -845,7 +845,7 @@ C {devices/lab_pin.sym} 2300 3870 0 0 {name=l152 lab=AC_REPLICA}
 C {devices/lab_pin.sym} 2300 3930 0 0 {name=l153 lab=REFERENCE}
 C {devices/lab_pin.sym} 2280 3900 0 0 {name=l154 lab=VSS}
 T {as Rs} 2370 3880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 3900 0 0 {name=C3_REPLICA model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 3900 0 0 {name=C3_REPLICA model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 3870 0 0 {name=l155 lab=REFERENCE}
 C {devices/lab_pin.sym} 2720 3930 0 0 {name=l156 lab=VSS}
 T {as C3, with the first pair's other gate} 2790 3880 0 0 0.2 0.2 {}
