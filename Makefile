@@ -53,8 +53,11 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
 	mv build/layout/$*/$*.gds $@
 
-layout-png: build/layout/preamp_core.gds
+CELL_PLOTS := bias disc_input disc_stage disc_hyst d2c
+
+layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(CELL_PLOTS:%=build/layout/%.gds) doc/cells_layout.png
 
 # The symbol's test reads the cell netlists that the channel symbol includes.
 test: cells venv

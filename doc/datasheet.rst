@@ -23,7 +23,7 @@ of the first pair alike. A differential-to-CMOS converter drives HIT.
                 |      |
     IN ---[ preamp_core ]--- PRE -------[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT
       FVF M1/M2, Rc-Cc at Y,  REFERENCE --[               ]
-      1:6 mirror M3, cascode M4           4 x disc_stage
+      1:6 mirror M3, cascode M4           disc_input, 3 x disc_stage
       into R1 || C2, C1/R2, Rs/C3         + disc_hyst on stage 3
       replica of R1 to C3 from VTHN
                 ^                           ^                                   ^
@@ -167,15 +167,62 @@ Test injection
 Area
 ----
 
-The preamp core is drawn from the kit's own generators. Its layout
-measures 171.0 x 125.5 um, 21,458 um2, the area that ``signoff run
-signoff/preamp_core.toml`` reports for the GDS of commit 9c8c9f8, against
-the plan's 22,500 um2. It holds the reference replica and the 33 source
-resistors of IB1 and IB2. The bias block, the discriminator and d2c are not
-drawn yet, so the channel has no area of its own.
+Every cell is drawn from the kit's own generators, each by one Magic script
+under ``layout/``, and passes DRC and LVS. The areas are those that
+``signoff run`` reports for the GDS that ``make layout`` builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - preamp_core
+     - 171.0 x 125.5 um
+     - 21,458 um2
+   * - bias
+     - 34.8 x 74.3 um
+     - 2,582 um2
+   * - disc_input
+     -
+     - 2,968 um2
+   * - disc_stage (three in the channel)
+     - 32.0 x 29.5 um
+     - 944 um2
+   * - disc_hyst
+     - 21.4 x 14.0 um
+     - 301 um2
+   * - d2c
+     -
+     - 943 um2
+   * - sum, with three disc_stage
+     -
+     - 31,083 um2
+
+The preamp core holds the reference replica and the 33 source resistors of
+IB1 and IB2, against the plan's 22,500 um2. The cells are not yet placed as
+one block, so the channel has no outline of its own; the channel's benches
+join the extracted cells with route estimates on the nets between them.
+
+- **disc_input.** The pair is common-centroid with a dummy at each end, its
+  two loads side by side in one orientation, the clamps in one well under
+  the loads.
+- **disc_stage.** The pair is drawn ABBA in units of two fingers sharing a
+  drain, with end dummies; the loads side by side.
+- **disc_hyst.** The cross pair is drawn symmetric with end dummies; with
+  three fingers a side its centroids sit a third of a pitch apart.
+- **bias.** The five PMOS mirror units share one row with a dummy at each
+  end, their source resistors and cascodes in the same order below; the
+  NMOS reference pairs and the VBN and VBH diodes are interleaved ABBA with
+  dummies; the two MIMs lie over the devices.
+- **d2c.** The pair and the mirrors stand side by side in one orientation
+  with end dummies.
 
 .. image:: preamp_core_layout.png
    :width: 60%
+
+.. image:: cells_layout.png
+   :width: 80%
 
 Placing the channel in xschem
 -----------------------------
@@ -190,16 +237,16 @@ SPICE, not a schematic of ours.
   ``append XSCHEM_LIBRARY_PATH :/path/to/alpd-timing-channel/xschem`` in
   the xschemrc, and place ``channel.sym``.
 - The netlist then holds one instance line, for example
-  ``x1 IN HIT VTHP VTHN IBIAS VDD VSS channel``, and seven ``.include``
+  ``x1 IN HIT VTHP VTHN IBIAS VDD VSS channel``, and eight ``.include``
   lines by absolute path. These are the channel, the discriminator and the
-  five cells preamp_core, bias, disc_stage, disc_hyst and d2c.
+  six cells preamp_core, bias, disc_input, disc_stage, disc_hyst and d2c.
 - The netlist carries no models. We simulate with the kit's continuous
   models under ``libs.tech/combined`` and ``set ngbehavior=hsa``, as the
   sign-off does. The binned library under ``libs.tech/ngspice`` found no
   model for the preamp core's M1 (400 um in 40 fingers) when we tried it.
 
 xschem reads the port order from the symbol's definition only when that
-holds the ``.subckt`` line or is a single ``.include``. Ours holds seven
+holds the ``.subckt`` line or is a single ``.include``. Ours holds eight
 ``.include`` lines, so xschem
 takes the order of the symbol's pins, which carry the ``.subckt`` order in
 ``sim_pinnumber``. The symbol's test netlists a schematic placing one

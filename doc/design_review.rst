@@ -295,9 +295,13 @@ wait for the discriminator's repair and layout; they stand in
      - The untrimmed threshold spread is stated nowhere. Over 20 samples at
        ss_hot the trip point runs from 23.5 to 35.2 mV (sigma 2.76 mV).
      - high
-     - Not built yet. The first pair is to be sized for about half that
-       sigma, with a mismatch run on the discriminator.
-     - pending as ``threshold_spread``
+     - The first stage is its own cell, ``disc_input``, with a pair six
+       times the old area, sized from an offset budget by source
+       (datasheet, section Threshold spread). The trip point's sigma is
+       0.98 mV over 100 samples at ss_hot.
+     - disc_offset bench over 20 samples at ss_cold and ss_hot, own row
+       ``trip_point_sigma``; ``make offset`` over 100 samples, recorded in
+       ``doc/offset.rst``
    * - 21
      - The tolerance of IBIAS is stated nowhere. At ss_hot 16 against
        24 uA moved IVOUT by 0.15 V and compressed the 342 fC PRE peak from
@@ -315,9 +319,13 @@ wait for the discriminator's repair and layout; they stand in
        release lags the fire by 268 ps at 45 mV and 497 ps at 600 mV of
        overdrive at tt.
      - medium
-     - Not built yet. The converter is to be biased in saturation with
-       mirrors of L 0.35 um or more.
-     - pending as ``converter_saturation``
+     - The converter is rebuilt as low-Vt followers into a PMOS pair with
+       mirrors of L 0.35 um, saturated at every corner (case 26). The
+       change of release less fire turned out to be the discriminator's
+       own, not the converter's (Design failures, section Converter).
+     - disc_block at every corner: own rows ``converter_headroom``,
+       ``converter_own_release_change`` and ``converter_release_change``
+       (pending)
    * - 23
      - The stretch jitter was judged out of reach on attempts that never
        touched the parallel noise, half of the noise power at PRE.
@@ -329,3 +337,88 @@ wait for the discriminator's repair and layout; they stand in
        is still missed and stays pending with three recorded attempts.
      - ``make noise-budget``; jitter bench at every corner and both
        edges on the extracted core; the stretch row
+
+Review of noise and rejection
+-----------------------------
+
+The front end rebuilt for noise and rejection was run from a clean clone,
+its netlists were read, and double-pulse, supply and operating-point cases
+that no bench held were run through a copy of the channel's configuration
+with the extracted core. The discriminator's repair and layout were read
+against the design for faults between the parts. Case 29 (recovery after
+a large charge) belongs to the preamp's next change and is not covered
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - One cell made all four discriminator stages, so a first pair sized
+       for offset resized all four, and its larger gates would load PRE
+       and REFERENCE beyond what C3 could give up. The channel had no route
+       estimate on PRE or REFERENCE.
+     - high
+     - The first stage is its own cell, ``disc_input``. Its gates add
+       about 150 fF at rest, three times the review's hand figure, so C3
+       and its copy fell to the kit's smallest MIM and Rs and its copy to
+       4.0 kohm (Design failures, section Input capacitance of the large
+       pair). ``spice/channel.spice`` carries 10 fF on PRE and on
+       REFERENCE until the channel is drawn as one block.
+     - ``pre_peak_30fc`` at every corner; disc_block's delays
+   * - 25
+     - The first pair alone could not reach a 1.5 mV trip-point sigma;
+       stage 2, the hysteresis pair, the loads and the hysteresis spread
+       stand behind it, and 20 samples scatter by about 16%.
+     - high
+     - A written budget by source (datasheet, section Threshold spread),
+       checked source by source on the mismatch run. Stage 2 grew 1.5
+       times at the same W/L; the hysteresis pair gives 0.08 mV and stays.
+       The sigma is 0.98 mV at ss_hot and 0.94 mV at ss_cold over 100
+       samples, under the 1.1 mV aim.
+     - disc_offset bench, own row ``trip_point_sigma`` at ss_cold and
+       ss_hot over 20 samples; ``make offset`` over 100, recorded
+   * - 26
+     - The converter repairs named before could not work from inputs that
+       rest at VDD and about VDD - 0.4 V.
+     - high
+     - Low-Vt NMOS followers shift 0.6 to 0.8 V into a low-Vt PMOS pair
+       with NMOS diode loads, all mirrors at L 0.35 um. Every analog device
+       of the converter is saturated at rest and while firing at every
+       corner, read on probe copies of each device that work on the
+       extracted cell too.
+     - disc_block at every corner, own row ``converter_headroom``
+   * - 27
+     - A planted fault that edits only a drawn cell's schematic goes
+       unseen once its layout is simulated, and a second layout rule
+       that empties build/layout deletes the first cell's GDS.
+     - medium
+     - The hysteresis fault patches ``xschem/disc_hyst.sch`` and
+       ``layout/disc_hyst.tcl`` alike and builds with ``make cells
+       layout``. Each cell is drawn in its own folder under build/layout.
+       A new layout fault puts the input pair's OUTP strap on the wrong
+       drains.
+     - signoff's faults check in the channel's, the core's and the
+       discriminator's configurations
+   * - 28
+     - The discriminator's work could not end with the channel at SIGNOFF
+       PASS while the supply rejection row, which it does not touch, stays
+       pending.
+     - medium
+     - The channel ends SIGNOFF OPEN on its pending rows; the supply path
+       is found and repaired in the preamp's own change.
+     - supply bench at every corner
+   * - 30
+     - ``.ci/run`` failed on a machine whose python3 is the system's own,
+       which refuses pip installs.
+     - medium
+     - ``make venv`` makes a virtual environment under build/ and installs
+       the packages into it; ``.ci/run`` installs python3-venv where the
+       module is missing and puts the environment's bin folder first on
+       PATH.
+     - ``.ci/run`` with only the system's paths and an empty HOME

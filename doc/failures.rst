@@ -170,6 +170,76 @@ Static sweep without its branch
    at all. The bench reads the hysteresis from the slow transient sweep
    instead.
 
+Stage 2 and the hysteresis pair grown first
+   Sizing for the threshold spread, we first grew stage 2 to 42/0.375 um
+   and the hysteresis pair to 16.8/0.21 um. The delay at 45 mV rose by
+   360 ps at tt and the hysteresis reached 6.85 mV at ff_hot, while the
+   hysteresis pair turned out to give only 0.05 to 0.08 mV of the spread.
+   The hysteresis pair stays at 12/0.15 um and stage 2 is 34/0.3 um, 1.5
+   times the old area at the same W/L (disc_offset and disc_block,
+   schematic).
+
+First stage gain against the hysteresis floor
+   Loads of 1.4 kohm on the first stage (gain 4.3 at tt) took the
+   hysteresis at ss_cold to 3.20 mV, too near its 3 mV floor. The loads are
+   1.18 kohm, with a gain of 3.9 at ss_hot.
+
+Input capacitance of the large pair
+   The review expected the first pair at six times its old area to add 50
+   to 60 fF on PRE and on REFERENCE. It adds about 150 fF at rest and up to
+   190 fF at the threshold (disc_block, tt), because Cgs dominates and the
+   tail follows PRE by only 0.41 at 100 MHz. A longer pair of the same area
+   (42/1.0 um) cut it only to 174 fF and took the gain from 3.6 to 2.3. C3
+   and its copy therefore fell to the kit's smallest MIM, and with every
+   cell extracted the 30 fC peak at ff_hot still read 40.3 mV, so Rs and
+   its copy went from 5.2 to 4.0 kohm (42.2 mV, sweep at ff_hot, extracted
+   cells). REFERENCE now follows PRE through the pair's gates by about a
+   quarter, which the model bench's preamp fit had to learn (section Model).
+
+Converter
+---------
+
+The converter was first two NMOS pairs with L = 0.15 um PMOS diode
+mirrors, whose idle side ran in triode at every corner (Design review,
+case 22). These are the steps to the follower and PMOS pair it is now.
+
+Resistor shift into the NMOS pair
+   A resistor carrying a mirrored current shifted the inputs down about
+   0.3 V into an NMOS pair with PMOS diode loads of L 0.35 um. The diodes
+   needed 1.26 V of VSG at 88 uA, so the pair still sat in triode and the
+   converter took 680 ps. The pair became PMOS, with NMOS diode loads.
+
+Regular-Vt PMOS pair
+   With a threshold near 0.9 V the PMOS pair left 0.05 V across its tail at
+   tt. The pair, its tail and the bias PMOS are low-Vt.
+
+Regular-Vt followers
+   NMOS followers of regular Vt shifted about 0.8 V at ss_cold and put the
+   pair 0.01 V from triode. Low-Vt followers shift 0.6 to 0.8 V and leave
+   the pair and tail saturated, 0.043 V at the least (ss_hot, schematic).
+
+Three fingers at L 0.5 um
+   nfet_01v8 with nf 3 at L 0.5 um fails the model's parameter check (a
+   negative Pclm). The sinks are W 6 with two fingers.
+
+Faster release
+   A push-pull pull-up through a PMOS mirror from the idle side, a
+   cross-coupled pull-up and a cascode on the pull-down each made the
+   release slower or no better, because one edge then waits on a decaying
+   diode or a weak PMOS. The release stays on a constant pull-up of about
+   33 uA, about 1.0 ns on the schematic and 1.4 ns extracted at tt, against
+   a fire delay of 0.42 and 0.55 ns.
+
+Release against fire over amplitude
+   The row on the change of release less fire from 45 to 600 mV was meant
+   for the converter's triode. Timed from where HITP crosses HITN, the new
+   converter's own change is 1 to 12 ps at every corner (disc_block), and
+   the old converter gave 229 ps for the whole chain against 234 ps for the
+   new one on the same discriminator. The rest is the discriminator's own
+   dispersion, its fire delay falling by about 275 ps from 45 to 600 mV of
+   overdrive while its release holds. The row stays in ``signoff/pending``
+   with its figure; the converter's own change has a row of its own.
+
 Benches
 -------
 
@@ -275,6 +345,52 @@ PRE peak lost to the IVOUT wiring
    sources, the route to R1), in parallel with C2. C2 went from 16 to 12 um
    square so that the total stays near the schematic's, which gives
    50.8 mV at tt and 43.8 mV at ff_hot on the extracted core.
+
+Layout of the other cells
+-------------------------
+
+MIM plates shorted in the bias cell
+   The kit's generator takes the bottom plate up to metal4 along the
+   capacitor's right edge, so a metal4 tab leaving the top plate to the
+   right shorted VBPC to VDD and VCAS to VSS. The top plates now leave over
+   their top edges, and the bottom plates are tapped on metal3 outside the
+   capacitor, which also cleared a via2 under the MIM (capm.8).
+
+Length off the generator's grid
+   The generator rounds L to 0.01 um, so an interim disc_stage at
+   L = 0.375 um drew as 0.38 um and LVS failed by 1.3%. Schematic lengths
+   stay on a 0.01 um grid.
+
+Risers placed from the wrong row
+   In disc_stage and disc_input the TAIL riser was placed from the pair's
+   unit positions and fell outside a narrower tail, which split the net;
+   it now sits at the tail's centre. In the bias cell the reference row
+   came out wider than the PMOS slots and the VBPC riser crossed the NR
+   strap; the riser's position now follows the widest row.
+
+Crossing tracks in the bias cell
+   Wires from above and below crossed in the routing channel (VB1 against
+   VBH, and others after a resize). The script orders the tracks from which
+   wires would cross, and stops with an error if no order works.
+
+Resized variants
+   Redrawing disc_stage and disc_hyst at other sizes found two more faults.
+   The clamps overlapped under narrow loads, and a tail wider than the pair
+   shorted VBH to VSS. The clamps keep a minimum spacing, and the pair and
+   tail are centred in one column.
+
+Drain area of one-finger units
+   A pair drawn in one-finger units doubled the drain area against the
+   schematic's and cost about 40 ps in disc_block. The units are two
+   fingers sharing a drain wherever nf is even.
+
+Signal wiring of the converter
+   The converter's first layout ran its nets through shared channels and
+   trunks, about 8 fF on each signal node, which doubled its extracted
+   delay to 1015 ps. Each signal net now stays in one channel, the pair is
+   two devices side by side, and the output inverter's devices share one x,
+   which gives 547 ps at tt. Via pads wider than a metal3 track also left
+   notches that broke spacing; the track is as tall as the pad.
 
 Stretch jitter at 100 fC
 ------------------------

@@ -74,9 +74,10 @@ stage 2 gains 3.68 (operating point and .ac at 1 MHz on the schematic).
 The hysteresis pair and the bias lines act through the latch, so for them
 we give only the measured figure.
 
-Each source was then checked alone. A copy of each sample's deck takes
-every kit device outside that source from a copy of the kit's model with
-its mismatch switched off, and runs the disc_offset bench's 20 samples
+Each source was then checked alone, by a one-off script that is not kept
+in the project. A copy of each sample's deck takes every kit device
+outside that source from a copy of the kit's model with its mismatch
+switched off, and runs the disc_offset bench's 20 samples
 (seeds 1 to 20) at ss_hot. The same copy with every source on reproduces
 signoff's 0.910 mV exactly.
 
@@ -197,12 +198,12 @@ Nearly all of it is gate to channel (Cgs 185 fF of a Cgg of 205 fF at
 tt). The tail follows PRE by only 0.41 at 100 MHz, so only that share of
 Cgs is bootstrapped, and the Miller part of the overlap sees a gain of 1.8.
 The pair adds about 150 fF at rest and 140 to 190 fF at the threshold,
-which come out of C3 (0.17 pF) and its replica.
-Until they do, the jitter bench at ss_hot (2.1 ns edge) reads 10.9 mV/ns
-at 30 fC and 33.6 mV/ns at 100 fC where the channel before read about 20
-and 40 mV/ns. A pair body tied to its tail in an isolated well would cut
-the load by about 12% (tried on the schematic at tt, 200 to 177 fF); we did
-not take it.
+which come out of C3 (0.17 pF) and its replica. Both fell to the kit's
+smallest MIM, and Rs and its copy from 5.2 to 4.0 kohm to hold the 30 fC
+peak at ff_hot (Design failures, section Input capacitance of the large
+pair). A pair body tied to its tail in an isolated well would cut the load
+by about 12% (tried on the schematic at tt, 200 to 177 fF); we did not
+take it.
 
 Discriminator figures
 ---------------------

@@ -28,7 +28,7 @@ def side_by_side(gds_files, path):
     target.write(path)
 
 
-def main(gds_files, png, width=900, height=800):
+def main(gds_files, png, width=900):
     with tempfile.TemporaryDirectory() as folder:
         gds = gds_files[0]
         if len(gds_files) > 1:
@@ -36,6 +36,8 @@ def main(gds_files, png, width=900, height=800):
             side_by_side(gds_files, gds)
         view = lay.LayoutView()
         view.load_layout(gds, 0)
+        box = view.cellview(0).layout().top_cell().dbbox()
+        height = int(min(800, max(300, width * 1.15 * box.height() / box.width())))
         view.max_hier()
         view.zoom_fit()
         view.save_image(png, width, height)
