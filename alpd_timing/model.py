@@ -368,7 +368,8 @@ def fit_discriminator(run, window=(-3e-9, 16e-9)):
         return np.concatenate([rising - lead_delay, falling - (ends - starts) - trail_delay]) * 1e12
 
     # The D2C's release outlasts its fire, so the switch level starts below the middle.
-    fit = least_squares(error, [0.2, 0.3e-9, 3e-3, 0.3e-9, 0.7e-9, -0.4], x_scale=[0.01, 1e-10, 1e-3, 1e-10, 1e-10, 0.1],
+    fit = least_squares(error, [0.2, 0.3e-9, 3e-3, 0.3e-9, 0.7e-9, -0.4],
+                        x_scale=[0.01, 1e-10, 1e-3, 1e-10, 1e-10, 0.1],
                         bounds=([2e-3, 1e-12, 0.2e-3, 1e-12, 1e-12, -0.95], [2.0, 5e-9, 0.2, 5e-9, 5e-9, 0.95]),
                         diff_step=1e-2)
     discriminator = candidate(fit.x)

@@ -637,11 +637,48 @@ equations follow the blocks.
   smoothly, as the mirror and M4 clip above 342 fC.
 - **Coupling.** A high-pass to the baseline, so PRE is VTHP less the
   coupled signal.
-- **Discriminator.** The overdrive (VTHN less PRE, less an offset) drives
-  a tanh stage with its own pole. Its state is fed back to its input, which
-  gives the hysteresis.
+- **Reference.** The first pair's common source follows PRE until the
+  pair has switched (a tanh over the pair range), and REFERENCE follows the
+  common source through the other gate by the reference coupling, high-passed
+  by the reference time as the replica pulls it back. REFERENCE is VTHN less
+  that share.
+- **Discriminator.** The overdrive (REFERENCE less PRE, less an offset)
+  drives stages 1 and 2, linear over the input range and each with the gain
+  pole. Stage 3 is a tanh stage with its own pole whose state is fed back to
+  its input, which gives the hysteresis. Stage 4 has the gain pole again.
 - **D2C.** A pole delays the discriminator's state, and HIT swings from VSS
-  to VDD through a steep tanh of it.
+  to VDD through a steep tanh of it, centred on the switch level. A switch
+  level below zero makes HIT fire sooner than it releases, as the converter
+  does.
+
+The table gives the parameters and the fits that set them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Parameters
+     - Fitted on
+   * - Input, FVF loop, I-V stage, shaper, compression, coupling
+     - input resistance and level, transimpedance, loop frequency and
+       damping, first and second pole, coupling time, compression knee,
+       compressed slope, knee softness
+     - VTHP less PRE in the preamp block, rising edges weighted
+       (preamp_fit_error_mv)
+   * - Reference
+     - reference coupling, reference time, pair range
+     - VTHN less REFERENCE against VTHP less PRE in the preamp block, rising
+       edges weighted (reference_fit_error_mv)
+   * - Discriminator and D2C
+     - offset and hysteresis (slow sweep); input range, gain pole, linear
+       range, stage pole, output pole, switch level (delays of both edges of
+       every shaped pulse); hysteresis feedback (from the hysteresis);
+       output edge (HIT's rise time)
+     - the discriminator block (discriminator_lead_fit_error_ps,
+       discriminator_trail_fit_error_ps)
+   * - Bias
+     - bias resistance
+     - IBIAS at rest in the preamp block
 
 No parameter is typed in. The model bench (``signoff sim
 signoff/channel.toml model --corner tt``) runs the preamp block (bias and

@@ -1,4 +1,7 @@
+import re
 import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -215,6 +218,48 @@ def test_model_card_names_every_parameter_of_the_verilog_a():
     with open("model/channel.va") as source:
         declared = {line.split()[2] for line in source if line.strip().startswith("parameter real")}
     assert names == declared
+
+
+# VERILOG-A
+D2C_DECK = """switch level of the Verilog-A channel
+.control
+pre_osdi channel.osdi
+.endc
+.model fast channel gain_pole=1e-11 stage_pole=1e-11 output_pole=1e-9 switch_level={switch_level} output_edge=0.01
++ input_range=1 linear_range=0.01 hysteresis_feedback=0.012
+vdd vdd 0 1.8
+vthp vthp 0 1.1
+vthn vthn 0 pwl(0 0.6 2n 0.6 2.001n 1.6 15n 1.6 15.001n 0.6)
+vin in 0 0.54
+vbias ibias 0 0.77
+nchannel in hit vthp vthn ibias vdd 0 fast
+.control
+set num_threads=1
+tran 1p 25n
+meas tran fire when v(hit)=0.9 rise=1
+meas tran release when v(hit)=0.9 fall=1
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("switch_level", [-0.5, 0.5])
+def test_verilog_a_switch_level_sets_fire_against_release(tmp_path, switch_level):
+    """VTHN steps 0.5 V above and below VTHP; with fast stages HIT follows the D2C pole of 1 ns,
+    crossing the switch level s after ln(2 / (1 - s)) ns to fire and ln(2 / (1 + s)) ns to release."""
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    subprocess.run(["openvaf", str(Path("model/channel.va").resolve()), "-o", "channel.osdi"], cwd=tmp_path,
+                   check=True, capture_output=True)
+    (tmp_path / "d2c.sp").write_text(D2C_DECK.format(switch_level=switch_level))
+    output = subprocess.run(["ngspice", "-b", "d2c.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^(fire|release)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+    assert set(found) == {"fire", "release"}, output
+    # The four fast stages add about 35 ps to each edge.
+    assert float(found["fire"]) - 2.0005e-9 == pytest.approx(1e-9 * np.log(2 / (1 - switch_level)) + 35e-12, abs=25e-12)
+    assert float(found["release"]) - 15.0005e-9 == pytest.approx(1e-9 * np.log(2 / (1 + switch_level)) + 35e-12,
+                                                                   abs=25e-12)
 
 
 # BLOCK RUNS
