@@ -196,6 +196,18 @@ Input capacitance of the large pair
    cells). REFERENCE now follows PRE through the pair's gates by about a
    quarter, which the model bench's preamp fit had to learn (section Model).
 
+Width above 342 fC
+   With the large first pair and every cell extracted, the width from 342
+   to 400 to 450 fC stopped rising: -1.9 ps at tt and -14.4 ps at ss_hot
+   (range bench), against 36 ps or more before. M4 clips above 342 fC, so
+   PRE's time below the threshold grows by only 30 to 40 ps a step, and
+   the pair's gates pull REFERENCE by up to 64 mV, which takes most of
+   that away. Rs at 5.2, 4.5 and 4.0 kohm gave -28, -21 and -14 ps at
+   ss_hot, and the old converter gave 0.6 ps at tt, so neither Rs nor the
+   converter is the cause. On the schematics the step is 10.6 ps at tt.
+   The row stays in ``signoff/pending``; the repair is M4 kept saturated
+   to 450 fC.
+
 Converter
 ---------
 
