@@ -316,7 +316,8 @@ def jitter_bench(run):
 
 # NOISY
 NOISY_REST = 200e-9
-NOISY_PULSES = 10
+NOISY_PULSES = 2
+NOISY_STAGGER = 20e-9
 
 
 def rms_about_mean(time, values, start, stop):
@@ -331,7 +332,12 @@ def rms_about_mean(time, values, start, stop):
     return float(np.sqrt(np.trapezoid((v - mean) ** 2, t) / span))
 
 
-def noisy(run):
+def noisy(run, part=None):
+    if part is None:
+        if "SIGNOFF_PART" not in os.environ:
+            raise MeasurementError("SIGNOFF_PART is not set, so the pulses' start is unknown")
+        part = int(os.environ["SIGNOFF_PART"])
+    first = NOISY_REST + part * NOISY_STAGGER
     noise = run.record("noisy_noise.txt")
     tran = run.record("noisy_tran.txt")
     time, output = tran["time"], tran["v(out)"]
@@ -344,7 +350,7 @@ def noisy(run):
 
     leads, slopes = [], []
     for index in range(NOISY_PULSES):
-        start = NOISY_REST + index * CHARGE_SPACING
+        start = first + index * CHARGE_SPACING
         stop = min(start + CHARGE_SPACING, time[-1])
         lead, _ = edge_and_width(output_pulses(time, output, run.vdd, start, stop), start)
         if lead is not None:

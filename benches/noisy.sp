@@ -1,4 +1,4 @@
-transient with seeded noise at IN, 200 ns at rest and then ten 30 fC pulses
+transient with seeded noise at IN, 200 ns at rest and then two 30 fC pulses, one part of five
 .include benches/board.spice
 .include spice/discriminator.spice
 .include spice/channel.spice
@@ -7,10 +7,11 @@ xboard vdd vthp vthn ibias in hit out board
 xchannel in hit vthp vthn ibias vdd 0 channel
 
 * SENSOR PULSES
-isensor 0 in dc 0 ac 1 pwl(0 0 200n 0 202.1n 14.29u 204.2n 0 300n 0 302.1n 14.29u 304.2n 0
-+ 400n 0 402.1n 14.29u 404.2n 0 500n 0 502.1n 14.29u 504.2n 0 600n 0 602.1n 14.29u 604.2n 0
-+ 700n 0 702.1n 14.29u 704.2n 0 800n 0 802.1n 14.29u 804.2n 0 900n 0 902.1n 14.29u 904.2n 0
-+ 1000n 0 1002.1n 14.29u 1004.2n 0 1100n 0 1102.1n 14.29u 1104.2n 0)
+* Five parts of two pulses make the row's ten, and run side by side. Every part draws the same
+* noise, since the seed is the run's, so each part starts its pulses 20 ns after the one before
+* and they meet other stretches of that noise.
+isensor 0 in dc 0 ac 1 pwl(0 0 {200n + 20n * part} 0 {202.1n + 20n * part} 14.29u {204.2n + 20n * part} 0
++ {300n + 20n * part} 0 {302.1n + 20n * part} 14.29u {304.2n + 20n * part} 0)
 
 * NOISE AT IN
 * This is an estimate. ngspice's devices are silent in a transient, so the channel's noise is
@@ -50,7 +51,8 @@ alter @gnoise[gain] = sigma
 
 * PULSES
 save v(xchannel.pre) v(xchannel.reference) v(out)
-tran 10p 1200n 0 10p
+* The noise is held for 20 ps between breakpoints, so a step of at most 20 ps follows it.
+tran 10p 480n 0 20p
 * The noise steps meet the pulse corners in steps too short for wrdata's digits, so the record
 * is written on an even 10 ps grid.
 linearize v(xchannel.pre) v(xchannel.reference) v(out)

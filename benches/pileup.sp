@@ -18,7 +18,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 10p 500n 0 10p
+* A step of at most 50 ps: at ss_hot the figures match those of a 10 ps step within 3 ps and
+* 0.01 mV, in a quarter of the time.
+tran 10p 500n 0 50p
 wrdata pileup.txt v(out)
 .endc
 .end

@@ -419,9 +419,10 @@ samples at ss_hot, with every other device's mismatch off (``doc/offset.rst``).
      - 0.91 mV
 
 The trip point below is the overdrive past the threshold at which HIT
-rises on a 0.05 mV/ns sweep of PRE (disc_offset bench, schematic). The
-20-sample figures are the channel's row trip_point_sigma (at most
-1.5 mV), and the 100-sample figures come from ``make offset``.
+rises on a 0.05 mV/ns sweep of PRE (disc_offset bench, every cell
+extracted). The figures come from one ``make offset`` of commit 3395fa5;
+the 20-sample rows are its samples 1 to 20, the draw of the channel's row
+trip_point_sigma (at most 1.5 mV).
 
 .. list-table::
    :header-rows: 1
@@ -432,31 +433,32 @@ rises on a 0.05 mV/ns sweep of PRE (disc_offset bench, schematic). The
      - Highest
      - Lowest
    * - ss_hot, 20
-     - 0.910 mV
-     - 2.29 mV
-     - 3.77 mV
-     - 0.29 mV
+     - 1.114 mV
+     - 2.16 mV
+     - 4.74 mV
+     - 0.08 mV
    * - ss_cold, 20
-     - 0.859 mV
-     - 1.84 mV
-     - 3.24 mV
-     - -0.09 mV
+     - 1.054 mV
+     - 1.68 mV
+     - 4.11 mV
+     - -0.29 mV
    * - ss_hot, 100
-     - 0.983 mV
-     - 2.38 mV
-     - 4.96 mV
-     - -0.20 mV
+     - 1.011 mV
+     - 2.33 mV
+     - 4.74 mV
+     - 0.08 mV
    * - ss_cold, 100
-     - 0.936 mV
-     - 1.92 mV
-     - 4.49 mV
-     - -0.49 mV
+     - 0.965 mV
+     - 1.86 mV
+     - 4.11 mV
+     - -0.31 mV
 
-The spread turns into a time offset of sigma over the slope of PRE at the
-threshold. The slopes come from the jitter bench at each corner
-(``signoff sim signoff/channel.toml jitter``, extracted core) on the same
-tree, in which the larger pair loads PRE and C3 has not yet given up the
-capacitance it adds. The figures use the 100-sample sigma.
+The spread turns into a time offset of sigma over the slope of PRE less
+REFERENCE where it crosses the threshold. The slopes come from the jitter
+bench at each corner with every cell extracted, on the cells and jitter
+deck of commit be4a353 (the unplanted run that ``signoff run
+signoff/channel.toml --only faults`` makes). The figures use the
+100-sample sigma.
 
 .. list-table::
    :header-rows: 1
@@ -467,37 +469,36 @@ capacitance it adds. The figures use the 100-sample sigma.
      - Slope at 100 fC
      - Offset at 100 fC
    * - ss_hot, 2.1 ns
-     - 10.9 mV/ns
-     - 90 ps
-     - 33.6 mV/ns
-     - 29 ps
+     - 18.1 mV/ns
+     - 56 ps
+     - 39.7 mV/ns
+     - 25 ps
    * - ss_hot, 0.8 ns
-     - 16.5 mV/ns
-     - 60 ps
-     - 53.4 mV/ns
-     - 18 ps
-   * - ss_cold, 2.1 ns
-     - 12.3 mV/ns
-     - 76 ps
-     - 36.1 mV/ns
-     - 26 ps
-   * - ss_cold, 0.8 ns
-     - 20.4 mV/ns
-     - 46 ps
-     - 61.0 mV/ns
+     - 28.5 mV/ns
+     - 36 ps
+     - 67.8 mV/ns
      - 15 ps
+   * - ss_cold, 2.1 ns
+     - 19.8 mV/ns
+     - 49 ps
+     - 42.2 mV/ns
+     - 23 ps
+   * - ss_cold, 0.8 ns
+     - 34.1 mV/ns
+     - 28 ps
+     - 76.3 mV/ns
+     - 13 ps
 
-With PRE's slope as it was before the larger pair (about 19.7 and
-40.5 mV/ns at ss_hot with the 2.1 ns edge, the README's jitter estimates
-of 46.6 and 22.7 ps over its 0.92 mV of rms noise, CI run of 45d64e2), the
-same sigma gives 50 ps at 30 fC and 24 ps at 100 fC. The 28/0.25 um pair gave 2.01 mV over 20 samples at ss_hot, about
-100 ps at 30 fC.
+The slopes are within 8% of those before the larger pair (19.7 and
+40.5 mV/ns at ss_hot with the 2.1 ns edge, CI run of 45d64e2), as C3 gave
+up the capacitance that the pair adds. The 28/0.25 um pair gave 2.01 mV
+over 20 samples at ss_hot, about 110 ps at 30 fC on today's slope.
 
 - The pair adds about 150 fF at rest to PRE and to REFERENCE (44.6 to
   196.9 fF at tt, disc_block), which C3 and its replica give up.
 - The hysteresis varies by 0.50 mV rms from sample to sample, mostly
-  from the bias diodes, and over 20 samples at ss_cold it runs from 2.82
-  to 4.83 mV.
+  from the bias diodes (schematic, 20 samples at ss_hot). Over the 100
+  extracted samples it runs from 3.02 to 4.98 mV at ss_cold.
 
 Supply and reference rejection
 ------------------------------

@@ -298,7 +298,7 @@ wait for the discriminator's repair and layout; they stand in
      - The first stage is its own cell, ``disc_input``, with a pair six
        times the old area, sized from an offset budget by source
        (datasheet, section Threshold spread). The trip point's sigma is
-       0.98 mV over 100 samples at ss_hot.
+       1.01 mV over 100 samples at ss_hot, every cell extracted.
      - disc_offset bench over 20 samples at ss_cold and ss_hot, own row
        ``trip_point_sigma``; ``make offset`` over 100 samples, recorded in
        ``doc/offset.rst``
@@ -379,8 +379,9 @@ here.
      - A written budget by source (datasheet, section Threshold spread),
        checked source by source on the mismatch run. Stage 2 grew 1.5
        times at the same W/L; the hysteresis pair gives 0.08 mV and stays.
-       The sigma is 0.98 mV at ss_hot and 0.94 mV at ss_cold over 100
-       samples, under the 1.1 mV aim.
+       The sigma is 1.01 mV at ss_hot and 0.97 mV at ss_cold over 100
+       samples with every cell extracted (0.98 and 0.94 mV on the
+       schematics), under the 1.1 mV aim.
      - disc_offset bench, own row ``trip_point_sigma`` at ss_cold and
        ss_hot over 20 samples; ``make offset`` over 100, recorded
    * - 26

@@ -295,6 +295,23 @@ Stale netlists after a merge
    ``make cells layout`` before any sign-off (``make signoff``, ``make
    crossings`` and ``.ci/run`` do), and the rerun gave 4.0 to 5.0 mV.
 
+Sign-off time with every cell extracted
+   Once every cell came from its layout, the channel's runs took about ten
+   times as long as on the schematics (range at tt 143 s against 14 s,
+   spot runs of commit 0b85ef3), since each finger of a drawn device is a
+   device of its own in the extracted netlist. CI of commit be4a353 took
+   58 min against the 40 min we allow. Three things held it up. The
+   mismatch, sweep, pileup and supply benches stepped at 10 ps where they
+   count pulses or read edges that a 50 ps step gives within 3 ps (two
+   mismatch samples and one run each at ss_hot). The noisy transient ran
+   1.2 us in one run per corner, about 20 minutes, and signoff starts it
+   late, as it runs the rows in their order. And the hysteresis fault
+   reran the 2 us block bench at five corners. The four benches now step
+   at 50 ps, the noisy bench runs five parts of two pulses side by side
+   at a 20 ps step that follows its 20 ps noise steps (figures equal to
+   0.03 ps at ff_hot), and the hysteresis row reads the trip-point bench,
+   which measures the same sweep at 0.05 mV/ns.
+
 Layout of the preamp core
 -------------------------
 

@@ -273,37 +273,59 @@ samples to 1.5 mV at both corners.
      - Highest (sample)
      - Lowest (sample)
    * - ss_hot, 100 samples
+     - 1.011 mV
+     - 2.33 mV
+     - 4.74 mV (3)
+     - 0.08 mV (15)
+   * - ss_cold, 100 samples
+     - 0.965 mV
+     - 1.86 mV
+     - 4.11 mV (3)
+     - -0.31 mV (74)
+   * - ss_hot, 20 samples
+     - 1.114 mV
+     - 2.16 mV
+     - 4.74 mV (3)
+     - 0.08 mV (15)
+   * - ss_cold, 20 samples
+     - 1.054 mV
+     - 1.68 mV
+     - 4.11 mV (3)
+     - -0.29 mV (15)
+   * - ss_hot, 100 samples, schematic
      - 0.983 mV
      - 2.38 mV
      - 4.96 mV (39)
      - -0.20 mV (46)
-   * - ss_cold, 100 samples
+   * - ss_cold, 100 samples, schematic
      - 0.936 mV
      - 1.92 mV
      - 4.49 mV (39)
      - -0.49 mV (46)
-   * - ss_hot, 20 samples
-     - 0.910 mV
-     - 2.29 mV
-     - 3.77 mV
-     - 0.29 mV
-   * - ss_cold, 20 samples
-     - 0.859 mV
-     - 1.84 mV
-     - 3.24 mV
-     - -0.09 mV
    * - ss_hot, 20 samples, before
      - 2.01 mV
      - 2.59 mV
      - 6.31 mV
      - -1.96 mV
 
-The 100-sample figures are one ``make offset`` on the working tree of
-commit 3db8e00 with this change (schematic). The 20-sample figures are
-``signoff sim signoff/channel.toml disc_offset --corner ss_hot -j 2`` and
-the same at ss_cold on that tree, and "before" is the same bench on the
-cells of commit 3db8e00.
+The first four rows are one ``make offset`` of commit 3395fa5, with every
+cell simulated from its extracted layout (capacitance only); the 20-sample
+rows are its samples 1 to 20, the draw that the row trip_point_sigma
+takes. The schematic rows are one ``make offset`` on the working tree of
+commit 3db8e00 with this change, before the cells were drawn, and
+"before" is ``signoff sim signoff/channel.toml disc_offset --corner
+ss_hot -j 2`` on the cells of commit 3db8e00.
 
-- Over 20 samples at ss_cold the hysteresis runs from 2.82 to 4.83 mV, so
-  a sample can sit below the 3 mV that the hysteresis row asks of the
-  nominal circuit. At ss_hot it runs from 3.62 to 5.91 mV.
+The extracted cells draw a different mismatch from the schematics, since
+signoff numbers the devices of a layout in another order and the fingers
+of a drawn device each draw their own, so the two runs differ sample by
+sample. Their sigma agrees within 3%. Over 20 samples the sigma reads
+1.11 mV at ss_hot, under the 1.5 mV of the row but above the 1.1 mV that
+the 100 samples meet, which is the scatter that a sigma of 20 samples
+has.
+
+- Over the 100 extracted samples the hysteresis runs from 3.02 to 4.98 mV
+  at ss_cold and from 3.85 to 6.04 mV at ss_hot, both extremes within the
+  first 20 samples. On the schematics, 20 samples at ss_cold ran from 2.82
+  to 4.83 mV, so a sample can sit below the 3 mV that the hysteresis row
+  asks of the nominal circuit.

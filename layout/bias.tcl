@@ -81,22 +81,6 @@ proc grounded_sources {inst} {
     }
 }
 
-# A MIM's top plate taken up over the capacitor's top edge on metal4 and across to x_riser, where it
-# steps down to metal2; returns the height of the step.
-proc top_tab {cap x_riser} {
-    global dev
-    set d [lindex $dev($cap,m3) 3]
-    lassign $dev($cap,top) e f g h
-    set x_tab [expr {($e + $g) / 2.0}]
-    rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
-    rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_riser + 0.5}] [expr {$d + 1.5}]
-    set y [expr {$d + 1.0}]
-    rect metal3 [expr {$x_riser - 0.4}] [expr {$y - 0.4}] [expr {$x_riser + 0.4}] [expr {$y + 0.4}]
-    via_at via3 $x_riser $y
-    via_at via2 $x_riser $y
-    return $y
-}
-
 proc via_at {layer x y} { via $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
 # CELL
@@ -441,7 +425,7 @@ via_at via1 $x_tap $y_vdd
 rect metal2 [expr {$x_tap - 0.3}] [expr {$y_vdd - 0.3}] [expr {$x_tap + 0.3}] [expr {$y_vdd + 0.3}]
 lassign $dev(RD0,plus) e f g h
 rect metal1 [expr {$x_tap - 0.3}] $f $e $h
-set y_tab [top_tab CBC $x_vbpc]
+set y_tab [top_tab CBC $x_vbpc metal2]
 drop $x_vbpc $y_rb_head $y_tab
 
 # CBV: VSS plate out to the left spine on metal3, VCAS plate over the top and down to the VCAS track
@@ -451,7 +435,7 @@ rect metal3 [expr {$x_spine_left}] [expr {$y_tab - 0.5}] [expr {$a + 0.5}] [expr
 via_at via2 [expr {$x_spine_left + 0.25}] $y_tab
 via_at via1 [expr {$x_spine_left + 0.25}] $y_tab
 rect metal2 $x_spine_left [expr {$y_tab - 0.3}] [expr {$x_spine_left + 0.5}] [expr {$y_tab + 0.3}]
-set y_tab [top_tab CBV $x_vcas]
+set y_tab [top_tab CBV $x_vcas metal2]
 drop $x_vcas $y_track(VCAS) $y_tab
 
 # OUTPUT

@@ -199,13 +199,27 @@ proc mim_row {name count side x y} {
     set dev($name,bar) [list [lindex $dev(${name}0,top) 0] [expr {$y_top + 0.5}] [lindex $dev($name$last,top) 2] [expr {$y_top + 1.5}]]
 }
 
-# Via stacks centred on x y, from the named top layer down to metal1.
-proc stack {from x y} {
+# Via stacks centred on x y, from the named top layer down to metal1 or to the metal named.
+proc stack {from x y {to metal1}} {
     set layers {via3 via2 via1}
     set start [lsearch {metal4 metal3 metal2} $from]
-    foreach layer [lrange $layers $start end] {
+    set stop [lsearch {metal3 metal2 metal1} $to]
+    foreach layer [lrange $layers $start $stop] {
         via $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
+}
+
+# A MIM's top plate taken up over the capacitor's top edge on metal4 and across to a riser at x_riser,
+# stacked down there to the metal named; returns the height of the stack.
+proc top_tab {cap x_riser {to metal1}} {
+    global dev
+    set d [lindex $dev($cap,m3) 3]
+    lassign $dev($cap,top) e f g h
+    set x_tab [expr {($e + $g) / 2.0}]
+    rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
+    rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_riser + 0.5}] [expr {$d + 1.5}]
+    stack metal4 $x_riser [expr {$d + 1.0}] $to
+    return [expr {$d + 1.0}]
 }
 
 proc bounds {rects} {
@@ -281,6 +295,77 @@ proc finger_strap {inst index count} {
     if {$height < 0.5} { error "fingers of $inst are too short for $count straps" }
     set y2 [expr {$dev($inst,top) - $index * $pitch - ($pitch - $height) / 2.0}]
     return [list [expr {$y2 - $height}] $y2]
+}
+
+# PAIR ROW
+# Units of a pair in the given order of A, B and D, one pitch apart; A is M1_k, B is M2_k, D a
+# dummy. The end units are dummies and are shorted. Returns the names in order.
+proc pair_row {order gen x_left y pitch params} {
+    set names {}
+    set count(A) 0; set count(B) 0; set count(D) 0
+    foreach kind $order {
+        incr count($kind)
+        set inst [expr {$kind eq "D" ? "DUMMY$count(D)" : "M[expr {$kind eq "A" ? 1 : 2}]_$count($kind)"}]
+        lappend names $inst
+        mos $inst $gen [expr {$x_left + [llength $names] * $pitch - $pitch}] $y $params
+    }
+    foreach inst [list [lindex $names 0] [lindex $names end]] { short_device $inst }
+    return $names
+}
+
+proc units_of {names order kind} {
+    set units {}
+    foreach inst $names k $order { if {$k eq $kind} { lappend units $inst } }
+    return $units
+}
+
+# Source columns (even) and drain columns (odd) of the listed units.
+proc pair_columns {units} {
+    global dev
+    set sources {}; set drains {}
+    foreach inst $units {
+        set k 0
+        foreach c $dev($inst,cols) {
+            if {$k % 2} { lappend drains $c } else { lappend sources $c }
+            incr k
+        }
+    }
+    return [list $sources $drains]
+}
+
+# Each unit's gate pad taken up on metal1 to a metal2 line at y_line, with a via1 onto it.
+proc gate_drops {units gate_low y_line} {
+    foreach inst $units {
+        set x [gate_x $inst]
+        rect metal1 [expr {$x - 0.17}] $gate_low [expr {$x + 0.17}] [expr {$y_line + 0.3}]
+        via via1 [expr {$x - 0.16}] [expr {$y_line - 0.2}] [expr {$x + 0.16}] [expr {$y_line + 0.2}]
+    }
+}
+
+# TAIL
+# A pair's tail M3: sources down to the ring, drains on one strap, the TAIL riser up the middle to
+# the pair's source strap at tail_high, the gate pads on the bias pin.
+proc tail_device {gen x y params bias tail_high} {
+    global dev
+    mos M3 $gen $x $y $params
+    set drains {}
+    set k 0
+    foreach c $dev(M3,cols) {
+        if {$k % 2} {
+            lappend drains $c
+        } else {
+            rect metal1 [lindex $c 0] [lindex $dev(M3,ring) 0] [lindex $c 2] [expr {[lindex $c 1] + 0.5}]
+        }
+        incr k
+    }
+    lassign [finger_strap M3 0 1] drain_low drain_high
+    set x_riser [mid_x M3]
+    strap [lindex $dev(M3,cols) 0 0] [lindex $dev(M3,cols) end 2] $drain_low $drain_high $drains
+    rect metal2 [expr {$x_riser - 0.3}] $drain_low [expr {$x_riser + 0.3}] $tail_high
+    netlabel TAIL metal2 [expr {$x_riser - 0.3}] $drain_high [expr {$x_riser + 0.3}] [expr {$drain_high + 0.6}]
+    gate_bar M3 M3
+    lassign $dev(M3,gate) a b
+    pin $bias metal1 [lindex $dev(M3,cols) 0 0] $a [lindex $dev(M3,cols) end 2] $b
 }
 
 # Order of 2n units of two devices A and B: ABBA repeated, so both share one centroid when n is even;

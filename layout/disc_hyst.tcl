@@ -41,35 +41,17 @@ set y_pair [expr {$y_tail + $tail_height + $channel}]
 
 # PAIR ROW
 # A is M1 (drain OUTP, gate OUTN), B is M2 (drain OUTN, gate OUTP); sources on the even columns.
-set names {}
-set count(A) 0; set count(B) 0; set count(D) 0
-foreach kind $order {
-    incr count($kind)
-    set inst [expr {$kind eq "D" ? "DUMMY$count(D)" : "M[expr {$kind eq "A" ? 1 : 2}]_$count($kind)"}]
-    lappend names $inst
-    mos $inst $pair_device [expr {$x_left + [llength $names] * $pitch - $pitch}] $y_pair $unit_params
-}
+set names [pair_row $order $pair_device $x_left $y_pair $pitch $unit_params]
 set first [lindex $names 0]
 set last [lindex $names end]
-foreach inst [list $first $last] { short_device $inst }
 lassign $dev($first,ring) ring_low ring_high
 rect metal1 [lindex $dev($first,bbox) 0] $ring_low [lindex $dev($last,bbox) 2] $ring_high
 
-set a_units {}; set b_units {}
-foreach inst $names kind $order {
-    if {$kind eq "A"} { lappend a_units $inst }
-    if {$kind eq "B"} { lappend b_units $inst }
-}
-set sources {}; set a_drains {}; set b_drains {}
-foreach group [list $a_units $b_units] drains {a_drains b_drains} {
-    foreach inst $group {
-        set k 0
-        foreach c $dev($inst,cols) {
-            if {$k % 2} { lappend $drains $c } else { lappend sources $c }
-            incr k
-        }
-    }
-}
+set a_units [units_of $names $order A]
+set b_units [units_of $names $order B]
+lassign [pair_columns $a_units] a_sources a_drains
+lassign [pair_columns $b_units] b_sources b_drains
+set sources [concat $a_sources $b_sources]
 set x_first [lindex [col [lindex $names 1] 0] 0]
 set x_last [lindex $dev([lindex $names end-1],cols) end 2]
 
@@ -86,12 +68,8 @@ set y_line_a [expr {[lindex $dev($first,bbox) 3] + 0.8}]
 set y_line_b [expr {$y_line_a + 1.2}]
 lassign $dev($first,gate) gate_low gate_high
 foreach group [list $a_units $b_units] y_line [list $y_line_a $y_line_b] {
-    foreach inst $group {
-        gate_bar $inst $inst
-        set x [gate_x $inst]
-        rect metal1 [expr {$x - 0.17}] $gate_low [expr {$x + 0.17}] [expr {$y_line + 0.3}]
-        via via1 [expr {$x - 0.16}] [expr {$y_line - 0.2}] [expr {$x + 0.16}] [expr {$y_line + 0.2}]
-    }
+    foreach inst $group { gate_bar $inst $inst }
+    gate_drops $group $gate_low $y_line
 }
 set x_last_a [expr {[gate_x [lindex $a_units end]] + 0.3}]
 set x_first_b [expr {[gate_x [lindex $b_units 0]] - 0.3}]
@@ -103,26 +81,7 @@ pin OUTN metal2 [expr {$x_outn - 0.3}] $outn_low [expr {$x_outn + 0.3}] $y_line_
 pin OUTP metal2 [expr {$x_outp - 0.3}] $outp_low [expr {$x_outp + 0.3}] $y_line_b
 
 # TAIL
-# Sources down to the ring, drains on one strap, the TAIL riser up the middle to the pair's sources.
-mos M3 $tail_device $x_tail $y_tail $tail_params
-set drains {}
-set k 0
-foreach c $dev(M3,cols) {
-    if {$k % 2} {
-        lappend drains $c
-    } else {
-        rect metal1 [lindex $c 0] [lindex $dev(M3,ring) 0] [lindex $c 2] [expr {[lindex $c 1] + 0.5}]
-    }
-    incr k
-}
-lassign [finger_strap M3 0 1] drain_low drain_high
-set x_tail_riser [mid_x M3]
-strap [lindex $dev(M3,cols) 0 0] [lindex $dev(M3,cols) end 2] $drain_low $drain_high $drains
-rect metal2 [expr {$x_tail_riser - 0.3}] $drain_low [expr {$x_tail_riser + 0.3}] $tail_high
-netlabel TAIL metal2 [expr {$x_tail_riser - 0.3}] $drain_high [expr {$x_tail_riser + 0.3}] [expr {$drain_high + 0.6}]
-gate_bar M3 M3
-lassign $dev(M3,gate) a b
-pin VBH metal1 [lindex $dev(M3,cols) 0 0] $a [lindex $dev(M3,cols) end 2] $b
+tail_device $tail_device $x_tail $y_tail $tail_params VBH $tail_high
 
 # VSS rail under the tail, joined to the pair's ring rail up the left edge
 lassign $dev(M3,ring) a b

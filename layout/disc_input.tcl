@@ -52,29 +52,18 @@ set y_pair [expr {max($y_bottom + $tail_height + $channel, $y_outn + 1.2)}]
 
 # PAIR ROW
 # A is M1 (drain OUTN, gate INP), B is M2 (drain OUTP, gate INN); sources on the left column.
-set names {}
-set count(A) 0; set count(B) 0; set count(D) 0
-foreach kind $order {
-    incr count($kind)
-    set inst [expr {$kind eq "D" ? "DUMMY$count(D)" : "M[expr {$kind eq "A" ? 1 : 2}]_$count($kind)"}]
-    lappend names $inst
-    mos $inst $pair_device [expr {$x_left + [llength $names] * $pitch - $pitch}] $y_pair $unit_params
-}
+set names [pair_row $order $pair_device $x_left $y_pair $pitch $unit_params]
 set first [lindex $names 0]
 set last [lindex $names end]
-foreach inst [list $first $last] { short_device $inst }
 lassign $dev($first,ring) ring_low ring_high
 
-set a_units {}; set b_units {}
-foreach inst $names kind $order {
-    if {$kind eq "A"} { lappend a_units $inst }
-    if {$kind eq "B"} { lappend b_units $inst }
-}
-set sources {}; set a_drains {}; set b_drains {}
-foreach inst $a_units { lappend sources [col $inst 0]; lappend a_drains [col $inst 1] }
-foreach inst $b_units { lappend sources [col $inst 0]; lappend b_drains [col $inst 1] }
+set a_units [units_of $names $order A]
+set b_units [units_of $names $order B]
+lassign [pair_columns $a_units] a_sources a_drains
+lassign [pair_columns $b_units] b_sources b_drains
+set sources [concat $a_sources $b_sources]
 set x_first [lindex [col [lindex $names 1] 0] 0]
-set x_last [lindex [col [lindex $names end-1] 1] 2]
+set x_last [lindex $dev([lindex $names end-1],cols) end 2]
 
 # drain and source straps: OUTN, OUTP, TAIL from the top, so the risers on the right never cross
 lassign [finger_strap $first 0 3] outn_low outn_high
@@ -89,11 +78,7 @@ set y_line_a [expr {[lindex $dev($first,bbox) 3] + 0.8}]
 set y_line_b [expr {$y_line_a + 1.2}]
 lassign $dev($first,gate) gate_low gate_high
 foreach group [list $a_units $b_units] y_line [list $y_line_a $y_line_b] net {INP INN} {
-    foreach inst $group {
-        set x [gate_x $inst]
-        rect metal1 [expr {$x - 0.17}] $gate_low [expr {$x + 0.17}] [expr {$y_line + 0.3}]
-        via via1 [expr {$x - 0.16}] [expr {$y_line - 0.2}] [expr {$x + 0.16}] [expr {$y_line + 0.2}]
-    }
+    gate_drops $group $gate_low $y_line
     set x1 [expr {[gate_x [lindex $group 0]] - 0.3}]
     set x2 [expr {[gate_x [lindex $group end]] + 0.3}]
     rect metal2 $x1 [expr {$y_line - 0.3}] $x2 [expr {$y_line + 0.3}]
@@ -101,26 +86,7 @@ foreach group [list $a_units $b_units] y_line [list $y_line_a $y_line_b] net {IN
 }
 
 # TAIL
-# Sources down to the ring, drains on one strap, the TAIL riser up the middle to the pair's sources.
-mos M3 $tail_device $x_tail $y_bottom $tail_params
-set drains {}
-set k 0
-foreach c $dev(M3,cols) {
-    if {$k % 2} {
-        lappend drains $c
-    } else {
-        rect metal1 [lindex $c 0] [lindex $dev(M3,ring) 0] [lindex $c 2] [expr {[lindex $c 1] + 0.5}]
-    }
-    incr k
-}
-lassign [finger_strap M3 0 1] drain_low drain_high
-set x_tail_riser [mid_x M3]
-strap [lindex $dev(M3,cols) 0 0] [lindex $dev(M3,cols) end 2] $drain_low $drain_high $drains
-rect metal2 [expr {$x_tail_riser - 0.3}] $drain_low [expr {$x_tail_riser + 0.3}] $tail_high
-netlabel TAIL metal2 [expr {$x_tail_riser - 0.3}] $drain_high [expr {$x_tail_riser + 0.3}] [expr {$drain_high + 0.6}]
-gate_bar M3 M3
-lassign $dev(M3,gate) a b
-pin VBN metal1 [lindex $dev(M3,cols) 0 0] $a [lindex $dev(M3,cols) end 2] $b
+tail_device $tail_device $x_tail $y_bottom $tail_params VBN $tail_high
 
 # LOADS
 # Feet on the outputs at the pair's ring height, heads on one VDD bar.

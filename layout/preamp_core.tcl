@@ -53,19 +53,6 @@ proc coupling_taps {r2 rs ac_net x_ac out_net x_out baseline_net} {
     return [list $y_ac $y_out]
 }
 
-# A MIM's top plate taken up over the capacitor's top edge on metal4 and across to a riser at x_riser,
-# stacked down there; returns the height of the stack.
-proc top_tab {cap x_riser} {
-    global dev
-    set d [lindex $dev($cap,m3) 3]
-    lassign $dev($cap,top) e f g h
-    set x_tab [expr {($e + $g) / 2.0}]
-    rect metal4 [expr {$x_tab - 0.5}] [expr {$h - 1.0}] [expr {$x_tab + 0.5}] [expr {$d + 1.5}]
-    rect metal4 [expr {$x_tab - 0.5}] [expr {$d + 0.5}] [expr {$x_riser + 0.5}] [expr {$d + 1.5}]
-    stack metal4 $x_riser [expr {$d + 1.0}]
-    return [expr {$d + 1.0}]
-}
-
 # C2 and its copy alike: the bottom plate down to the VDD rail at x_vdd, the top plate on metal4 over
 # to the IVOUT riser at x_ivout, stacked down there; returns the height of the stack.
 proc c2_taps {cap x_vdd x_ivout} {
