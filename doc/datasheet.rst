@@ -136,15 +136,18 @@ Functions
 
 Leading edge
    HIT rises when PRE falls below VTHN. The leading edge moves earlier as
-   the charge grows (the walk), from 4.33 ns at 30 fC to 2.54 ns at 342 fC
-   at typical from the sensor (the CI run of commit 45d64e2, extracted
-   core).
+   the charge grows (the walk), from 5.11 ns at 30 fC to 3.11 ns at 342 fC
+   at typical from the sensor (the CI run of commit 97584fc, every cell
+   extracted).
 
 Width
    HIT stays high while PRE is below VTHN, so its width grows with the
-   charge. It rises at every step from 30 to 342 fC at typical, and from
-   342 to 400 to 450 fC at every corner and crossing. A walk correction
-   reads the charge from the width.
+   charge. It rises at every step from 30 to 342 fC at every corner.
+   Above 342 fC it no longer rises at every corner (-1.9 ps at tt and
+   -14.4 ps at ss_hot from 342 to 400 fC, CI run of commit 97584fc),
+   because M4 leaves saturation there and the first pair pulls REFERENCE
+   along; the row stands in the pending list. A walk correction reads the
+   charge from the width.
 
 Thresholds
    The threshold is VTHP less VTHN, 25 mV in the standard mode and 12 mV

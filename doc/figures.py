@@ -83,15 +83,17 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise FigureError(f"{path}: no row, where and value columns")
         for line, record in enumerate(reader, 2):
-            where = record["where"].split()
+            # A row with a statistic reads "ss_hot, sigma of 20 samples"; the statistic joins the condition.
+            place, _, statistic = record["where"].partition(",")
+            where = place.split()
             if not where or where[0] not in CORNERS:
                 raise FigureError(f"{path}:{line}: corner {record['where']!r} is not one of {', '.join(CORNERS)}")
             try:
                 value = float(record["value"])
             except ValueError:
                 raise FigureError(f"{path}:{line}: {record['value']!r} is not a number") from None
-            condition = " ".join(part for part in where[1:] if not part.startswith("sample")
-                                 and not part.isdigit())
+            condition = " ".join([part for part in where[1:] if not part.startswith("sample")
+                                  and not part.isdigit()] + statistic.split())
             values.setdefault(record["row"], {}).setdefault(condition, []).append((where[0], value))
     if not values:
         raise FigureError(f"{path}: no values")

@@ -14,68 +14,74 @@ IN ---[ preamp_core ]--- PRE -------[ discriminator ]--- HITP/HITN ---[ d2c ]---
             +----------- bias (IBIAS 20 uA in) -----------------------------+
 ```
 
-The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 ohm, compensated for the sensor's 10 pF by Rc and Cc at its inner node. An NMOS mirror of gain 6 copies M2's current through the cascode M4 into R1, and the pulse is AC-coupled to a baseline at VTHP and shaped by two poles near 1 ns. The discriminator is four resistively loaded NMOS pairs with standard-Vt clamp diodes and a cross-coupled hysteresis pair on the outputs of stage 3 (4.0 to 5.5 mV input-referred at every corner and crossing), and it fires while PRE is below REFERENCE, so the threshold is VTHP minus VTHN (25 mV unless stated). REFERENCE is VTHN carried through a replica of R1, C2, C1, R2, Rs and C3 inside the core, so supply ripple and ripple common to VTHP and VTHN reach both inputs of the first pair alike.
+The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 ohm, compensated for the sensor's 10 pF by Rc and Cc at its inner node. An NMOS mirror of gain 6 copies M2's current through the cascode M4 into R1, and the pulse is AC-coupled to a baseline at VTHP and shaped by two poles near 1 ns. The discriminator is four resistively loaded NMOS pairs with standard-Vt clamp diodes and a cross-coupled hysteresis pair on the outputs of stage 3 (3.9 to 4.8 mV input-referred at the five corners), and it fires while PRE is below REFERENCE, so the threshold is VTHP minus VTHN (25 mV unless stated). REFERENCE is VTHN carried through a replica of R1, C2, C1, R2, Rs and C3 inside the core, so supply ripple and ripple common to VTHP and VTHN reach both inputs of the first pair alike.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 45d64e2, with an empty HOME, which took 17 min 53 s on 8 cores. pytest passed 178 tests. The channel's sign-off ended SIGNOFF OPEN, on its one row in `signoff/pending` (supply rejection), and the drawn core's ended SIGNOFF OPEN on its one row that waits for the bias and disc_stage layouts. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). The preamp core is its extracted layout (Magic, capacitance only) and the other cells are their schematics; signoff's table calls every row "met on the schematic" for that reason, and we write "extracted core".
+All figures below come from one run of `.ci/run` on a clean clone of commit 97584fc, with an empty HOME and only the system's paths, which took 31 min 6 s on 8 cores. pytest passed 191 tests. The channel's sign-off ended SIGNOFF OPEN, on the three rows of `signoff/pending` that its specification part holds (supply rejection, the converter's release change and the width step above 342 fC), and the drawn core's and the discriminator's ended SIGNOFF PASS. Both planted faults of the channel were caught. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). Every cell is its extracted layout (Magic, capacitance only), joined with route estimates; only the buffer standing in for the load is the kit's netlist, so signoff's table calls every row "met on the schematic", and we write "extracted".
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
-| input resistance at 10 MHz | at most 80 ohm | 24.6 ohm | 29.9 ohm | ff_hot | extracted core |
-| FVF loop phase margin, sensor attached | at least 50 deg | 70.4 deg | 69.4 deg | ss_cold | extracted core |
-| jitter estimate at 100 fC, 0.8 / 2.1 ns edge | at most 30 ps rms | 11.1 / 20.7 ps | 13.4 / 22.7 ps | ss_hot | extracted core |
-| jitter estimate at 100 fC, stretch | at most 20 ps rms | 20.7 ps | 22.7 ps (missed) | ss_hot, 2.1 ns edge | extracted core |
-| jitter estimate at 30 fC, 0.8 / 2.1 ns edge | at most 80 ps rms | 22.8 / 40.8 ps | 29.9 (ss_hot) / 48.0 ps (ff_hot) | | extracted core |
-| rms noise at PRE less REFERENCE, 1 kHz to 10 GHz | | 0.91 mV | 0.93 mV | ff_hot | extracted core |
-| charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner, sensor and injection | extracted core |
-| smallest width step from one charge to the next | at least 1 ps | 505 ps | 505 ps | tt, injection | extracted core |
-| mismatch, one pulse on 30 fC | every sample | | 20 of 20 | ss_cold and ss_hot | extracted core |
-| mismatch, pulses in 200 ns at rest | none | | 0 | ss_cold and ss_hot | extracted core |
-| 30 fC 100 ns after 342 fC fires once | yes | yes | yes | every corner | extracted core |
-| its leading-edge shift | at most 500 ps | 76 ps | 185 ps | ss_hot | extracted core |
-| power at rest | at most 10 mW | 8.39 mW | | tt only | extracted core |
-| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 49.9 mV | 42.7 mV | ff_hot | extracted core |
-| hysteresis, input-referred (own row) | 3 to 8 mV | 4.61 mV | 4.00 mV | ss_cold | schematic (discriminator) |
-| pulses at rest with seeded noise (own row) | none | | 0 | ff_hot and ss_hot | extracted core |
-| 30 fC pulses firing once in seeded noise (own row) | 10 of 10 | | 10 | ff_hot and ss_hot | extracted core |
-| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.08 V | ff_cold, sample 6 | extracted core |
-| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 60 ps | 36 ps | ss_hot | extracted core |
-| pulses on a 30 mV, 1 ns step of VDD, no charge (own row) | none | 0 | 0 | every corner | extracted core |
-| VDD to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.158 | 0.382 (missed) | ss_hot | extracted core |
-| VTHP and VTHN together to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.014 | 0.016 | ff_hot | extracted core |
-| input resistance of the core with its bias (preamp_core) | at most 80 ohm | 24.6 ohm | 29.9 ohm | ff_hot | extracted core |
-| model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 82.5 ps | | tt only | model and extracted core |
-| model against transistors, largest width difference, 30 to 342 fC | | 190 ps | | tt only | model and extracted core |
-| walk residual after correction, 25 to 450 fC at 12 and 25 mV, stretch | at most 100 ps | 15.0 ps | | tt only | model |
-| walk residual on the transistors at 25 mV with the model's correction, 30 to 342 fC | | 152 ps | | tt only | extracted core, not fitted |
+| input resistance at 10 MHz | at most 80 ohm | 24.6 ohm | 29.9 ohm | ff_hot | extracted |
+| FVF loop phase margin, sensor attached | at least 50 deg | 70.2 deg | 69.2 deg | ss_cold | extracted |
+| jitter estimate at 100 fC, 0.8 / 2.1 ns edge | at most 30 ps rms | 10.1 / 18.9 ps | 12.5 / 21.3 ps | ss_hot | extracted |
+| jitter estimate at 100 fC, stretch | at most 20 ps rms | 18.9 ps | 21.3 ps (missed) | ss_hot, 2.1 ns edge | extracted |
+| jitter estimate at 30 fC, 0.8 / 2.1 ns edge | at most 80 ps rms | 22.7 / 40.9 ps | 29.8 (ss_hot) / 50.3 ps (ff_hot) | | extracted |
+| rms noise at PRE less REFERENCE, 1 kHz to 10 GHz | | 0.80 mV | 0.85 mV | ss_hot | extracted |
+| charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner, sensor and injection | extracted |
+| smallest width step from one charge to the next | at least 1 ps | 394 ps | 292 ps | tt, injection | extracted |
+| mismatch, one pulse on 30 fC | every sample | | 20 of 20 | ss_cold and ss_hot | extracted |
+| mismatch, pulses in 200 ns at rest | none | | 0 | ss_cold and ss_hot | extracted |
+| 30 fC 100 ns after 342 fC fires once | yes | yes | yes | every corner | extracted |
+| its leading-edge shift | at most 500 ps | 113 ps | 249 ps | ss_hot | extracted |
+| power at rest | at most 10 mW | 8.71 mW | | tt only | extracted |
+| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 50.3 mV | 42.2 mV | ff_hot | extracted |
+| hysteresis, input-referred (own row) | 3 to 8 mV | 4.46 mV | 3.89 mV | ss_cold | extracted |
+| trip point's sigma over 20 mismatch samples (own row) | at most 1.5 mV | | 1.11 mV | ss_hot | extracted |
+| pulses at rest with seeded noise (own row) | none | | 0 | ff_hot and ss_hot, five parts | extracted |
+| 30 fC pulses firing once in seeded noise (own row) | 2 of 2 in each of five parts | | 2 | ff_hot and ss_hot | extracted |
+| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.13 V | ff_cold, sample 8 | extracted |
+| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | -1.9 ps (missed) | -14.4 ps (missed) | ss_hot | extracted |
+| pulses on a 30 mV, 1 ns step of VDD, no charge (own row) | none | 0 | 0 | every corner | extracted |
+| VDD to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.136 | 0.343 (missed) | ss_hot | extracted |
+| VTHP and VTHN together to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.012 | 0.014 | ff_hot | extracted |
+| converter's smallest Vds less Vdsat (own row) | at least 0 V | 0.22 V | 0.054 V | ss_hot | extracted |
+| change of release less fire, 45 to 600 mV (own row) | at most 150 ps | 302 ps (missed) | 364 ps (missed) | ss_hot | extracted |
+| the same for the converter alone (own row) | at most 50 ps | 11.8 ps | 17.4 ps | ss_cold | extracted |
+| input resistance of the core with its bias (preamp_core) | at most 80 ohm | 24.6 ohm | 29.9 ohm | ff_hot | extracted |
+| model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 36.4 ps | | tt only | model and extracted |
+| model against transistors, largest width difference, 30 to 342 fC | | 361 ps | | tt only | model and extracted |
+| walk residual after correction, 25 to 450 fC at 12 and 25 mV, stretch | at most 100 ps | 27.1 ps | | tt only | model |
+| walk residual on the transistors at 25 mV with the model's correction, 30 to 342 fC | | 300 ps | | tt only | extracted, not fitted |
 
 The jitter figures are estimates, the integrated .noise at the first pair's input (PRE less REFERENCE) divided by the slope of that difference where it crosses zero, as ngspice's devices are silent in a transient. The jitter bench also prints the jitter read where the discriminator trips (the threshold plus half the hysteresis, found by a copy of the discriminator on a slow ramp in the same run) and at the first pair's differential output (its own rms noise over its own slope at its zero crossing):
 
 | corner, 2.1 ns edge | 30 fC at threshold | at trip point | at first pair | 100 fC at threshold | at trip point | at first pair |
 |---|---|---|---|---|---|---|
-| tt | 40.8 ps | 40.7 ps | 42.6 ps | 20.7 ps | 19.6 ps | 21.5 ps |
-| ss_hot | 46.6 ps | 46.9 ps | 49.4 ps | 22.7 ps | 21.3 ps | 23.8 ps |
-| ff_hot | 48.0 ps | 49.3 ps | 51.0 ps | 22.3 ps | 21.0 ps | 23.6 ps |
+| tt | 40.9 ps | 41.7 ps | 42.4 ps | 18.9 ps | 18.0 ps | 19.6 ps |
+| ss_hot | 46.7 ps | 47.7 ps | 49.0 ps | 21.3 ps | 20.2 ps | 22.2 ps |
+| ff_hot | 50.3 ps | 54.4 ps | 52.8 ps | 20.2 ps | 19.1 ps | 20.9 ps |
 
 The noise budget behind these figures, split into series and parallel noise with the shaping that minimises the jitter and what 20 ps would need, is in the datasheet, section Noise budget (`make noise-budget`, schematic).
 
-The noisy bench is an estimate too. One seeded white current at IN, shaped by the channel, stands in for the noise of every device, and its density is sized in the run from .noise so that PRE carries the integrated .noise figure. Its transient rms at PRE (0.83 mV at ff_hot, 0.80 mV at ss_hot, against 0.93 and 0.92 mV from .noise) is read over 180 ns at rest and so misses the part of the noise below a few MHz. The spread of the ten leading edges is 50 ps at ff_hot and 39 ps at ss_hot, from ten pulses only.
+The noisy bench is an estimate too. One seeded white current at IN, shaped by the channel, stands in for the noise of every device, and its density is sized in the run from .noise so that PRE carries the integrated .noise figure. It runs in five parts of two pulses, side by side; the seed is the run's, so every part draws the same noise, and each part starts its pulses 20 ns after the one before so that the ten pulses meet other stretches of it. Its transient rms at PRE (0.84 mV at ff_hot, 0.91 mV at ss_hot, against 0.79 and 0.85 mV from .noise) is read over 180 ns at rest. The two leading edges of a part differ by 15 to 125 ps at ff_hot and 10 to 112 ps at ss_hot (standard deviation of each pair), too few pulses for a jitter figure.
 
 At typical the channel gives these leading edges (from the start of the charge) and widths, read at the buffer output at VDD/2, with the sensor at the 2.1 ns edge:
 
 | charge | PRE peak | leading edge | width |
 |---|---|---|---|
-| 30 fC | 49.9 mV | 4.33 ns | 3.49 ns |
-| 75 fC | 125 mV | 3.40 ns | 5.40 ns |
-| 150 fC | 251 mV | 2.94 ns | 6.26 ns |
-| 342 fC | 564 mV | 2.54 ns | 6.86 ns |
-| 400 fC | | | 6.94 ns |
-| 450 fC | | | 7.01 ns |
+| 30 fC | 50.3 mV | 5.11 ns | 4.13 ns |
+| 75 fC | 131 mV | 4.03 ns | 6.45 ns |
+| 150 fC | 255 mV | 3.54 ns | 7.43 ns |
+| 342 fC | 613 mV | 3.11 ns | 7.83 ns |
+| 400 fC | | | 7.84 ns |
+| 450 fC | | | 7.88 ns |
 
-The 400 and 450 fC widths come from the range bench. Above 342 fC M4 leaves saturation at the hot corners (IVOUT falls to 0.38 V at ss_hot), and the width still rises by 36 ps or more per step at every corner and crossing.
+The 400 and 450 fC widths come from the range bench, whose own 342 fC pulse is 7.85 ns wide. Above 342 fC M4 leaves saturation (IVOUT falls to 0.39 V at tt and 0.38 V at ss_hot at 450 fC), and since the discriminator's first pair grew its gates pull REFERENCE along, so the width no longer rises with charge there: from 342 to 400 fC it falls by 1.9 ps at tt and by 14.4 ps at ss_hot (Design failures, section Width above 342 fC).
 
-The supply bench steps VDD by 30 mV with no charge and takes the transfers from VDD and from ripple common to VTHP and VTHN to the first pair's input. No step fires HIT at any corner, and the reference transfer is 0.016 at most. The supply transfer misses our own 0.1 at four corners, largest near 200 MHz, because the change of IB1 and IB2 with VDD cancels at MD only where the FVF loop has gain (datasheet, section Supply and reference rejection, and `doc/rejection.png`). IBIAS is characterised from 16 to 24 uA (datasheet, section Bias current tolerance).
+The supply bench steps VDD by 30 mV with no charge and takes the transfers from VDD and from ripple common to VTHP and VTHN to the first pair's input. No step fires HIT at any corner, and the reference transfer is 0.014 at most. The supply transfer misses our own 0.1 at four corners (0.136 at tt, 0.343 at ss_hot, 0.194 at ss_cold, 0.259 at ff_hot; 0.098 at ff_cold), largest near 200 MHz, because the change of IB1 and IB2 with VDD cancels at MD only where the FVF loop has gain (datasheet, section Supply and reference rejection, and `doc/rejection.png`). IBIAS is characterised from 16 to 24 uA (datasheet, section Bias current tolerance).
+
+The converter is saturated at every corner, at rest and while firing. Its own change of release less fire from 45 to 600 mV is 6 to 17 ps, but the discriminator's fire delay falls with overdrive while its release holds, so the chain's change is 271 to 364 ps against 150 ps (Design failures, section Converter).
 
 The test injection must only step up during a run: a step that falls back within a few nanoseconds injects the opposite charge and fires the channel a second time.
 
@@ -127,7 +133,7 @@ make typical    # netlists the cells, draws every cell, runs the channel at typi
 make test       # the measurement library's tests and the channel symbol's netlist
 ```
 
-`make signoff` runs the channel's sign-off, whose time on 8 cores with every cell extracted has not been measured yet, and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold.
+`make signoff` runs the channel's sign-off, about 29 minutes on 8 cores with every cell extracted (27 min 19 s of it the rows, in the CI run of commit 97584fc), and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold.
 
 `make model` compiles the Verilog-A model of the channel, `model/channel.va`, with OpenVAF into `build/model/channel.osdi`. The model bench, `signoff sim signoff/channel.toml model --corner tt`, runs the preamp and discriminator blocks on transistors, fits the model's parameters to them, and compares the model's leading edge and width with the transistor channel's over 30 to 342 fC. `make walk` runs the walk bench, which fits the walk correction on the model over 25 to 450 fC at 12 and 25 mV and applies it to the transistors at 25 mV; its residuals feed the datasheet's walk plot. The datasheet, `doc/datasheet.rst`, describes the model and the correction.
 
