@@ -312,6 +312,16 @@ Sign-off time with every cell extracted
    0.03 ps at ff_hot), and the hysteresis row reads the trip-point bench,
    which measures the same sweep at 0.05 mV/ns.
 
+A sweep parameter only in a .param line
+   The noisy bench first took its part number into ``.param first =
+   {200n + 20n * part}``, and signoff refused the deck, saying it never
+   uses ``{part}``. The pulse times now carry the expression themselves.
+
+Rows with a statistic in the figure tables
+   doc/figures.py stopped on the row trip_point_sigma, whose place in
+   signoff's values reads "ss_hot, sigma of 20 samples" and so is no bare
+   corner. The text after the comma now joins the row's condition.
+
 Layout of the preamp core
 -------------------------
 

@@ -60,27 +60,6 @@ proc gate_line {insts x1 x2} {
     return [list $y1 $y2]
 }
 
-# Drains joined to the gate: odd columns up to the gate bar, even columns left for the source.
-proc diode {inst} {
-    global dev
-    gate_bar $inst $inst
-    set k 0
-    foreach c $dev($inst,cols) {
-        if {$k % 2} { rect metal1 [lindex $c 0] [lindex $c 3] [lindex $c 2] [lindex $dev($inst,gate) 1] }
-        incr k
-    }
-}
-
-# Even columns down to the ring.
-proc grounded_sources {inst} {
-    global dev
-    set k 0
-    foreach c $dev($inst,cols) {
-        if {$k % 2 == 0} { rect metal1 [lindex $c 0] [lindex $dev($inst,ring) 0] [lindex $c 2] [expr {[lindex $c 1] + 0.5}] }
-        incr k
-    }
-}
-
 proc via_at {layer x y} { via $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
 # CELL
@@ -286,9 +265,7 @@ resistor RR4 [res_gen $degen_w] $x_rr4 $y_diodes $degen_params
 lassign $dev(RR1,minus) a b c d
 set y_degen [expr {($b + $d) / 2.0}]
 foreach inst {MR1 MR4} {
-    set sources {}
-    set k 0
-    foreach c $dev($inst,cols) { if {$k % 2 == 0} { lappend sources $c }; incr k }
+    lassign [pair_columns $inst] sources
     strap [lindex $dev($inst,cols) 0 0] [lindex $dev($inst,cols) end 2] [expr {$y_degen - 0.4}] [expr {$y_degen + 0.4}] $sources
 }
 via_at via1 [mid_x RR1] $y_degen

@@ -297,6 +297,27 @@ proc finger_strap {inst index count} {
     return [list [expr {$y2 - $height}] $y2]
 }
 
+# Drains joined to the gate: odd columns up to the gate bar, even columns left for the source.
+proc diode {inst} {
+    global dev
+    gate_bar $inst $inst
+    set k 0
+    foreach c $dev($inst,cols) {
+        if {$k % 2} { rect metal1 [lindex $c 0] [lindex $c 3] [lindex $c 2] [lindex $dev($inst,gate) 1] }
+        incr k
+    }
+}
+
+# Even columns down to the ring.
+proc grounded_sources {inst} {
+    global dev
+    set k 0
+    foreach c $dev($inst,cols) {
+        if {$k % 2 == 0} { rect metal1 [lindex $c 0] [lindex $dev($inst,ring) 0] [lindex $c 2] [expr {[lindex $c 1] + 0.5}] }
+        incr k
+    }
+}
+
 # PAIR ROW
 # Units of a pair in the given order of A, B and D, one pitch apart; A is M1_k, B is M2_k, D a
 # dummy. The end units are dummies and are shorted. Returns the names in order.
@@ -319,7 +340,7 @@ proc units_of {names order kind} {
     return $units
 }
 
-# Source columns (even) and drain columns (odd) of the listed units.
+# Source columns (even) and drain columns (odd) of the listed devices.
 proc pair_columns {units} {
     global dev
     set sources {}; set drains {}
@@ -348,16 +369,8 @@ proc gate_drops {units gate_low y_line} {
 proc tail_device {gen x y params bias tail_high} {
     global dev
     mos M3 $gen $x $y $params
-    set drains {}
-    set k 0
-    foreach c $dev(M3,cols) {
-        if {$k % 2} {
-            lappend drains $c
-        } else {
-            rect metal1 [lindex $c 0] [lindex $dev(M3,ring) 0] [lindex $c 2] [expr {[lindex $c 1] + 0.5}]
-        }
-        incr k
-    }
+    grounded_sources M3
+    lassign [pair_columns M3] sources drains
     lassign [finger_strap M3 0 1] drain_low drain_high
     set x_riser [mid_x M3]
     strap [lindex $dev(M3,cols) 0 0] [lindex $dev(M3,cols) end 2] $drain_low $drain_high $drains

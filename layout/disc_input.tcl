@@ -101,17 +101,8 @@ pin VDD metal1 $a $b $g $d
 # M4 under R1 and M5 under R2 in one well: sources to the VDD ring, drain and gate joined to the output.
 foreach inst {M4 M5} load {R1 R2} {
     mos $inst $clamp_device [expr {[mid_x $load] - $clamp_width / 2.0}] $y_bottom $clamp_params
-    gate_bar $inst $inst
-    set k 0
-    foreach c $dev($inst,cols) {
-        lassign $c a b c d
-        if {$k % 2} {
-            rect metal1 $a $d $c [lindex $dev($inst,gate) 1]
-        } else {
-            rect metal1 $a [lindex $dev($inst,ring) 0] $c [expr {$b + 0.5}]
-        }
-        incr k
-    }
+    diode $inst
+    grounded_sources $inst
 }
 lassign $dev(M4,bbox) a b c d
 lassign $dev(M5,bbox) e f g h

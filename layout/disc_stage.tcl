@@ -105,17 +105,8 @@ pin VDD metal1 $a $b $g $d
 # M4 under R1 and M5 under R2 in one well: sources to the VDD ring, drain and gate joined to the output.
 foreach inst {M4 M5} x [list $x_clamp1 $x_clamp2] {
     mos $inst $clamp_device $x $y_bottom $clamp_params
-    gate_bar $inst $inst
-    set k 0
-    foreach column $dev($inst,cols) {
-        lassign $column x1 y1 x2 y2
-        if {$k % 2} {
-            rect metal1 $x1 $y2 $x2 [lindex $dev($inst,gate) 1]
-        } else {
-            rect metal1 $x1 [lindex $dev($inst,ring) 0] $x2 [expr {$y1 + 0.5}]
-        }
-        incr k
-    }
+    diode $inst
+    grounded_sources $inst
 }
 lassign $dev(M4,bbox) a b c d
 lassign $dev(M5,bbox) e f g h

@@ -178,9 +178,7 @@ mos M4 sky130_fd_pr__nfet_01v8_lvt $x_m4 $y_m1 $m4_params
 
 # short, wide straps: sources on even columns, drains on odd
 foreach inst {M1 M4} {
-    set even {}; set odd {}
-    set k 0
-    foreach c $dev($inst,cols) { if {$k % 2} { lappend odd $c } else { lappend even $c }; incr k }
+    lassign [pair_columns $inst] even odd
     set first [lindex $dev($inst,cols) 0 0]
     set last [lindex $dev($inst,cols) end 2]
     lassign [strap_y $inst 1 2] s_low s_high
@@ -533,9 +531,7 @@ rect metal1 [expr {$x_vss_replica - 0.3}] $f $g $h
 rect metal1 [expr {$x_vss_replica - 0.3}] $ring_low [expr {$x_vss_replica + 0.3}] $h
 
 # M4's copy: drains to the IVOUT_REPLICA riser, sources, gate and ring to the VSS riser
-set even {}; set odd {}
-set k 0
-foreach c $dev(M4_REPLICA,cols) { if {$k % 2} { lappend odd $c } else { lappend even $c }; incr k }
+lassign [pair_columns M4_REPLICA] even odd
 set first [lindex $dev(M4_REPLICA,cols) 0 0]
 set last [lindex $dev(M4_REPLICA,cols) end 2]
 lassign [strap_y M4_REPLICA 1 2] s_low s_high
