@@ -81,7 +81,7 @@ study:
 
 # CROSSINGS
 CROSSING_CORNERS := ss_hot_low ff_cold_high sf_hot sf_cold fs_hot fs_cold ss_cold_high_supply
-CROSSING_BENCHES := zin loop sweep range disc_block
+CROSSING_BENCHES := zin loop sweep range disc_offset
 
 crossings: cells layout venv
 	@mkdir -p build/crossings

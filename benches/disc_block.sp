@@ -27,7 +27,7 @@ RTHN vthn_source vthn 50 noisy=0
 * PRE
 * A triangle current (2.1 ns up, 2.1 ns down) through poles of 2 ns and 1 ns shapes each pulse;
 * amp scales the triangle so that the shaped peak equals the written level. The baseline carries
-* the ramps for delay and the slow sweep for the trip points.
+* the ramps for delay; the trip points and the hysteresis are disc_offset's.
 .param amp = 2262u
 ISHAPE 0 shape1 PWL( 20n 0 22.1n {0.045*amp} 24.2n 0 120n 0 122.1n {0.11*amp} 124.2n 0 220n 0
 + 222.1n {0.225*amp} 224.2n 0 320n 0 322.1n {0.5*amp} 324.2n 0 420n 0 422.1n {0.6*amp} 424.2n 0
@@ -48,8 +48,7 @@ VBASE base 0 PWL( 0 1.1 500n 1.1 {500n+(threshold+0.005)/20e6} {1.1-threshold-0.
 + 740n 1.1 {740n+(threshold+0.01)/100e6} {1.1-threshold-0.01}
 + {765n+(threshold+0.01)/100e6} {1.1-threshold-0.01} {765n+2*(threshold+0.01)/100e6} 1.1 800n 1.1
 + {800n+(threshold+0.05)/100e6} {1.1-threshold-0.05}
-+ {825n+(threshold+0.05)/100e6} {1.1-threshold-0.05} {825n+2*(threshold+0.05)/100e6} 1.1 860n 1.1
-+ 861n {1.115-threshold} 1461n {1.085-threshold} 2061n {1.115-threshold} 2062n 1.1)
++ {825n+(threshold+0.05)/100e6} {1.1-threshold-0.05} {825n+2*(threshold+0.05)/100e6} 1.1 860n 1.1)
 EPRE pre_source base 0 shape2 1
 RPRE pre_source pre_feed 50 noisy=0
 VIPRE pre_feed pre dc 0 ac 0
@@ -111,7 +110,7 @@ end
 foreach device m1 m2 m3 m7 m8
   save @m.xprobe_{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xprobe_{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
-tran 5p 2080n 0 10p
+tran 5p 860n 0 10p
 
 let over = v(vthn) - v(pre)
 let level = v(out) / v(vdd_buf)
@@ -239,22 +238,6 @@ foreach ramp od5_s20 od10_s20 od50_s20 od5_s100 od10_s100 od50_s100
   end
   let start = stop
 end
-
-* HYSTERESIS
-* Trip points on the slow sweep, 0.05 mV/ns down and back over 15 mV either side of VTHN, read
-* where HIT switches and referred to the input as the overdrive at that moment. Near a trip point
-* the latch flips slowly, so a faster sweep reads late on both edges and the hysteresis high
-* (about 0.8 mV high at 0.2 mV/ns); at this rate about 0.5 mV of that remains.
-meas tran fire when level=0.5 rise=1 from=860n to=1462n
-meas tran release when level=0.5 fall=1 from=1460n to=2080n
-meas tran trip_fire find over at=fire
-meas tran trip_release find over at=release
-let trip_fire_mv = trip_fire * 1000
-let trip_release_mv = trip_release * 1000
-let hysteresis_mv = (trip_fire - trip_release) * 1000
-let offset_mv = (trip_fire + trip_release) * 500
-let pulses_sweep = mean(edge and (tm ge 860n)) * count
-print trip_fire_mv trip_release_mv hysteresis_mv offset_mv pulses_sweep
 
 * input capacitance at PRE, at rest and at threshold
 alter VIPRE acmag=1

@@ -21,8 +21,8 @@ RTHN vthn_source vthn 50 noisy=0
 
 * PRE
 * PRE rests at VTHP for 20 ns, steps to 12 mV short of the threshold, then sweeps at 0.05 mV/ns
-* to 15 mV past it by 570 ns and back by 1110 ns. The rate is disc_block's, so both benches read
-* the same hysteresis.
+* to 15 mV past it by 570 ns and back by 1110 ns. Near a trip point the latch flips slowly, so a
+* faster sweep reads late on both edges and the hysteresis high (about 0.8 mV high at 0.2 mV/ns).
 VPRE pre_source 0 PWL( 0 1.1 20n 1.1 30n {1.1 - threshold + 0.012}
 + 570n {1.1 - threshold - 0.015} 1110n {1.1 - threshold + 0.012})
 RPRE pre_source pre 50 noisy=0

@@ -18,8 +18,8 @@ isensor 0 in dc 0 ac 1 pwl(0 0 {200n + 20n * part} 0 {202.1n + 20n * part} 14.29
 * stood in for by one white current at IN, shaped by the channel on its way to PRE. Its density
 * is chosen in the run so that the rms at PRE equals the integrated .noise there, as the
 * .noise-weighted mean of the input-referred density. trrandom repeats with the run's seed; the
-* held steps of 20 ps are flat to well above the channel's bandwidth.
-vnoise noise_unit 0 dc 0 trrandom(2 20p 0 1 0)
+* held steps of 50 ps are flat to 0.1 dB at 1 GHz, well above the channel's bandwidth.
+vnoise noise_unit 0 dc 0 trrandom(2 50p 0 1 0)
 rnoise noise_unit 0 1k
 gnoise 0 in noise_unit 0 0
 
@@ -36,14 +36,14 @@ setplot noise1
 wrdata noisy_noise.txt onoise_spectrum inoise_spectrum
 
 * SIZE THE NOISE SOURCE
-* A held random step of sigma and length 20 ps has a one-sided density of sigma sqrt(2 x 20 ps).
+* A held random step of sigma and length 50 ps has a one-sided density of sigma sqrt(2 x 50 ps).
 let n = length(frequency)
 let df = frequency[1,n-1] - frequency[0,n-2]
 let gain_squared = (onoise_spectrum / inoise_spectrum)^2
 let output_power = mean((onoise_spectrum[1,n-1]^2 + onoise_spectrum[0,n-2]^2) / 2 * df) * (n - 1)
 let gain_power = mean((gain_squared[1,n-1] + gain_squared[0,n-2]) / 2 * df) * (n - 1)
 let density = sqrt(output_power / gain_power)
-let sigma = density / sqrt(2 * 20p)
+let sigma = density / sqrt(2 * 50p)
 let noise_density_pa = density * 1e12
 let output_rms_mv = sqrt(output_power) * 1e3
 print noise_density_pa output_rms_mv
@@ -51,8 +51,8 @@ alter @gnoise[gain] = sigma
 
 * PULSES
 save v(xchannel.pre) v(xchannel.reference) v(out)
-* The noise is held for 20 ps between breakpoints, so a step of at most 20 ps follows it.
-tran 10p 480n 0 20p
+* The noise is held for 50 ps between breakpoints, so a step of at most 50 ps follows it.
+tran 10p 480n 0 50p
 * The noise steps meet the pulse corners in steps too short for wrdata's digits, so the record
 * is written on an even 10 ps grid.
 linearize v(xchannel.pre) v(xchannel.reference) v(out)

@@ -4,12 +4,14 @@ Crossing corners
 The five signed corners leave out some crossings of the specification's
 ranges. ``benches/crossings.toml`` adds seven of them, and ``make
 crossings`` runs the shortest bench of each block there, outside CI: zin,
-loop, sweep (the 30 fC figures), range and disc_block. Each is one
+loop, sweep (the 30 fC figures), range and disc_offset. Each is one
 ``signoff sim benches/crossings.toml BENCH --corner CORNER``.
 
 The figures below come from one ``make crossings`` of commit 04f81b3. The
 preamp core is its extracted layout (capacitance only) and the other cells
-are their schematics, as in the channel's configuration.
+are their schematics, as in the channel's configuration. That run read the
+hysteresis on disc_block's slow sweep, at the rate disc_offset now sweeps;
+disc_block no longer holds that sweep.
 
 Corners
 -------

@@ -202,7 +202,7 @@ review. No limit was eased.
      - Standard-Vt clamp diodes that stay off at rest at every corner,
        and the hysteresis pair moved to stage 3 (see the changes above),
        for 3 mV or more and under 8 mV at every corner and crossing.
-     - own row ``hysteresis`` on the disc_block bench at every corner;
+     - own row ``hysteresis`` on the disc_offset bench at every corner;
        bench noisy with seeded noise counts pulses at rest and per 30 fC,
        own rows at ff_hot and ss_hot
    * - 13

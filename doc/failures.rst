@@ -312,6 +312,19 @@ Sign-off time with every cell extracted
    0.03 ps at ff_hot), and the hysteresis row reads the trip-point bench,
    which measures the same sweep at 0.05 mV/ns.
 
+Sign-off time on a slower machine
+   CI of commit 5c062fe took 41 min 14 s against 40 min, with the same
+   layouts as a 31 min run, because every bench ran 20 to 110 % longer.
+   The five noisy parts took about 6000 CPU seconds, and disc_block, whose
+   rows come last, ran its 2 us transient at five corners from 28 minutes
+   in. disc_block now ends at 860 ns; its 1.2 us slow sweep only repeated
+   what disc_offset measures (116 s at ss_hot against 330 s in that CI
+   run, its rows unchanged). The noisy bench's noise is now held for 50 ps,
+   still flat to 0.1 dB at 1 GHz, and the transient steps at 50 ps. Part 0
+   at ss_hot took 124 s against 297 s, and its rms at PRE reads 0.96 mV
+   against 0.91 mV at 20 ps for a target of 0.85 mV, so the estimate errs
+   on the noisy side (one run each, extracted cells).
+
 A sweep parameter only in a .param line
    The noisy bench first took its part number into ``.param first =
    {200n + 20n * part}``, and signoff refused the deck, saying it never
