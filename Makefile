@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection offset clean FORCE
+.PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection recovery offset clean FORCE
 
 all: cells model
 
@@ -159,6 +159,17 @@ rejection: cells layout venv
 	signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS) -j 2 --out build/rejection | tee build/rejection.log
 	$(PYTHON) doc/rejection.py build/rejection doc/rejection.png \
 		--note "make rejection (signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS)), commit $$(cat build/rejection.commit); extracted preamp core (C only), other cells from schematics"
+
+# RECOVERY
+# The recovery bench at tt and ss_hot after 342 and 450 fC, four runs side by side, and its plot.
+RECOVERY_CORNERS := tt,ss_hot
+
+recovery: cells layout venv
+	@mkdir -p build/recovery
+	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/recovery.commit
+	signoff sim signoff/channel.toml recovery --corner $(RECOVERY_CORNERS) -j 4 --out build/recovery | tee build/recovery.log
+	$(PYTHON) doc/recovery.py build/recovery doc/recovery.png \
+		--note "make recovery (signoff sim signoff/channel.toml recovery --corner $(RECOVERY_CORNERS)), commit $$(cat build/recovery.commit); every cell extracted (C only)"
 
 # OFFSET
 # The discriminator's trip point over 100 mismatch samples (the default draw, seeds 1 to 100) at both

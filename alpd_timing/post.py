@@ -243,6 +243,83 @@ def pileup(run):
             report(f"width_change{name}_ps", width - lone_width, "ps")
 
 
+# RECOVERY
+# The deck's lone 30 fC pulse, then one slot a gap: the large charge at its start, 30 fC one gap
+# later, and the next slot a quiet time after that; the gaps are in ns, longest first.
+RECOVERY_LONE = 30e-9
+RECOVERY_FIRST_SLOT = 100e-9
+RECOVERY_QUIET = 100e-9
+RECOVERY_GAPS = (100, 70, 50, 40, 30, 20, 14, 10, 7)
+
+
+def recovery_slots(end):
+    """Each gap with the large charge's start, the 30 fC pulse's start and the slot's end."""
+    large_start = RECOVERY_FIRST_SLOT
+    for index, gap in enumerate(RECOVERY_GAPS):
+        late_start = large_start + gap * 1e-9
+        stop = late_start + RECOVERY_QUIET if index < len(RECOVERY_GAPS) - 1 else end
+        yield gap, large_start, late_start, stop
+        large_start = stop
+
+
+def recovery(run):
+    data = run.record("recovery.txt")
+    time, output = data["time"], data["v(out)"]
+    difference = data["v(xchannel.pre)"] - data["v(xchannel.reference)"]
+    rest = mean_between(time, difference, SETTLED, RECOVERY_LONE)
+
+    lone = output_pulses(time, output, run.vdd, SETTLED, RECOVERY_FIRST_SLOT)
+    report("pulses_lone", len(lone))
+    lone_lead, lone_width = edge_and_width(lone, RECOVERY_LONE)
+
+    # A large charge's own pulse still high when the 30 fC arrives counts in the 30 fC window,
+    # so the 30 fC pulse is not resolved there.
+    late = {}
+    for gap, large_start, late_start, stop in recovery_slots(time[-1]):
+        report(f"residue_{gap}ns_mv", level_at(time, difference, large_start) - rest, "mV")
+        report(f"pulses_large_{gap}ns", len(output_pulses(time, output, run.vdd, large_start, late_start)))
+        report(f"baseline_{gap}ns_mv", level_at(time, difference, late_start) - rest, "mV")
+        found = output_pulses(time, output, run.vdd, late_start, stop)
+        report(f"pulses_{gap}ns", len(found))
+        late[gap] = edge_and_width(found, late_start)
+        report(f"fired_{gap}ns", int(late[gap][0] is not None))
+
+    # Overshoot in the first slot
+    _, large_start, late_start, _ = next(recovery_slots(time[-1]))
+    inside = (time >= large_start) & (time < late_start)
+    peak = int(np.argmax(difference[inside]))
+    report("overshoot_mv", difference[inside][peak] - rest, "mV")
+    report("overshoot_after_ns", time[inside][peak] - large_start, "ns")
+
+    shortest = None
+    for gap in RECOVERY_GAPS:
+        if late[gap][0] is None:
+            break
+        shortest = gap
+    if shortest is None:
+        print(f"shortest_gap_ns not measured: the 30 fC pulse {RECOVERY_GAPS[0]} ns after the large charge "
+              "did not fire exactly once")
+    else:
+        report("shortest_gap_ns", shortest)
+
+    if lone_lead is None:
+        print("shift_ps not measured at any gap: the lone 30 fC pulse did not fire exactly once")
+        return
+    report("lead_lone_ns", lone_lead, "ns")
+    if lone_width is not None:
+        report("width_lone_ns", lone_width, "ns")
+    for gap in RECOVERY_GAPS:
+        lead, width = late[gap]
+        if lead is None:
+            print(f"shift_{gap}ns_ps not measured: the 30 fC pulse {gap} ns after the large charge "
+                  "did not fire exactly once")
+            continue
+        report(f"lead_{gap}ns_ns", lead, "ns")
+        report(f"shift_{gap}ns_ps", abs(lead - lone_lead), "ps")
+        if width is not None:
+            report(f"width_{gap}ns_ns", width, "ns")
+
+
 # JITTER
 NOISE_TOTAL = re.compile(r"^onoise_total[._]([a-z])\.(\S+)\s*=\s*(\S+)$")
 NOISE_PART = re.compile(r"[._](thermal|1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)$")
@@ -446,8 +523,8 @@ def curves(run):
         raise MeasurementError(f"{len(missing)} figures not measured: {', '.join(missing)}")
 
 
-BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "jitter": jitter_bench,
-           "noisy": noisy, "curves": curves, "bias_tolerance": bias_tolerance, "supply": supply}
+BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "recovery": recovery,
+           "jitter": jitter_bench, "noisy": noisy, "curves": curves, "bias_tolerance": bias_tolerance, "supply": supply}
 
 
 def main(arguments):

@@ -4,7 +4,7 @@ import pytest
 from alpd_timing import MeasurementError
 from alpd_timing.post import (BIAS_CHARGES, CURVE_CHARGES, Run, bias_tolerance, curves, jitter_bench,
                                largest_excursion, largest_transfer, main, mismatch, noise_contributors, noisy, pileup,
-                               range_bench, rms_about_mean, supply, sweep, trip_overdrive)
+                               range_bench, recovery, rms_about_mean, supply, sweep, trip_overdrive)
 
 VDD = 1.8
 STEP = 10e-12
@@ -230,6 +230,98 @@ def test_pileup_without_the_late_pulse_reports_no_shift(tmp_path, capsys):
     assert "fired_once = 0" in output
     assert "shift_ps =" not in output
     assert "shift_after_450fc_ps =" in output
+
+
+# RECOVERY
+RECOVERY_GAPS = (100, 70, 50, 40, 30, 20, 14, 10, 7)
+RECOVERY_LARGE_STARTS = tuple(100e-9 + sum(gap + 100 for gap in RECOVERY_GAPS[:index]) * 1e-9
+                              for index in range(len(RECOVERY_GAPS)))
+
+
+def recovery_record(folder, late_edges, large_width=3e-9, overshoot=0.0):
+    """A lone pulse from 35 to 39 ns, each large charge's pulse from 2 ns after its start, and the
+    given pulses of the 30 fC charges; PRE less REFERENCE rests at 25 mV and rises by `overshoot`
+    15 ns after the first large charge."""
+    time = np.arange(0, 1300e-9, STEP)
+    edges = [(35e-9, 39e-9)] + [(start + 2e-9, start + 2e-9 + large_width) for start in RECOVERY_LARGE_STARTS]
+    pre = 1.1 + overshoot * np.exp(-((time - 115e-9) / 5e-9) ** 2)
+    write_record(folder / "recovery.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges + list(late_edges)),
+        "v(xchannel.pre)": pre,
+        "v(xchannel.reference)": np.full_like(time, 1.075),
+    })
+
+
+def late_pulses(lead, width=4e-9, gaps=RECOVERY_GAPS):
+    """One pulse for each 30 fC charge at the given gaps, `lead` after it arrives."""
+    starts = dict(zip(RECOVERY_GAPS, RECOVERY_LARGE_STARTS))
+    return [(starts[gap] + gap * 1e-9 + lead, starts[gap] + gap * 1e-9 + lead + width) for gap in gaps]
+
+
+@pytest.mark.parametrize("lead, shift", [(5.3e-9, 300), (4.7e-9, 300)])
+def test_recovery_fires_once_at_every_gap(tmp_path, capsys, lead, shift):
+    recovery_record(tmp_path, late_pulses(lead, width=3.5e-9), overshoot=0.07)
+    recovery(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["pulses_lone"] == 1
+    assert printed["lead_lone_ns"] == pytest.approx(5.0, abs=0.02)
+    for gap in RECOVERY_GAPS:
+        assert printed[f"pulses_large_{gap}ns"] == 1
+        assert printed[f"fired_{gap}ns"] == 1
+        assert printed[f"shift_{gap}ns_ps"] == pytest.approx(shift, abs=5)
+        assert printed[f"width_{gap}ns_ns"] == pytest.approx(3.5, abs=0.02)
+    assert printed["shortest_gap_ns"] == 7
+    assert printed["overshoot_mv"] == pytest.approx(70, abs=0.1)
+    assert printed["overshoot_after_ns"] == pytest.approx(15, abs=0.02)
+    assert printed["residue_40ns_mv"] == pytest.approx(0, abs=0.1)
+    assert printed["baseline_40ns_mv"] == pytest.approx(0, abs=0.1)
+    assert printed["baseline_14ns_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_recovery_loses_the_short_gaps_under_the_large_charges_pulse(tmp_path, capsys):
+    # The large charge's pulse ends 11 ns after its start, so the 30 fC at 10 and 7 ns arrive while
+    # it is high; at 14 ns the 30 fC gives no pulse.
+    recovery_record(tmp_path, late_pulses(5e-9, gaps=(100, 70, 50, 40, 30, 20, 10, 7)), large_width=9e-9)
+    recovery(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    printed = figures_of(output)
+    assert [printed[f"fired_{gap}ns"] for gap in RECOVERY_GAPS] == [1, 1, 1, 1, 1, 1, 0, 0, 0]
+    assert printed["pulses_10ns"] == 2
+    assert printed["pulses_14ns"] == 0
+    assert printed["shortest_gap_ns"] == 20
+    assert printed["shift_20ns_ps"] == pytest.approx(0, abs=5)
+    assert "shift_14ns_ps not measured" in output
+    assert "shift_7ns_ps =" not in output
+
+
+def test_recovery_counts_no_gap_below_a_lost_one(tmp_path, capsys):
+    recovery_record(tmp_path, late_pulses(5e-9, gaps=(100, 70, 50, 40, 20, 14, 10, 7)))
+    recovery(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["fired_30ns"] == 0
+    assert printed["fired_20ns"] == 1
+    assert printed["shortest_gap_ns"] == 40
+
+
+def test_recovery_lost_at_every_gap_reports_no_shortest_gap(tmp_path, capsys):
+    recovery_record(tmp_path, late_pulses(5e-9, gaps=(30, 20)) + [(205e-9, 207e-9), (210e-9, 212e-9)])
+    recovery(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "fired_100ns = 0" in output
+    assert "pulses_100ns = 2" in output
+    assert "shortest_gap_ns =" not in output
+    assert "shortest_gap_ns not measured" in output
+
+
+def test_recovery_without_the_record_or_the_reference_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["recovery"]) == 1
+    time = np.arange(0, 1300e-9, STEP)
+    write_record(tmp_path / "recovery.txt", {"time": time, "v(out)": np.zeros_like(time),
+                                             "v(xchannel.pre)": np.full_like(time, 1.1)})
+    assert main(["recovery"]) == 1
 
 
 # MISMATCH
