@@ -569,9 +569,9 @@ Bias current tolerance
 
 IBIAS sets every current of the channel. ``make bias-tolerance`` runs
 30, 342 and 450 fC from the sensor at 16, 20 and 24 uA at ss_hot and
-ff_cold, where IVOUT sits lowest and highest (commit 9c8c9f8, extracted
-core). Every charge fires once at every current. The sensitivities below
-are the change from 16 to 24 uA over 40%.
+ff_cold, where IVOUT sits lowest and highest (commit bed6471, every cell
+extracted). Every charge fires once at every current. The sensitivities
+below are the change from 16 to 24 uA over 40%.
 
 .. list-table::
    :header-rows: 1
@@ -582,46 +582,47 @@ are the change from 16 to 24 uA over 40%.
      - ff_cold, 16 / 20 / 24 uA
      - per % of IBIAS
    * - IVOUT at rest
-     - 1.249 / 1.172 / 1.156 V
-     - -2.3 mV
-     - 1.677 / 1.606 / 1.534 V
+     - 1.250 / 1.172 / 1.155 V
+     - -2.4 mV
+     - 1.677 / 1.607 / 1.535 V
      - -3.6 mV
    * - PRE peak at 30 fC
-     - 48.9 / 48.5 / 45.1 mV
-     - -0.10 mV
-     - 45.6 / 46.7 / 47.1 mV
-     - +0.04 mV
+     - 52.3 / 51.0 / 46.6 mV
+     - -0.14 mV
+     - 45.0 / 45.3 / 44.9 mV
+     - 0.00 mV
    * - PRE peak at 342 fC
-     - 525 / 481 / 439 mV
-     - -2.2 mV
-     - 489 / 527 / 539 mV
-     - +1.3 mV
+     - 588 / 523 / 468 mV
+     - -3.0 mV
+     - 510 / 548 / 558 mV
+     - +1.2 mV
    * - leading edge at 30 fC
-     - 5.19 / 4.99 / 5.05 ns
+     - 5.99 / 5.77 / 5.86 ns
      - -3.4 ps
-     - 4.22 / 4.00 / 3.87 ns
-     - -8.9 ps
+     - 5.12 / 4.84 / 4.68 ns
+     - -10.9 ps
    * - leading edge at 342 fC
-     - 3.10 / 2.96 / 2.95 ns
-     - -3.7 ps
-     - 2.39 / 2.26 / 2.17 ns
-     - -5.5 ps
+     - 3.74 / 3.56 / 3.53 ns
+     - -5.1 ps
+     - 2.99 / 2.81 / 2.69 ns
+     - -7.5 ps
    * - width at 342 fC
-     - 7.97 / 8.35 / 8.59 ns
-     - +15.5 ps
-     - 5.76 / 5.83 / 5.91 ns
-     - +3.8 ps
+     - 9.20 / 9.47 / 9.68 ns
+     - +12.1 ps
+     - 6.86 / 6.77 / 6.79 ns
+     - -1.7 ps
 
-- The width at 342 fC moves by 15.5 ps per percent of IBIAS at ss_hot,
+- The width at 342 fC moves by 12.1 ps per percent of IBIAS at ss_hot,
   and the walk correction reads charge from the width. IBIAS must hold
   within 1% between the correction's calibration and use for that error
-  to stay under 16 ps.
+  to stay under 13 ps.
 - At ss_hot M4 leaves saturation at the 342 fC peak at every one of the
   three currents (IVOUT comes within 0.04 to 0.09 V of MD), so the PRE
-  peak at 342 fC falls as IBIAS rises. At 24 uA IB1's cascode also leaves
-  saturation there, and the 30 fC peak falls to 45.1 mV. The channel is
-  characterised from 16 to 24 uA, and the headroom stands in
-  ``signoff/pending``.
+  peak at 342 fC falls as IBIAS rises. The channel is characterised from
+  16 to 24 uA, and the headroom stands in ``signoff/pending``.
+- A clamp on IVOUT keeps M4 saturated to 450 fC, but it makes the width
+  fall with charge above 342 fC (Design failures, section Recovery after
+  a large charge), so we did not keep it.
 
 Behavioural model
 -----------------

@@ -663,6 +663,89 @@ passive replica cannot copy a term shaped by the loop. Meeting the row
 needs the supply kept off both current sources above 100 MHz, or a faster
 loop, and both reach into the input stage's headroom and stability.
 
+Recovery after a large charge
+-----------------------------
+
+Our own rows ask that 30 fC arriving 20 ns after 342 or 450 fC fires
+once, within 500 ps of a lone 30 fC pulse, at every corner. The recovery
+bench (``make recovery`` at tt and ss_hot, every cell extracted) finds no
+gap from 7 to 50 ns that fires, and 70 ns as the shortest that does. After
+342 fC PRE less REFERENCE rises 66 mV above rest at tt (56 mV at ss_hot),
+peaks 15 to 18 ns after the charge and decays with 25 to 31 ns, so it
+stands 57 mV above rest at 20 ns, while 30 fC swings it by about 42 mV.
+
+Figures below come from scratch decks. Each is the pileup bench's deck,
+taken from signoff's run folder of commit bed6471, with the large charge
+and 30 fC 20 or 30 ns later, every cell extracted, and the change edited
+into the extracted core's netlist. The edits were not committed. The level
+is PRE less REFERENCE above rest when the 30 fC arrives, at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 30 fC swing
+     - Level at 20 ns, 342 / 450 fC
+     - IVOUT less MD at 450 fC
+   * - as built
+     - 42.3 mV
+     - 54.6 / 67.7 mV
+     - 0.03 V
+   * - IVOUT clamp, 80/0.15 um
+     - 41.3 mV
+     - 25.1 / 28.0 mV
+     - 0.33 V
+   * - clamp, C1 of 0.5 pF
+     - 32.0 mV
+     - 22.4 / 23.0 mV
+     - 0.33 V
+   * - clamp, C1 of 0.2 pF
+     - 22.7 mV
+     - 12.1 / 12.2 mV
+     - 0.33 V
+   * - clamp, R2 at 40%
+     - 33.9 mV
+     - 28.1 / 29.5 mV
+     - 0.34 V
+   * - clamp, C1 of 0.34 pF, R1 1.28 times as long, Rs 5 um long, 2 pF on VCAS
+     - 32.0 mV
+     - 11.0 / 10.6 mV
+     - 0.30 V
+   * - clamp and a switch from AC to VTHP for 6 ns after HIT falls
+     - 41.2 mV
+     - 19.2 / 22.0 mV
+     - 0.33 V
+
+- **IVOUT clamp.** A diode-connected standard-Vt NMOS from VDD to IVOUT,
+  with a copy on the replica, is off at rest at every corner. It keeps
+  M4 and the mirror saturated to 450 fC (0.30 to 0.34 V across M4 at
+  ss_hot, 0.51 V and more at ff_hot and ff_cold) and halves the overshoot.
+  But the width at 450 fC falls 60 to 380 ps below that at 342 fC at
+  the five corners (325 ps at ss_hot), since the larger charge's
+  overshoot pulls PRE back sooner. That takes the width step of our own
+  row further from met. At 5, 10 and 20 um the clamp keeps 0.10, 0.17 and
+  0.24 V across M4 at 450 fC and ss_hot, and the width still falls 330 to
+  380 ps.
+- **Shorter coupling.** C1 and R2 set the overshoot's decay, C1 times R1
+  plus R2, about 18 ns. The discriminator's first pair puts about 0.2 pF on
+  PRE behind Rs, so a smaller C1 divides the signal against it, and the
+  30 fC swing falls below what the 40 mV floor of the PRE peak allows long
+  before the level at 20 ns comes under 10 mV.
+- **Baseline switch.** A PMOS switch from AC to VTHP (and its copy from
+  the replica's AC to VTHN), driven by an ideal one-shot for 6 or 12 ns
+  after HIT falls, resets C1. The overshoot builds again once the switch
+  opens.
+
+What feeds it again is a slow tail of IVOUT, 20 mV below rest 8 ns after
+the charge and still 5 mV below after 50 ns, with the clamp in place. The
+mirror's current stays about 0.5 uA (input-referred) high for tens of
+nanoseconds. Holding VB1, VCAS, VBP and VBPC with ideal sources changes
+the level at 20 ns by less than 1 mV, and Cc at 40% or 20% of its size
+by 1 mV, so neither the bias lines nor the loop's compensation carry it. The
+next attempt finds that tail first, then joins the clamp with a switch
+driven from HIT, which needs a one-shot cell and a HIT input on the core.
+The four rows stay in ``signoff/pending`` with their figures.
+
 Bias current tolerance
 ----------------------
 

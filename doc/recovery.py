@@ -53,6 +53,9 @@ def main(arguments):
             measured = [gap for gap in gaps if f"shift_{gap}ns_ps" in found]
             shift.plot(measured, [found[f"shift_{gap}ns_ps"] for gap in measured], "o-", color=colour, label=label)
             index += 1
+    # At 7 and 10 ns the large charge's own pulse is still below rest, far off this scale.
+    level.set_ylim(-20, 100)
+    level.text(7, -15, "below: the large pulse itself", fontsize=7)
     level.set_ylabel("PRE less REFERENCE above rest\nwhen 30 fC arrives (mV)", fontsize=8)
     level.set_title("Recovery after a large charge: dots mark a 30 fC pulse that fired once", fontsize=10)
     level.legend(fontsize=7)
