@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection recovery offset clean FORCE
+.PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection supply-paths recovery offset clean FORCE
 
 all: cells model
 
@@ -159,6 +159,25 @@ rejection: cells layout venv
 	signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS) -j 2 --out build/rejection | tee build/rejection.log
 	$(PYTHON) doc/rejection.py build/rejection doc/rejection.png \
 		--note "make rejection (signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS)), commit $$(cat build/rejection.commit); extracted preamp core (C only), other cells from schematics"
+
+# SUPPLY PATHS
+# The supply transfer with the ripple on one path at a time, on the schematic at ss_hot and tt. The run
+# fails unless the split channel with every path rippling gives the built channel's transfer.
+SUPPLY_PATH_CORNERS := ss_hot tt
+
+build/supply_paths/channel_split.spice: build/cells/preamp_core.spice spice/channel.spice alpd_timing/supply_split.py
+	$(PYTHON) -m alpd_timing.supply_split build/cells/preamp_core.spice spice/channel.spice $@
+
+supply-paths: cells venv build/supply_paths/channel_split.spice
+	@status=0; for corner in $(SUPPLY_PATH_CORNERS); do \
+		signoff sim benches/supply_paths.toml supply_paths --schematic --corner $$corner -j 1 \
+			--out build/supply_paths/$$corner > build/supply_paths/$$corner.log 2>&1 \
+			|| { status=1; echo "supply paths $$corner: run failed, see build/supply_paths/$$corner.log"; continue; }; \
+		log=build/supply_paths/$$corner/spec/supply_paths/$$corner/run.log; \
+		grep -E "^share_(50|200)mhz_" $$log | sed "s/^/$$corner /; s/ *= */ /"; \
+		awk -v corner=$$corner '/^together_less_built_largest/ { found = 1; if ($$3 + 0 > 1e-3) bad = 1; print corner " " $$1 " " $$3 } \
+			END { if (!found || bad) { print corner ": the split channel does not give the built transfer"; exit 1 } }' $$log || status=1; \
+	done; exit $$status
 
 # RECOVERY
 # The recovery bench at tt and ss_hot after 342 and 450 fC, four runs side by side, and its plot.
