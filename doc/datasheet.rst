@@ -561,7 +561,94 @@ change with VDD reaches MD directly through IB2 and through the FVF loop
 and the mirror from IB1, and the two cancel only where the loop has gain
 (Design failures, section Supply rejection).
 
+``make supply-paths`` ripples one group of VDD terminals at a time on a
+split copy of the channel (schematic, commit b2b5c58). At 200 MHz and
+ss_hot the shares are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Share at 200 MHz, ss_hot
+   * - IB1 with its well
+     - 4.13
+   * - IB2 with its well
+     - 3.21
+   * - both current sources
+     - 0.93
+   * - VBP and VBPC (Cbp and the bias cell)
+     - 0.89
+   * - Cmd
+     - 0.17
+   * - R1, C2 and their replica
+     - 0.033
+   * - the discriminator and the converter
+     - 0.002
+   * - every path, as built
+     - 0.334
+
 .. image:: rejection.png
+   :width: 80%
+
+Recovery after a large charge
+-----------------------------
+
+In time-resolved synchrotron work a large prompt pulse is followed by small
+delayed photons. The recovery bench (``signoff sim signoff/channel.toml
+recovery``) fires a lone 30 fC pulse, then the large charge with 30 fC
+after it at gaps of 100, 70, 50, 40, 30, 20, 14, 10 and 7 ns, each pair
+100 ns after the last. For each gap it prints whether the 30 fC pulse
+fired once, its leading-edge shift against the lone pulse, its width, and
+PRE less REFERENCE above its rest when it arrives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 342 fC, tt
+     - 342 fC, ss_hot
+     - 450 fC, tt
+     - 450 fC, ss_hot
+   * - shortest gap that fires
+     - 70 ns
+     - 70 ns
+     - 70 ns
+     - 70 ns
+   * - level above rest at 20 ns
+     - 57 mV
+     - 55 mV
+     - 72 mV
+     - 64 mV
+   * - largest level above rest
+     - 65.7 mV
+     - 55.6 mV
+     - 82.8 mV
+     - 65.0 mV
+   * - shift at 70 ns
+     - 394 ps
+     - 798 ps
+     - 522 ps
+     - 1081 ps
+   * - shift at 100 ns
+     - 113 ps
+     - 250 ps
+     - 144 ps
+     - 304 ps
+
+Figures and the plot come from ``make recovery`` of commit e0dcad6, every
+cell extracted.
+
+- The coupling network passes no DC, so the lobe after the pulse holds the
+  main lobe's area. It peaks 15 to 18 ns after the charge and decays with
+  25 to 31 ns, fed by a slow tail of IVOUT.
+- 30 fC swings PRE by about 42 mV, so it fires only once the lobe has
+  fallen below about 15 mV.
+- The specification's case, 30 fC 100 ns after 342 fC, fires at every
+  corner within 500 ps. Our own rows at 20 ns are missed and stand in
+  ``signoff/pending`` with their figures. The attempts are in Design
+  failures, section Recovery after a large charge.
+
+.. image:: recovery.png
    :width: 80%
 
 Bias current tolerance
@@ -843,17 +930,19 @@ Known limits
 - Supply ripple reaches PRE less REFERENCE at up to 0.38 near 200 MHz at
   ss_hot, against the 0.1 of our own row (Supply and reference rejection).
   A 30 mV step on VDD fires nothing at any corner.
+- A 30 fC pulse less than 70 ns after 342 or 450 fC is lost at tt and
+  ss_hot (Recovery after a large charge).
 - M4 leaves saturation at the 342 fC peak at ss_hot, so the width there
-  follows IBIAS by 15.5 ps per percent (Bias current tolerance).
-- Above 342 fC M4 leaves saturation at the hot corners. The width still
-  rises with charge there, and the model carries the compression.
+  follows IBIAS by 12.1 ps per percent (Bias current tolerance).
+- Above 342 fC M4 leaves saturation, and the width no longer rises with
+  charge from 342 to 450 fC (our own row, pending).
 - The model is fitted and compared at tt only. It draws no supply current
   and has no noise.
 - The walk correction is fitted on the model. On the transistors at 25 mV
   its residual is larger than on the model, mostly from the model's width
   error at 342 fC.
-- Only the preamp core is drawn. The bias block, the discriminator and d2c
-  are simulated from their schematics with estimated wire loads, so their
-  figures carry no extracted parasitics.
+- Every cell is drawn and simulated from its extraction (capacitance
+  only), but the channel's top level is not drawn, so the nets between
+  cells carry estimated route loads.
 - The 12 mV threshold is run on the model (walk bench) and on the
   discriminator block, not on the transistor channel.

@@ -411,9 +411,38 @@ here.
        PASS while the supply rejection row, which it does not touch, stays
        pending.
      - medium
-     - The channel ends SIGNOFF OPEN on its pending rows; the supply path
-       is found and repaired in the preamp's own change.
-     - supply bench at every corner
+     - The channel ends SIGNOFF OPEN on its pending rows. We found the
+       path by rippling one group of VDD terminals at a time on a split
+       copy of the channel (Design failures, section Supply rejection).
+       IB1 and IB2 give about 9 each and cancel to 0.6 at 50 MHz and 0.9
+       at 200 MHz at ss_hot; VBP's and VBPC's gate paths take that to
+       0.334, and R1 with C2 and their replica give 0.033. VBP and VBPC
+       held to VDD ideally still leave 0.327, so the rest is the cascodes'
+       drain junctions and Cmd, which reach MD directly and YD through
+       the loop. No repair met the row; it stays in ``signoff/pending``
+       with the path figures.
+     - ``make supply-paths`` at ss_hot and tt (schematic), which fails
+       unless the split channel gives the built channel's transfer;
+       supply bench at every corner
+   * - 29
+     - After 342 fC PRE less REFERENCE rises about 70 mV above rest 15 ns
+       later and decays slowly, so a 30 fC pulse up to 50 ns after it is
+       lost. In time-resolved synchrotron work a large prompt pulse is
+       followed by small delayed photons, and only the specification's
+       100 ns case fired.
+     - high
+     - We tried an IVOUT clamp, a shorter coupling with and without the
+       gain restored, and a baseline switch after HIT (Design failures,
+       section Recovery after a large charge). None makes 30 fC fire
+       20 ns after 342 fC at ss_hot, the shorter couplings take the 30 fC
+       swing below what the 40 mV floor of the PRE peak allows, and the
+       clamp makes the width fall above 342 fC. The slow
+       tail of IVOUT that feeds the lobe is recorded there, and the four
+       recovery rows stay in ``signoff/pending`` with their figures.
+     - recovery bench at every corner, own rows ``recovery_fires_342fc``,
+       ``recovery_shift_342fc``, ``recovery_fires_450fc`` and
+       ``recovery_shift_450fc``, with the shortest gap that fires printed;
+       ``make recovery`` draws the curve at tt and ss_hot
    * - 30
      - ``.ci/run`` failed on a machine whose python3 is the system's own,
        which refuses pip installs.

@@ -663,6 +663,95 @@ passive replica cannot copy a term shaped by the loop. Meeting the row
 needs the supply kept off both current sources above 100 MHz, or a faster
 loop, and both reach into the input stage's headroom and stability.
 
+Supply paths
+   ``make supply-paths`` (commit b2b5c58, schematic) splits the channel so
+   that each group of VDD terminals sits on a supply of its own, ripples
+   one group at a time with the rest on a clean supply, and checks that
+   all groups together give the built channel's transfer (within 5e-6).
+   Each share is the transfer from that group alone to PRE less
+   REFERENCE. The shares add as vectors, so a large share can cancel
+   another.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Path
+        - ss_hot, 50 / 200 MHz
+        - tt, 50 / 200 MHz
+      * - IB1's source resistors
+        - 11.3 / 5.03
+        - 11.6 / 6.24
+      * - IB1's and its cascode's well
+        - 1.82 / 1.26
+        - 1.80 / 1.36
+      * - IB2's source resistors
+        - 10.8 / 3.53
+        - 11.2 / 4.64
+      * - IB2's and its cascode's well
+        - 1.71 / 0.42
+        - 1.67 / 0.59
+      * - IB1 with its well
+        - 9.50 / 4.13
+        - 9.88 / 5.17
+      * - IB2 with its well
+        - 9.13 / 3.21
+        - 9.59 / 4.29
+      * - both current sources
+        - 0.60 / 0.93
+        - 0.47 / 0.89
+      * - Cbp's plate on VDD
+        - 0.28 / 0.73
+        - 0.28 / 0.75
+      * - the bias cell
+        - 0.14 / 0.16
+        - 0.19 / 0.10
+      * - Cbp and the bias cell (VBP and VBPC)
+        - 0.37 / 0.89
+        - 0.41 / 0.85
+      * - Cmd's plate on VDD
+        - 0.16 / 0.17
+        - 0.13 / 0.17
+      * - R1 and C2
+        - 0.53 / 0.23
+        - 0.55 / 0.25
+      * - their replica
+        - 0.56 / 0.26
+        - 0.58 / 0.28
+      * - R1, C2 and the replica together
+        - 0.040 / 0.033
+        - 0.038 / 0.036
+      * - the discriminator
+        - 0.0013 / 0.0022
+        - 0.0012 / 0.0026
+      * - the converter
+        - 0.00001 / 0.00003
+        - 0.00002 / 0.00003
+      * - every path
+        - 0.193 / 0.334
+        - 0.069 / 0.089
+
+   - The replica works. R1 and C2 alone give 0.23 at 200 MHz at ss_hot,
+     and with the replica 0.033.
+   - IB1 and IB2 dominate, as we found before. Each gives about 9 alone,
+     and the two cancel to 0.6 at 50 MHz and 0.9 at 200 MHz, where the
+     loop has lost its gain.
+   - VBP follows VDD through Cbp and the bias cell's diode, and these
+     gate paths cancel most of what the sources give (0.89 against 0.93
+     at 200 MHz at ss_hot, to 0.334 together). VBP carries 0.99 of
+     the ripple at 200 MHz at ss_hot and VBPC 0.89. Holding both to VDD
+     with an ideal 1 nF each moves the transfer only from 0.334 to 0.327
+     at ss_hot and from 0.089 to 0.072 at tt, so the gates are not the
+     path either (scratch decks from the same run, edited).
+   - What is left with the gates held is the current that the drain
+     junctions of MC1 and MC2, in the n-well on VDD, and Cmd put into YD
+     and MD. MD takes it directly and YD through the loop and the
+     mirror, and only the second is shaped by H(f). 10 to 60 fF from Y
+     to VDD makes it worse at both corners (0.364 to 0.524 at ss_hot),
+     and to VSS slightly worse (0.335 to 0.340 at ss_hot, 0.092 to 0.105
+     at tt). Cmd balances the two at one
+     corner only (13.6 um square is best at tt, 20 um at ss_hot, where it
+     gives 0.265 but tt 0.233).
+
 Recovery after a large charge
 -----------------------------
 
@@ -762,6 +851,38 @@ at the other without a bias that tracks the resistors. The finding stays
 in ``signoff/pending``. At 24 uA and ss_hot IB1's cascode also leaves
 saturation (0.13 V across it), and the 30 fC PRE peak falls from 46.4 to
 43.3 mV, still above the 40 mV floor.
+
+The attempts on M4's headroom at ss_hot and 20 uA are below. The first two
+rows come from the bias tolerance bench on the schematic (commit b2b5c58,
+R1 and its replica edited in a scratch clone for the second); the clamp
+rows from the scratch recovery decks above, every cell extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Across M4 at 342 / 450 fC
+     - What it costs
+   * - as built
+     - 0.036 / 0.026 V
+     -
+   * - R1 and its replica 15% shorter
+     - 0.054 / 0.034 V
+     - 30 fC peak at ff_hot from 48.4 to 44.0 mV, IVOUT at rest at
+       ff_cold from 1.607 to 1.658 V
+   * - IVOUT clamp, 80/0.15 um
+     - 0.33 V at 450 fC
+     - width falls 325 ps from 342 to 450 fC
+   * - IVOUT clamp, 5, 10 and 20 um
+     - 0.10, 0.17 and 0.24 V at 450 fC
+     - width falls 330 to 380 ps
+
+- A shorter R1 lifts IVOUT's rest and its lowest point alike, since the
+  swing at 342 fC scales with R1 too, so it gains only 18 mV for 9% of the
+  gain. On the extracted cells that 9% would take the 30 fC peak at ff_hot
+  (42.2 mV) below the 40 mV floor (scaled by hand, not run).
+- The clamp gives the headroom but takes the width's rise above 342 fC
+  with it, so we did not keep it.
 
 Model
 -----

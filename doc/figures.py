@@ -42,7 +42,8 @@ MODEL_PARAMETERS = (
     ("discriminator_trail_fit_error_ps", "largest error of the fitted discriminator delays, falling", "ps"),
 )
 
-# Figures that benches print beside their rows: bench, figure, words, unit, tag.
+# Figures that benches print beside their rows: bench, figure, words, unit, tag, and the ending of the
+# run folders to read where a bench runs at more than one condition.
 BENCH_FIGURES = (
     ("pileup", "shift_after_450fc_ps", "leading-edge shift of 30 fC 100 ns after 450 fC", "ps", "extracted"),
     ("pileup", "width_change_after_450fc_ps", "width change of 30 fC 100 ns after 450 fC", "ps", "extracted"),
@@ -54,7 +55,16 @@ BENCH_FIGURES = (
     ("walk", "transistor_residual_ps", "largest walk residual on transistors at 25 mV, 30 to 342 fC, "
      "with the model's correction", "ps", "extracted"),
     ("walk", "transistor_residual_spread_ps", "spread of those residuals", "ps", "extracted"),
+    ("recovery", "shortest_gap_ns", "shortest gap after 342 fC at which 30 fC fires once", "ns", "extracted",
+     "_charge_342"),
+    ("recovery", "baseline_20ns_mv", "PRE less REFERENCE above rest 20 ns after 342 fC", "mV", "extracted",
+     "_charge_342"),
+    ("recovery", "shortest_gap_ns", "shortest gap after 450 fC at which 30 fC fires once", "ns", "extracted",
+     "_charge_450"),
+    ("recovery", "baseline_20ns_mv", "PRE less REFERENCE above rest 20 ns after 450 fC", "mV", "extracted",
+     "_charge_450"),
 )
+PENDING = Path("signoff/pending")
 SWEEP_CHARGES = (30, 75, 150, 342)
 
 
@@ -143,6 +153,13 @@ def tag(row):
     return "extracted"
 
 
+def pending_rows():
+    """Names of the rows that signoff/pending holds, from keys such as channel:spec:NAME or NAME."""
+    if not PENDING.is_file():
+        raise FigureError(f"{PENDING}: no such file")
+    return {line.split()[0].split(":")[-1] for line in PENDING.read_text().splitlines() if line.strip()}
+
+
 def figure_lines(rows, values, run):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Condition", "     - Limit",
              "     - Minimum", "     - Typical", "     - Maximum", "     - Unit", "     - Tag"]
@@ -174,8 +191,11 @@ def figure_lines(rows, values, run):
 def bench_lines(folder):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Minimum", "     - Typical",
              "     - Maximum", "     - Unit", "     - Tag"]
-    for bench, name, words, unit, tag_text in BENCH_FIGURES:
+    for bench, name, words, unit, tag_text, *ending in BENCH_FIGURES:
         runs = bench_figures(folder, bench)
+        if ending:
+            runs = {where.removesuffix(ending[0]): figures for where, figures in runs.items()
+                    if where.endswith(ending[0])}
         points = [(where.split("_inject")[0], figures[name]) for where, figures in runs.items() if name in figures]
         if not points:
             raise FigureError(f"{folder}/spec/{bench}: no {name}")
@@ -214,7 +234,7 @@ def write(values_path, model_log, run, out):
              "extraction (capacitance only), joined with route estimates. Rows tagged model are",
              "the Verilog-A model's, with its parameters fitted in the same run.", ""] + table + [""]
     if missing:
-        lines += ["Rows with no value in this run: " + ", ".join(missing) + ".", ""]
+        lines += ["Rows with no value in this run, each held in signoff/pending: " + ", ".join(missing) + ".", ""]
     lines += [f"Figures that the benches print beside their rows, from the same run. The model and walk benches",
               "run at tt only.", ""] + bench_lines(folder) + [""]
     lines += [f"Leading edge and width from the start of the charge at tt in {run}, the Verilog-A model against",
@@ -245,11 +265,14 @@ def main(arguments):
     try:
         missing = write(folder / "spec" / "values.csv", folder / "spec" / "model" / "tt" / "command.log",
                         options.run, options.out)
+        pending = pending_rows()
     except (FigureError, OSError) as error:
         print(f"doc/figures.py: {error}", file=sys.stderr)
         return 1
-    if missing:
-        print(f"doc/figures.py: no value for {', '.join(missing)}", file=sys.stderr)
+    unexplained = [name for name in missing if name not in pending]
+    if unexplained:
+        print(f"doc/figures.py: no value for {', '.join(unexplained)}, which signoff/pending does not hold",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -133,7 +133,7 @@ make typical    # netlists the cells, draws every cell, runs the channel at typi
 make test       # the measurement library's tests and the channel symbol's netlist
 ```
 
-`make signoff` runs the channel's sign-off, about 18 minutes on 8 cores with every cell extracted (its rows took 16 min 16 s and its faults 72 s in the CI run of commit ed02e5c, whose whole `.ci/run` took 20 min 21 s; the rows' figures equal those of the run of 97584fc below), and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold.
+`make signoff` runs the channel's sign-off, about 18 minutes on 8 cores with every cell extracted (its rows took 16 min 16 s and its faults 72 s in the CI run of commit ed02e5c, whose whole `.ci/run` took 20 min 21 s; the rows' figures equal those of the run of 97584fc below), and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make supply-paths` ripples one group of VDD terminals at a time on a copy of the channel split by `alpd_timing/supply_split.py` from the schematic netlists, at ss_hot and tt, and fails unless all groups together give the built channel's transfer (Design failures, section Supply rejection). `make recovery` runs the recovery bench (30 fC at gaps of 100 down to 7 ns after 342 and 450 fC) at tt and ss_hot and draws `doc/recovery.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold.
 
 `make model` compiles the Verilog-A model of the channel, `model/channel.va`, with OpenVAF into `build/model/channel.osdi`. The model bench, `signoff sim signoff/channel.toml model --corner tt`, runs the preamp and discriminator blocks on transistors, fits the model's parameters to them, and compares the model's leading edge and width with the transistor channel's over 30 to 342 fC. `make walk` runs the walk bench, which fits the walk correction on the model over 25 to 450 fC at 12 and 25 mV and applies it to the transistors at 25 mV; its residuals feed the datasheet's walk plot. The datasheet, `doc/datasheet.rst`, describes the model and the correction.
 
