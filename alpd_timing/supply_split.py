@@ -1,4 +1,3 @@
-"""The channel and its preamp core with each VDD terminal moved onto the port of its supply path."""
 import re
 import sys
 from pathlib import Path
@@ -20,87 +19,79 @@ PORTS = tuple(port for port, _, _ in PATHS)
 CELL_PORTS = (("xbias", "BIAS"), ("xdisc", "DISCRIMINATOR"), ("xd2c", "CONVERTER"))
 
 
+def rewrite(netlist, what, name, new_name, ports, device):
+    """The netlist with subcircuit name renamed, VDD dropped from its ports and the supply ports added at
+    the end, and each of its device lines that touches VDD passed through device(words)."""
+    out = []
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if line.startswith(f".subckt {name} "):
+            if "VDD" not in words:
+                raise ValueError(f"the {what}'s .subckt line has no VDD port")
+            words[1] = new_name
+            words.remove("VDD")
+            out.append(" ".join(words + list(ports)))
+            inside = True
+        elif inside and line.startswith(".ends"):
+            out.append(f".ends {new_name}")
+            inside = False
+        elif inside and "VDD" in words and not line.startswith(("*", "+")):
+            out.append(" ".join(device(words)))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def split_core(netlist):
     """Return the core as preamp_core_paths, with the path ports in place of VDD."""
-    lines = netlist.splitlines()
-    out = []
     moved = {port: 0 for port in PORTS}
-    in_core = False
-    for line in lines:
-        if line.startswith(".subckt preamp_core "):
-            words = line.split()
-            if "VDD" not in words:
-                raise ValueError("the core's .subckt line has no VDD port")
-            words[1] = "preamp_core_paths"
-            words.remove("VDD")
-            out.append(" ".join(words + list(PORTS)))
-            in_core = True
-            continue
-        if in_core and line.startswith(".ends"):
-            out.append(".ends preamp_core_paths")
-            in_core = False
-            continue
-        if not in_core or line.startswith(("*", "+")) or not line.strip():
-            out.append(line)
-            continue
-        words = line.split()
+
+    def device(words):
+        for port, pattern, terminal in PATHS:
+            if re.fullmatch(pattern, words[0]):
+                if words[terminal] != "VDD":
+                    raise ValueError(f"{words[0]}: terminal {terminal} is {words[terminal]}, not VDD")
+                words[terminal] = port
+                moved[port] += 1
+                break
+        else:
+            raise ValueError(f"{words[0]} has a VDD terminal on no supply path")
         if "VDD" in words:
-            for port, pattern, terminal in PATHS:
-                if re.fullmatch(pattern, words[0]):
-                    if words[terminal] != "VDD":
-                        raise ValueError(f"{words[0]}: terminal {terminal} is {words[terminal]}, not VDD")
-                    words[terminal] = port
-                    moved[port] += 1
-                    break
-            else:
-                raise ValueError(f"{words[0]} has a VDD terminal on no supply path")
-            if "VDD" in words:
-                raise ValueError(f"{words[0]} keeps a second VDD terminal")
-            line = " ".join(words)
-        out.append(line)
+            raise ValueError(f"{words[0]} keeps a second VDD terminal")
+        return words
+
+    text = rewrite(netlist, "core", "preamp_core", "preamp_core_paths", PORTS, device)
     missing = [port for port, count in moved.items() if count == 0]
     if missing:
         raise ValueError("no device moved onto " + ", ".join(missing))
-    return "\n".join(out) + "\n"
+    return text
 
 
 def split_channel(netlist):
     """Return the channel as channel_split, its core on preamp_core_paths and each other cell on its own supply."""
-    out = []
-    in_channel = False
     seen = set()
-    for line in netlist.splitlines():
-        words = line.split()
-        if line.startswith(".subckt channel "):
-            if "VDD" not in words:
-                raise ValueError("the channel's .subckt line has no VDD port")
-            words[1] = "channel_split"
+
+    def device(words):
+        name = words[0].lower()
+        if name == "xpre":
+            if words[-1] != "preamp_core":
+                raise ValueError("xpre is not a preamp_core")
             words.remove("VDD")
-            out.append(" ".join(words + list(PORTS) + [port for _, port in CELL_PORTS]))
-            in_channel = True
-            continue
-        if in_channel and line.startswith(".ends"):
-            out.append(".ends channel_split")
-            in_channel = False
-            continue
-        if in_channel and words and "VDD" in words:
-            name = words[0].lower()
-            if name == "xpre":
-                if words[-1] != "preamp_core":
-                    raise ValueError("xpre is not a preamp_core")
-                words.remove("VDD")
-                words = words[:-1] + list(PORTS) + ["preamp_core_paths"]
-            elif name in dict(CELL_PORTS):
-                words[words.index("VDD")] = dict(CELL_PORTS)[name]
-            else:
-                raise ValueError(f"{words[0]} in the channel has a VDD terminal on no supply path")
-            seen.add(name)
-            line = " ".join(words)
-        out.append(line)
+            words = words[:-1] + list(PORTS) + ["preamp_core_paths"]
+        elif name in dict(CELL_PORTS):
+            words[words.index("VDD")] = dict(CELL_PORTS)[name]
+        else:
+            raise ValueError(f"{words[0]} in the channel has a VDD terminal on no supply path")
+        seen.add(name)
+        return words
+
+    ports = PORTS + tuple(port for _, port in CELL_PORTS)
+    text = rewrite(netlist, "channel", "channel", "channel_split", ports, device)
     missing = {"xpre", *dict(CELL_PORTS)} - seen
     if missing:
         raise ValueError("the channel has no " + ", ".join(sorted(missing)))
-    return "\n".join(out) + "\n"
+    return text
 
 
 def main(argv):

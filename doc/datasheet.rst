@@ -526,33 +526,33 @@ VTHN together, from 1 to 200 MHz.
      - Excursion on the 30 mV step
      - Pulses on the step
    * - tt
-     - 0.158 at 200 MHz
-     - 0.014
-     - 2.8 mV
+     - 0.136 at 200 MHz
+     - 0.012
+     - 2.3 mV
      - 0
    * - ss_hot
-     - 0.382 at 200 MHz
-     - 0.013
-     - 6.9 mV
+     - 0.343 at 200 MHz
+     - 0.012
+     - 6.3 mV
      - 0
    * - ss_cold
-     - 0.219 at 200 MHz
+     - 0.194 at 200 MHz
      - 0.012
-     - 3.3 mV
+     - 3.1 mV
      - 0
    * - ff_cold
-     - 0.118 at 200 MHz
-     - 0.015
-     - 2.4 mV
+     - 0.098 at 200 MHz
+     - 0.013
+     - 1.8 mV
      - 0
    * - ff_hot
-     - 0.320 at 200 MHz
-     - 0.016
-     - 5.2 mV
+     - 0.259 at 200 MHz
+     - 0.014
+     - 4.4 mV
      - 0
 
-Figures and the plot come from ``make rejection`` of commit 9c8c9f8
-(extracted core). Before the replica the same bench gave 0.62 from VDD at
+Figures and the plot come from the supply bench in the CI run of commit
+7e002a2, every cell extracted. Before the replica the same bench gave 0.62 from VDD at
 27 MHz and 0.94 from the references at tt. The reference transfer is met at
 every corner and no step fires HIT. The supply transfer misses its 0.1 at
 four corners, above 0.1 from a few MHz up at ss_hot, and stands in
@@ -604,43 +604,82 @@ PRE less REFERENCE above its rest when it arrives.
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - 342 fC, tt
-     - 342 fC, ss_hot
-     - 450 fC, tt
-     - 450 fC, ss_hot
-   * - shortest gap that fires
+   * - Corner, charge
+     - Shortest gap that fires
+     - Level at 20 ns
+     - Largest level
+     - Shift at 70 ns
+     - Shift at 100 ns
+   * - tt, 342 fC
      - 70 ns
-     - 70 ns
-     - 70 ns
-     - 70 ns
-   * - level above rest at 20 ns
-     - 57 mV
-     - 55 mV
-     - 72 mV
-     - 64 mV
-   * - largest level above rest
+     - 57.3 mV
      - 65.7 mV
-     - 55.6 mV
-     - 82.8 mV
-     - 65.0 mV
-   * - shift at 70 ns
      - 394 ps
-     - 798 ps
-     - 522 ps
-     - 1081 ps
-   * - shift at 100 ns
      - 113 ps
-     - 250 ps
+   * - tt, 450 fC
+     - 70 ns
+     - 71.6 mV
+     - 82.8 mV
+     - 522 ps
      - 144 ps
+   * - ss_hot, 342 fC
+     - 70 ns
+     - 55.1 mV
+     - 55.6 mV
+     - 798 ps
+     - 250 ps
+   * - ss_hot, 450 fC
+     - 70 ns
+     - 64.4 mV
+     - 65.0 mV
+     - 1081 ps
      - 304 ps
+   * - ss_cold, 342 fC
+     - 70 ns
+     - 58.1 mV
+     - 59.7 mV
+     - 610 ps
+     - 198 ps
+   * - ss_cold, 450 fC
+     - 70 ns
+     - 68.5 mV
+     - 70.4 mV
+     - 777 ps
+     - 242 ps
+   * - ff_cold, 342 fC
+     - 50 ns
+     - 48.4 mV
+     - 67.5 mV
+     - 206 ps
+     - 49 ps
+   * - ff_cold, 450 fC
+     - 70 ns
+     - 62.2 mV
+     - 88.3 mV
+     - 272 ps
+     - 62 ps
+   * - ff_hot, 342 fC
+     - 70 ns
+     - 44.2 mV
+     - 58.7 mV
+     - 324 ps
+     - 75 ps
+   * - ff_hot, 450 fC
+     - 70 ns
+     - 54.9 mV
+     - 73.7 mV
+     - 437 ps
+     - 98 ps
 
-Figures and the plot come from ``make recovery`` of commit e0dcad6, every
-cell extracted.
+Figures come from the recovery bench in the CI run of commit 7e002a2, every
+cell extracted, and the plot from the same run at tt and ss_hot. The level
+is PRE less REFERENCE above its rest when the 30 fC pulse arrives. After
+342 fC at ff_cold the 30 fC pulse fires at 50 ns too, 799 ps late.
 
 - The coupling network passes no DC, so the lobe after the pulse holds the
-  main lobe's area. It peaks 15 to 18 ns after the charge and decays with
-  25 to 31 ns, fed by a slow tail of IVOUT.
+  main lobe's area. After 342 fC at tt and ss_hot it peaks 15 to 18 ns
+  after the charge and decays with 25 to 31 ns, fed by a slow tail of
+  IVOUT.
 - 30 fC swings PRE by about 42 mV, so it fires only once the lobe has
   fallen below about 15 mV.
 - The specification's case, 30 fC 100 ns after 342 fC, fires at every
@@ -927,11 +966,12 @@ Known limits
   misses the noise below a few MHz.
 - The stretch target of 20 ps rms at 100 fC is missed (the jitter rows
   above, and Noise budget).
-- Supply ripple reaches PRE less REFERENCE at up to 0.38 near 200 MHz at
+- Supply ripple reaches PRE less REFERENCE at up to 0.34 near 200 MHz at
   ss_hot, against the 0.1 of our own row (Supply and reference rejection).
   A 30 mV step on VDD fires nothing at any corner.
-- A 30 fC pulse less than 70 ns after 342 or 450 fC is lost at tt and
-  ss_hot (Recovery after a large charge).
+- A 30 fC pulse less than 70 ns after 342 or 450 fC is lost at every
+  corner, but for 50 ns after 342 fC at ff_cold (Recovery after a large
+  charge).
 - M4 leaves saturation at the 342 fC peak at ss_hot, so the width there
   follows IBIAS by 12.1 ps per percent (Bias current tolerance).
 - Above 342 fC M4 leaves saturation, and the width no longer rises with

@@ -427,7 +427,7 @@ here.
    * - 29
      - After 342 fC PRE less REFERENCE rises about 70 mV above rest 15 ns
        later and decays slowly, so a 30 fC pulse up to 50 ns after it is
-       lost. In time-resolved synchrotron work a large prompt pulse is
+       lost (40 ns at ff_cold). In time-resolved synchrotron work a large prompt pulse is
        followed by small delayed photons, and only the specification's
        100 ns case fired.
      - high

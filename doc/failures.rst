@@ -758,7 +758,9 @@ Recovery after a large charge
 Our own rows ask that 30 fC arriving 20 ns after 342 or 450 fC fires
 once, within 500 ps of a lone 30 fC pulse, at every corner. The recovery
 bench (``make recovery`` at tt and ss_hot, every cell extracted) finds no
-gap from 7 to 50 ns that fires, and 70 ns as the shortest that does. After
+gap from 7 to 50 ns that fires, and 70 ns as the shortest that does. The
+CI run of commit 7e002a2 finds the same at every corner, but for 50 ns
+after 342 fC at ff_cold. After
 342 fC PRE less REFERENCE rises 66 mV above rest at tt (56 mV at ss_hot),
 peaks 15 to 18 ns after the charge and decays with 25 to 31 ns, so it
 stands 57 mV above rest at 20 ns, while 30 fC swings it by about 42 mV.

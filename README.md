@@ -18,7 +18,7 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 97584fc, with an empty HOME and only the system's paths, which took 31 min 6 s on 8 cores. pytest passed 191 tests. The channel's sign-off ended SIGNOFF OPEN, on the three rows of `signoff/pending` that its specification part holds (supply rejection, the converter's release change and the width step above 342 fC), and the drawn core's and the discriminator's ended SIGNOFF PASS. Both planted faults of the channel were caught. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). Every cell is its extracted layout (Magic, capacitance only), joined with route estimates; only the buffer standing in for the load is the kit's netlist, so signoff's table calls every row "met on the schematic", and we write "extracted".
+All figures below come from one run of `.ci/run` on a clean clone of commit 7e002a2, with an empty HOME and only the system's paths, which took 25 min 9 s on 8 cores. pytest passed 217 tests. The channel's sign-off ended SIGNOFF OPEN, on the seven rows of `signoff/pending` that its specification part holds (supply rejection, the converter's release change, the width step above 342 fC and the four recovery rows), and the drawn core's and the discriminator's ended SIGNOFF PASS. Both planted faults of the channel were caught. Every row figure that the run of 97584fc also made is equal to it. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives). Every cell is its extracted layout (Magic, capacitance only), joined with route estimates; only the buffer standing in for the load is the kit's netlist, so signoff's table calls every row "met on the schematic", and we write "extracted".
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
@@ -34,6 +34,10 @@ All figures below come from one run of `.ci/run` on a clean clone of commit 9758
 | mismatch, pulses in 200 ns at rest | none | | 0 | ss_cold and ss_hot | extracted |
 | 30 fC 100 ns after 342 fC fires once | yes | yes | yes | every corner | extracted |
 | its leading-edge shift | at most 500 ps | 113 ps | 249 ps | ss_hot | extracted |
+| 30 fC 20 ns after 342 fC fires once (own row) | yes | no (missed) | no (missed) | every corner | extracted |
+| 30 fC 20 ns after 450 fC fires once (own row) | yes | no (missed) | no (missed) | every corner | extracted |
+| their leading-edge shifts (own rows) | at most 500 ps | not measured | not measured | every corner | extracted |
+| shortest gap after 342 / 450 fC at which 30 fC fires | | 70 / 70 ns | 70 / 70 ns | every corner but ff_cold after 342 fC (50 ns) | extracted |
 | power at rest | at most 10 mW | 8.71 mW | | tt only | extracted |
 | PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 50.3 mV | 42.2 mV | ff_hot | extracted |
 | hysteresis, input-referred (own row) | 3 to 8 mV | 4.46 mV | 3.89 mV | ss_cold | extracted |
@@ -78,6 +82,8 @@ At typical the channel gives these leading edges (from the start of the charge) 
 | 450 fC | | | 7.88 ns |
 
 The 400 and 450 fC widths come from the range bench, whose own 342 fC pulse is 7.85 ns wide. Above 342 fC M4 leaves saturation (IVOUT falls to 0.39 V at tt and 0.38 V at ss_hot at 450 fC), and since the discriminator's first pair grew its gates pull REFERENCE along, so the width no longer rises with charge there: from 342 to 400 fC it falls by 1.9 ps at tt and by 14.4 ps at ss_hot (Design failures, section Width above 342 fC).
+
+The recovery bench fires 30 fC at gaps of 100 down to 7 ns after 342 and 450 fC. The lobe that follows a large charge stands 44 to 58 mV above rest 20 ns after 342 fC and 55 to 72 mV after 450 fC, against the 42 mV that 30 fC swings, so no 30 fC pulse closer than 70 ns fires, but for 50 ns after 342 fC at ff_cold. Our four rows at 20 ns stay in `signoff/pending` with these figures (datasheet, section Recovery after a large charge; Design failures, section Recovery after a large charge).
 
 The supply bench steps VDD by 30 mV with no charge and takes the transfers from VDD and from ripple common to VTHP and VTHN to the first pair's input. No step fires HIT at any corner, and the reference transfer is 0.014 at most. The supply transfer misses our own 0.1 at four corners (0.136 at tt, 0.343 at ss_hot, 0.194 at ss_cold, 0.259 at ff_hot; 0.098 at ff_cold), largest near 200 MHz, because the change of IB1 and IB2 with VDD cancels at MD only where the FVF loop has gain (datasheet, section Supply and reference rejection, and `doc/rejection.png`). IBIAS is characterised from 16 to 24 uA (datasheet, section Bias current tolerance).
 
@@ -133,7 +139,7 @@ make typical    # netlists the cells, draws every cell, runs the channel at typi
 make test       # the measurement library's tests and the channel symbol's netlist
 ```
 
-`make signoff` runs the channel's sign-off, about 18 minutes on 8 cores with every cell extracted (its rows took 16 min 16 s and its faults 72 s in the CI run of commit ed02e5c, whose whole `.ci/run` took 20 min 21 s; the rows' figures equal those of the run of 97584fc below), and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make supply-paths` ripples one group of VDD terminals at a time on a copy of the channel split by `alpd_timing/supply_split.py` from the schematic netlists, at ss_hot and tt, and fails unless all groups together give the built channel's transfer (Design failures, section Supply rejection). `make recovery` runs the recovery bench (30 fC at gaps of 100 down to 7 ns after 342 and 450 fC) at tt and ss_hot and draws `doc/recovery.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold.
+`make signoff` runs the channel's sign-off, about 22 minutes on 8 cores with every cell extracted (its rows took 20 min 37 s and its faults 84 s in the CI run of commit 7e002a2, whose whole `.ci/run` took 25 min 9 s), and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make supply-paths` ripples one group of VDD terminals at a time on a copy of the channel split by `alpd_timing/supply_split.py` from the schematic netlists, at ss_hot and tt, and fails unless all groups together give the built channel's transfer (Design failures, section Supply rejection). `make recovery` runs the recovery bench (30 fC at gaps of 100 down to 7 ns after 342 and 450 fC) at tt and ss_hot and draws `doc/recovery.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold.
 
 `make model` compiles the Verilog-A model of the channel, `model/channel.va`, with OpenVAF into `build/model/channel.osdi`. The model bench, `signoff sim signoff/channel.toml model --corner tt`, runs the preamp and discriminator blocks on transistors, fits the model's parameters to them, and compares the model's leading edge and width with the transistor channel's over 30 to 342 fC. `make walk` runs the walk bench, which fits the walk correction on the model over 25 to 450 fC at 12 and 25 mV and applies it to the transistors at 25 mV; its residuals feed the datasheet's walk plot. The datasheet, `doc/datasheet.rst`, describes the model and the correction.
 
