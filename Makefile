@@ -11,6 +11,9 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# The short commit of a run, with -dirty where files outside doc differ from it.
+COMMIT_STAMP := { git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd-
+
 .PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection supply-paths recovery offset clean FORCE
 
 all: cells model
@@ -117,7 +120,7 @@ walk: cells model layout venv
 	signoff sim signoff/channel.toml walk --corner tt -j 3 --out build/walk
 	cp build/walk/spec/walk/tt/walk_residuals.csv build/walk/walk_residuals.csv
 	@# The plots in doc/ are regenerated from this run, so only a change outside doc/ marks the commit dirty.
-	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/walk/walk_residuals.commit
+	$(COMMIT_STAMP) > build/walk/walk_residuals.commit
 
 curves-png: venv
 	$(PYTHON) doc/curves.py build/curves/curves_tt_0.8n.csv build/curves/curves_tt_2.1n.csv \
@@ -155,7 +158,7 @@ REJECTION_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 rejection: cells layout venv
 	@mkdir -p build/rejection
-	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/rejection.commit
+	$(COMMIT_STAMP) > build/rejection.commit
 	signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS) -j 2 --out build/rejection | tee build/rejection.log
 	$(PYTHON) doc/rejection.py build/rejection doc/rejection.png \
 		--note "make rejection (signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS)), commit $$(cat build/rejection.commit); extracted preamp core (C only), other cells from schematics"
@@ -185,7 +188,7 @@ RECOVERY_CORNERS := tt,ss_hot
 
 recovery: cells layout venv
 	@mkdir -p build/recovery
-	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/recovery.commit
+	$(COMMIT_STAMP) > build/recovery.commit
 	signoff sim signoff/channel.toml recovery --corner $(RECOVERY_CORNERS) -j 4 --out build/recovery | tee build/recovery.log
 	$(PYTHON) doc/recovery.py build/recovery doc/recovery.png \
 		--note "make recovery (signoff sim signoff/channel.toml recovery --corner $(RECOVERY_CORNERS)), commit $$(cat build/recovery.commit); every cell extracted (C only)"
@@ -198,7 +201,7 @@ OFFSET_CORNERS := ss_hot ss_cold
 
 offset: cells
 	@mkdir -p build/offset
-	{ git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd- > build/offset/commit
+	$(COMMIT_STAMP) > build/offset/commit
 	@status=0; for corner in $(OFFSET_CORNERS); do \
 		signoff sim signoff/channel.toml disc_offset --corner $$corner --samples 100 -j 2 --out build/offset/$$corner \
 			> build/offset/$$corner.log 2>&1 || { status=1; echo "offset $$corner: run failed, see build/offset/$$corner.log"; continue; }; \

@@ -9,11 +9,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from alpd_timing.curve_table import TableError, figures as read_figures  # noqa: E402
+
 SIZE = (6.4, 4.8)
 DPI = 100
 CORNERS = ("tt", "ss_hot")
 CHARGES = (342, 450)
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 GAP = re.compile(r"^baseline_(\d+)ns_mv$")
 
 
@@ -21,11 +23,10 @@ def figures(path):
     """The figures a recovery run printed, read from its post log."""
     if not path.is_file():
         raise SystemExit(f"{path}: missing, run make recovery")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    try:
+        found = read_figures(path)
+    except TableError as error:
+        raise SystemExit(str(error)) from None
     if not any(GAP.match(name) for name in found):
         raise SystemExit(f"{path}: no baseline figure; the post-processing did not finish")
     return found
