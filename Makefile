@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := preamp_core bias disc_input disc_stage disc_hyst d2c
+CELLS := preamp_core bias disc_input disc_stage disc_hyst d2c restorer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 # PYTHON
@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # The short commit of a run, with -dirty where files outside doc differ from it.
 COMMIT_STAMP := { git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd-
 
-.PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection supply-paths recovery offset clean FORCE
+.PHONY: all venv cells model layout layout-png test signoff typical study crossings curves walk curves-png noise-budget bias-tolerance rejection supply-paths recovery count-rate offset clean FORCE
 
 all: cells model
 
@@ -44,7 +44,7 @@ build/model/channel.osdi: model/channel.va
 # Each cell is drawn in its own folder, which starts empty because Magic reads any stale .mag there
 # before the generators run.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := preamp_core bias disc_input disc_stage disc_hyst d2c
+DRAWN := preamp_core bias disc_input disc_stage disc_hyst d2c restorer
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
@@ -56,7 +56,7 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
 	mv build/layout/$*/$*.gds $@
 
-CELL_PLOTS := bias disc_input disc_stage disc_hyst d2c
+CELL_PLOTS := bias disc_input disc_stage disc_hyst d2c restorer
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png
@@ -192,6 +192,23 @@ recovery: cells layout venv
 	signoff sim signoff/channel.toml recovery --corner $(RECOVERY_CORNERS) -j 4 --out build/recovery | tee build/recovery.log
 	$(PYTHON) doc/recovery.py build/recovery doc/recovery.png \
 		--note "make recovery (signoff sim signoff/channel.toml recovery --corner $(RECOVERY_CORNERS)), commit $$(cat build/recovery.commit); every cell extracted (C only)"
+
+# COUNT RATE
+# The count-rate bench at 30 fC and five rates from 1e7 to 2e8 per second, at tt and ss_hot, two runs
+# at a time, and its plot. signoff sim exits 1 while the count-rate rows are unmet, so the plot finds a
+# failed run instead: it needs every run's post log with all its figures.
+COUNT_RATE_CORNERS := tt,ss_hot
+COUNT_RATE_PERIODS := 100n,33.3n,16.67n,8.33n,5n
+
+count-rate: cells layout venv
+	rm -rf build/count_rate
+	@mkdir -p build/count_rate
+	$(COMMIT_STAMP) > build/count_rate.commit
+	-signoff sim signoff/channel.toml count_rate --corner $(COUNT_RATE_CORNERS) --at period=$(COUNT_RATE_PERIODS) -j 2 \
+		--out build/count_rate > build/count_rate.log 2>&1
+	grep -E "^count_rate " build/count_rate.log
+	$(PYTHON) doc/count_rate.py build/count_rate doc/count_rate.png --corners $(COUNT_RATE_CORNERS) --periods $(COUNT_RATE_PERIODS) \
+		--note "make count-rate (signoff sim signoff/channel.toml count_rate --corner $(COUNT_RATE_CORNERS) --at period=$(COUNT_RATE_PERIODS)), commit $$(cat build/count_rate.commit); every cell extracted (C only)"
 
 # OFFSET
 # The discriminator's trip point over 100 mismatch samples (the default draw, seeds 1 to 100) at both

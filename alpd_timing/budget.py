@@ -22,7 +22,8 @@ KINDS = (
      r"xpre\.(xmp1|xmc1|xm2|xrs2|xrc|xrd1.)$|xbias\.(xmpr|xrdr|xmcr|xrb|xmnr.)$"),
     ("parallel at MD", "IB2 and its source resistors, the M3 units and theirs, M4, the VCAS line",
      r"xpre\.(xmp2|xmc2|xm3.|xrs3.|xm4|xrd2.+)$|xbias\.(xmpb2|xrdb2|xmr4|xrr4)$"),
-    ("shaper", "R1, R2, Rs and the reference replica", r"xpre\.(xr1|xr2|xrs|\w*replica\w*)$"),
+    ("shaper", "R1, Rs and the reference replica", r"xpre\.(xr1|xrs|\w*replica\w*)$"),
+    ("restorer", "both copies of the restorer and their R2", r"xrestorer\."),
     ("discriminator", "its stages and its bias lines", r"xdisc\.|xbias\.(xmpvb.|xrdvb.|xmcvb.|xmdvb..)$"),
 )
 OTHER = "other"
@@ -222,7 +223,7 @@ def print_budget(folder, edge, input_tau):
     unit_series, unit_parallel = noise_rms(fitted, input_tau, 1.0, 1.0)
     series = np.sqrt(power["series"]) * 1e-3 / unit_series
     parallel = np.sqrt(power["parallel at IN"] + power["parallel at MD"]) * 1e-3 / unit_parallel
-    other = np.sqrt(power["shaper"] + power["discriminator"] + power[OTHER])
+    other = np.sqrt(power["shaper"] + power["restorer"] + power["discriminator"] + power[OTHER])
     print(f"densities: series {series * 1e9:.3f} nV/rtHz, parallel {parallel * 1e12:.2f} pA/rtHz at IN, "
           f"after the mirror {other:.3f} mV rms")
 

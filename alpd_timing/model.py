@@ -1,3 +1,4 @@
+import math
 from typing import NamedTuple
 
 import numpy as np
@@ -10,6 +11,7 @@ from .edges import crossings
 PREAMP_STEP = 10e-12
 LATCH_STEP = 2e-12
 COMPRESSION_FROM = 342
+SETTLED = 0.05
 
 # HIT swings from 10% to 90% of the supply while tanh goes from -0.8 to 0.8.
 EDGE_SPAN = 2 * np.arctanh(0.8)
@@ -27,6 +29,11 @@ class Preamp(NamedTuple):
     compression_knee: float      # V
     compressed_slope: float      # ratio
     knee_softness: float         # V
+    # Without a standing source the coupling is linear, as the shaping study of the noise budget takes it.
+    restorer_rate: float = 0.0     # V/s
+    restorer_knee: float = 1e-3    # V
+    restorer_limit: float = 17.0   # ratio
+    restorer_pole: float = 0.0     # s
 
 
 class Reference(NamedTuple):
@@ -72,13 +79,70 @@ def preamp_signal(preamp, sensor_current, sensor_capacitance, step=PREAMP_STEP):
     """VTHP minus PRE for a sensor current sampled every step from rest.
 
     The input resistance and the sensor's capacitance make the first pole; the FVF loop
-    follows as two poles, then the I-V stage and the shaper.
+    follows as two poles, then the I-V stage and the shaper, the compression and the coupling
+    to the baseline, which the restorer holds.
     """
     current = lowpass(np.asarray(sensor_current, dtype=float), preamp.input_resistance * sensor_capacitance, step)
     follower = loop(preamp.transimpedance * current, preamp.loop_frequency, preamp.loop_damping, step)
     shaped = lowpass(lowpass(follower, preamp.first_pole, step), preamp.second_pole, step)
     compressed = compress(shaped, preamp.compression_knee, preamp.compressed_slope, preamp.knee_softness)
-    return compressed - lowpass(compressed, preamp.coupling_time, step)
+    if preamp.restorer_rate == 0:
+        return compressed - lowpass(compressed, preamp.coupling_time, step)
+    return compressed - restored_baseline(compressed, preamp, step)
+
+
+def restorer_sink(signal, knee, limit):
+    """The restorer's sink over its standing source for a signal (VTHP minus PRE): 1 at rest,
+    up to `limit` on a lobe above the baseline and nothing on the pulse.
+
+    It is the last pair's share of its tail, limit / (1 + (limit - 1) exp(signal / knee)), written
+    with tanh so that a large pulse does not overflow it.
+    """
+    return 0.5 * limit * (1 - math.tanh(0.5 * (signal / knee + math.log(limit - 1))))
+
+
+def restorer_source(signal, knee):
+    """The restorer's standing source over its value at rest: a balanced pair on the same drive
+    steers it, so it is 2 / (1 + exp(signal / knee)), twice its rest value on a lobe and nothing on
+    the pulse, which then leaves C1 alone."""
+    return 1 - math.tanh(0.5 * signal / knee)
+
+
+def restored_baseline(compressed, preamp, step=PREAMP_STEP):
+    """The baseline under a compressed signal sampled every step from rest.
+
+    coupling_time d(baseline)/dt = compressed - baseline - coupling_time restorer_rate net
+    restorer_pole d(net)/dt = restorer_sink(signal) - restorer_source(signal) - net
+
+    The linear part is discretised by the trapezoidal rule as lowpass is; over each step the sink
+    settles towards its drive from the signal of the step before. net is the sink less the source
+    in units of the source at rest, so it is 0 at rest.
+    """
+    coupling, rate, knee = preamp.coupling_time, preamp.restorer_rate, preamp.restorer_knee
+    limit, pole = preamp.restorer_limit, preamp.restorer_pole
+    if not (coupling > 0 and rate > 0 and knee > 0 and limit > 2 and pole >= 0):
+        raise MeasurementError(f"the restorer needs a positive coupling time, rate and knee, a limit above 2 and a "
+                               f"pole of at least 0, got {coupling:.3g} s, {rate:.3g} V/s, {knee:.3g} V, {limit:.3g} "
+                               f"and {pole:.3g} s")
+    hold = (2 * coupling - step) / (2 * coupling + step)
+    follow = step / (2 * coupling + step)
+    pull = 2 * coupling * step / (2 * coupling + step) * rate
+    settle = math.exp(-step / pole) if pole > 0 else 0.0
+    split = math.log(limit - 1)
+    tanh = math.tanh
+    # restorer_sink and restorer_source are written out here on plain floats, as this loop sets the
+    # fit's run time.
+    baseline = np.empty(len(compressed))
+    level = before = 0.0
+    net = 0.0
+    for index, now in enumerate(np.asarray(compressed, dtype=float).tolist()):
+        signal = (before - level) / knee
+        drive = 0.5 * limit * (1 - tanh(0.5 * (signal + split))) - (1 - tanh(0.5 * signal))
+        net = drive + (net - drive) * settle
+        level = hold * level + follow * (before + now) - pull * net
+        baseline[index] = level
+        before = now
+    return baseline
 
 
 class PreampRun(NamedTuple):
@@ -92,22 +156,28 @@ class PreampRun(NamedTuple):
 
 
 def fit_preamp(run):
-    """Preamp parameters from a block run, and the largest error of the fitted rising edges in V.
+    """Preamp parameters from a block run, with the largest errors in V of the fitted rising edges
+    and of the fitted baseline.
 
-    The input resistance is IN's excursion over the input current. The gain and the poles
-    come from the pulses below COMPRESSION_FROM, the compression from the rest, each
-    weighted on the rising edge that sets the leading edge.
+    The input resistance is IN's excursion over the input current. The gain and the poles come
+    from the rising edges of the pulses below COMPRESSION_FROM. The restorer and the coupling
+    come from what follows those pulses once they have fallen, and from the lobe that a pulse of
+    negative charge lifts. The compression comes from the rising edges of the rest.
     """
     time, sensor_current = waveform(run.time, run.sensor_current, "sensor current")
     _, input_current = waveform(time, run.input_current, "input current")
     _, input_voltage = waveform(time, run.input_voltage, "input voltage")
     _, signal = waveform(time, run.signal, "preamp signal")
     pulses = sorted(run.pulses, key=lambda pulse: pulse[1])
-    linear = [pulse for pulse in pulses if pulse[0] < COMPRESSION_FROM]
+    linear = [pulse for pulse in pulses if 0 < pulse[0] < COMPRESSION_FROM]
     compressed = [pulse for pulse in pulses if pulse[0] >= COMPRESSION_FROM]
+    lobes = [pulse for pulse in pulses if pulse[0] < 0]
     if len(linear) < 2 or not compressed:
         raise MeasurementError(f"the preamp fit needs two pulses below {COMPRESSION_FROM} fC and one "
                                f"at or above it, got {len(linear)} and {len(compressed)}")
+    if not lobes:
+        raise MeasurementError("the preamp fit needs a pulse of negative charge, whose lobe runs the restorer's "
+                               "sink at its full tail")
     rest_end = pulses[0][1] - 1e-9
     if not time[0] < rest_end - 1e-9:
         raise MeasurementError("the preamp record does not start at rest before its first pulse")
@@ -133,6 +203,8 @@ def fit_preamp(run):
         raise MeasurementError(f"the preamp input resistance comes out at {resistance:.3g} ohm")
 
     # GAIN AND POLES
+    # With a linear coupling, which runs fast and gives the restorer fit its start; the restorer
+    # moves the rising edges by a fraction of a millivolt.
     weight = _rising_weight(grid, target, pulses)
     before_compression = grid < compressed[0][1]
 
@@ -146,30 +218,66 @@ def fit_preamp(run):
     poles = least_squares(linear_error, start, x_scale=[1e3, 1e8, 0.1, 1e-9, 1e-10, 1e-8],
                           bounds=([1.0, 1e7, 0.05, 1e-12, 1e-12, 1e-10], [1e7, 1e10, 5.0, 2e-8, 2e-8, 1e-5]),
                           diff_step=1e-4)
+    shaping = poles.x[:5]
+
+    # RESTORER
+    settled = _settled_mask(grid, target, pulses, [*linear, *lobes])
+
+    def restorer_error(values):
+        coupling, *restorer = values
+        preamp = Preamp(resistance, level, *shaping, coupling, 10.0, 1.0, 0.05, *restorer)
+        return (preamp_signal(preamp, drive, run.sensor_capacitance) - target)[settled] / peak
+
+    start = [min(max(poles.x[5], 1e-8), 1e-5), 1e5, 1e-3, 17.0, 2e-9]
+    restorer = least_squares(restorer_error, start, x_scale=[1e-7, 1e4, 1e-4, 1.0, 1e-9],
+                             bounds=([1e-9, 1e2, 1e-5, 1.1, 0.0], [1e-5, 1e8, 0.1, 1e3, 1e-7]), diff_step=1e-4)
+    coupling, *restoring = restorer.x
 
     # COMPRESSION
     def compression_error(values):
-        preamp = Preamp(resistance, level, *poles.x, *values)
+        preamp = Preamp(resistance, level, *shaping, coupling, *values, *restoring)
         return (preamp_signal(preamp, drive, run.sensor_capacitance) - target) * weight / peak
 
     knee = _peak_of(grid, target, compressed, compressed[0][0])
     clip = least_squares(compression_error, [knee, 0.5, 0.03], x_scale=[0.1, 0.1, 0.01],
                          bounds=([0.01, 0.0, 0.002], [5.0, 1.0, 0.5]), diff_step=1e-3)
-    preamp = Preamp(resistance, level, *poles.x, *clip.x)
-    fitted = preamp_signal(preamp, drive, run.sensor_capacitance)
-    return preamp, float(np.max(np.abs(fitted - target)[weight == 1.0]))
+    preamp = Preamp(resistance, level, *(float(value) for value in (*shaping, coupling, *clip.x, *restoring)))
+    error = np.abs(preamp_signal(preamp, drive, run.sensor_capacitance) - target)
+    return preamp, float(np.max(error[weight == 1.0])), float(np.max(error[settled]))
 
 
 def _rising_weight(grid, target, pulses):
-    """1 from each pulse's start to just past its peak, 0.2 elsewhere."""
+    """1 from each pulse's start to just past its peak (its trough for a negative charge), 0.2 elsewhere."""
     weight = np.full(grid.shape, 0.2)
-    for _, start in pulses:
+    for charge, start in pulses:
         window = (grid >= start) & (grid < start + 30e-9)
         if not window.any():
             raise MeasurementError(f"the preamp record does not cover the pulse at {start:.3g} s")
-        peak_time = grid[window][np.argmax(target[window])]
+        peak_time = grid[window][np.argmax(np.sign(charge) * target[window])]
         weight[(grid >= start) & (grid <= peak_time + 0.3e-9)] = 1.0
     return weight
+
+
+def _settled_mask(grid, target, pulses, chosen):
+    """Where the restorer sets the signal: after each chosen pulse of positive charge once it has
+    fallen below SETTLED of its peak, and from the start of each of negative charge, up to the
+    next pulse."""
+    mask = np.zeros(grid.shape, dtype=bool)
+    ends = [start for _, start in pulses[1:]] + [np.inf]
+    for (charge, start), end in zip(pulses, ends):
+        if (charge, start) not in chosen:
+            continue
+        window = (grid >= start) & (grid < end)
+        if charge > 0:
+            index = np.flatnonzero(window)
+            top = index[np.argmax(target[index])]
+            fallen = index[(index > top) & (target[index] < SETTLED * target[top])]
+            if not len(fallen):
+                raise MeasurementError(f"the pulse at {start:.3g} s does not fall below {SETTLED:.0%} of its peak "
+                                       f"before the next one")
+            window &= grid >= grid[fallen[0]]
+        mask |= window
+    return mask
 
 
 def _peak_of(grid, target, pulses, charge):

@@ -24,7 +24,9 @@ BIAS_CURRENT = 20e-6
 # HIT drives 5 fF of route and the buffer's input, so 500 ohm keeps its RC under 10 ps.
 OUTPUT_RESISTANCE = 500.0
 
-PREAMP_PULSES = ((10, 30e-9), (30, 130e-9), (75, 230e-9), (150, 330e-9), (342, 430e-9), (400, 530e-9), (450, 630e-9))
+# The last draws charge out of the sensor, for the restorer's lobe.
+PREAMP_PULSES = ((10, 30e-9), (30, 130e-9), (75, 230e-9), (150, 330e-9), (342, 430e-9), (400, 530e-9), (450, 630e-9),
+                 (-30, 730e-9))
 DISCRIMINATOR_PULSES_END = 570e-9
 THRESHOLD = 0.025
 WALK_THRESHOLDS = (0.012, 0.025)
@@ -103,11 +105,11 @@ def fit_blocks(bench):
     data = bench.record("preamp", "preamp.txt")
     # REFERENCE follows PRE through the first pair's gates, so PRE and REFERENCE are fitted apart.
     signal = data["v(vthp)"] - data["v(pre)"]
-    preamp, preamp_error = fit_preamp(PreampRun(
-        data["time"], data["i(vsource)"], data["i(vprobe)"], data["v(in)"], signal,
-        SENSOR_CAPACITANCE, list(PREAMP_PULSES)))
-    reference, reference_error = fit_reference(ReferenceRun(
-        data["time"], signal, data["v(vthn)"] - data["v(reference)"], list(PREAMP_PULSES)))
+    preamp_run = PreampRun(data["time"], data["i(vsource)"], data["i(vprobe)"], data["v(in)"], signal,
+                           SENSOR_CAPACITANCE, list(PREAMP_PULSES))
+    reference_run = ReferenceRun(data["time"], signal, data["v(vthn)"] - data["v(reference)"], list(PREAMP_PULSES))
+    preamp, preamp_error, baseline_error = fit_preamp(preamp_run)
+    reference, reference_error = fit_reference(reference_run)
     rest = data["time"] < PREAMP_PULSES[0][1]
     bias_resistance = float(np.mean(data["v(ibias)"][rest])) / BIAS_CURRENT
 
@@ -127,7 +129,12 @@ def fit_blocks(bench):
     report("compression_knee_mv", preamp.compression_knee, "mV")
     report("compressed_slope", preamp.compressed_slope)
     report("knee_softness_mv", preamp.knee_softness, "mV")
+    report("restorer_rate_mv_per_ns", preamp.restorer_rate / 1e6)
+    report("restorer_knee_mv", preamp.restorer_knee, "mV")
+    report("restorer_limit", preamp.restorer_limit)
+    report("restorer_pole_ns", preamp.restorer_pole, "ns")
     report("preamp_fit_error_mv", preamp_error, "mV")
+    report("baseline_fit_error_mv", baseline_error, "mV")
     report("reference_coupling", reference.reference_coupling)
     report("reference_time_ns", reference.reference_time, "ns")
     report("pair_range_mv", reference.pair_range, "mV")

@@ -9,6 +9,7 @@ from .checks import MeasurementError, waveform
 from .edges import level_at, pulses, slope_at_crossing, width_steps
 from .noise import integrate_noise, jitter
 from .report import report
+from .walk import WalkPoint, fit_walk, residuals
 from .wrdata import read_wrdata
 
 SETTLED = 20e-9
@@ -320,6 +321,93 @@ def recovery(run):
             report(f"width_{gap}ns_ns", width, "ns")
 
 
+# COUNT RATE
+# The deck's lone 30 fC pulse, then 30 fC every period for TRAIN_LENGTH from TRAIN_START; the deck
+# writes the period and the count of train pulses it ran into its record.
+COUNT_RATE_LONE = 30e-9
+TRAIN_START = 100e-9
+TRAIN_LENGTH = 1e-6
+TRAIN_TAIL = 100e-9
+# A charge's window is one period long and opens TRAIN_LEAD less half a period after the charge,
+# never before it, so that a leading edge near the lone pulse's (5.1 ns at typical) falls in its own
+# charge's window even at a 5 ns period.
+TRAIN_LEAD = 5e-9
+
+
+def train_pulse_count(period):
+    """Train pulses that start within TRAIN_LENGTH of the first; one due exactly at its end is left out."""
+    if not np.isfinite(period) or period <= 0:
+        raise MeasurementError(f"the train's period {period!r} is not a positive time")
+    return int(np.ceil(TRAIN_LENGTH / period * (1 - 1e-9)))
+
+
+def recorded_constant(data, vector):
+    """A value the deck holds on a node for the whole run."""
+    values = data[vector]
+    if np.ptp(values) > 1e-6 * abs(values[0]):
+        raise MeasurementError(f"{data.name}: {vector} changes during the run ({values.min():.6g} to {values.max():.6g})")
+    return float(values[0])
+
+
+def train_window_delay(period):
+    return max(0.0, TRAIN_LEAD - period / 2)
+
+
+def count_rate(run):
+    data = run.record("count_rate.txt")
+    time, output = data["time"], data["v(out)"]
+    difference = data["v(xchannel.pre)"] - data["v(xchannel.reference)"]
+    period = recorded_constant(data, "v(train_period)")
+    count = train_pulse_count(period)
+    ran = recorded_constant(data, "v(train_count)")
+    if ran != count:
+        raise MeasurementError(f"the deck ran {ran:g} train pulses at a period of {period:.6g} s, not {count}")
+    starts = TRAIN_START + period * np.arange(count)
+    if time[-1] < starts[-1] + TRAIN_TAIL:
+        raise MeasurementError(f"the record ends at {time[-1]:.6g} s, less than {TRAIN_TAIL:.3g} s "
+                               f"after the last train pulse at {starts[-1]:.6g} s")
+    rest = mean_between(time, difference, SETTLED, COUNT_RATE_LONE)
+    delay = train_window_delay(period)
+    report("period_ns", period, "ns")
+    report("window_delay_ns", delay, "ns")
+
+    lone = output_pulses(time, output, run.vdd, SETTLED, TRAIN_START + delay)
+    report("pulses_lone", len(lone))
+    lone_lead, _ = edge_and_width(lone, COUNT_RATE_LONE)
+
+    # A train pulse belongs to the window that holds its leading edge, so one still high when the
+    # next window opens counts only in its own, and one that runs into the next charge's pulse leaves
+    # that charge without an edge. The last window runs to the end of the record.
+    leads, levels = [], []
+    for index, start in enumerate(starts):
+        stop = start + delay + period if index < count - 1 else time[-1]
+        levels.append(level_at(time, difference, start) - rest)
+        found = pulses(time, output, run.vdd / 2, start + delay, stop)
+        leads.append(found[0].leading - start if len(found) == 1 else None)
+    fired = [lead is not None for lead in leads]
+    report("train_pulses", count)
+    report("fired_once", sum(fired))
+    report("missed", count - sum(fired))
+    report("fired_before_miss", fired.index(False) if not all(fired) else count)
+
+    report("level_before_max_mv", max(levels, key=abs), "mV")
+    report("level_before_settled_mv", float(np.mean(levels[count // 2:])), "mV")
+
+    if lone_lead is None:
+        print("shift_max_ps not measured: the lone 30 fC pulse did not fire exactly once")
+        return
+    report("lead_lone_ns", lone_lead, "ns")
+    shifts = [abs(lead - lone_lead) for lead in leads if lead is not None]
+    if shifts:
+        report("shift_max_ps", max(shifts), "ps")
+    else:
+        print("shift_max_ps not measured: no train pulse fired exactly once")
+    if leads[-1] is None:
+        print("shift_last_ps not measured: the last train pulse did not fire exactly once")
+    else:
+        report("shift_last_ps", abs(leads[-1] - lone_lead), "ps")
+
+
 # JITTER
 NOISE_TOTAL = re.compile(r"^onoise_total[._]([a-z])\.(\S+)\s*=\s*(\S+)$")
 NOISE_PART = re.compile(r"[._](thermal|1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)$")
@@ -423,6 +511,9 @@ def noisy(run, part=None):
     rms = integrate_noise(noise["frequency"], noise["onoise_spectrum"], *NOISE_BAND)
     report("noise_pre_mv", rms, "mV")
     report("noisy_pre_rms_mv", rms_about_mean(time, tran["v(xchannel.pre)"], SETTLED, NOISY_REST), "mV")
+    # The restorer pulls a lobe back hard and lets the pulse's side go, so noise could walk the rest level.
+    rest = overdrive - (tran["v(vthp)"] - tran["v(vthn)"])
+    report("noisy_rest_shift_mv", mean_between(time, rest, SETTLED, NOISY_REST), "mV")
     report("idle_pulses", len(output_pulses(time, output, run.vdd, SETTLED, NOISY_REST)))
 
     leads, slopes = [], []
@@ -523,8 +614,50 @@ def curves(run):
         raise MeasurementError(f"{len(missing)} figures not measured: {', '.join(missing)}")
 
 
+# WALK SWEEP
+WALK_SWEEP_CHARGES = spaced_charges((30, 40, 50, 75, 100, 150, 200, 250, 342, 400, 450), CHARGE_SPACING)
+WALK_SWEEP_THRESHOLD = 0.025
+
+
+def walk_sweep(run):
+    data = run.record("walk_sweep.txt")
+    time, output = data["time"], data["v(out)"]
+
+    points, missing = [], []
+    fired = 0
+    for charge, start, window_start, window_stop in charge_windows(WALK_SWEEP_CHARGES, time[-1]):
+        found = output_pulses(time, output, run.vdd, window_start, window_stop)
+        report(f"pulses_{charge}fc", len(found))
+        lead, width = edge_and_width(found, start)
+        fired += lead is not None
+        if lead is not None:
+            report(f"lead_{charge}fc_ns", lead, "ns")
+        if width is not None:
+            report(f"width_{charge}fc_ns", width, "ns")
+        if lead is None or width is None:
+            missing.append(f"{charge} fC")
+        else:
+            points.append(WalkPoint(WALK_SWEEP_THRESHOLD, charge, width, lead))
+    report("fired_once", fired)
+
+    # Every figure that could be read is printed before a missing charge fails the run.
+    if missing:
+        print(f"walk_residual_ps not measured: {', '.join(missing)} gave no single ended pulse")
+        raise MeasurementError(f"no single ended pulse for {', '.join(missing)}, so no walk residual")
+
+    # The channel's fixed delay is arbitrary, so each event time is taken from its mean over the
+    # sweep. The fit's constant term already makes that mean zero to rounding, so the figure is the
+    # walk bench's largest residual.
+    event_times = residuals(fit_walk(points), points)
+    spread = event_times - np.mean(event_times)
+    for point, value in zip(points, spread):
+        report(f"residual_{point.charge}fc_ps", value, "ps")
+    report("walk_residual_ps", float(np.max(np.abs(spread))), "ps")
+
+
 BENCHES = {"sweep": sweep, "range": range_bench, "mismatch": mismatch, "pileup": pileup, "recovery": recovery,
-           "jitter": jitter_bench, "noisy": noisy, "curves": curves, "bias_tolerance": bias_tolerance, "supply": supply}
+           "jitter": jitter_bench, "noisy": noisy, "curves": curves, "bias_tolerance": bias_tolerance, "supply": supply,
+           "count_rate": count_rate, "walk_sweep": walk_sweep}
 
 
 def main(arguments):

@@ -33,6 +33,21 @@ xdisc pre vthn hitp hitn vbn vbh vdd 0 discriminator
 xd2c hitp hitn hit vbn vdd 0 d2c
 xbuf hit 0 0 vdd_buf vdd_buf out sky130_fd_sc_hd__buf_2
 
+* RESTORER AT REST
+* Both copies of the baseline restorer, each sensing its own node through the core's Rs into the
+* first pair's gate capacitance, with C1 to a held IVOUT. The rest level they leave between PRE and
+* REFERENCE adds to the threshold, so its spread counts in the trip point.
+VTHP vthp_source 0 1.1
+RTHP vthp_source vthp 50 noisy=0
+VIVOUT ivout 0 {vdd - 0.4}
+xrestorer rest_pre rest_reference rest_ac rest_ac_replica vthp vthn vbn vdd 0 restorer
+XC1 rest_ac ivout sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1
+XRS rest_pre rest_ac 0 sky130_fd_pr__res_high_po W=0.69 L=1.5
+XCPRE rest_pre 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XC1_REPLICA rest_ac_replica ivout sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1
+XRS_REPLICA rest_reference rest_ac_replica 0 sky130_fd_pr__res_high_po W=0.69 L=1.5
+XCPRE_REPLICA rest_reference 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+
 * WIRE LOAD ESTIMATES
 cwhp hitp 0 5f
 cwhn hitn 0 5f
@@ -44,7 +59,7 @@ cload out 0 10f
 
 .control
 set num_threads=1
-save v(pre) v(vthn) v(out) v(vdd_buf)
+save v(pre) v(vthn) v(out) v(vdd_buf) v(vthp) v(rest_pre) v(rest_reference)
 tran 20p 1110n 0 50p
 
 let over = v(vthn) - v(pre)
@@ -54,16 +69,24 @@ let level = v(out) / v(vdd_buf)
 meas tran level_rest avg level from=10n to=20n
 print level_rest
 
+* RESTORER OFFSET
+let rest_difference = v(rest_pre) - v(rest_reference) - v(vthp) + v(vthn)
+meas tran restorer_offset avg rest_difference from=10n to=20n
+let restorer_offset_mv = restorer_offset * 1000
+print restorer_offset_mv
+
 * TRIP POINTS
-* Each is the overdrive past the threshold where HIT crosses half the supply.
+* Each is the overdrive past the threshold where HIT crosses half the supply; the trip point of the
+* channel adds the restorer's rest offset to the discriminator's own.
 meas tran fire when level=0.5 rise=1 from=30n to=570n
 meas tran release when level=0.5 fall=1 from=570n
 meas tran trip_fire find over at=fire
 meas tran trip_release find over at=release
-let trip_point_mv = trip_fire * 1000
+let discriminator_trip_point_mv = trip_fire * 1000
+let trip_point_mv = discriminator_trip_point_mv + restorer_offset_mv
 let release_point_mv = trip_release * 1000
 let hysteresis_mv = (trip_fire - trip_release) * 1000
 let offset_mv = (trip_fire + trip_release) * 500
-print trip_point_mv release_point_mv hysteresis_mv offset_mv
+print discriminator_trip_point_mv trip_point_mv release_point_mv hysteresis_mv offset_mv
 .endc
 .end

@@ -50,12 +50,12 @@ print noise_density_pa output_rms_mv
 alter @gnoise[gain] = sigma
 
 * PULSES
-save v(xchannel.pre) v(xchannel.reference) v(out)
+save v(xchannel.pre) v(xchannel.reference) v(out) v(vthp) v(vthn)
 * The noise is held for 50 ps between breakpoints, so a step of at most 50 ps follows it.
 tran 10p 480n 0 50p
 * The noise steps meet the pulse corners in steps too short for wrdata's digits, so the record
 * is written on an even 10 ps grid.
-linearize v(xchannel.pre) v(xchannel.reference) v(out)
-wrdata noisy_tran.txt v(xchannel.pre) v(xchannel.reference) v(out)
+linearize v(xchannel.pre) v(xchannel.reference) v(out) v(vthp) v(vthn)
+wrdata noisy_tran.txt v(xchannel.pre) v(xchannel.reference) v(out) v(vthp) v(vthn)
 .endc
 .end

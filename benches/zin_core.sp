@@ -22,7 +22,8 @@ vprobe sensor in 0
 
 * CORE, BIAS AND FIRST PAIR
 xbias ibias vb1 vcas vbp vbpc vbn vbh vdd 0 bias
-xpre in y y pre reference vthp vthn vb1 vcas vbp vbpc vdd 0 preamp_core
+xpre in y y pre reference ac ac_replica vb1 vcas vbp vbpc vdd 0 preamp_core
+xrestorer pre reference ac ac_replica vthp vthn vbn vdd 0 restorer
 xpair reference pre s1p s1n vbn vdd 0 disc_stage
 
 * WIRE LOADS

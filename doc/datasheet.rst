@@ -12,20 +12,26 @@ for the pixel's time-to-digital converter. A flipped voltage follower of
 about 25 ohm takes the sensor's charge, an NMOS mirror of gain 6 copies it
 into an I-V stage whose output is AC-coupled to a baseline at VTHP and
 shaped by two poles near 1 ns, and a four-stage discriminator with
-hysteresis fires while PRE is below REFERENCE. REFERENCE is VTHN carried
-through a replica of the I-V load and the coupling network inside the core,
-so that supply ripple and ripple common to VTHP and VTHN reach both inputs
-of the first pair alike. A differential-to-CMOS converter drives HIT.
+hysteresis fires while PRE is below REFERENCE. A baseline restorer holds
+the coupling's output at VTHP: a lobe above the baseline turns its sink on
+within about a nanosecond, while a pulse turns it off, so the channel keeps
+firing at 1.2e8/s and 20 ns after a large charge. REFERENCE is VTHN carried
+through a replica of the I-V load and the coupling network inside the core
+and a copy of the restorer, so that supply ripple and ripple common to VTHP
+and VTHN reach both inputs of the first pair alike. A differential-to-CMOS
+converter drives HIT.
 
 ::
 
-               VTHP   VTHN
-                |      |
-    IN ---[ preamp_core ]--- PRE -------[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT
-      FVF M1/M2, Rc-Cc at Y,  REFERENCE --[               ]
-      1:6 mirror M3, cascode M4           disc_input, 3 x disc_stage
-      into R1 || C2, C1/R2, Rs/C3         + disc_hyst on stage 3
-      replica of R1 to C3 from VTHN
+    IN ---[ preamp_core ]--- PRE -------+-----------[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT
+      FVF M1/M2, Rc-Cc at Y,  REFERENCE --|--+--------[               ]
+      1:6 mirror M3, cascode M4,          |  |         disc_input, 3 x disc_stage
+      IVOUT clamp, into R1 || C2,   AC ---+  |         + disc_hyst on stage 3
+      C1 to AC, Rs/C3, and the   AC_REPLICA  |
+      replica to REFERENCE          |     |  |
+                               [ restorer ]--+--- VTHP, VTHN
+                                sense pair, two gain stages, sink and source at AC,
+                                R2 2 Mohm to VTHP; its copy on the replica
                 ^                           ^                                   ^
                 +----------- bias (IBIAS 20 uA in) -----------------------------+
 
@@ -136,18 +142,18 @@ Functions
 
 Leading edge
    HIT rises when PRE falls below VTHN. The leading edge moves earlier as
-   the charge grows (the walk), from 5.11 ns at 30 fC to 3.11 ns at 342 fC
-   at typical from the sensor (the CI run of commit 97584fc, every cell
-   extracted).
+   the charge grows (the walk), from 4.80 ns at 30 fC at typical from the
+   sensor (the CI run of commit 75999f9, every cell extracted).
 
 Width
    HIT stays high while PRE is below VTHN, so its width grows with the
    charge. It rises at every step from 30 to 342 fC at every corner.
-   Above 342 fC it no longer rises at every corner (-1.9 ps at tt and
-   -14.4 ps at ss_hot from 342 to 400 fC, CI run of commit 97584fc),
-   because M4 leaves saturation there and the first pair pulls REFERENCE
-   along; the row stands in the pending list. A walk correction reads the
-   charge from the width.
+   From 342 to 450 fC it rises at four corners but falls by about 60 ps at
+   ff_hot (range bench, schematic), where PRE releases on the shoulder
+   that Cc's recovery leaves after the IVOUT clamp; the row stands in the
+   pending list. A walk correction reads the charge from the width; fitted
+   on the transistors' own sweep at tt it leaves 4.7 ps (walk_sweep bench,
+   schematic).
 
 Thresholds
    The threshold is VTHP less VTHN, 25 mV in the standard mode and 12 mV
@@ -181,8 +187,11 @@ under ``layout/``, and passes DRC and LVS. The areas are those that
      - Size
      - Area
    * - preamp_core
-     - 171.0 x 125.5 um
-     - 21,458 um2
+     - 168.3 x 125.5 um
+     - 21,114 um2
+   * - restorer
+     - 123.8 x 125.7 um
+     - 15,560 um2
    * - bias
      - 34.8 x 74.3 um
      - 2,582 um2
@@ -200,10 +209,12 @@ under ``layout/``, and passes DRC and LVS. The areas are those that
      - 943 um2
    * - sum, with three disc_stage
      -
-     - 31,083 um2
+     - 46,300 um2
 
 The preamp core holds the reference replica and the 33 source resistors of
-IB1 and IB2, against the plan's 22,500 um2. The cells are not yet placed as
+IB1 and IB2, against the plan's 22,500 um2. The restorer is mostly its two
+R2 of 2 Mohm, forty bars of 0.35 x 100 um, and its four sense devices of
+132 um2. The cells are not yet placed as
 one block, so the channel has no outline of its own; the channel's benches
 join the extracted cells with route estimates on the nets between them.
 
@@ -379,6 +390,49 @@ above its 40 mV floor on the extracted core. The stretch row stays missed, with 
 sections Parallel noise cut without current and Gain on the extracted
 core.
 
+**With the restorer.** The restorer senses PRE and its copy REFERENCE,
+and at rest each is a loop that holds AC at its baseline, so its own noise
+and R2's reach the first pair's input. ``make noise-budget`` on the circuits
+of commit 607e637 (schematic, restorer as built) gives these kinds at
+PRE less REFERENCE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - ss_hot
+     - tt
+   * - series
+     - 0.765 mV, 50%
+     - 0.727 mV, 52%
+   * - parallel at IN
+     - 0.687 mV, 41%
+     - 0.635 mV, 40%
+   * - parallel at MD
+     - 0.282 mV, 7%
+     - 0.256 mV, 6%
+   * - shaper (R1, Rs, C3 and the replica's)
+     - 0.094 mV, 1%
+     - 0.085 mV, 1%
+   * - restorer, both copies with their R2
+     - 0.099 mV, 1%
+     - 0.095 mV, 1%
+   * - discriminator and the rest
+     - 0.098 mV, 1%
+     - 0.086 mV, 1%
+   * - total
+     - 1.079 mV
+     - 1.002 mV
+   * - jitter at 100 fC, 2.1 ns edge
+     - 23.4 ps
+     - 20.9 ps
+
+The restorer's share is under 1% of the noise power. The total rose from
+about 0.8 mV because the count rate needed shorter shaping: C2 fell from
+0.25 pF to 50 fF and Rs from 4.0 to 1.2 kohm, which widens the noise band
+more than it steepens the 100 fC edge, and the jitter at 100 fC rose from
+21.3 to 23.4 ps at ss_hot on the schematic.
+
 Threshold spread
 ----------------
 
@@ -503,6 +557,17 @@ over 20 samples at ss_hot, about 110 ps at 30 fC on today's slope.
   from the bias diodes (schematic, 20 samples at ss_hot). Over the 100
   extracted samples it runs from 3.02 to 4.98 mV at ss_cold.
 
+**The restorer's share.** Both copies of the restorer hold their inputs
+at rest through their own offsets, so the difference of the two adds to
+the threshold. The disc_offset bench runs both copies on the core's loads
+beside the discriminator in each mismatch sample and adds their rest
+difference to the trip point. Over the 20 samples at ss_hot the
+restorer's rest difference spread by 0.78 mV and the trip point with it
+by 0.98 mV (schematic, circuits of commit 7b14f14), against 0.91 mV for
+the discriminator's own trip point over the same samples. The sense pair is 132 um2 a
+device, its loads 44 um2 and the second pair 8 um2 behind the first gain
+(Design failures, section Baseline restorer).
+
 Supply and reference rejection
 ------------------------------
 
@@ -599,7 +664,7 @@ recovery``) fires a lone 30 fC pulse, then the large charge with 30 fC
 after it at gaps of 100, 70, 50, 40, 30, 20, 14, 10 and 7 ns, each pair
 100 ns after the last. For each gap it prints whether the 30 fC pulse
 fired once, its leading-edge shift against the lone pulse, its width, and
-PRE less REFERENCE above its rest when it arrives.
+PRE less REFERENCE against its rest when it arrives.
 
 .. list-table::
    :header-rows: 1
@@ -607,87 +672,132 @@ PRE less REFERENCE above its rest when it arrives.
    * - Corner, charge
      - Shortest gap that fires
      - Level at 20 ns
-     - Largest level
-     - Shift at 70 ns
+     - Shift at 14 ns
+     - Shift at 20 ns
      - Shift at 100 ns
    * - tt, 342 fC
-     - 70 ns
-     - 57.3 mV
-     - 65.7 mV
-     - 394 ps
-     - 113 ps
+     - 14 ns
+     - -4.1 mV
+     - 307 ps
+     - 162 ps
+     - 5 ps
    * - tt, 450 fC
-     - 70 ns
-     - 71.6 mV
-     - 82.8 mV
-     - 522 ps
-     - 144 ps
+     - 14 ns
+     - -5.0 mV
+     - 353 ps
+     - 208 ps
+     - 13 ps
    * - ss_hot, 342 fC
-     - 70 ns
-     - 55.1 mV
-     - 55.6 mV
-     - 798 ps
-     - 250 ps
+     - 20 ns
+     - -5.2 mV
+     -
+     - 197 ps
+     - 21 ps
    * - ss_hot, 450 fC
-     - 70 ns
-     - 64.4 mV
-     - 65.0 mV
-     - 1081 ps
-     - 304 ps
-   * - ss_cold, 342 fC
-     - 70 ns
-     - 58.1 mV
-     - 59.7 mV
-     - 610 ps
-     - 198 ps
-   * - ss_cold, 450 fC
-     - 70 ns
-     - 68.5 mV
-     - 70.4 mV
-     - 777 ps
-     - 242 ps
-   * - ff_cold, 342 fC
-     - 50 ns
-     - 48.4 mV
-     - 67.5 mV
-     - 206 ps
-     - 49 ps
-   * - ff_cold, 450 fC
-     - 70 ns
-     - 62.2 mV
-     - 88.3 mV
-     - 272 ps
-     - 62 ps
-   * - ff_hot, 342 fC
-     - 70 ns
-     - 44.2 mV
-     - 58.7 mV
-     - 324 ps
-     - 75 ps
-   * - ff_hot, 450 fC
-     - 70 ns
-     - 54.9 mV
-     - 73.7 mV
-     - 437 ps
-     - 98 ps
+     - 20 ns
+     - -6.0 mV
+     -
+     - 244 ps
+     - 30 ps
 
-Figures come from the recovery bench in the CI run of commit 7e002a2, every
-cell extracted, and the plot from the same run at tt and ss_hot. The level
-is PRE less REFERENCE above its rest when the 30 fC pulse arrives. After
-342 fC at ff_cold the 30 fC pulse fires at 50 ns too, 799 ps late.
+Figures come from ``make recovery`` of commit e5bab05, every cell
+extracted, and so does the plot. Our own rows hold 30 fC 20 ns after 342
+and 450 fC to one pulse within 500 ps at every corner; the CI run's
+figures at the other corners are in ``doc/figures.rst``.
 
-- The coupling network passes no DC, so the lobe after the pulse holds the
-  main lobe's area. After 342 fC at tt and ss_hot it peaks 15 to 18 ns
-  after the charge and decays with 25 to 31 ns, fed by a slow tail of
-  IVOUT.
-- 30 fC swings PRE by about 42 mV, so it fires only once the lobe has
-  fallen below about 15 mV.
-- The specification's case, 30 fC 100 ns after 342 fC, fires at every
-  corner within 500 ps. Our own rows at 20 ns are missed and stand in
-  ``signoff/pending`` with their figures. The attempts are in Design
-  failures, section Recovery after a large charge.
+- The restorer takes out the lobe that the linear coupling left (it stood
+  57 mV above rest 20 ns after 342 fC at tt before the restorer). PRE now
+  returns slightly below rest, about 4 to 6 mV at 20 ns, the recovery of
+  Cc and VCAS in the signal's direction, so the late pulse fires a little
+  early.
+- 30 fC cannot be resolved 10 ns after a large charge, because the large
+  charge's own HIT pulse is 9 to 13 ns wide and still high when it
+  arrives. The shortest gap is 14 ns at tt and 20 ns at ss_hot, where the
+  large pulse is widest.
+- The specification's case, 30 fC 100 ns after 342 fC, shifts by 5 to
+  21 ps, and 100 ns after 450 fC by 13 to 30 ps.
 
 .. image:: recovery.png
+   :width: 80%
+
+Count rate
+----------
+
+The seed chip counts above 1.2e8/s. The count-rate bench (``signoff sim
+signoff/channel.toml count_rate``) fires a lone 30 fC pulse, then 30 fC
+from the sensor every period for 1 us, and counts the train pulses that
+give exactly one output pulse, each in a window of one period from its
+charge. It prints the largest leading-edge shift against the lone pulse
+and PRE less REFERENCE against its rest just before each pulse. Our rows
+ask at 8.33 ns (121 pulses) that every pulse fires once and that the
+shift is 500 ps or less, at every corner. ``make count-rate`` runs five
+rates at tt and ss_hot and draws the plot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - Fired, tt
+     - Largest shift, tt
+     - Level before, tt
+     - Fired, ss_hot
+     - Largest shift, ss_hot
+     - Level before, ss_hot
+   * - 1e7/s (100 ns)
+     - 10 of 10
+     - 5 ps
+     - 0.1 mV
+     - 10 of 10
+     - 9 ps
+     - 0.1 mV
+   * - 3e7/s (33.3 ns)
+     - 31 of 31
+     - 24 ps
+     - 0.6 mV
+     - 31 of 31
+     - 60 ps
+     - 1.0 mV
+   * - 6e7/s (16.67 ns)
+     - 60 of 60
+     - 110 ps
+     - 0.7 mV
+     - 60 of 60
+     - 72 ps
+     - -0.7 mV
+   * - 1.2e8/s (8.33 ns)
+     - 121 of 121
+     - 333 ps
+     - -11.8 mV
+     - 121 of 121
+     - 553 ps
+     - -19.4 mV
+   * - 2e8/s (5 ns)
+     - 1 of 200
+     -
+     - -51.5 mV
+     - 1 of 200
+     -
+     - -59.6 mV
+
+Figures come from ``make count-rate`` of commit e5bab05, every cell
+extracted; the level is the mean over the train's last half.
+
+- The restorer's sink and its standing source are both steered off by a
+  pulse, so C1 keeps each pulse's charge and the train does not climb as a
+  linear coupling's does (which lost all but three pulses at 1.2e8/s).
+  Instead the pulses pile up below rest as in a DC-coupled channel, since
+  a 30 fC pulse has not returned 8.33 ns after its charge (the level
+  before the first pulses of the train was -7.8 mV at tt on the count-rate
+  bench with the schematics of commit 607e637), and later pulses fire
+  early. At ss_hot the
+  largest shift, 553 ps, misses our 500 ps and stands in
+  ``signoff/pending``.
+- R2 of 2 Mohm lets the pile-up relax with R2 C1 of about 3 us, so a train
+  longer than the bench's 1 us settles a little higher.
+- At 2e8/s a 30 fC output pulse is about as long as the period, so the
+  pulses run together into one.
+
+.. image:: count_rate.png
    :width: 80%
 
 Bias current tolerance
@@ -695,7 +805,7 @@ Bias current tolerance
 
 IBIAS sets every current of the channel. ``make bias-tolerance`` runs
 30, 342 and 450 fC from the sensor at 16, 20 and 24 uA at ss_hot and
-ff_cold, where IVOUT sits lowest and highest (commit bed6471, every cell
+ff_cold, where IVOUT sits lowest and highest (commit e5bab05, every cell
 extracted). Every charge fires once at every current. The sensitivities
 below are the change from 16 to 24 uA over 40%.
 
@@ -708,47 +818,53 @@ below are the change from 16 to 24 uA over 40%.
      - ff_cold, 16 / 20 / 24 uA
      - per % of IBIAS
    * - IVOUT at rest
-     - 1.250 / 1.172 / 1.155 V
-     - -2.4 mV
-     - 1.677 / 1.607 / 1.535 V
-     - -3.6 mV
+     - 1.204 / 1.118 / 1.099 V
+     - -2.6 mV
+     - 1.641 / 1.562 / 1.482 V
+     - -4.0 mV
    * - PRE peak at 30 fC
-     - 52.3 / 51.0 / 46.6 mV
-     - -0.14 mV
-     - 45.0 / 45.3 / 44.9 mV
-     - 0.00 mV
+     - 54.1 / 52.7 / 48.3 mV
+     - -0.1 mV
+     - 45.7 / 46.0 / 45.6 mV
+     - 0.0 mV
    * - PRE peak at 342 fC
-     - 588 / 523 / 468 mV
-     - -3.0 mV
-     - 510 / 548 / 558 mV
-     - +1.2 mV
+     - 360 / 303 / 280 mV
+     - -2.0 mV
+     - 334 / 290 / 243 mV
+     - -2.3 mV
    * - leading edge at 30 fC
-     - 5.99 / 5.77 / 5.86 ns
-     - -3.4 ps
-     - 5.12 / 4.84 / 4.68 ns
-     - -10.9 ps
+     - 5.60 / 5.37 / 5.42 ns
+     - -4.6 ps
+     - 4.83 / 4.56 / 4.40 ns
+     - -10.7 ps
    * - leading edge at 342 fC
-     - 3.74 / 3.56 / 3.53 ns
-     - -5.1 ps
-     - 2.99 / 2.81 / 2.69 ns
+     - 3.55 / 3.38 / 3.35 ns
+     - -5.2 ps
+     - 2.86 / 2.68 / 2.56 ns
      - -7.5 ps
    * - width at 342 fC
-     - 9.20 / 9.47 / 9.68 ns
-     - +12.1 ps
-     - 6.86 / 6.77 / 6.79 ns
-     - -1.7 ps
+     - 13.01 / 12.36 / 12.43 ns
+     - -14.3 ps
+     - 9.54 / 9.42 / 8.96 ns
+     - -14.4 ps
+   * - IVOUT less MD at the 342 fC peak
+     - 0.27 / 0.18 / 0.14 V
+     -
+     - 0.81 / 0.70 / 0.59 V
+     -
 
-- The width at 342 fC moves by 12.1 ps per percent of IBIAS at ss_hot,
-  and the walk correction reads charge from the width. IBIAS must hold
-  within 1% between the correction's calibration and use for that error
-  to stay under 13 ps.
-- At ss_hot M4 leaves saturation at the 342 fC peak at every one of the
-  three currents (IVOUT comes within 0.04 to 0.09 V of MD), so the PRE
-  peak at 342 fC falls as IBIAS rises. The channel is characterised from
-  16 to 24 uA, and the headroom stands in ``signoff/pending``.
-- A clamp on IVOUT keeps M4 saturated to 450 fC, but it makes the width
-  fall with charge above 342 fC (Design failures, section Recovery after
-  a large charge), so we did not keep it.
+- The IVOUT clamp keeps M4 saturated at every current: IVOUT stays 0.12 V
+  or more above MD at 450 fC at ss_hot and 24 uA, where before the clamp
+  it came within 0.04 to 0.09 V of MD at 342 fC. The PRE peak at 342 fC is
+  now the clamp's, and it falls as IBIAS rises because R1 then carries
+  more of IVOUT's drop at rest.
+- The width at 342 fC moves by about 14 ps per percent of IBIAS, and the
+  walk correction reads charge from the width. IBIAS must hold within 1%
+  between the correction's calibration and use for that error to stay
+  under 15 ps.
+- The headroom that the range bench reads on probe copies of M4 and a
+  mirror unit is our row headroom_450fc; it holds at every corner but
+  ff_hot, where the mirror is 11 mV short (``signoff/pending``).
 
 Behavioural model
 -----------------
@@ -766,8 +882,16 @@ equations follow the blocks.
 - **I-V stage and shaper.** Two real poles follow.
 - **Compression.** Unit gain below a knee and a lower gain above it, joined
   smoothly, as the mirror and M4 clip above 342 fC.
-- **Coupling.** A high-pass to the baseline, so PRE is VTHP less the
-  coupled signal.
+- **Coupling and restorer.** R2 and C1 move the baseline slowly (the
+  coupling time), and the restorer's sink less its standing source pulls
+  it. In units of the source at rest, the sink is the last pair's share of
+  its tail, limit / (1 + (limit - 1) exp(signal / knee)), and the source,
+  steered by a balanced pair on the same drive, 2 / (1 + exp(signal /
+  knee)). Their difference is 0 at rest, limit less 2 on a lobe above the
+  baseline and 0 on the pulse, lags PRE by the restorer pole, and moves
+  the baseline at the restorer rate (the source at rest over the
+  capacitance at AC) times itself. PRE is VTHP less the signal above the
+  baseline.
 - **Reference.** The first pair's common source follows PRE until the
   pair has switched (a tanh over the pair range), and REFERENCE follows the
   common source through the other gate by the reference coupling, high-passed
@@ -790,12 +914,17 @@ The table gives the parameters and the fits that set them.
    * - Block
      - Parameters
      - Fitted on
-   * - Input, FVF loop, I-V stage, shaper, compression, coupling
+   * - Input, FVF loop, I-V stage, shaper, compression
      - input resistance and level, transimpedance, loop frequency and
-       damping, first and second pole, coupling time, compression knee,
-       compressed slope, knee softness
+       damping, first and second pole, compression knee, compressed slope,
+       knee softness
      - VTHP less PRE in the preamp block, rising edges weighted
        (preamp_fit_error_mv)
+   * - Coupling and restorer
+     - coupling time, restorer rate, knee, limit and pole
+     - VTHP less PRE in the preamp block after each pulse and on a lobe
+       that a negative charge of 30 fC lifts at its end
+       (baseline_fit_error_mv)
    * - Reference
      - reference coupling, reference time, pair range
      - VTHN less REFERENCE against VTHP less PRE in the preamp block, rising
@@ -966,16 +1095,22 @@ Known limits
   misses the noise below a few MHz.
 - The stretch target of 20 ps rms at 100 fC is missed (the jitter rows
   above, and Noise budget).
-- Supply ripple reaches PRE less REFERENCE at up to 0.34 near 200 MHz at
+- Supply ripple reaches PRE less REFERENCE at up to 0.41 near 200 MHz at
   ss_hot, against the 0.1 of our own row (Supply and reference rejection).
   A 30 mV step on VDD fires nothing at any corner.
-- A 30 fC pulse less than 70 ns after 342 or 450 fC is lost at every
-  corner, but for 50 ns after 342 fC at ff_cold (Recovery after a large
-  charge).
-- M4 leaves saturation at the 342 fC peak at ss_hot, so the width there
-  follows IBIAS by 12.1 ps per percent (Bias current tolerance).
-- Above 342 fC M4 leaves saturation, and the width no longer rises with
-  charge from 342 to 450 fC (our own row, pending).
+- 30 fC is resolved 14 ns after 342 or 450 fC at tt and 20 ns after at
+  ss_hot, not 10 ns, because the large charge's own output pulse is 9 to
+  13 ns wide (Recovery after a large charge).
+- At 1.2e8/s the pulses of a train pile up below rest and fire early, by up
+  to 553 ps at ss_hot against our 500 ps (Count rate). At 2e8/s they run
+  together.
+- At ff_hot the width falls by some 60 ps from 342 to 450 fC, and a mirror
+  unit is 11 mV short of saturation at the 450 fC peak (our own rows,
+  pending). After the IVOUT clamp releases, IVOUT creeps back over about
+  10 ns with Cc's recovery, so PRE sits on a shoulder where the
+  discriminator releases.
+- The width at 342 fC follows IBIAS by about 14 ps per percent (Bias
+  current tolerance).
 - The model is fitted and compared at tt only. It draws no supply current
   and has no noise.
 - The walk correction is fitted on the model. On the transistors at 25 mV

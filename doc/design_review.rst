@@ -452,3 +452,94 @@ here.
        module is missing and puts the environment's bin folder first on
        PATH.
      - ``.ci/run`` with only the system's paths and an empty HOME
+
+Review of the drawn channel and of the plan beyond the specification
+--------------------------------------------------------------------
+
+With every cell drawn, the channel was run at rates and after large
+charges that no bench held, and the plan for the baseline restorer, the
+test channel and four-channel summing was read against the built
+channel's netlists and its fitted model. Findings 31 to 37 changed the
+channel; 38 to 40 belong to the test channel and the summing, which are
+not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - 30 fC every 8.33 ns (1.2e8/s) at tt: only the first 3 pulses fire.
+       A linear coupling passes no DC, so the mean baseline moves by the
+       rate times the pulse's area, about 30 mV.
+     - high
+     - The restorer cell: R2 of 2 Mohm, and on each copy a sink at AC that
+       a lobe turns on, with a standing source that keeps it just on, both
+       steered off by the pulse so that C1 holds the pulse's charge.
+       Every pulse of the train fires at every corner, within 141 ps of a
+       lone pulse at tt and 232 ps at ss_hot on the schematics (Design
+       failures, section Baseline restorer).
+     - count_rate bench at every corner, own rows ``count_rate_fires`` and
+       ``count_rate_shift``; ``make count-rate`` from 1e7 to 2e8 per
+       second at tt and ss_hot
+   * - 32
+     - The lobe 20 ns after 342 fC is the coupling's own return, with
+       smaller tails from Cc and from VCAS in the signal's direction.
+     - high
+     - The restorer removes the lobe; VCAS has 0.8 pF at M4; the IVOUT
+       clamp shortens the main lobe. 30 fC fires 20 ns after 342 and
+       450 fC within about 100 ps of a lone pulse on the schematics.
+     - recovery bench at every corner, own rows ``recovery_fires_342fc``,
+       ``recovery_shift_342fc``, ``recovery_fires_450fc``,
+       ``recovery_shift_450fc``; the specification's pileup rows
+   * - 33
+     - The width stopped rising above 342 fC: the bipolar shaping fixed
+       the release, and the first pair pulled REFERENCE.
+     - high
+     - With R2 long the release follows the charge again, and the clamp
+       keeps M4 saturated. The clamp's width was chosen on the range bench
+       (Design failures, section Baseline restorer).
+     - range bench, own rows ``width_rising_450fc`` and
+       ``headroom_450fc``; ``make bias-tolerance``
+   * - 34
+     - ``converter_release_change`` measured the discriminator's overdrive
+       dispersion, which a walk correction absorbs.
+     - medium
+     - The row is replaced by the walk residual of the extracted channel
+       with a correction fitted on its own sweep; the converter's own row
+       stays.
+     - walk_sweep bench at every corner, own row
+       ``walk_residual_transistors``
+   * - 35
+     - ``signoff/pending`` left out the two parts that the specification
+       names as later work.
+     - medium
+     - Both are listed under keys with no colon until they are built.
+     - ``signoff/pending``, printed by CI
+   * - 36
+     - A restorer holds the level just before each pulse of a train at
+       rest, so what is left of the previous pulse, and the restorer's own
+       knee, become a shift against the next one.
+     - high
+     - The shaping was shortened (C2 at 50 fF, Rs at 1.2 kohm), and the
+       standing source is steered off by the pulse with the sink, so the
+       restorer no longer holds the level before each pulse at rest: the
+       train sits below rest as a DC-coupled channel's would. What is left
+       of a 30 fC pulse 8.33 ns after its charge is still 7.8 mV at tt and
+       12 mV at ss_hot, above the 5 mV aimed at, because the 40 mV floor of
+       the PRE peak at ff_hot leaves no room for shorter poles; it moves
+       the first pulses of a train, which fire within 232 ps of a lone
+       pulse (count_rate bench, schematic).
+     - count_rate bench, ``level_before_settled_mv`` printed at every
+       corner
+   * - 37
+     - A limiter on PRE after C1 would draw charge that returns through C1
+       as a new lobe once R2 is long.
+     - high
+     - No limiter after C1. The only clamp is on IVOUT, ahead of C1, and
+       REFERENCE carries no capacitor of its own.
+     - recovery bench; range bench

@@ -252,6 +252,128 @@ Release against fire over amplitude
    overdrive while its release holds. The row stays in ``signoff/pending``
    with its figure; the converter's own change has a row of its own.
 
+Baseline restorer
+-----------------
+
+The restorer was designed on a scratch deck that runs the channel's
+schematics with a lone 30 fC pulse, 30 fC 20 ns after 342 and after
+450 fC, and 60 pulses of 30 fC 8.33 ns apart. Figures below come from
+that deck unless a bench is named.
+
+Sense pair slowing PRE
+   The first restorer sensed PRE with an 18/5 um pair (90 um2) and left Rs
+   at 3.5 kohm. The pair's gates doubled PRE's capacitance, PRE's pole went
+   from about 1 ns to 2.5 ns, and a 30 fC pulse stood 13 mV below rest
+   8.33 ns after its charge. Rs is now 1.2 kohm, so the pole is back near
+   0.7 ns with both pairs' gates on PRE, and C2 is 5 x 5 um.
+
+Narrow sink setting the rest point
+   A sink of W 0.5 um against a partner of W 10 um, meant to take a
+   twentieth of the tail, needed 129 mV more gate drive than its width
+   ratio gave, because of the narrow device's threshold. The first stage
+   sat unbalanced, PRE rested 23 mV below VTHP, and the gain was low. The
+   ratio is now set by equal-length devices and the pull-up mirror has the
+   same ratio, so the stage is balanced at rest at every corner.
+
+Slow mirrors making the restorer linear
+   The sink was first fed through a PMOS and an NMOS mirror at 0.2 uA of
+   rest current. Their poles of 5 to 8 ns made the restorer average the
+   train, so it moved the mean as a linear coupling does, and the train
+   ended 19 mV above rest, with 10 of 60 pulses firing. The sink is now
+   stage 2's own device, its drain at AC, with no mirror in the loop.
+
+One gain stage
+   With one resistively loaded stage (gain near 8) the knee of the sink
+   was about 6 mV. The sink must remove between pulses the charge that the
+   standing source lays on C1 during them, which needs the top of the
+   train several knees above rest: the level before each pulse settled
+   7.8 mV high and the shift was 571 ps at tt. A second stage (gain near 10)
+   sharpens the knee to below 1 mV.
+
+Second stage too slow
+   With 59 to 88 kohm loads into 16-unit gates the second stage's pole was
+   7 ns, and the train still settled 7 mV high. Smaller gates on M2A and
+   M2B, and the first stage at 30 uA, brought the shift at tt to 251 ps
+   and at ss_hot to 374 ps.
+
+Pull-up diode at high density
+   MPA at 16 units of 0.5/2 um held PA at 0.74 V while stage 2's tail node
+   sat at 0.73 V, so M2A ran in triode and the first stages were pushed
+   50 to 190 mV off balance. MPA is now 16 units of 2/1 um, with PA 0.14 to
+   0.28 V above the tail node at every corner.
+
+Offset of the fast restorer
+   The fastest restorer (sense pair 80/1.1 um, second pair 4/0.5 um, sink
+   W 0.5 L 0.15) spread the rest level between PRE and REFERENCE by
+   1.30 mV over 20 samples at ss_hot (disc_offset bench, schematic), and
+   the trip point by 1.74 mV against 1.5 mV. The sink at 0.075 um2 and the
+   second pair at 2 um2 were most of it. The sink and its partner are now
+   1 um2 each, the second pair 8 um2 and the sense pair 132 um2, which gives
+   0.78 mV and a trip point of 1.30 mV at ss_hot and 1.22 mV at ss_cold.
+   The larger gates slow the restorer; the cost is in the next note.
+
+Count rate against the restorer's speed
+   Our rows ask that 121 pulses of 30 fC 8.33 ns apart all fire, each
+   within 500 ps of a lone pulse. A standing source that stays on through
+   every pulse lays charge on C1 that the sink must take back between
+   pulses, so the train settles several knees above rest, and the slower
+   the restorer the higher. On the count_rate bench (schematic):
+
+   - one gain stage: 571 ps at tt, 7.8 mV before each pulse;
+   - two fast stages (above): 322 ps at tt and 493 ps at ss_hot, but a
+     trip point of 1.74 mV, which would lose a row that is met;
+   - the slower, matched stages with the same source: 736 ps at tt and
+     1174 ps at ss_hot, 7.7 and 9.1 mV before each pulse;
+   - the source steered by its own pair on the second stage's outputs, so
+     the pulse turns it off with the sink, and R2 at 500 kohm: 624 ps at
+     tt, and at ff_hot only 91 of 121 pulses fired. R2 now laid charge on
+     C1 through every pulse, and the train climbed with R2 C1 (750 ns);
+     with R2 at 1 Mohm 630 ps at ff_hot.
+
+   With the steered source and R2 at 2 Mohm (twenty bars) the train sits
+   below rest, as a DC-coupled channel would, and every pulse fires within
+   141 ps at tt and 232 ps at ss_hot (largest of the five corners). The
+   first pulses of the train, which ride on the tail of the one before,
+   are the latest.
+
+IVOUT clamp against the width above 342 fC
+   The clamp keeps M4 saturated at 450 fC but flattens IVOUT, and the width
+   then rides on how IVOUT leaves the clamp. After a large charge IVOUT
+   comes back to within 20 mV of rest by 8 ns and creeps the rest of the
+   way over about 10 ns, the recovery of Cc that the review found (finding
+   32), so PRE sits on a shoulder about 13 mV below rest where the
+   discriminator releases, and small changes decide the width. On the range
+   bench (schematic):
+
+   - with the earlier shaping (R1 15.5 um) and the first restorer the width
+     from 342 to 450 fC fell by 541 ps at ss_hot with a clamp of 20 um, by
+     168 ps with 12 um and by 44 ps with 8 um, and by 65 to 69 ps at ff_hot
+     with each; without the clamp it rose, but M4 left saturation;
+   - with the final restorer and the 12 um clamp it rises at four corners
+     (42 ps at ss_hot, 72 ps at tt) and falls by 40 ps at ff_hot with R1 at
+     14.5 um and by 63 ps with 16.2 um;
+   - M4 at 320 um instead of 240 um left it falling by 52 ps at ff_hot.
+
+   The row stays in ``signoff/pending`` for ff_hot. Cc's recovery is the
+   part of finding 32 that this change leaves.
+
+Mirror headroom at 450 fC at ff_hot
+   Our row headroom_450fc asks Vds above Vdsat for M4 and a mirror unit
+   while 450 fC passes. M4 keeps 0.06 to 0.6 V, but at ff_hot the mirror
+   drain falls to 0.363 V, 11 mV short for a mirror unit, because M4's
+   gate-source voltage at the peak current takes MD down from VCAS. The
+   clamp at 8, 12 and 20 um left MD at 0.360 to 0.365 V, R1 at 14.5, 15.7
+   and 16.2 um changed nothing there, and M4 at 320 um gave 5 mV short.
+   The row stays in ``signoff/pending`` for ff_hot; raising VCAS takes the
+   margin from M4 at ss_hot, which has 0.06 V.
+
+PRE peak out of its window
+   With R1 at 15.5 um the faster shaping lifted the 30 fC peak to 62 mV at
+   ss_cold. At 14.5 um, once the sense pair grew to 132 um2, ff_hot gave
+   40.9 mV on the schematic (sweep bench), too close to the 40 mV floor for
+   the extracted cells. R1 and its copy are now 16.2 um long, which gives
+   44.0 mV at ff_hot and 56.9 mV at ss_cold on the schematic.
+
 Benches
 -------
 

@@ -396,3 +396,46 @@ proc gate_x {inst} {
     global dev
     return [expr {([center_x [lindex $dev($inst,cols) 0]] + [center_x [lindex $dev($inst,cols) end]]) / 2.0}]
 }
+
+# MOS whose fingers are too short for mos to tell columns from gate pads. Its columns are the metal
+# over the diffusion contacts, and the rest of its metal is sorted as in mos.
+proc short_mos {inst gen x y params} {
+    global dev
+    set shapes [device_shapes $inst $gen $x $y $params]
+    set metal {}
+    foreach layer {metal1 viali} {
+        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
+    }
+    set contacts {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $shapes $layer]} { set contacts [concat $contacts [dict get $shapes $layer]] }
+    }
+    set columns {}
+    foreach contact [lsort -real -index 0 $contacts] {
+        lassign $contact ca cb cc cd
+        set over {}
+        foreach r $metal {
+            lassign $r a b c d
+            if {$a <= $cc && $c >= $ca && $b <= $cd && $d >= $cb} { lappend over $r }
+        }
+        lappend columns [bounds $over]
+    }
+    set top [tcl::mathfunc::max {*}[lmap col $columns { lindex $col 3 }]]
+    set bottom [tcl::mathfunc::min {*}[lmap col $columns { lindex $col 1 }]]
+    set floor [expr {[lindex [dict get $shapes fixed] 0 1] + 0.3}]
+    set gate_low 1e9; set gate_high -1e9; set ring_low 1e9; set ring_high -1e9
+    set foot_low 1e9; set foot_high -1e9
+    foreach r $metal {
+        lassign $r a b c d
+        if {$b > $top + 0.01} { set gate_low [expr {min($gate_low, $b)}]; set gate_high [expr {max($gate_high, $d)}] }
+        if {$d < $bottom - 0.01 && $b <= $floor} { set ring_low [expr {min($ring_low, $b)}]; set ring_high [expr {max($ring_high, $d)}] }
+        if {$d < $bottom - 0.01 && $b > $floor} { set foot_low [expr {min($foot_low, $b)}]; set foot_high [expr {max($foot_high, $d)}] }
+    }
+    set dev($inst,foot) [expr {$foot_low < 1e8 ? [list $foot_low $foot_high] : {}}]
+    set dev($inst,bbox) [lindex [dict get $shapes fixed] 0]
+    set dev($inst,cols) $columns
+    set dev($inst,gate) [list $gate_low $gate_high]
+    set dev($inst,ring) [list $ring_low $ring_high]
+    set dev($inst,top) $top
+    set dev($inst,bottom) $bottom
+}

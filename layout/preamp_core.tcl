@@ -9,19 +9,20 @@ set cas_w 20;     set cas_l 0.35                     ;# cascode unit, two finger
 set ib1_units 5;  set ib2_units 28
 set rd_w 1.41;    set rd_l 3.41                      ;# IB1 and IB2 source resistors, one a finger
 set rc_w 2.85;    set rc_l 63
-set r1_w 2.85;    set r1_l 18
-set r2_w 0.69;    set r2_l 18
-set rs_w 0.69;    set rs_l 7.5
+set r1_w 2.85;    set r1_l 20.4
+set rs_w 0.69;    set rs_l 1.5
+set mcl_w 6;      set mcl_l 0.15;  set mcl_nf 2      ;# IVOUT clamp, finger width
 set cc_side 25;   set cb1_side 22.5                  ;# four units each
-set cbp_side 30;  set c1_side 27.4;  set c2_side 11;  set c3_side 2   ;# C3 at the least, the first pair's gates hold PRE's pole
+set cbp_side 30;  set c1_side 27.4;  set c2_side 5;  set c3_side 2   ;# C3 at the least, the first pair's gates hold PRE's pole
 set cmd_side 13.6
+set cvcas_side 20
 set rfb1_w 0.35;  set rfb1_l 100                     ;# VB1 filter
 # The replica's sizes equal the originals' but are set apart, so that each copy can be trimmed alone.
 set m4_replica_w 10;    set m4_replica_l 0.25;  set m4_replica_nf 24
-set r1_replica_w 2.85;  set r1_replica_l 18
-set r2_replica_w 0.69;  set r2_replica_l 18
-set rs_replica_w 0.69;  set rs_replica_l 7.5
-set c1_replica_side 27.4;  set c2_replica_side 11;  set c3_replica_side 2
+set r1_replica_w 2.85;  set r1_replica_l 20.4
+set rs_replica_w 0.69;  set rs_replica_l 1.5
+set mcl_replica_w 6;    set mcl_replica_l 0.15;  set mcl_replica_nf 2
+set c1_replica_side 27.4;  set c2_replica_side 5;  set c3_replica_side 2
 
 # SPACING
 set gap 1.2          ;# between device rings
@@ -31,15 +32,13 @@ set strap 1.2        ;# height of an m2 strap
 # HELPERS
 source [file join [file dirname [info script]] devices.tcl]
 
-# The coupling network's taps, drawn alike for the network and its replica: a bar across the feet of
-# R2 and Rs out to the AC riser at x_ac, the output from the head of Rs to its riser at x_out, and the
-# baseline pin on the head of R2. Returns the heights of the bar and of the output.
-proc coupling_taps {r2 rs ac_net x_ac out_net x_out baseline_net} {
+# The coupling network's taps, drawn alike for the network and its replica: the foot of Rs out to the
+# AC riser at x_ac and the output from the head of Rs to its riser at x_out. Returns the heights of
+# both.
+proc coupling_taps {rs ac_net x_ac out_net x_out} {
     global dev
-    lassign $dev($r2,minus) a b c d
-    lassign $dev($rs,minus) e f g h
-    rect metal1 $a [expr {max($b, $f)}] $g [expr {min($d, $h)}]
-    set y_ac [expr {(max($b, $f) + min($d, $h)) / 2.0}]
+    lassign $dev($rs,minus) a b c d
+    set y_ac [expr {($b + $d) / 2.0}]
     via via1 [expr {[mid_x $rs] - 0.3}] [expr {$y_ac - 0.3}] [expr {[mid_x $rs] + 0.3}] [expr {$y_ac + 0.3}]
     rect metal2 [expr {[mid_x $rs] - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
     netlabel $ac_net metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] [expr {$y_ac + 0.5}]
@@ -48,9 +47,34 @@ proc coupling_taps {r2 rs ac_net x_ac out_net x_out baseline_net} {
     set y_out [expr {($b + $d) / 2.0}]
     rect metal1 [expr {[mid_x $rs] - 0.5}] [expr {$y_out - 0.5}] [expr {$x_out + 0.5}] [expr {$y_out + 0.5}]
     pin $out_net metal1 [expr {$x_out - 0.5}] [expr {$y_out - 0.5}] [expr {$x_out + 0.5}] [expr {$y_out + 0.5}]
-    lassign $dev($r2,plus) a b c d
-    pin $baseline_net metal1 $a $b $c $d
     return [list $y_ac $y_out]
+}
+
+# The IVOUT clamp and its copy alike, beside R1 and in parallel with it: drain and gate up to the head
+# of R1, the sources over to R1's middle and down it to R1's foot, the ring down beside R1 to the
+# substrate rail. The clamp carries milliamps at a large charge, so its straps are short and wide.
+proc clamp_taps {clamp r1} {
+    global dev
+    diode $clamp
+    set x_first [lindex $dev($clamp,cols) 0 0]
+    set x_last [lindex $dev($clamp,cols) end 2]
+    set x_r1 [mid_x $r1]
+    lassign $dev($r1,plus) a b c d
+    rect metal1 $x_r1 $b $x_last $d
+    rect metal1 $x_first [lindex $dev($clamp,gate) 0] $x_last $d
+
+    lassign [strap_y $clamp 1 2] s_low s_high
+    lassign [pair_columns $clamp] sources drains
+    strap [expr {$x_r1 - 0.5}] $x_last $s_low $s_high $sources
+    lassign $dev($r1,minus) a b c d
+    set y_foot [expr {($b + $d) / 2.0}]
+    via via1 [expr {$x_r1 - 0.3}] [expr {$y_foot - 0.3}] [expr {$x_r1 + 0.3}] [expr {$y_foot + 0.3}]
+    rect metal2 [expr {$x_r1 - 0.5}] [expr {$y_foot - 0.5}] [expr {$x_r1 + 0.5}] $s_high
+
+    lassign $dev($clamp,ring) ring_low ring_high
+    set x_link [lindex $dev($r1,bbox) 2]
+    rect metal1 [expr {$x_link - 0.25}] [lindex $dev($r1,ring) 1] [expr {$x_link + 0.25}] $ring_high
+    rect metal1 [expr {$x_link - 0.25}] $ring_low $x_last $ring_high
 }
 
 # C2 and its copy alike: the bottom plate down to the VDD rail at x_vdd, the top plate on metal4 over
@@ -92,8 +116,8 @@ set ib_params [list w $ib_w l $ib_l nf 1 botc 0 viagb 100]
 set cas_params [list w $cas_w l $cas_l nf 2 botc 0 viagb 100]
 set rc_params [list w $rc_w l $rc_l viagb 100]
 set r1_params [list w $r1_w l $r1_l viagb 100]
-set r2_params [list w $r2_w l $r2_l viagb 100]
 set rs_params [list w $rs_w l $rs_l viagb 100]
+set mcl_params [list w $mcl_w l $mcl_l nf $mcl_nf botc 0 viagb 100]
 set rd_params [list w $rd_w l $rd_l viagb 100]
 set rfb1_params [list w $rfb1_w l $rfb1_l viagb 100]
 
@@ -382,13 +406,13 @@ rect metal1 $a $b $x_vss $d
 pin VSS metal1 [expr {$x_vss - 0.3}] $ring_low $x_left $ring_high
 
 # RIGHT COLUMN
-# R1 from VDD to IVOUT, R2 from AC to VTHP, Rs from AC to PRE.
+# R1 from VDD to IVOUT, Rs from AC to PRE beside it and the clamp MCL above Rs.
 set x_ivout [expr {$x_mdc + 2.0}]
 set x_column [expr {$x_ivout + $channel}]
 resistor R1 [res_gen $r1_w] $x_column $y_m1 $r1_params
-resistor R2 [res_gen $r2_w] [expr {[lindex $dev(R1,bbox) 2] + $gap}] $y_m1 $r2_params
-resistor RS [res_gen $rs_w] [expr {[lindex $dev(R2,bbox) 2] + $gap}] $y_m1 $rs_params
-set x_pre [expr {[lindex $dev(RS,bbox) 2] + $channel}]
+resistor RS [res_gen $rs_w] [expr {[lindex $dev(R1,bbox) 2] + $gap}] $y_m1 $rs_params
+mos MCL sky130_fd_pr__nfet_01v8 [lindex $dev(RS,bbox) 0] [expr {[lindex $dev(RS,bbox) 3] + $gap}] $mcl_params
+set x_pre [expr {max([lindex $dev(RS,bbox) 2], [lindex $dev(MCL,bbox) 2]) + $channel}]
 set x_ac [expr {$x_pre + 2.0}]
 
 # substrate rail under the column, joined to M4's
@@ -396,17 +420,14 @@ lassign $dev(M4,ring) b d
 lassign $dev(RS,ring) e f g h
 rect metal1 [lindex $dev(M4,cols) end 2] $f $g $h
 
-# IVOUT: M4 drain to R1's foot and up the IVOUT riser
+# IVOUT: M4 drain over to R1's middle, where the clamp's sources come down to R1's foot
 lassign $drain(M4) a b c d
 rect metal2 $c $b [expr {[mid_x R1] + 0.5}] $d
-lassign $dev(R1,minus) e f g h
-set y_r1_foot [expr {($f + $h) / 2.0}]
-via via1 [expr {[mid_x R1] - 0.3}] [expr {$y_r1_foot - 0.3}] [expr {[mid_x R1] + 0.3}] [expr {$y_r1_foot + 0.3}]
-rect metal2 [expr {[mid_x R1] - 0.5}] [expr {$y_r1_foot - 0.5}] [expr {[mid_x R1] + 0.5}] $d
 netlabel IVOUT metal2 [expr {$c + 0.5}] $b [expr {$c + 1.5}] $d
+clamp_taps MCL R1
 
-# AC bar, PRE and VTHP at the feet and heads of R2 and Rs
-lassign [coupling_taps R2 RS AC $x_ac PRE $x_pre VTHP] y_ac y_pre
+# AC and PRE at the foot and head of Rs
+lassign [coupling_taps RS AC $x_ac PRE $x_pre] y_ac y_pre
 
 # VDD: the well rail of the current sources out to R1's head
 lassign $dev(B0,ring) vdd_low vdd_high
@@ -416,8 +437,8 @@ rect metal1 [lindex $dev(B$last,bbox) 2] $vdd_low [expr {$x_vdd + 0.5}] $vdd_hig
 rect metal1 [expr {$x_vdd - 0.5}] $b [expr {$x_vdd + 0.5}] $vdd_high
 
 # CAPACITORS
-# Cb1 over the mirror and its resistors, Cbp and C1 over the current sources, Cc above the transistors,
-# C2 above the right column and C3 at its foot.
+# Cb1 over the mirror and its resistors, CVCAS over M4, Cbp and C1 over the current sources, Cc above
+# the transistors, C2 above the right column and C3 at its foot.
 lassign [mim_size $cb1_side] cb1_width cb1_height
 set y_cb1 [expr {$ring_high + 1.5}]
 mim_row CB1 4 $cb1_side $x_left [expr {$y_cb1 + 1.5}]
@@ -492,6 +513,23 @@ mim CAP3 $x_column [expr {$ring_high + 2.0}] $c3_side
 rect metal1 $x_row_end $ring_low [expr {$x_column + 1.0}] $ring_high
 c3_taps CAP3 $x_pre $y_pre
 
+# CVCAS over M4 from Cb1's bar up: VSS plate to the substrate rail and VCAS plate to M4's gate, both
+# down in the gap left of M4
+lassign $dev(CB1,bar) a b c d
+mim CVCAS $x_m4 [expr {$d + 0.5}] $cvcas_side
+lassign $dev(CVCAS,m3) a b c d
+set x_vcas [expr {$x_m4 - $channel / 2.0}]
+lassign $dev(M4,ring) e f
+set y_rail [expr {($e + $f) / 2.0}]
+rect metal3 [expr {$x_vcas - 0.5}] [expr {$y_rail - 0.5}] [expr {$a + 0.5}] [expr {$y_rail + 0.5}]
+stack metal3 $x_vcas $y_rail
+lassign $dev(CVCAS,top) e f g h
+lassign $dev(M4,gate) a b
+set y_vcas [expr {($a + $b) / 2.0}]
+rect metal4 [expr {$x_vcas - 0.5}] [expr {$y_vcas - 0.5}] [expr {$e + 1.0}] [expr {$y_vcas + 0.5}]
+stack metal4 $x_vcas $y_vcas
+rect metal1 $x_vcas $a [lindex $dev(M4,cols) 0 0] $b
+
 # VB1 FILTER
 # Rfb1 runs up the left edge: VB1F from its foot to Cb1's top plates on metal4, the VB1 port at its head.
 lassign $dev(RFB1,minus) a b c d
@@ -506,7 +544,7 @@ rect metal1 [expr {$x_rfb1_mid - 0.3}] $b [expr {$x_rfb1_mid + 0.3}] $d
 pin VB1 metal1 [expr {$x_rfb1_mid - 0.3}] $b [expr {$x_rfb1_mid + 0.3}] $d
 
 # REFERENCE REPLICA
-# A copy of R1, C2, C1, R2, Rs and C3 in a second column right of the first, with M4's copy held off
+# A copy of R1, MCL, C2, C1, Rs and C3 in a second column right of the first, with M4's copy held off
 # below it: IVOUT_REPLICA and VSS risers on its left, REFERENCE and AC_REPLICA risers on its right,
 # C2's copy above R1's, C1's copy above the first column and Cmd between them.
 set x_ivout_replica [expr {$x_ac + 0.5 + $channel}]
@@ -514,14 +552,14 @@ set x_vss_replica [expr {$x_ivout_replica + 1.5}]
 set x_replica [expr {$x_vss_replica + $channel}]
 set m4_replica_params [list w $m4_replica_w l $m4_replica_l nf $m4_replica_nf botc 0 viagb 100]
 set r1_replica_params [list w $r1_replica_w l $r1_replica_l viagb 100]
-set r2_replica_params [list w $r2_replica_w l $r2_replica_l viagb 100]
 set rs_replica_params [list w $rs_replica_w l $rs_replica_l viagb 100]
+set mcl_replica_params [list w $mcl_replica_w l $mcl_replica_l nf $mcl_replica_nf botc 0 viagb 100]
 resistor R1_REPLICA [res_gen $r1_replica_w] $x_replica $y_m1 $r1_replica_params
-resistor R2_REPLICA [res_gen $r2_replica_w] [expr {[lindex $dev(R1_REPLICA,bbox) 2] + $gap}] $y_m1 $r2_replica_params
-resistor RS_REPLICA [res_gen $rs_replica_w] [expr {[lindex $dev(R2_REPLICA,bbox) 2] + $gap}] $y_m1 $rs_replica_params
+resistor RS_REPLICA [res_gen $rs_replica_w] [expr {[lindex $dev(R1_REPLICA,bbox) 2] + $gap}] $y_m1 $rs_replica_params
+mos MCL_REPLICA sky130_fd_pr__nfet_01v8 [lindex $dev(RS_REPLICA,bbox) 0] [expr {[lindex $dev(RS_REPLICA,bbox) 3] + $gap}] $mcl_replica_params
 mim CAP3_REPLICA $x_replica [expr {$ring_high + 2.0}] $c3_replica_side
 mos M4_REPLICA sky130_fd_pr__nfet_01v8_lvt $x_replica [expr {[lindex $dev(CAP3_REPLICA,m3) 3] + $channel}] $m4_replica_params
-set x_pre_replica [expr {max([lindex $dev(RS_REPLICA,bbox) 2], [lindex $dev(M4_REPLICA,bbox) 2]) + $channel}]
+set x_pre_replica [expr {max([lindex $dev(RS_REPLICA,bbox) 2], [lindex $dev(MCL_REPLICA,bbox) 2], [lindex $dev(M4_REPLICA,bbox) 2]) + $channel}]
 set x_ac_replica [expr {$x_pre_replica + 2.0}]
 
 # VSS riser from the bottom rail to the substrate rail under the resistors
@@ -545,15 +583,15 @@ rect metal1 [expr {$x_vss_replica - 0.3}] $a $first $b
 lassign $dev(M4_REPLICA,ring) a b
 rect metal1 [expr {$x_vss_replica - 0.3}] $a $last $b
 
-# IVOUT_REPLICA: R1's copy at its foot
+# IVOUT_REPLICA: R1's copy at its foot, the clamp's copy drawn as the clamp
 lassign $dev(R1_REPLICA,minus) e f g h
 set y_foot [expr {($f + $h) / 2.0}]
-via via1 [expr {[mid_x R1_REPLICA] - 0.3}] [expr {$y_foot - 0.3}] [expr {[mid_x R1_REPLICA] + 0.3}] [expr {$y_foot + 0.3}]
 rect metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {[mid_x R1_REPLICA] + 0.5}] [expr {$y_foot + 0.5}]
 netlabel IVOUT_REPLICA metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {$x_ivout_replica + 0.5}] [expr {$y_foot + 0.5}]
+clamp_taps MCL_REPLICA R1_REPLICA
 
-# AC_REPLICA bar, REFERENCE and VTHN at the feet and heads of the copies of R2 and Rs
-lassign [coupling_taps R2_REPLICA RS_REPLICA AC_REPLICA $x_ac_replica REFERENCE $x_pre_replica VTHN] y_ac_replica y_reference
+# AC_REPLICA and REFERENCE at the foot and head of Rs's copy
+lassign [coupling_taps RS_REPLICA AC_REPLICA $x_ac_replica REFERENCE $x_pre_replica] y_ac_replica y_reference
 
 # VDD: the rail carried on to the head of R1's copy
 lassign $dev(R1_REPLICA,plus) a b c d
@@ -599,6 +637,17 @@ stack metal3 $x_ivout_replica [expr {$b - 1.0}]
 rect metal2 [expr {$x_ivout_replica - 0.5}] $d_low [expr {$x_ivout_replica + 0.5}] [expr {$b - 1.0}]
 set y_tab [top_tab CAP1_REPLICA $x_ac_replica]
 rect metal2 [expr {$x_ac_replica - 0.5}] [expr {$y_ac_replica - 0.5}] [expr {$x_ac_replica + 0.5}] $y_tab
+
+# AC PINS
+# At the height of R1's head on the right edge: AC on metal3 across the replica column, AC_REPLICA on
+# its riser below it.
+set x_edge [expr {$x_ac_replica + 0.5}]
+lassign $dev(R1,plus) a b c d
+set y_ac_pin [expr {($b + $d) / 2.0}]
+stack metal3 $x_ac $y_ac_pin metal2
+rect metal3 [expr {$x_ac - 0.5}] [expr {$y_ac_pin - 0.5}] $x_edge [expr {$y_ac_pin + 0.5}]
+pin AC metal3 [expr {$x_edge - 1.0}] [expr {$y_ac_pin - 0.5}] $x_edge [expr {$y_ac_pin + 0.5}]
+pin AC_REPLICA metal2 [expr {$x_edge - 1.0}] [expr {$y_ac_pin - 3.0}] $x_edge [expr {$y_ac_pin - 2.0}]
 
 # OUTPUT
 select top cell

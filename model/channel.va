@@ -4,7 +4,7 @@
 module channel(IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS);
     inout IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS;
     electrical IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS;
-    electrical loop, loop_rate, ivout, shaped, baseline, source, stage1, stage2, latch, stage4, delayed;
+    electrical loop, loop_rate, ivout, shaped, baseline, net, source, stage1, stage2, latch, stage4, delayed;
 
     // INPUT
     parameter real input_resistance = 34 from (0:inf);          // ohm, FVF input over the pulse
@@ -17,10 +17,16 @@ module channel(IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS);
     parameter real loop_damping = 0.5 from (0:inf);             // FVF loop
     parameter real first_pole = 1.4e-9 from (0:inf);            // s, I-V stage
     parameter real second_pole = 0.9e-9 from (0:inf);           // s, shaper
-    parameter real coupling_time = 20e-9 from (0:inf);          // s, high-pass to the baseline
+    parameter real coupling_time = 750e-9 from (0:inf);         // s, R2 C1, high-pass to the baseline
     parameter real compression_knee = 0.6 from (0:inf);         // V, PRE signal where the mirror starts to clip
     parameter real compressed_slope = 0.5 from [0:1];           // gain above the knee over gain below it
     parameter real knee_softness = 0.03 from (0:inf);           // V
+
+    // RESTORER
+    parameter real restorer_rate = 0.11e6 from (0:inf);         // V/s, standing source over the capacitance at AC
+    parameter real restorer_knee = 1e-3 from (0:inf);           // V, PRE signal over which the sink grows e-fold
+    parameter real restorer_limit = 17 from (2:inf);            // sink at its full tail over the standing source at rest
+    parameter real restorer_pole = 3e-9 from [0:inf);           // s, the sink's lag behind PRE's signal
 
     // REFERENCE
     parameter real reference_coupling = 0.5 from [0:1];         // share of the pair's common-source swing on REFERENCE
@@ -39,7 +45,7 @@ module channel(IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS);
     parameter real output_edge = 0.05 from (0:inf);             // delayed latch state over which HIT swings
     parameter real output_resistance = 500 from (0:inf);        // ohm, HIT driver
 
-    real omega, signal_current, signal, compressed, excess, follower, overdrive, level;
+    real omega, signal_current, signal, compressed, excess, sink_share, follower, overdrive, level;
 
     analog begin
         // INPUT
@@ -69,9 +75,18 @@ module channel(IN, HIT, VTHP, VTHN, IBIAS, VDD, VSS);
             compressed = V(shaped) - (1 - compressed_slope) * knee_softness * ln(1 + exp(excess));
 
         // COUPLING TO THE BASELINE
-        I(baseline) <+ V(baseline) - compressed;
-        I(baseline) <+ ddt(coupling_time * V(baseline));
+        // R2 moves the baseline slowly, and the restorer's sink less its standing source pulls it
+        // back. In units of the source at rest the sink is the last pair's share of its tail,
+        // restorer_limit / (1 + (restorer_limit - 1) exp(signal / restorer_knee)), and the source,
+        // steered by a balanced pair on the same drive, 2 / (1 + exp(signal / restorer_knee)); both
+        // are written with tanh so that a large pulse cannot overflow them. Their difference, the
+        // node net, is 0 at rest and lags PRE by restorer_pole.
         signal = compressed - V(baseline);
+        sink_share = 0.5 * (1 - tanh(0.5 * (signal / restorer_knee + ln(restorer_limit - 1))));
+        I(net) <+ V(net) - (restorer_limit * sink_share - (1 - tanh(0.5 * signal / restorer_knee)));
+        I(net) <+ ddt(restorer_pole * V(net));
+        I(baseline) <+ V(baseline) - compressed + coupling_time * restorer_rate * V(net);
+        I(baseline) <+ ddt(coupling_time * V(baseline));
 
         // REFERENCE
         // The pair's common source follows PRE until the pair has switched, and REFERENCE follows

@@ -22,7 +22,8 @@ FLAT = dict(loop_frequency=1e12, loop_damping=0.7, fast_pole=1e-15, delay=0.0)
 @pytest.mark.parametrize("instance, kind", [
     ("xpre.xm1", "series"), ("xbias.xmpb1", "series"), ("xpre.xmp1", "parallel at IN"), ("xpre.xm2", "parallel at IN"),
     ("xpre.xrs2", "parallel at IN"), ("xpre.xm3f", "parallel at MD"), ("xpre.xrs3a", "parallel at MD"),
-    ("xpre.xr1", "shaper"), ("xdisc.x1.xm3", "discriminator"), ("xboard.xbuffer.x0", OTHER)])
+    ("xpre.xr1", "shaper"), ("xpre.xrs_replica", "shaper"), ("xrestorer.xm1a", "restorer"),
+    ("xrestorer.xr2t_replica", "restorer"), ("xdisc.x1.xm3", "discriminator"), ("xboard.xbuffer.x0", OTHER)])
 def test_each_instance_goes_to_its_kind(instance, kind):
     assert kind_of(instance) == kind
 

@@ -7,10 +7,12 @@ import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
+from alpd_timing.edges import crossings
 from alpd_timing.model import (LATCH_STEP, PREAMP_STEP, Discriminator, DiscriminatorRun, Preamp, PreampRun,
                                Reference, ReferenceRun, fit_discriminator, fit_preamp, fit_reference,
                                hysteresis_feedback, latch_hysteresis, latch_response, lowpass, preamp_signal,
-                               reference_shift, state_edges)
+                               reference_shift, restored_baseline, restorer_sink, restorer_source,
+                               state_edges)
 from alpd_timing.model_bench import PREAMP_PULSES, Bench, SimulationError, fit_blocks, main, model_card
 
 SENSOR = 10.1e-12
@@ -19,6 +21,8 @@ VDD = 1.8
 TRUE_PREAMP = Preamp(input_resistance=30.0, input_level=0.54, transimpedance=7000.0, loop_frequency=350e6,
                      loop_damping=0.55, first_pole=1.4e-9, second_pole=0.9e-9, coupling_time=20e-9,
                      compression_knee=0.6, compressed_slope=0.5, knee_softness=0.03)
+TRUE_RESTORED = TRUE_PREAMP._replace(coupling_time=1e-6, restorer_rate=1.5e5, restorer_knee=1.5e-3, restorer_limit=24.0,
+                                     restorer_pole=3e-9)
 TRUE_REFERENCE = Reference(reference_coupling=0.5, reference_time=1.7e-9, pair_range=0.2)
 TRUE_DISCRIMINATOR = Discriminator(offset=0.5e-3, hysteresis=4e-3, input_range=0.05, gain_pole=0.35e-9,
                                    linear_range=4e-3,
@@ -35,7 +39,7 @@ def triangles(time, pulses):
 
 
 def preamp_run(preamp, sign=1.0):
-    time = np.arange(0, 730e-9, PREAMP_STEP)
+    time = np.arange(0, 830e-9, PREAMP_STEP)
     sensor = triangles(time, PREAMP_PULSES)
     current = lowpass(sensor, preamp.input_resistance * SENSOR, PREAMP_STEP)
     signal = sign * preamp_signal(preamp, sensor, SENSOR)
@@ -50,7 +54,7 @@ def fitted_preamp():
 
 
 def test_preamp_fit_recovers_its_parameters(fitted_preamp):
-    preamp, error = fitted_preamp
+    preamp, error, _ = fitted_preamp
     assert error < 2e-3
     assert preamp.input_resistance == pytest.approx(30.0, rel=0.02)
     assert preamp.input_level == pytest.approx(0.54, abs=1e-6)
@@ -63,7 +67,7 @@ def test_preamp_fit_recovers_its_parameters(fitted_preamp):
 
 
 def test_preamp_fit_follows_a_gain_twice_as_high():
-    preamp, _ = fit_preamp(preamp_run(TRUE_PREAMP._replace(transimpedance=14000.0, compression_knee=1.2)))
+    preamp, _, _ = fit_preamp(preamp_run(TRUE_PREAMP._replace(transimpedance=14000.0, compression_knee=1.2)))
     assert preamp.transimpedance == pytest.approx(14000.0, rel=0.05)
 
 
@@ -82,6 +86,106 @@ def test_preamp_fit_refuses_a_record_that_misses_a_pulse():
     run = preamp_run(TRUE_PREAMP)
     with pytest.raises(MeasurementError, match="does not cover"):
         fit_preamp(run._replace(pulses=run.pulses + [(500, 900e-9)]))
+
+
+def test_preamp_fit_needs_the_lobe():
+    run = preamp_run(TRUE_RESTORED)
+    with pytest.raises(MeasurementError, match="negative charge"):
+        fit_preamp(run._replace(pulses=[pulse for pulse in run.pulses if pulse[0] > 0]))
+
+
+def test_preamp_fit_refuses_a_record_that_ends_before_the_lobe():
+    run = preamp_run(TRUE_RESTORED)
+    kept = run.time < 725e-9
+    with pytest.raises(MeasurementError, match="does not cover"):
+        fit_preamp(PreampRun(*(vector[kept] for vector in run[:5]), run.sensor_capacitance, run.pulses))
+
+
+# RESTORER
+def lobe(step, restorer, stop=60e-9):
+    """Signal and time after the compressed signal steps by `step` at 1 ns, with a coupling too slow to matter."""
+    time = np.arange(0, stop, PREAMP_STEP)
+    compressed = np.where(time >= 1e-9, step, 0.0)
+    preamp = TRUE_PREAMP._replace(coupling_time=1.0, **restorer)
+    return time, compressed - restored_baseline(compressed, preamp)
+
+
+def slope(time, signal, start, stop):
+    chosen = (time >= start) & (time <= stop)
+    return np.polyfit(time[chosen], signal[chosen], 1)[0]
+
+
+def test_restorer_sink_at_rest_on_a_lobe_and_on_the_pulse():
+    assert restorer_sink(0.0, 1e-3, 17.0) == pytest.approx(1.0, rel=1e-9)
+    assert restorer_sink(-1e-3 * np.log(16), 1e-3, 17.0) == pytest.approx(8.5, rel=1e-9)
+    assert restorer_sink(-2e-3, 1e-3, 17.0) == pytest.approx(17 / (1 + 16 * np.exp(-2)), rel=1e-9)
+    assert restorer_sink(-0.1, 1e-3, 17.0) == pytest.approx(17.0, rel=1e-6)
+    assert restorer_sink(1.0, 1e-3, 17.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_restorer_source_at_rest_on_a_lobe_and_on_the_pulse():
+    assert restorer_source(0.0, 1e-3) == pytest.approx(1.0, rel=1e-9)
+    assert restorer_source(-2e-3, 1e-3) == pytest.approx(2 / (1 + np.exp(-2)), rel=1e-9)
+    assert restorer_source(2e-3, 1e-3) == pytest.approx(2 / (1 + np.exp(2)), rel=1e-9)
+    assert restorer_source(-0.1, 1e-3) == pytest.approx(2.0, rel=1e-9)
+    assert restorer_source(1.0, 1e-3) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_restorer_pulls_a_lobe_back_with_its_whole_tail():
+    """A lobe 20 mV above the baseline runs the sink at 11 times the standing source of 0.1 mV/ns
+    and the source at twice it, so the signal climbs back at 0.9 mV/ns and then rests within a knee."""
+    time, signal = lobe(-0.02, dict(restorer_rate=1e5, restorer_knee=0.5e-3, restorer_limit=11.0))
+    assert slope(time, signal, 3e-9, 12e-9) == pytest.approx(0.9e6, rel=0.02)
+    assert abs(signal[-1]) < 0.5e-3
+
+
+def test_restorer_lets_the_pulse_go():
+    """20 mV on the pulse's side turns the sink and the source off, so with a coupling too slow to
+    matter the baseline holds where a constant source would have moved it at 0.1 mV/ns."""
+    time, signal = lobe(0.02, dict(restorer_rate=1e5, restorer_knee=0.5e-3, restorer_limit=11.0))
+    assert abs(slope(time, signal, 3e-9, 50e-9)) < 1e3
+
+
+def test_restorer_pole_delays_the_sink():
+    """The net pull rises to its full value as 1 - exp(-t / pole), so 5 ns into the lobe the
+    baseline has fallen by rate (limit - 2) pole / e."""
+    restorer = dict(restorer_rate=1e5, restorer_knee=0.5e-3, restorer_limit=11.0, restorer_pole=5e-9)
+    time, signal = lobe(-0.02, restorer)
+    assert np.interp(6e-9, time, signal) + 0.02 == pytest.approx(0.9e6 * 5e-9 / np.e, rel=0.02)
+
+
+def test_restorer_keeps_the_linear_coupling():
+    """With a standing source too weak to matter, the baseline is the high-pass of the linear model."""
+    time = np.arange(0, 200e-9, PREAMP_STEP)
+    compressed = 0.05 * np.exp(-((time - 20e-9) / 3e-9) ** 2)
+    preamp = TRUE_PREAMP._replace(restorer_rate=1e-6)
+    assert restored_baseline(compressed, preamp) == pytest.approx(lowpass(compressed, 20e-9, PREAMP_STEP), abs=1e-9)
+
+
+def test_restorer_refuses_a_limit_of_two():
+    with pytest.raises(MeasurementError, match="limit above 2"):
+        restored_baseline(np.zeros(10), TRUE_RESTORED._replace(restorer_limit=2.0))
+
+
+@pytest.fixture(scope="module")
+def fitted_restorer():
+    return fit_preamp(preamp_run(TRUE_RESTORED))
+
+
+def test_preamp_fit_recovers_the_restorer(fitted_restorer):
+    preamp, error, baseline_error = fitted_restorer
+    assert error < 2e-3 and baseline_error < 2e-3
+    assert preamp.transimpedance == pytest.approx(7000.0, rel=0.05)
+    assert preamp.restorer_rate == pytest.approx(1.5e5, rel=0.1)
+    assert preamp.restorer_knee == pytest.approx(1.5e-3, rel=0.2)
+    assert preamp.restorer_limit == pytest.approx(24.0, rel=0.15)
+    assert preamp.restorer_pole == pytest.approx(3e-9, rel=0.3)
+
+
+def test_preamp_fit_follows_a_standing_source_half_as_large_and_a_tail_half_as_long():
+    preamp, _, _ = fit_preamp(preamp_run(TRUE_RESTORED._replace(restorer_rate=0.75e5, restorer_limit=12.0)))
+    assert preamp.restorer_rate == pytest.approx(0.75e5, rel=0.1)
+    assert preamp.restorer_limit == pytest.approx(12.0, rel=0.15)
 
 
 # REFERENCE FIT
@@ -221,6 +325,14 @@ def test_model_card_names_every_parameter_of_the_verilog_a():
 
 
 # VERILOG-A
+def compile_model(folder):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    subprocess.run(["openvaf", str(Path("model/channel.va").resolve()), "-o", "channel.osdi"], cwd=folder,
+                   check=True, capture_output=True)
+
+
 D2C_DECK = """switch level of the Verilog-A channel
 .control
 pre_osdi channel.osdi
@@ -247,11 +359,7 @@ meas tran release when v(hit)=0.9 fall=1
 def test_verilog_a_switch_level_sets_fire_against_release(tmp_path, switch_level):
     """VTHN steps 0.5 V above and below VTHP; with fast stages HIT follows the D2C pole of 1 ns,
     crossing the switch level s after ln(2 / (1 - s)) ns to fire and ln(2 / (1 + s)) ns to release."""
-    for tool in ("openvaf", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    subprocess.run(["openvaf", str(Path("model/channel.va").resolve()), "-o", "channel.osdi"], cwd=tmp_path,
-                   check=True, capture_output=True)
+    compile_model(tmp_path)
     (tmp_path / "d2c.sp").write_text(D2C_DECK.format(switch_level=switch_level))
     output = subprocess.run(["ngspice", "-b", "d2c.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     found = dict(re.findall(r"^(fire|release)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
@@ -260,6 +368,52 @@ def test_verilog_a_switch_level_sets_fire_against_release(tmp_path, switch_level
     assert float(found["fire"]) - 2.0005e-9 == pytest.approx(1e-9 * np.log(2 / (1 - switch_level)) + 35e-12, abs=25e-12)
     assert float(found["release"]) - 15.0005e-9 == pytest.approx(1e-9 * np.log(2 / (1 + switch_level)) + 35e-12,
                                                                    abs=25e-12)
+
+
+LOBE_DECK = """restorer of the Verilog-A channel after a lobe
+.control
+pre_osdi channel.osdi
+.endc
+.model lobe channel {card}
++ reference_coupling=0 input_range=1 gain_pole=1e-11 linear_range=1e-4 hysteresis_feedback=1e-6 stage_pole=1e-11
++ output_pole=1e-11 switch_level=0 output_edge=0.01
+vdd vdd 0 1.8
+vthp vthp 0 1.1
+vthn vthn 0 1.103
+vbias ibias 0 0.77
+csensor in 0 10p
+isensor 0 in pwl(0 0 10n 0 12.1n -14.2857u 14.2n 0)
+nchannel in hit vthp vthn ibias vdd 0 lobe
+.control
+set num_threads=1
+tran 10p 100n 0 10p
+meas tran fire when v(hit)=0.9 rise=1
+meas tran release when v(hit)=0.9 fall=1
+.endc
+.end
+"""
+
+
+def test_verilog_a_restorer_follows_its_python_twin(tmp_path):
+    """30 fC drawn out of the sensor lifts PRE by some 50 mV, which the sink pulls back at its full tail
+    less twice the source. With VTHN 3 mV above VTHP, HIT is high at rest, releases while PRE stands
+    above VTHN and fires again once the restorer has brought it back below."""
+    preamp = TRUE_PREAMP._replace(coupling_time=1e-6, compression_knee=10.0, compressed_slope=1.0, restorer_rate=1e5,
+                                  restorer_knee=1e-3, restorer_limit=11.0, restorer_pole=2e-9)
+    compile_model(tmp_path)
+    card = " ".join(f"{key}={value:.9g}" for key, value in preamp._asdict().items())
+    (tmp_path / "lobe.sp").write_text(LOBE_DECK.format(card=card))
+    output = subprocess.run(["ngspice", "-b", "lobe.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^(fire|release)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+    assert set(found) == {"fire", "release"}, output
+
+    time = np.arange(0, 100e-9, PREAMP_STEP)
+    current = -14.2857e-6 * np.clip(1 - np.abs(time - 12.1e-9) / 2.1e-9, 0, None)
+    signal = preamp_signal(preamp, current, 10e-12)
+    above, below = crossings(time, signal, -0.003, "falling"), crossings(time, signal, -0.003, "rising")
+    assert len(above) == 1 and len(below) == 1
+    assert below[0] - above[0] > 5e-9
+    assert float(found["fire"]) - float(found["release"]) == pytest.approx(below[0] - above[0], abs=0.2e-9)
 
 
 # BLOCK RUNS
@@ -305,6 +459,13 @@ def test_a_preamp_run_without_reference_fails(tmp_path):
         "time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     with pytest.raises(MeasurementError, match="has no vector v\\(reference\\)"):
         fit_blocks(bench)
+
+
+def test_preamp_pulses_are_the_block_decks():
+    deck = Path("benches/model/preamp.cir").read_text()
+    found = re.findall(r"^isensor\S* 0 source pwl\(0 0 (\d+)n 0 \{\1n \+ edge\} \{(-?\d+)f / edge\}", deck, re.MULTILINE)
+    assert sorted((int(charge), int(start)) for start, charge in found) == sorted(
+        (charge, round(start * 1e9)) for charge, start in PREAMP_PULSES)
 
 
 def test_a_failed_simulation_fails_the_bench(tmp_path):

@@ -1,11 +1,15 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from alpd_timing import MeasurementError
-from alpd_timing.post import (BIAS_CHARGES, CURVE_CHARGES, Run, bias_tolerance, curves, jitter_bench,
-                               largest_excursion, largest_transfer, main, mismatch, noise_contributors, noisy, pileup,
-                               range_bench, recovery, rms_about_mean, supply, sweep, trip_overdrive)
+from alpd_timing.post import (BIAS_CHARGES, CURVE_CHARGES, WALK_SWEEP_CHARGES, Run, bias_tolerance, count_rate, curves,
+                               jitter_bench, largest_excursion, largest_transfer, main, mismatch, noise_contributors,
+                               noisy, pileup, range_bench, recovery, rms_about_mean, supply, sweep, train_pulse_count,
+                               trip_overdrive, walk_sweep)
 
+CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 STEP = 10e-12
 
@@ -324,6 +328,181 @@ def test_recovery_without_the_record_or_the_reference_fails(tmp_path, monkeypatc
     assert main(["recovery"]) == 1
 
 
+# COUNT RATE
+TRAIN_LEAD = 5e-9
+
+
+def count_rate_record(folder, period, pulses, leads=None, width=2.5e-9, lone=True, plateau=0.0, levels=None,
+                      extra=(), stop=1200e-9, ran=None):
+    """A lone pulse from 35 to 39 ns and one pulse `width` wide for each train charge, TRAIN_LEAD after it
+    or as `leads` gives by index (None for no pulse). PRE less REFERENCE rests at 25 mV, stands `plateau`
+    above rest from 304 ns on, and holds each of `levels` (index to volts) from 2 ns before that charge
+    to 1 ns after. The time steps are 0.5 ns, and 20 ps around each edge of the output."""
+    starts = 100e-9 + period * np.arange(pulses)
+    leads = {index: TRAIN_LEAD for index in range(pulses)} | (leads or {})
+    edges = [(35e-9, 39e-9)] * lone + list(extra)
+    edges += [(starts[index] + lead, starts[index] + lead + width) for index, lead in leads.items() if lead is not None]
+    near = np.arange(-100e-12, 101e-12, 20e-12)
+    time = np.unique(np.round(np.append(np.linspace(0, stop, int(round(stop / 0.5e-9)) + 1),
+                                        np.add.outer(np.ravel(edges), near)), 15))
+    time = time[time <= stop]
+    pre = 1.1 + plateau * (time >= 304e-9)
+    for index, level in (levels or {}).items():
+        pre += level * ((time >= starts[index] - 2e-9) & (time <= starts[index] + 1e-9))
+    write_record(folder / "count_rate.txt", {
+        "time": time,
+        "v(out)": square_pulses(time, edges),
+        "v(xchannel.pre)": pre,
+        "v(xchannel.reference)": np.full_like(time, 1.075),
+        "v(train_period)": np.full_like(time, period),
+        "v(train_count)": np.full_like(time, pulses if ran is None else ran),
+    })
+
+
+@pytest.mark.parametrize("period, pulses", [(8.33e-9, 121), (5e-9, 200), (100e-9, 10), (33.3e-9, 31), (16.67e-9, 60)])
+def test_train_pulse_count_holds_every_pulse_before_the_train_ends(period, pulses):
+    assert train_pulse_count(period) == pulses
+
+
+@pytest.mark.parametrize("period", [0.0, -8.33e-9, float("nan")])
+def test_train_pulse_count_needs_a_positive_period(period):
+    with pytest.raises(MeasurementError):
+        train_pulse_count(period)
+
+
+@pytest.mark.parametrize("moved, shift", [({30: 5.3e-9, 90: 4.88e-9}, 300), ({30: 4.7e-9, 90: 5.12e-9}, 300)])
+def test_count_rate_counts_misses_and_takes_the_largest_shift(tmp_path, capsys, moved, shift):
+    count_rate_record(tmp_path, 8.33e-9, 121, leads={7: None, 50: None, 120: 5.15e-9} | moved)
+    count_rate(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["period_ns"] == pytest.approx(8.33)
+    assert printed["pulses_lone"] == 1
+    assert printed["lead_lone_ns"] == pytest.approx(5.0, abs=0.005)
+    assert printed["train_pulses"] == 121
+    assert printed["fired_once"] == 119
+    assert printed["missed"] == 2
+    assert printed["fired_before_miss"] == 7
+    assert printed["shift_max_ps"] == pytest.approx(shift, abs=2)
+    assert printed["shift_last_ps"] == pytest.approx(150, abs=2)
+
+
+@pytest.mark.parametrize("dip, largest", [(-6e-3, -6.0), (-2e-3, 3.0)])
+def test_count_rate_level_before_keeps_the_sign_of_the_largest(tmp_path, capsys, dip, largest):
+    count_rate_record(tmp_path, 8.33e-9, 121, plateau=3e-3, levels={20: dip})
+    count_rate(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["level_before_max_mv"] == pytest.approx(largest, abs=1e-3)
+    assert printed["level_before_settled_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert printed["fired_once"] == 121
+    assert printed["missed"] == 0
+    assert printed["fired_before_miss"] == 121
+    assert printed["shift_max_ps"] == pytest.approx(0, abs=2)
+
+
+def test_count_rate_settled_level_is_the_mean_over_the_last_half(tmp_path, capsys):
+    # Pulses 60 to 120 are the last half; a 2 mV dip on one of them moves the mean by 2/61 mV.
+    count_rate_record(tmp_path, 8.33e-9, 121, levels={59: -8e-3, 60: -2e-3})
+    count_rate(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["level_before_max_mv"] == pytest.approx(-8.0, abs=1e-3)
+    assert printed["level_before_settled_mv"] == pytest.approx(-2.0 / 61, abs=1e-4)
+
+
+def test_count_rate_counts_a_pulse_in_the_window_of_its_leading_edge(tmp_path, capsys):
+    # Pulse 39 is still high when charge 40 arrives but falls before 40's own edge; pulse 41 runs
+    # into 42's, which then has no edge of its own.
+    period = 8.33e-9
+    starts = 100e-9 + period * np.arange(121)
+    count_rate_record(tmp_path, period, 121, leads={39: None, 41: None, 70: None},
+                      extra=[(starts[39] + 5e-9, starts[40] + 3e-9), (starts[41] + 5e-9, starts[42] + 6e-9)])
+    count_rate(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["fired_once"] == 119
+    assert printed["missed"] == 2
+    assert printed["fired_before_miss"] == 42
+
+
+@pytest.mark.parametrize("period, pulses", [(100e-9, 10), (5e-9, 200)])
+def test_count_rate_takes_the_period_from_the_record(tmp_path, capsys, period, pulses):
+    count_rate_record(tmp_path, period, pulses, width=2e-9, leads={pulses - 1: 5.2e-9})
+    count_rate(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["period_ns"] == pytest.approx(period * 1e9)
+    assert printed["train_pulses"] == pulses
+    assert printed["fired_once"] == pulses
+    assert printed["shift_max_ps"] == pytest.approx(200, abs=2)
+    assert printed["shift_last_ps"] == pytest.approx(200, abs=2)
+
+
+def test_count_rate_counts_a_pulse_after_the_train_against_the_last(tmp_path, capsys):
+    count_rate_record(tmp_path, 8.33e-9, 121, extra=[(1150e-9, 1152e-9)])
+    count_rate(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "fired_once = 120" in output
+    assert "shift_last_ps not measured" in output
+    assert "shift_max_ps = " in output
+
+
+def test_count_rate_without_the_lone_pulse_reports_no_shift(tmp_path, capsys):
+    count_rate_record(tmp_path, 8.33e-9, 121, lone=False)
+    count_rate(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "pulses_lone = 0" in output
+    assert "fired_once = 121" in output
+    assert "shift_max_ps not measured" in output
+    assert "shift_max_ps =" not in output
+    assert "shift_last_ps =" not in output
+    assert "lead_lone_ns =" not in output
+
+
+def test_count_rate_with_no_train_pulse_fired_reports_no_shift(tmp_path, capsys):
+    count_rate_record(tmp_path, 8.33e-9, 121, leads={index: None for index in range(121)})
+    count_rate(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    assert "fired_once = 0" in output
+    assert "fired_before_miss = 0" in output
+    assert "shift_max_ps not measured" in output
+    assert "shift_last_ps not measured" in output
+
+
+def test_count_rate_fails_when_deck_and_post_count_differently(tmp_path):
+    count_rate_record(tmp_path, 8.33e-9, 121, ran=120)
+    with pytest.raises(MeasurementError):
+        count_rate(Run(tmp_path, VDD))
+
+
+def test_count_rate_fails_when_the_record_stops_short(tmp_path):
+    count_rate_record(tmp_path, 8.33e-9, 121, stop=1150e-9)
+    with pytest.raises(MeasurementError):
+        count_rate(Run(tmp_path, VDD))
+
+
+def count_rate_columns(time):
+    return {"time": time, "v(out)": np.zeros_like(time), "v(xchannel.pre)": np.full_like(time, 1.1),
+            "v(xchannel.reference)": np.full_like(time, 1.075), "v(train_period)": np.full_like(time, 8.33e-9),
+            "v(train_count)": np.full_like(time, 121.0)}
+
+
+@pytest.mark.parametrize("vector, status", [(None, 0), ("v(train_period)", 1), ("v(train_count)", 1),
+                                            ("v(xchannel.reference)", 1), ("v(out)", 1)])
+def test_count_rate_without_a_vector_fails(tmp_path, monkeypatch, vector, status):
+    columns = count_rate_columns(np.linspace(0, 1200e-9, 1201))
+    columns.pop(vector, None)
+    write_record(tmp_path / "count_rate.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["count_rate"]) == status
+
+
+def test_count_rate_fails_on_a_period_that_changes(tmp_path, monkeypatch):
+    columns = count_rate_columns(np.linspace(0, 1200e-9, 1201))
+    columns["v(train_period)"] = np.where(columns["time"] < 600e-9, 8.33e-9, 5e-9)
+    write_record(tmp_path / "count_rate.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["count_rate"]) == 1
+
+
 # MISMATCH
 def test_mismatch_counts_idle_pulses_before_the_charge(tmp_path, capsys):
     time = np.arange(0, 300e-9, STEP)
@@ -491,6 +670,8 @@ def noisy_records(folder, edges, part):
         "v(xchannel.pre)": pre,
         "v(xchannel.reference)": np.full_like(time, 1.075),
         "v(out)": square_pulses(time, edges),
+        "v(vthp)": np.full_like(time, 1.1),
+        "v(vthn)": np.full_like(time, 1.0765),
     })
 
 
@@ -504,6 +685,8 @@ def test_noisy_counts_pulses_and_their_spread(tmp_path, capsys):
     assert printed["fired_once"] == 2
     assert printed["lead_spread_ps"] == pytest.approx(20.0, abs=0.5)
     assert printed["noisy_pre_rms_mv"] == pytest.approx(2 / np.sqrt(2), rel=0.01)
+    # PRE less REFERENCE rests at 25 mV against a threshold of 23.5 mV.
+    assert printed["noisy_rest_shift_mv"] == pytest.approx(1.5, abs=0.02)
     assert printed["noise_pre_mv"] == pytest.approx(1.0, rel=1e-3)
     assert printed["jitter_estimate_30fc_ps"] == pytest.approx(100.0, rel=1e-3)
 
@@ -699,3 +882,94 @@ def test_supply_without_the_reference_transfer_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["supply"]) == 1
+
+
+# WALK SWEEP
+WALK_STEP = 20e-12
+
+
+def walk_width_ns(charge):
+    return 2 + 1.5 * np.log(charge / 20)
+
+
+def walk_lead_ns(width_ns):
+    """A leading edge that a quadratic in width gives exactly, so the fit takes it off whole."""
+    return 7.0 - 0.9 * width_ns + 0.04 * width_ns ** 2
+
+
+def walk_sweep_record(folder, kinks=None, edges_of=None):
+    """Buffer pulses of the known walk; kinks adds a lead shift in s to some charges, and edges_of
+    replaces the pulses of a charge by the (leading, trailing) pairs it returns, or by none."""
+    kinks = kinks or {}
+    time = np.arange(0, 1130e-9, WALK_STEP)
+    edges = []
+    for charge, start in WALK_SWEEP_CHARGES:
+        width = walk_width_ns(charge) * 1e-9
+        lead = walk_lead_ns(walk_width_ns(charge)) * 1e-9 + kinks.get(charge, 0.0)
+        pulse = [(start + lead, start + lead + width)]
+        if edges_of is not None:
+            pulse = edges_of(charge, start, pulse)
+        edges += pulse
+    write_record(folder / "walk_sweep.txt", {"time": time, "v(out)": square_pulses(time, edges)})
+
+
+def kink_residuals(charge, kink):
+    """The residuals that a least-squares quartic in width leaves from one lead shifted by kink."""
+    widths = np.array([walk_width_ns(charge) for charge, _ in WALK_SWEEP_CHARGES])
+    vander = np.vander(widths, 5)
+    hat = vander @ np.linalg.pinv(vander)
+    index = [charge for charge, _ in WALK_SWEEP_CHARGES].index(charge)
+    return kink * (np.eye(len(widths))[index] - hat[:, index])
+
+
+def test_walk_sweep_takes_a_smooth_walk_off_whole(tmp_path, capsys):
+    walk_sweep_record(tmp_path)
+    walk_sweep(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    assert printed["fired_once"] == len(WALK_SWEEP_CHARGES)
+    for charge, _ in WALK_SWEEP_CHARGES:
+        assert printed[f"pulses_{charge}fc"] == 1
+        assert printed[f"lead_{charge}fc_ns"] == pytest.approx(walk_lead_ns(walk_width_ns(charge)), abs=1e-3)
+        assert printed[f"width_{charge}fc_ns"] == pytest.approx(walk_width_ns(charge), abs=1e-3)
+        assert abs(printed[f"residual_{charge}fc_ps"]) < 0.5
+    assert printed["walk_residual_ps"] < 0.5
+
+
+@pytest.mark.parametrize("charge, kink", [(100, 150e-12), (400, -150e-12)])
+def test_walk_sweep_residual_shows_a_kink(tmp_path, capsys, charge, kink):
+    walk_sweep_record(tmp_path, kinks={charge: kink})
+    walk_sweep(Run(tmp_path, VDD))
+    printed = figures(capsys)
+    expected = kink_residuals(charge, kink) * 1e12
+    for (each, _), value in zip(WALK_SWEEP_CHARGES, expected):
+        assert printed[f"residual_{each}fc_ps"] == pytest.approx(value, abs=1.0)
+    assert np.sign(printed[f"residual_{charge}fc_ps"]) == np.sign(kink)
+    assert printed["walk_residual_ps"] == pytest.approx(np.max(np.abs(expected)), abs=1.0)
+    assert printed["walk_residual_ps"] > 50
+
+
+@pytest.mark.parametrize("charge, edges_of, fired", [
+    (75, lambda charge, start, pulse: [], 10),
+    (200, lambda charge, start, pulse: pulse + [(start + 40e-9, start + 42e-9)], 10),
+    (450, lambda charge, start, pulse: [(pulse[0][0], start + 200e-9)], 11),
+])
+def test_walk_sweep_fails_on_a_charge_without_one_ended_pulse(tmp_path, capsys, charge, edges_of, fired):
+    walk_sweep_record(tmp_path, edges_of=lambda each, start, pulse: edges_of(each, start, pulse) if each == charge
+                      else pulse)
+    with pytest.raises(MeasurementError, match=f"no single ended pulse for {charge} fC"):
+        walk_sweep(Run(tmp_path, VDD))
+    output = capsys.readouterr().out
+    printed = figures_of(output)
+    assert printed["fired_once"] == fired
+    assert printed["lead_30fc_ns"] == pytest.approx(walk_lead_ns(walk_width_ns(30)), abs=1e-3)
+    assert f"walk_residual_ps not measured: {charge} fC" in output
+    assert "walk_residual_ps =" not in output
+    assert "residual_30fc_ps =" not in output
+
+
+def test_walk_sweep_without_the_output_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "walk_sweep.txt").write_text((CASES / "walk_sweep_no_output.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["walk_sweep"]) == 1
+    assert "no vector v(out)" in capsys.readouterr().err

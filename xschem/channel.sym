@@ -5,6 +5,7 @@ template="name=x1"
 spice_sym_def="tcleval(.include [file dirname [file dirname [abs_sym_path channel.sym]]]/spice/channel.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/spice/discriminator.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/preamp_core.spice
+.include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/restorer.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/bias.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/disc_input.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/disc_stage.spice

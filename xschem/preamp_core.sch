@@ -9,8 +9,8 @@ C {devices/opin.sym} -400 -580 0 0 {name=p2 lab=YD}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=YG}
 C {devices/opin.sym} -400 -540 0 0 {name=p4 lab=PRE}
 C {devices/opin.sym} -400 -520 0 0 {name=p12 lab=REFERENCE}
-C {devices/ipin.sym} -400 -500 0 0 {name=p5 lab=VTHP}
-C {devices/ipin.sym} -400 -480 0 0 {name=p13 lab=VTHN}
+C {devices/iopin.sym} -400 -500 0 0 {name=p5 lab=AC}
+C {devices/iopin.sym} -400 -480 0 0 {name=p13 lab=AC_REPLICA}
 C {devices/ipin.sym} -400 -460 0 0 {name=p6 lab=VB1}
 C {devices/ipin.sym} -400 -440 0 0 {name=p7 lab=VCAS}
 C {devices/ipin.sym} -400 -420 0 0 {name=p8 lab=VBP}
@@ -724,42 +724,32 @@ C {devices/lab_pin.sym} 220 2700 0 1 {name=l118 lab=VSS}
 T {wide for a small Vgs step at 450 fC, with MR4 at its density so MD sits at the level of IN} 270 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 2700 0 0 {name=R1
 W=2.85
-L=18
+L=20.4
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 2670 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 620 2730 0 0 {name=l120 lab=IVOUT}
 C {devices/lab_pin.sym} 600 2700 0 0 {name=l121 lab=VSS}
-T {2.2 kohm for 50 mV at 30 fC at tt, and with M4 at 0.2 mA IVOUT rests near 1.17 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {2.6 kohm, so the 30 fC peak stays inside 40 to 60 mV from ff_hot to ss_cold with the extracted restorer and its routes on PRE; IVOUT rests near 1.1 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
 C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
-T {0.25 pF, with about 0.2 pF of extracted IVOUT wiring, M4 drain and C1 the IVOUT pole is near 1 ns} 1110 2680 0 0 0.2 0.2 {}
+T {50 fF: C1 in series with PRE's load now holds the IVOUT pole, and a short pulse leaves less 8.33 ns later} 1110 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2670 0 0 {name=l124 lab=AC}
 C {devices/lab_pin.sym} 1460 2730 0 0 {name=l125 lab=IVOUT}
-T {1.5 pF, seven times C3; larger, the 342 to 450 fC widths stop rising at ss_hot} 1530 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 2700 0 0 {name=R2
-W=0.69
-L=18
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1880 2670 0 0 {name=l126 lab=VTHP}
-C {devices/lab_pin.sym} 1880 2730 0 0 {name=l127 lab=AC}
-C {devices/lab_pin.sym} 1860 2700 0 0 {name=l128 lab=VSS}
-T {9.1 kohm, R2 C1 14 ns, for gain; longer, the width stops rising above 342 fC at ss_hot} 1950 2680 0 0 0.2 0.2 {}
+T {1.5 pF; with R2 at 500 kohm in the restorer cell it keeps the pulse's charge while the restorer's sink is off} 1530 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2700 0 0 {name=RS
 W=0.69
-L=7.5
+L=1.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 2670 0 0 {name=l129 lab=AC}
 C {devices/lab_pin.sym} 2300 2730 0 0 {name=l130 lab=PRE}
 C {devices/lab_pin.sym} 2280 2700 0 0 {name=l131 lab=VSS}
-T {4.0 kohm, with the first pair's gates the 1 ns pole at PRE; 5.2 kohm left the 30 fC peak at 40.3 mV at ff_hot once the pair grew} 2370 2680 0 0 0.2 0.2 {}
+T {1.2 kohm with the first pair's and the restorer's gates on PRE, about 0.7 ns; the restorer senses PRE, so this pole is inside its loop} 2370 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 2700 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2670 0 0 {name=l132 lab=PRE}
 C {devices/lab_pin.sym} 2720 2730 0 0 {name=l133 lab=VSS}
@@ -809,7 +799,7 @@ C {devices/lab_pin.sym} 220 3900 0 1 {name=l141 lab=VSS}
 T {off, as M4, gives the replica M4's drain capacitance} 270 3880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 3900 0 0 {name=R1_REPLICA
 W=2.85
-L=18
+L=20.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -817,7 +807,7 @@ C {devices/lab_pin.sym} 620 3870 0 0 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 620 3930 0 0 {name=l143 lab=IVOUT_REPLICA}
 C {devices/lab_pin.sym} 600 3900 0 0 {name=l144 lab=VSS}
 T {as R1, carries no current so its IVOUT sits at VDD} 690 3880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3900 0 0 {name=C2_REPLICA model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3900 0 0 {name=C2_REPLICA model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 3870 0 0 {name=l145 lab=IVOUT_REPLICA}
 C {devices/lab_pin.sym} 1040 3930 0 0 {name=l146 lab=VDD}
 T {as C2} 1110 3880 0 0 0.2 0.2 {}
@@ -825,19 +815,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 3900 0 0 {name=C1_REPLICA model=cap_mim_m
 C {devices/lab_pin.sym} 1460 3870 0 0 {name=l147 lab=AC_REPLICA}
 C {devices/lab_pin.sym} 1460 3930 0 0 {name=l148 lab=IVOUT_REPLICA}
 T {as C1} 1530 3880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 3900 0 0 {name=R2_REPLICA
-W=0.69
-L=18
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1880 3870 0 0 {name=l149 lab=VTHN}
-C {devices/lab_pin.sym} 1880 3930 0 0 {name=l150 lab=AC_REPLICA}
-C {devices/lab_pin.sym} 1860 3900 0 0 {name=l151 lab=VSS}
-T {as R2, the baseline of REFERENCE is VTHN} 1950 3880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 3900 0 0 {name=RS_REPLICA
 W=0.69
-L=7.5
+L=1.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -849,3 +829,46 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 3900 0 0 {name=C3_REPLICA model=cap_mim_m
 C {devices/lab_pin.sym} 2720 3870 0 0 {name=l155 lab=REFERENCE}
 C {devices/lab_pin.sym} 2720 3930 0 0 {name=l156 lab=VSS}
 T {as C3, with the first pair's other gate} 2790 3880 0 0 0.2 0.2 {}
+T {CLAMPS AND VCAS} 160 4360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 4500 0 0 {name=MCL
+W=12
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 4470 0 1 {name=l402 lab=VDD}
+C {devices/lab_pin.sym} 180 4500 0 0 {name=l403 lab=VDD}
+C {devices/lab_pin.sym} 220 4530 0 1 {name=l404 lab=IVOUT}
+C {devices/lab_pin.sym} 220 4500 0 1 {name=l405 lab=VSS}
+T {IVOUT clamp, standard Vt with its body at VSS so it is off at rest at every corner; holds M4 saturated to 450 fC at ss_hot} 270 4480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 4500 0 0 {name=MCL_REPLICA
+W=12
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 4470 0 1 {name=l406 lab=VDD}
+C {devices/lab_pin.sym} 600 4500 0 0 {name=l407 lab=VDD}
+C {devices/lab_pin.sym} 640 4530 0 1 {name=l408 lab=IVOUT_REPLICA}
+C {devices/lab_pin.sym} 640 4500 0 1 {name=l409 lab=VSS}
+T {as MCL, its capacitance on the replica's IVOUT} 690 4480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 4500 0 0 {name=CVCAS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 4470 0 0 {name=l410 lab=VCAS}
+C {devices/lab_pin.sym} 1040 4530 0 0 {name=l411 lab=VSS}
+T {0.8 pF at M4's gate, so the kick of a large charge on VCAS is halved and leaves no tail at 20 ns} 1110 4480 0 0 0.2 0.2 {}
