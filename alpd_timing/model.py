@@ -2,6 +2,7 @@ import math
 from typing import NamedTuple
 
 import numpy as np
+from numba import njit
 from scipy.optimize import least_squares
 from scipy.signal import bilinear, lfilter
 
@@ -82,9 +83,18 @@ def preamp_signal(preamp, sensor_current, sensor_capacitance, step=PREAMP_STEP):
     follows as two poles, then the I-V stage and the shaper, the compression and the coupling
     to the baseline, which the restorer holds.
     """
+    return coupled_signal(preamp, shaped_signal(preamp, sensor_current, sensor_capacitance, step), step)
+
+
+def shaped_signal(preamp, sensor_current, sensor_capacitance, step=PREAMP_STEP):
+    """The shaper's output before the compression, from the linear part of preamp_signal."""
     current = lowpass(np.asarray(sensor_current, dtype=float), preamp.input_resistance * sensor_capacitance, step)
     follower = loop(preamp.transimpedance * current, preamp.loop_frequency, preamp.loop_damping, step)
-    shaped = lowpass(lowpass(follower, preamp.first_pole, step), preamp.second_pole, step)
+    return lowpass(lowpass(follower, preamp.first_pole, step), preamp.second_pole, step)
+
+
+def coupled_signal(preamp, shaped, step=PREAMP_STEP):
+    """The compression and the coupling to the baseline of preamp_signal, from the shaper's output."""
     compressed = compress(shaped, preamp.compression_knee, preamp.compressed_slope, preamp.knee_softness)
     if preamp.restorer_rate == 0:
         return compressed - lowpass(compressed, preamp.coupling_time, step)
@@ -128,16 +138,20 @@ def restored_baseline(compressed, preamp, step=PREAMP_STEP):
     follow = step / (2 * coupling + step)
     pull = 2 * coupling * step / (2 * coupling + step) * rate
     settle = math.exp(-step / pole) if pole > 0 else 0.0
-    split = math.log(limit - 1)
-    tanh = math.tanh
-    # restorer_sink and restorer_source are written out here on plain floats, as this loop sets the
-    # fit's run time.
+    return _restorer_steps(np.ascontiguousarray(compressed, dtype=float), knee, hold, follow, pull, settle,
+                           math.log(limit - 1), limit)
+
+
+# This loop sets the fit's run time, so numba compiles it, with restorer_sink and restorer_source
+# written out on plain floats; it gives the same numbers as the loop run by Python.
+@njit
+def _restorer_steps(compressed, knee, hold, follow, pull, settle, split, limit):
     baseline = np.empty(len(compressed))
-    level = before = 0.0
-    net = 0.0
-    for index, now in enumerate(np.asarray(compressed, dtype=float).tolist()):
+    level = before = net = 0.0
+    for index in range(len(compressed)):
+        now = compressed[index]
         signal = (before - level) / knee
-        drive = 0.5 * limit * (1 - tanh(0.5 * (signal + split))) - (1 - tanh(0.5 * signal))
+        drive = 0.5 * limit * (1 - math.tanh(0.5 * (signal + split))) - (1 - math.tanh(0.5 * signal))
         net = drive + (net - drive) * settle
         level = hold * level + follow * (before + now) - pull * net
         baseline[index] = level
@@ -223,10 +237,13 @@ def fit_preamp(run):
     # RESTORER
     settled = _settled_mask(grid, target, pulses, [*linear, *lobes])
 
+    # The shaping is fixed from here on, so the restorer and compression fits run from its output.
+    shaped = shaped_signal(Preamp(resistance, level, *shaping, 0.0, 10.0, 1.0, 0.05), drive, run.sensor_capacitance)
+
     def restorer_error(values):
         coupling, *restorer = values
         preamp = Preamp(resistance, level, *shaping, coupling, 10.0, 1.0, 0.05, *restorer)
-        return (preamp_signal(preamp, drive, run.sensor_capacitance) - target)[settled] / peak
+        return (coupled_signal(preamp, shaped) - target)[settled] / peak
 
     start = [min(max(poles.x[5], 1e-8), 1e-5), 1e5, 1e-3, 17.0, 2e-9]
     restorer = least_squares(restorer_error, start, x_scale=[1e-7, 1e4, 1e-4, 1.0, 1e-9],
@@ -236,7 +253,7 @@ def fit_preamp(run):
     # COMPRESSION
     def compression_error(values):
         preamp = Preamp(resistance, level, *shaping, coupling, *values, *restoring)
-        return (preamp_signal(preamp, drive, run.sensor_capacitance) - target) * weight / peak
+        return (coupled_signal(preamp, shaped) - target) * weight / peak
 
     knee = _peak_of(grid, target, compressed, compressed[0][0])
     clip = least_squares(compression_error, [knee, 0.5, 0.03], x_scale=[0.1, 0.1, 0.01],

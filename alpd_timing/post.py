@@ -481,8 +481,7 @@ def jitter_bench(run):
 
 # NOISY
 NOISY_REST = 200e-9
-NOISY_PULSES = 2
-NOISY_STAGGER = 20e-9
+NOISY_PULSES = 10
 
 
 def rms_about_mean(time, values, start, stop):
@@ -497,12 +496,7 @@ def rms_about_mean(time, values, start, stop):
     return float(np.sqrt(np.trapezoid((v - mean) ** 2, t) / span))
 
 
-def noisy(run, part=None):
-    if part is None:
-        if "SIGNOFF_PART" not in os.environ:
-            raise MeasurementError("SIGNOFF_PART is not set, so the pulses' start is unknown")
-        part = int(os.environ["SIGNOFF_PART"])
-    first = NOISY_REST + part * NOISY_STAGGER
+def noisy(run):
     noise = run.record("noisy_noise.txt")
     tran = run.record("noisy_tran.txt")
     time, output = tran["time"], tran["v(out)"]
@@ -518,7 +512,7 @@ def noisy(run, part=None):
 
     leads, slopes = [], []
     for index in range(NOISY_PULSES):
-        start = first + index * CHARGE_SPACING
+        start = NOISY_REST + index * CHARGE_SPACING
         stop = min(start + CHARGE_SPACING, time[-1])
         lead, _ = edge_and_width(output_pulses(time, output, run.vdd, start, stop), start)
         if lead is not None:

@@ -60,7 +60,9 @@ cload out 0 10f
 .control
 set num_threads=1
 save v(pre) v(vthn) v(out) v(vdd_buf) v(vthp) v(rest_pre) v(rest_reference)
-tran 20p 1110n 0 50p
+* A step of at most 500 ps: the sweep moves 0.025 mV in it, and at tt the trip points and the
+* hysteresis come within 0.015 mV of a 50 ps step's in a sixth of the time.
+tran 20p 1110n 0 500p
 
 let over = v(vthn) - v(pre)
 let level = v(out) / v(vdd_buf)

@@ -14,9 +14,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xchannel.xpre.ivout)
-* A step of at most 50 ps: this bench counts pulses and reads IVOUT, and on two samples at ss_hot
-* its figures match a 10 ps step to 3 ps of lead time in a quarter of the time.
-tran 10p 300n 0 50p
+* A step of at most 200 ps: this bench counts pulses and reads IVOUT, and on a sample at ss_hot
+* the counts and IVOUT equal a 50 ps step's, and the lead time is 4 ps off, in half the time.
+tran 10p 300n 0 200p
 wrdata mismatch.txt v(out) v(xchannel.xpre.ivout)
 .endc
 .end

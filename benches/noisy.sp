@@ -1,4 +1,4 @@
-transient with seeded noise at IN, 200 ns at rest and then two 30 fC pulses, one part of five
+transient with seeded noise at IN, 200 ns at rest and then ten 30 fC pulses 100 ns apart
 .include benches/board.spice
 .include spice/discriminator.spice
 .include spice/channel.spice
@@ -7,11 +7,9 @@ xboard vdd vthp vthn ibias in hit out board
 xchannel in hit vthp vthn ibias vdd 0 channel
 
 * SENSOR PULSES
-* Five parts of two pulses make the row's ten, and run side by side. Every part draws the same
-* noise, since the seed is the run's, so each part starts its pulses 20 ns after the one before
-* and they meet other stretches of that noise.
-isensor 0 in dc 0 ac 1 pwl(0 0 {200n + 20n * part} 0 {202.1n + 20n * part} 14.29u {204.2n + 20n * part} 0
-+ {300n + 20n * part} 0 {302.1n + 20n * part} 14.29u {304.2n + 20n * part} 0)
+* Each pulse meets its own stretch of the noise. The triangles hold a 1 ps top, since a pulse
+* source of zero width takes the run's stop time as its width; the peak keeps 30 fC in each.
+isensor 0 in dc 0 ac 1 pulse(0 {30f / (2.1n + 1p)} 200n 2.1n 2.1n 1p 100n 10)
 
 * NOISE AT IN
 * This is an estimate. ngspice's devices are silent in a transient, so the channel's noise is
@@ -52,7 +50,7 @@ alter @gnoise[gain] = sigma
 * PULSES
 save v(xchannel.pre) v(xchannel.reference) v(out) v(vthp) v(vthn)
 * The noise is held for 50 ps between breakpoints, so a step of at most 50 ps follows it.
-tran 10p 480n 0 50p
+tran 10p 1200n 0 50p
 * The noise steps meet the pulse corners in steps too short for wrdata's digits, so the record
 * is written on an even 10 ps grid.
 linearize v(xchannel.pre) v(xchannel.reference) v(out) v(vthp) v(vthn)

@@ -27,8 +27,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xchannel.pre) v(xchannel.reference)
-* A step of at most 50 ps, as in the pileup bench.
-tran 10p 1300n 0 50p
+* A step of at most 200 ps: at tt after 342 fC the counts equal a 50 ps step's and the shift at
+* 20 ns comes 6 ps lower, in 43% of the time; the shift rows keep over 200 ps of margin.
+tran 10p 1300n 0 200p
 wrdata recovery.txt v(out) v(xchannel.pre) v(xchannel.reference)
 .endc
 .end

@@ -656,13 +656,13 @@ def test_jitter_fails_without_the_pair_noise(tmp_path, monkeypatch):
 
 
 # NOISY
-def noisy_records(folder, edges, part):
-    """A 1 GHz sine of 2 mV amplitude on PRE at rest, then the part's two pulses falling at 10 mV/ns."""
+def noisy_records(folder, edges):
+    """A 1 GHz sine of 2 mV amplitude on PRE at rest, then ten pulses falling at 10 mV/ns."""
     noise_record(folder / "noisy_noise.txt", 1e-3 / np.sqrt(1e10 - 1e3))
-    time = np.arange(0, 480e-9, 10e-12)
+    time = np.arange(0, 1200e-9, 10e-12)
     pre = 1.1 + 2e-3 * np.sin(2 * np.pi * 1e9 * time)
-    for index in range(2):
-        start = 200e-9 + part * 20e-9 + index * 100e-9
+    for index in range(10):
+        start = 200e-9 + index * 100e-9
         after = (time > start) & (time < start + 10e-9)
         pre[after] = 1.1 - 10e6 * (time[after] - start)
     write_record(folder / "noisy_tran.txt", {
@@ -676,13 +676,14 @@ def noisy_records(folder, edges, part):
 
 
 def test_noisy_counts_pulses_and_their_spread(tmp_path, capsys):
-    first = 220e-9
-    edges = [(100e-9, 101e-9), (first + 2.98e-9, first + 5e-9), (first + 103.02e-9, first + 105e-9)]
-    noisy_records(tmp_path, edges, part=1)
-    noisy(Run(tmp_path, VDD), part=1)
+    # Leads alternate 2.98 and 3.02 ns after their charges.
+    edges = [(100e-9, 101e-9)] + [(start + lead, start + 5e-9) for start, lead in
+                                  zip(200e-9 + 100e-9 * np.arange(10), [2.98e-9, 3.02e-9] * 5)]
+    noisy_records(tmp_path, edges)
+    noisy(Run(tmp_path, VDD))
     printed = figures(capsys)
     assert printed["idle_pulses"] == 1
-    assert printed["fired_once"] == 2
+    assert printed["fired_once"] == 10
     assert printed["lead_spread_ps"] == pytest.approx(20.0, abs=0.5)
     assert printed["noisy_pre_rms_mv"] == pytest.approx(2 / np.sqrt(2), rel=0.01)
     # PRE less REFERENCE rests at 25 mV against a threshold of 23.5 mV.
@@ -692,26 +693,23 @@ def test_noisy_counts_pulses_and_their_spread(tmp_path, capsys):
 
 
 def test_noisy_leaves_out_a_double_and_a_missing_pulse(tmp_path, capsys):
-    first = 260e-9
-    edges = [(first + 3e-9, first + 5e-9), (first + 60e-9, first + 62e-9)]
-    noisy_records(tmp_path, edges, part=3)
-    noisy(Run(tmp_path, VDD), part=3)
+    # The first charge fires twice, the second not at all, the other eight once.
+    starts = 200e-9 + 100e-9 * np.arange(10)
+    edges = [(starts[0] + 3e-9, starts[0] + 5e-9), (starts[0] + 60e-9, starts[0] + 62e-9)]
+    edges += [(start + 3e-9, start + 5e-9) for start in starts[2:]]
+    noisy_records(tmp_path, edges)
+    noisy(Run(tmp_path, VDD))
     printed = figures(capsys)
     assert printed["idle_pulses"] == 0
-    assert printed["fired_once"] == 0
+    assert printed["fired_once"] == 8
 
 
-def test_noisy_reads_its_part_from_signoff(tmp_path, monkeypatch, capsys):
-    first = 280e-9
-    noisy_records(tmp_path, [(first + 3e-9, first + 5e-9), (first + 103e-9, first + 105e-9)], part=4)
+def test_noisy_runs_from_signoff(tmp_path, monkeypatch, capsys):
+    noisy_records(tmp_path, [(start + 3e-9, start + 5e-9) for start in 200e-9 + 100e-9 * np.arange(10)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.delenv("SIGNOFF_PART", raising=False)
-    assert main(["noisy"]) == 1
-    capsys.readouterr()
-    monkeypatch.setenv("SIGNOFF_PART", "4")
     assert main(["noisy"]) == 0
-    assert figures(capsys)["fired_once"] == 2
+    assert figures(capsys)["fired_once"] == 10
 
 
 def test_rms_about_mean_removes_the_offset():
@@ -726,7 +724,6 @@ def test_noisy_fails_on_a_garbled_record(tmp_path, monkeypatch):
     noise_record(tmp_path / "noisy_noise.txt", 1e-9)
     (tmp_path / "noisy_tran.txt").write_text("time v(xchannel.pre) v(xchannel.reference) v(out)\n0 1.1 1.075 0\n1e-9 1.1 oops 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_PART", "0")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["noisy"]) == 1
 
