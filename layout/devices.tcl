@@ -109,11 +109,15 @@ proc mos {inst gen x y params} {
         lset columns $k [list $ca $cb $cc $cd]
         incr k
     }
-    set top -1e9; set bottom 1e9
-    foreach col $columns {
-        set top [expr {max($top, [lindex $col 3])}]
-        set bottom [expr {min($bottom, [lindex $col 1])}]
-    }
+    record_mos $inst $shapes $metal $columns
+}
+
+# The metal outside a MOS's columns sorted into its gate pads above them, and its guard ring and
+# any foot below them, by the device's lower edge; each stored in dev for the routing.
+proc record_mos {inst shapes metal columns} {
+    global dev
+    set top [tcl::mathfunc::max {*}[lmap col $columns { lindex $col 3 }]]
+    set bottom [tcl::mathfunc::min {*}[lmap col $columns { lindex $col 1 }]]
     # Short gates get their contacts on alternate ends even with botc 0, so pads below are gates too.
     set floor [expr {[lindex [dict get $shapes fixed] 0 1] + 0.3}]
     set gate_low 1e9; set gate_high -1e9; set ring_low 1e9; set ring_high -1e9
@@ -420,22 +424,5 @@ proc short_mos {inst gen x y params} {
         }
         lappend columns [bounds $over]
     }
-    set top [tcl::mathfunc::max {*}[lmap col $columns { lindex $col 3 }]]
-    set bottom [tcl::mathfunc::min {*}[lmap col $columns { lindex $col 1 }]]
-    set floor [expr {[lindex [dict get $shapes fixed] 0 1] + 0.3}]
-    set gate_low 1e9; set gate_high -1e9; set ring_low 1e9; set ring_high -1e9
-    set foot_low 1e9; set foot_high -1e9
-    foreach r $metal {
-        lassign $r a b c d
-        if {$b > $top + 0.01} { set gate_low [expr {min($gate_low, $b)}]; set gate_high [expr {max($gate_high, $d)}] }
-        if {$d < $bottom - 0.01 && $b <= $floor} { set ring_low [expr {min($ring_low, $b)}]; set ring_high [expr {max($ring_high, $d)}] }
-        if {$d < $bottom - 0.01 && $b > $floor} { set foot_low [expr {min($foot_low, $b)}]; set foot_high [expr {max($foot_high, $d)}] }
-    }
-    set dev($inst,foot) [expr {$foot_low < 1e8 ? [list $foot_low $foot_high] : {}}]
-    set dev($inst,bbox) [lindex [dict get $shapes fixed] 0]
-    set dev($inst,cols) $columns
-    set dev($inst,gate) [list $gate_low $gate_high]
-    set dev($inst,ring) [list $ring_low $ring_high]
-    set dev($inst,top) $top
-    set dev($inst,bottom) $bottom
+    record_mos $inst $shapes $metal $columns
 }

@@ -127,6 +127,21 @@ proc columns_to_line {columns y} {
     track_line $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
+# A pair (M2 or M4) whose gates reach the second pair's drains by `connect` at height land, with
+# its sources and its tail's drains joined on a line at height line.
+proc pair_on_tail {copy pair tail connect land line} {
+    global rise
+    foreach inst [list ${pair}A$copy ${pair}B$copy] gate_net [list D3A$copy D3B$copy] {
+        gate_bar $inst $inst
+        $connect $inst [lindex $rise($gate_net) 0] $land
+    }
+    set joined {}
+    foreach inst [list ${pair}A$copy ${pair}B$copy] { lassign [roles $inst] sources; set joined [concat $joined $sources] }
+    lassign [roles $tail$copy] sources drains
+    to_ring $tail$copy $sources
+    columns_to_line [concat $joined $drains] $line
+}
+
 # CELL
 load restorer -force
 box 0 0 0 0
@@ -449,15 +464,7 @@ foreach copy {"" _REPLICA} {
     lappend vbn_xs $x
 
     # M2A and M2B: gates on the second pair's drains, sources down to the T2 line
-    foreach inst [list M2A$copy M2B$copy] gate_net [list D3A$copy D3B$copy] {
-        gate_bar $inst $inst
-        gate_land $inst [lindex $rise($gate_net) 0] $y_land(2)
-    }
-    set t2 {}
-    foreach inst [list M2A$copy M2B$copy] { lassign [roles $inst] sources; set t2 [concat $t2 $sources] }
-    lassign [roles MT2$copy] sources drains
-    to_ring MT2$copy $sources
-    columns_to_line [concat $t2 $drains] $y_t2
+    pair_on_tail $copy M2 MT2 gate_land $y_land(2) $y_t2
 
     # MT2's and MT4's gates on one riser from the VBN line
     gate_bar MT2$copy MT2$copy
@@ -491,15 +498,7 @@ foreach copy {"" _REPLICA} {
     to_ring MUP$copy $sources
 
     # M4A and M4B: gates on the second pair's drains, sources down to the T4 line
-    foreach inst [list M4A$copy M4B$copy] gate_net [list D3A$copy D3B$copy] {
-        gate_bar $inst $inst
-        gate_to_riser $inst [lindex $rise($gate_net) 0] $y_land(4)
-    }
-    set t4 {}
-    foreach inst [list M4A$copy M4B$copy] { lassign [roles $inst] sources; set t4 [concat $t4 $sources] }
-    lassign [roles MT4$copy] sources drains
-    to_ring MT4$copy $sources
-    columns_to_line [concat $t4 $drains] $y_t4
+    pair_on_tail $copy M4 MT4 gate_to_riser $y_land(4) $y_t4
 
     # M4A's drain up to the VDD track
     lassign [roles M4A$copy] sources drains
