@@ -143,17 +143,18 @@ Functions
 Leading edge
    HIT rises when PRE falls below VTHN. The leading edge moves earlier as
    the charge grows (the walk), from 4.80 ns at 30 fC at typical from the
-   sensor (the CI run of commit 75999f9, every cell extracted).
+   sensor (the CI run of commit c98f37d, every cell extracted).
 
 Width
    HIT stays high while PRE is below VTHN, so its width grows with the
    charge. It rises at every step from 30 to 342 fC at every corner.
-   From 342 to 450 fC it rises at four corners but falls by about 60 ps at
-   ff_hot (range bench, schematic), where PRE releases on the shoulder
-   that Cc's recovery leaves after the IVOUT clamp; the row stands in the
-   pending list. A walk correction reads the charge from the width; fitted
-   on the transistors' own sweep at tt it leaves 4.7 ps (walk_sweep bench,
-   schematic).
+   From 342 to 450 fC it rises at tt, ss_cold and ff_cold, but falls by
+   17 ps from 400 to 450 fC at ss_hot and by 54 and 145 ps at ff_hot (CI
+   run of commit c98f37d, every cell extracted), where PRE releases on the
+   shoulder that Cc's recovery leaves after the IVOUT clamp; the row stands
+   in the pending list. A walk correction reads the charge from the width;
+   fitted on the transistors' own sweep at tt it leaves 12.4 ps (walk_sweep
+   bench in the same run).
 
 Thresholds
    The threshold is VTHP less VTHN, 25 mV in the standard mode and 12 mV
@@ -562,9 +563,10 @@ at rest through their own offsets, so the difference of the two adds to
 the threshold. The disc_offset bench runs both copies on the core's loads
 beside the discriminator in each mismatch sample and adds their rest
 difference to the trip point. Over the 20 samples at ss_hot the
-restorer's rest difference spread by 0.78 mV and the trip point with it
-by 0.98 mV (schematic, circuits of commit 7b14f14), against 0.91 mV for
-the discriminator's own trip point over the same samples. The sense pair is 132 um2 a
+restorer's rest difference spread by 0.76 mV and the trip point with it
+by 1.35 mV, against 1.09 mV for the discriminator's own trip point over
+the same samples (CI run of commit c98f37d, every cell extracted; 0.64,
+1.24 and 1.03 mV at ss_cold). The sense pair is 132 um2 a
 device, its loads 44 um2 and the second pair 8 um2 behind the first gain
 (Design failures, section Baseline restorer).
 
@@ -1104,9 +1106,9 @@ Known limits
 - At 1.2e8/s the pulses of a train pile up below rest and fire early, by up
   to 553 ps at ss_hot against our 500 ps (Count rate). At 2e8/s they run
   together.
-- At ff_hot the width falls by some 60 ps from 342 to 450 fC, and a mirror
-  unit is 11 mV short of saturation at the 450 fC peak (our own rows,
-  pending). After the IVOUT clamp releases, IVOUT creeps back over about
+- The width falls from 400 to 450 fC at ss_hot (17 ps) and from 342 to
+  450 fC at ff_hot (54 and 145 ps a step), and at ff_hot a mirror unit is
+  5 mV short of saturation at the 450 fC peak (our own rows, pending). After the IVOUT clamp releases, IVOUT creeps back over about
   10 ns with Cc's recovery, so PRE sits on a shoulder where the
   discriminator releases.
 - The width at 342 fC follows IBIAS by about 14 ps per percent (Bias

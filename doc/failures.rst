@@ -336,6 +336,20 @@ Count rate against the restorer's speed
    first pulses of the train, which ride on the tail of the one before,
    are the latest.
 
+Level before each pulse at 1.2e8/s
+   The level of PRE less REFERENCE just before each train pulse, against
+   its rest, should stay within about 5 mV so that what is left of one
+   30 fC pulse does not move the next. The count-rate bench at 8.33 ns
+   gives -11.8 mV settled at tt and -19.4 mV at ss_hot (count_rate bench,
+   every cell extracted). The train sits below rest as a DC-coupled
+   channel would, since the steered source is off through every pulse and
+   the sink holds the lobe, and a lone 30 fC pulse has not returned by
+   8.33 ns. The shaping was last set for the 40 to 60 mV window of the
+   30 fC peak (PRE peak out of its window) and the jitter rows; we have not
+   yet run a faster shaping against this level, so it stays above 5 mV.
+   The shift rows measure its effect: 333 ps at tt, and 553 ps at ss_hot,
+   pending.
+
 IVOUT clamp against the width above 342 fC
    The clamp keeps M4 saturated at 450 fC but flattens IVOUT, and the width
    then rides on how IVOUT leaves the clamp. After a large charge IVOUT
@@ -446,6 +460,37 @@ Sign-off time on a slower machine
    at ss_hot took 124 s against 297 s, and its rms at PRE reads 0.96 mV
    against 0.91 mV at 20 ps for a target of 0.85 mV, so the estimate errs
    on the noisy side (one run each, extracted cells).
+
+Sign-off time with the restorer
+   The restorer added 84 extracted devices to every run of the channel, and
+   the count-rate and walk-sweep benches came with it. A channel sign-off
+   of commit e665b6d took 2010 s of spec alone with the tests beside it,
+   and the model's tests took 365 s for one fit whose restorer fit never
+   converges, the restorer stepped in Python at 10 ps. We changed five
+   things, each checked at one corner on copies of that run's decks:
+
+   - disc_offset steps at up to 500 ps instead of 50 ps, 31 s against 5 s
+     of CPU at tt, the trip points and the hysteresis within 0.015 mV;
+   - mismatch steps at up to 200 ps, 32 s against 16 s on a sample at
+     ss_hot, the counts and IVOUT equal and the lead 4 ps off;
+   - recovery steps at up to 200 ps, 125 s against 53 s at tt after
+     342 fC, the counts equal and the shift at 20 ns 6 ps lower;
+   - the seeded noise runs once per corner with ten pulses 100 ns apart
+     after 200 ns at rest (1.2 us, 405 s at ss_hot), where five parts of
+     480 ns each had repeated the same 200 ns of noise at rest;
+   - the restorer's loop is compiled by numba, and the restorer and
+     compression fits run from the shaper's output, fixed by then.
+
+   count_rate keeps 50 ps: at 200 ps its shift at tt moved by 4 ps, and
+   ss_cold sits at 499 ps against 500 ps. pileup keeps 50 ps, whose shift
+   moved 6 ps of its 6 ps at 200 ps. walk_sweep keeps 20 ps. The rows
+   that start the single long runs (walk sweep and seeded noise) come first
+   among our own, since signoff starts the benches in that order, and the
+   cells' configurations run beside the channel's in CI. CI of commit
+   c98f37d then took 26 min 44 s on 8 cores, the channel's rows 1453 s, and
+   its figures are those of the README. The range and converter rows,
+   whose benches had started last and ended that run, now come right after
+   the count rate.
 
 A sweep parameter only in a .param line
    The noisy bench first took its part number into ``.param first =

@@ -63,8 +63,6 @@ BENCH_FIGURES = (
     ("count_rate", "level_before_max_mv", "PRE less REFERENCE against rest before a pulse of the 8.33 ns train, "
      "largest", "mV", "extracted"),
     ("count_rate", "level_before_settled_mv", "the same, mean over the train's last half", "mV", "extracted"),
-    ("range", "m4_headroom_450fc_v", "M4's Vds less Vdsat at 450 fC", "V", "extracted"),
-    ("range", "mirror_headroom_450fc_v", "a mirror unit's Vds less Vdsat at 450 fC", "V", "extracted"),
     ("noisy", "noisy_rest_shift_mv", "rest level of PRE less REFERENCE moved by the seeded noise", "mV", "extracted"),
     ("recovery", "shortest_gap_ns", "shortest gap after 342 fC at which 30 fC fires once", "ns", "extracted",
      "_charge_342"),

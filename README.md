@@ -20,43 +20,45 @@ The input is a flipped voltage follower (common-gate M1, shunt M2) of about 25 o
 
 ## Results
 
-The figures below come from the bench runs of one `.ci/run` on a clean clone of commit 75999f9, with an empty HOME and only the system's paths (8 cores, every cell extracted, capacitance only), unless the last column names another run. That run's verdicts were not all in when these notes were written; `signoff/pending` lists every row that is not met. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives).
+The figures below come from the bench runs of one `.ci/run` on a clean clone of commit c98f37d, with an empty HOME and only the system's paths (8 cores, every cell extracted, capacitance only), unless the last column names another run. `signoff/pending` lists every row that is not met. The runs use the kit's models at the five corners of the configuration (tt; ss at 1.62 V with high passives at 85 C and 0 C; ff at 1.98 V, 0 C, low passives; ff at 1.62 V, 85 C, low passives).
 
 | figure | limit | tt | worst | worst corner | from |
 |---|---|---|---|---|---|
-| input resistance at 10 MHz | at most 80 ohm | 24.7 ohm | 30.0 ohm | ff_hot | CI run of 75999f9 |
-| FVF loop phase margin, sensor attached | at least 50 deg | 69.1 deg | 68.5 deg | ss_cold | CI run of 75999f9 |
-| jitter estimate at 100 fC, 0.8 / 2.1 ns edge | at most 30 ps rms | 10.3 / 20.1 ps | 12.6 / 22.5 ps | ss_hot | CI run of 75999f9 |
-| jitter estimate at 100 fC, stretch | at most 20 ps rms | 20.1 ps | 22.5 ps (missed) | ss_hot, 2.1 ns edge | CI run of 75999f9 |
-| jitter estimate at 30 fC, 0.8 / 2.1 ns edge | at most 80 ps rms | 21.5 / 40.3 ps | 27.5 (ss_hot) / 47.1 ps (ff_hot) | | CI run of 75999f9 |
-| rms noise at PRE less REFERENCE, 1 kHz to 10 GHz | | 0.89 mV | 0.96 mV | ss_hot | CI run of 75999f9 |
-| charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner | CI run of 75999f9 |
-| mismatch, one pulse on 30 fC; pulses in 200 ns at rest | every sample; none | | 40 of 40; 0 | ss_cold and ss_hot | CI run of 75999f9 |
-| 30 fC 100 ns after 342 fC, leading-edge shift | at most 500 ps | 6 ps | 21 ps | ss_hot | CI run of 75999f9 |
-| 30 fC 20 ns after 342 / 450 fC fires once (own rows) | yes | yes | yes | every corner | CI run of 75999f9 |
-| their leading-edge shifts (own rows) | at most 500 ps | 162 / 208 ps | 205 (ff_hot) / 269 ps (ff_hot) | | CI run of 75999f9 |
-| shortest gap after a large charge at which 30 fC fires | | 14 ns | 20 ns | ss_hot and ss_cold | CI run of 75999f9 |
-| 121 pulses of 30 fC 8.33 ns apart, firing once (own row) | 121 | 121 | 121 | tt and ss_hot | make count-rate of e5bab05 |
-| their largest shift against a lone pulse (own row) | at most 500 ps | 333 ps | 553 ps (missed) | ss_hot | make count-rate of e5bab05 |
-| power at rest | at most 10 mW | 8.89 mW | | tt only | CI run of 75999f9 |
-| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 51.4 mV | 43.1 (ff_hot) / 54.5 mV (ss_cold) | | CI run of 75999f9 |
-| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.36 V or more | ss_cold and ss_hot | CI run of 75999f9 |
-| M4 and a mirror unit, Vds less Vdsat at 450 fC (own row) | at least 0 V | 0.068 V | -0.011 V (missed) | ff_hot | range bench, schematic, R1 at 15.7 um |
-| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 111 ps | -63 ps (missed) | ff_hot | range bench, schematic, R1 at 15.7 um |
-| trip point's sigma over 20 mismatch samples, restorer included (own row) | at most 1.5 mV | | 0.98 mV | ss_hot | disc_offset bench, schematic, commit 7b14f14 |
-| restorer's rest offset, sigma of PRE less REFERENCE over the same samples | | | 0.78 mV | ss_hot | same run |
-| restorer alone, PRE back within 1 mV after a 22 mV lobe (restorer) | at most 30 ns | 21.8 ns | 26.0 ns | ss_hot | signoff run signoff/restorer.toml of f12fafe |
-| VDD to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.105 | 0.405 (missed) | ss_hot | supply bench of e5bab05 |
-| VTHP and VTHN together to PRE less REFERENCE (own row) | at most 0.1 | | 0.012 | ff_hot | supply bench of e5bab05 |
-| pulses on a 30 mV, 1 ns step of VDD (own row) | none | 0 | 0 | every corner | supply bench of e5bab05 |
-| seeded noise, rest level moved | | | -0.07 mV | ss_hot | noisy bench, schematic, commit 4b933bf |
-| model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 38.1 ps | | tt only | model bench of e5bab05, extracted |
-| walk residual after correction, model, stretch | at most 100 ps | 4.7 ps | | tt only | same run |
-| walk residual of the transistors with their own correction, 30 to 450 fC (own row) | at most 50 ps | 4.7 ps | | tt only | walk_sweep bench, schematic, R1 at 16.2 um |
+| input resistance at 10 MHz | at most 80 ohm | 24.7 ohm | 30.0 ohm | ff_hot | CI run of c98f37d |
+| FVF loop phase margin, sensor attached | at least 50 deg | 69.1 deg | 68.5 deg | ss_cold | CI run of c98f37d |
+| jitter estimate at 100 fC, 0.8 / 2.1 ns edge | at most 30 ps rms | 10.3 / 20.1 ps | 12.6 / 22.5 ps | ss_hot | CI run of c98f37d |
+| jitter estimate at 100 fC, stretch | at most 20 ps rms | 20.1 ps | 22.5 ps (missed) | ss_hot, 2.1 ns edge | CI run of c98f37d |
+| jitter estimate at 30 fC, 0.8 / 2.1 ns edge | at most 80 ps rms | 21.5 / 40.3 ps | 27.5 (ss_hot) / 47.1 ps (ff_hot) | | CI run of c98f37d |
+| rms noise at PRE less REFERENCE, 1 kHz to 10 GHz | | 0.89 mV | 0.96 mV | ss_hot | CI run of c98f37d |
+| charges of 30, 75, 150, 342 fC firing once | 4 of 4 | 4 | 4 | every corner | CI run of c98f37d |
+| mismatch, one pulse on 30 fC; pulses in 200 ns at rest | every sample; none | | 40 of 40; 0 | ss_cold and ss_hot | CI run of c98f37d |
+| 30 fC 100 ns after 342 fC, leading-edge shift | at most 500 ps | 6 ps | 21 ps | ss_hot | CI run of c98f37d |
+| 30 fC 20 ns after 342 / 450 fC fires once (own rows) | yes | yes | yes | every corner | CI run of c98f37d |
+| their leading-edge shifts (own rows) | at most 500 ps | 156 / 205 ps | 203 / 273 ps | ff_hot | CI run of c98f37d |
+| shortest gap after a large charge at which 30 fC fires | | 14 ns | 20 ns | ss_hot and ss_cold | CI run of c98f37d |
+| 121 pulses of 30 fC 8.33 ns apart, firing once (own row) | 121 | 121 | 121 | every corner | CI run of c98f37d |
+| their largest shift against a lone pulse (own row) | at most 500 ps | 333 ps | 553 ps (missed) | ss_hot | CI run of c98f37d |
+| level before each of those pulses, against rest, mean over the train's last half | | -11.8 mV | -19.4 mV | ss_hot | CI run of c98f37d |
+| power at rest | at most 10 mW | 8.89 mW | | tt only | CI run of c98f37d |
+| PRE peak at 30 fC, 2.1 ns edge (own row) | 40 to 60 mV | 51.4 mV | 43.1 (ff_hot) / 54.5 mV (ss_cold) | | CI run of c98f37d |
+| IVOUT headroom over 20 mismatch samples (own row) | at least 0 V | | 0.16 V | ff_cold | CI run of c98f37d |
+| M4 and a mirror unit, Vds less Vdsat at 450 fC (own row) | at least 0 V | 0.073 V | -0.005 V (missed) | ff_hot | CI run of c98f37d |
+| smallest width step from 342 to 400 to 450 fC (own row) | at least 1 ps | 24 ps | -145 (ff_hot) / -17 ps (ss_hot) (missed) | | CI run of c98f37d |
+| trip point's sigma over 20 mismatch samples, restorer included (own row) | at most 1.5 mV | | 1.35 mV | ss_hot | CI run of c98f37d |
+| restorer's rest offset, sigma of PRE less REFERENCE over the same samples | | | 0.76 mV | ss_hot | same run |
+| restorer alone, PRE back within 1 mV after a 22 mV lobe (restorer) | at most 30 ns | 21.8 ns | 26.0 ns | ss_hot | CI run of c98f37d |
+| VDD to PRE less REFERENCE, 1 to 200 MHz (own row) | at most 0.1 | 0.153 | 0.405 (missed) | ss_hot | CI run of c98f37d |
+| VTHP and VTHN together to PRE less REFERENCE (own row) | at most 0.1 | 0.012 | 0.012 | ff_hot | CI run of c98f37d |
+| pulses on a 30 mV, 1 ns step of VDD (own row) | none | 0 | 0 | every corner | CI run of c98f37d |
+| seeded noise: pulses at rest, ten 30 fC pulses firing once (own rows) | none; 10 | | 0; 10 | ff_hot and ss_hot | CI run of c98f37d |
+| seeded noise, rest level moved | | | -0.008 mV | ff_hot | CI run of c98f37d |
+| model against transistors, largest leading-edge difference, 30 to 342 fC | at most 150 ps | 38.1 ps | | tt only | CI run of c98f37d |
+| walk residual after correction, model, stretch | at most 100 ps | 4.7 ps | | tt only | CI run of c98f37d |
+| walk residual of the transistors with their own correction, 30 to 450 fC (own row) | at most 50 ps | 12.4 ps | | tt only | CI run of c98f37d |
 
-The jitter figures are estimates, the integrated .noise at the first pair's input (PRE less REFERENCE) divided by the slope of that difference where it crosses zero, as ngspice's devices are silent in a transient. The noise rose from 0.80 to 0.89 mV at tt (CI runs of 7e002a2 and 75999f9) because the count rate needed shorter shaping; the restorer's own share is under 1% of the noise power (datasheet, Noise budget).
+The jitter figures are estimates, the integrated .noise at the first pair's input (PRE less REFERENCE) divided by the slope of that difference where it crosses zero, as ngspice's devices are silent in a transient. The noise rose from 0.80 to 0.89 mV at tt (CI runs of 7e002a2 and c98f37d) because the count rate needed shorter shaping; the restorer's own share is under 1% of the noise power (datasheet, Noise budget).
 
-The baseline restorer takes out the lobe that the AC coupling left after every pulse. 30 fC now fires 20 ns after 342 and 450 fC at every corner, where it needed 70 ns before, and a train of 30 fC at 1.2e8/s fires every pulse, where only the first three fired before. At ss_hot the train's pulses pile up below rest and fire up to 553 ps early, which misses our own 500 ps (datasheet, Count rate). At ff_hot the width falls above 342 fC and a mirror unit is 11 mV short of saturation at 450 fC; both rows stay in `signoff/pending` with their attempts (Design failures, section Baseline restorer).
+The baseline restorer takes out the lobe that the AC coupling left after every pulse. 30 fC now fires 20 ns after 342 and 450 fC at every corner, where it needed 70 ns before, and a train of 30 fC at 1.2e8/s fires every pulse, where only the first three fired before. At ss_hot the train's pulses pile up below rest and fire up to 553 ps early, which misses our own 500 ps (datasheet, Count rate). At ff_hot the width falls above 342 fC, and at ss_hot from 400 to 450 fC, and at ff_hot a mirror unit is 5 mV short of saturation at 450 fC; both rows stay in `signoff/pending` with their attempts (Design failures, section Baseline restorer).
 
 The test injection must only step up during a run: a step that falls back within a few nanoseconds injects the opposite charge and fires the channel a second time.
 
@@ -114,7 +116,7 @@ make typical    # netlists the cells, draws every cell, runs the channel at typi
 make test       # the measurement library's tests and the channel symbol's netlist
 ```
 
-`make signoff` runs the channel's sign-off, about 22 minutes on 8 cores with every cell extracted (its rows took 20 min 37 s and its faults 84 s in the CI run of commit 7e002a2, whose whole `.ci/run` took 25 min 9 s), and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make supply-paths` ripples one group of VDD terminals at a time on a copy of the channel split by `alpd_timing/supply_split.py` from the schematic netlists, at ss_hot and tt, and fails unless all groups together give the built channel's transfer (Design failures, section Supply rejection). `make recovery` runs the recovery bench (30 fC at gaps of 100 down to 7 ns after 342 and 450 fC) at tt and ss_hot and draws `doc/recovery.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold. `make count-rate` runs 30 fC trains at 1e7, 3e7, 6e7, 1.2e8 and 2e8 per second at tt and ss_hot and draws the shift and the share of pulses that fire against the rate in `doc/count_rate.png`. `signoff run signoff/restorer.toml` holds the restorer cell alone.
+`make signoff` runs the channel's sign-off, about 26 minutes on 8 cores with every cell extracted (its rows took 24 min 13 s and its faults 108 s in the CI run of commit c98f37d, with the tests and the cells' sign-offs beside it; that whole `.ci/run` took 26 min 44 s), and `signoff run signoff/preamp_core.toml` and `signoff run signoff/discriminator.toml` the drawn core's and the discriminator's, each under a minute. The discriminator's block bench runs with `signoff sim signoff/channel.toml disc_block --corner tt`. `make offset` runs the discriminator's trip point over 100 mismatch samples at ss_hot and ss_cold, outside CI (`doc/offset.rst`). The range bench (342, 400 and 450 fC, with the lowest levels of IVOUT and of the mirror drain) runs with `signoff sim signoff/channel.toml range --corner ss_hot`. `make study` reruns the shaping study behind the gain window (ideal shapers, no kit devices). `make noise-budget` runs the jitter bench at tt and ss_hot on the schematic and splits the noise by kind with the shaper model (datasheet, section Noise budget). `make rejection` runs the supply bench at the five corners and draws `doc/rejection.png`. `make supply-paths` ripples one group of VDD terminals at a time on a copy of the channel split by `alpd_timing/supply_split.py` from the schematic netlists, at ss_hot and tt, and fails unless all groups together give the built channel's transfer (Design failures, section Supply rejection). `make recovery` runs the recovery bench (30 fC at gaps of 100 down to 7 ns after 342 and 450 fC) at tt and ss_hot and draws `doc/recovery.png`. `make bias-tolerance` runs 30, 342 and 450 fC at 16, 20 and 24 uA of IBIAS at ss_hot and ff_cold. `make count-rate` runs 30 fC trains at 1e7, 3e7, 6e7, 1.2e8 and 2e8 per second at tt and ss_hot and draws the shift and the share of pulses that fire against the rate in `doc/count_rate.png`. `signoff run signoff/restorer.toml` holds the restorer cell alone.
 
 `make model` compiles the Verilog-A model of the channel, `model/channel.va`, with OpenVAF into `build/model/channel.osdi`. The model bench, `signoff sim signoff/channel.toml model --corner tt`, runs the preamp and discriminator blocks on transistors, fits the model's parameters to them, and compares the model's leading edge and width with the transistor channel's over 30 to 342 fC. `make walk` runs the walk bench, which fits the walk correction on the model over 25 to 450 fC at 12 and 25 mV and applies it to the transistors at 25 mV; its residuals feed the datasheet's walk plot. The datasheet, `doc/datasheet.rst`, describes the model and the correction.
 
