@@ -343,12 +343,22 @@ Level before each pulse at 1.2e8/s
    gives -11.8 mV settled at tt and -19.4 mV at ss_hot (count_rate bench,
    every cell extracted). The train sits below rest as a DC-coupled
    channel would, since the steered source is off through every pulse and
-   the sink holds the lobe, and a lone 30 fC pulse has not returned by
-   8.33 ns. The shaping was last set for the 40 to 60 mV window of the
-   30 fC peak (PRE peak out of its window) and the jitter rows; we have not
-   yet run a faster shaping against this level, so it stays above 5 mV.
-   The shift rows measure its effect: 333 ps at tt, and 553 ps at ss_hot,
-   pending.
+   the sink holds the lobe. Most of it is the lone pulse's own tail: in the
+   same run a lone 30 fC pulse stands -12.6 mV from rest 8.33 ns after its
+   charge at tt and -18.6 mV at ss_hot, so the I-V stage's pole sets it.
+   We shortened that pole with R1 and its copy, on the schematics (count
+   rate bench at tt, sweep bench at ff_hot, scratch clones of commit
+   eec8f15):
+
+   - R1 at 20.4 um, as built: -8.3 mV at tt, 30 fC peak 50.6 mV at ff_hot;
+   - R1 at 14.3 um: -3.4 mV, peak 40.6 mV;
+   - R1 at 10.2 um: -0.9 mV, peak 32.6 mV.
+
+   The extracted cells give the 30 fC peak at ff_hot 7.5 mV below the
+   schematics (43.1 mV in CI), so R1 at 14.3 um would leave about 33 mV,
+   under the 40 mV floor of our row pre_peak_30fc, which keeps the 30 fC
+   jitter. The level stays above 5 mV, and the shift rows measure its
+   effect: 333 ps at tt, and 553 ps at ss_hot, pending.
 
 IVOUT clamp against the width above 342 fC
    The clamp keeps M4 saturated at 450 fC but flattens IVOUT, and the width
