@@ -72,15 +72,21 @@ proc device_shapes {inst gen x y params} {
     return $placed
 }
 
+# A placed device's rectangles on any of the layers given.
+proc shapes_on {shapes layers} {
+    set found {}
+    foreach layer $layers {
+        if {[dict exists $shapes $layer]} { set found [concat $found [dict get $shapes $layer]] }
+    }
+    return $found
+}
+
 # MOS: columns of source and drain metal, gate pads above them, guard ring strip below.
 array set dev {}
 proc mos {inst gen x y params} {
     global dev
     set shapes [device_shapes $inst $gen $x $y $params]
-    set metal {}
-    foreach layer {metal1 viali} {
-        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
-    }
+    set metal [shapes_on $shapes {metal1 viali}]
     set tall {}
     foreach r $metal {
         if {[lindex $r 3] - [lindex $r 1] > 1.0} { lappend tall $r }
@@ -143,10 +149,7 @@ proc resistor {inst gen x y params} {
     set shapes [device_shapes $inst $gen $x $y $params]
     set fixed [lindex [dict get $shapes fixed] 0]
     set middle [expr {([lindex $fixed 1] + [lindex $fixed 3]) / 2.0}]
-    set metal {}
-    foreach layer {metal1 viali} {
-        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
-    }
+    set metal [shapes_on $shapes {metal1 viali}]
     set upper {}; set lower {}; set ring {}
     foreach r $metal {
         lassign $r a b c d
@@ -406,14 +409,8 @@ proc gate_x {inst} {
 proc short_mos {inst gen x y params} {
     global dev
     set shapes [device_shapes $inst $gen $x $y $params]
-    set metal {}
-    foreach layer {metal1 viali} {
-        if {[dict exists $shapes $layer]} { set metal [concat $metal [dict get $shapes $layer]] }
-    }
-    set contacts {}
-    foreach layer {ndiffc pdiffc} {
-        if {[dict exists $shapes $layer]} { set contacts [concat $contacts [dict get $shapes $layer]] }
-    }
+    set metal [shapes_on $shapes {metal1 viali}]
+    set contacts [shapes_on $shapes {ndiffc pdiffc}]
     set columns {}
     foreach contact [lsort -real -index 0 $contacts] {
         lassign $contact ca cb cc cd
