@@ -101,6 +101,7 @@ def coupled_signal(preamp, shaped, step=PREAMP_STEP):
     return compressed - restored_baseline(compressed, preamp, step)
 
 
+@njit
 def restorer_sink(signal, knee, limit):
     """The restorer's sink over its standing source for a signal (VTHP minus PRE): 1 at rest,
     up to `limit` on a lobe above the baseline and nothing on the pulse.
@@ -111,6 +112,7 @@ def restorer_sink(signal, knee, limit):
     return 0.5 * limit * (1 - math.tanh(0.5 * (signal / knee + math.log(limit - 1))))
 
 
+@njit
 def restorer_source(signal, knee):
     """The restorer's standing source over its value at rest: a balanced pair on the same drive
     steers it, so it is 2 / (1 + exp(signal / knee)), twice its rest value on a lobe and nothing on
@@ -138,20 +140,17 @@ def restored_baseline(compressed, preamp, step=PREAMP_STEP):
     follow = step / (2 * coupling + step)
     pull = 2 * coupling * step / (2 * coupling + step) * rate
     settle = math.exp(-step / pole) if pole > 0 else 0.0
-    return _restorer_steps(np.ascontiguousarray(compressed, dtype=float), knee, hold, follow, pull, settle,
-                           math.log(limit - 1), limit)
+    return _restorer_steps(np.ascontiguousarray(compressed, dtype=float), knee, hold, follow, pull, settle, limit)
 
 
-# This loop sets the fit's run time, so numba compiles it, with restorer_sink and restorer_source
-# written out on plain floats; it gives the same numbers as the loop run by Python.
+# This loop sets the fit's run time, so numba compiles it with the sink and the source.
 @njit
-def _restorer_steps(compressed, knee, hold, follow, pull, settle, split, limit):
+def _restorer_steps(compressed, knee, hold, follow, pull, settle, limit):
     baseline = np.empty(len(compressed))
     level = before = net = 0.0
     for index in range(len(compressed)):
         now = compressed[index]
-        signal = (before - level) / knee
-        drive = 0.5 * limit * (1 - math.tanh(0.5 * (signal + split))) - (1 - math.tanh(0.5 * signal))
+        drive = restorer_sink(before - level, knee, limit) - restorer_source(before - level, knee)
         net = drive + (net - drive) * settle
         level = hold * level + follow * (before + now) - pull * net
         baseline[index] = level
