@@ -433,6 +433,14 @@ Repeated time points in the noisy record
    than wrdata's ten digits, and the record held the same time twice. The
    noisy bench writes its record on an even 10 ps grid with linearize.
 
+Fault patch behind the schematic
+   R1 and its copy grew to 20.4 um for the 40 mV floor of the 30 fC peak,
+   but the planted fault r1_length still patched a line reading 18 um, so
+   patch refused it and the channel's faults check ended in an error
+   (channel sign-off of commit e665b6d). The patch now types R1 8 um long
+   where 20.4 um is meant, in the schematic and the layout script alike,
+   and the pre_peak_30fc row catches it again (CI run of commit c98f37d).
+
 Stale netlists after a merge
    A ``signoff run`` started straight after the discriminator's schematics
    changed read the old netlists in ``build/cells``, and the hysteresis row
