@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := preamp_core bias disc_input disc_stage disc_hyst d2c restorer
+CELLS := preamp_core bias clamp_bias disc_input disc_stage disc_hyst d2c restorer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 # PYTHON
@@ -44,7 +44,7 @@ build/model/channel.osdi: model/channel.va
 # Each cell is drawn in its own folder, which starts empty because Magic reads any stale .mag there
 # before the generators run.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := preamp_core bias disc_input disc_stage disc_hyst d2c restorer
+DRAWN := preamp_core bias clamp_bias disc_input disc_stage disc_hyst d2c restorer
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
@@ -56,7 +56,7 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
 	mv build/layout/$*/$*.gds $@
 
-CELL_PLOTS := bias disc_input disc_stage disc_hyst d2c restorer
+CELL_PLOTS := bias clamp_bias disc_input disc_stage disc_hyst d2c restorer
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) layout/plot.py build/layout/preamp_core.gds doc/preamp_core_layout.png

@@ -7,7 +7,8 @@ xboard vdd vthp vthn ibias in hit out board
 * CHANNEL WITH THE LOOP OPEN
 * The channel's cells are placed here one by one, because its netlist joins YD to YG.
 xbias ibias vb1 vcas vbp vbpc vbn vbh vdd 0 bias
-xpreamp in y_drain y_gate pre reference ac ac_replica vb1 vcas vbp vbpc vdd 0 preamp_core
+xclamp_bias vbn vcl vdd 0 clamp_bias
+xpreamp in y_drain y_gate pre reference ac ac_replica vb1 vcas vbp vbpc vcl vdd 0 preamp_core
 xrestorer pre reference ac ac_replica vthp vthn vbn vdd 0 restorer
 xdisc pre reference hitp hitn vbn vbh vdd 0 discriminator
 xd2c hitp hitn hit vbn vdd 0 d2c

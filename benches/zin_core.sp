@@ -22,7 +22,8 @@ vprobe sensor in 0
 
 * CORE, BIAS AND FIRST PAIR
 xbias ibias vb1 vcas vbp vbpc vbn vbh vdd 0 bias
-xpre in y y pre reference ac ac_replica vb1 vcas vbp vbpc vdd 0 preamp_core
+xclamp_bias vbn vcl vdd 0 clamp_bias
+xpre in y y pre reference ac ac_replica vb1 vcas vbp vbpc vcl vdd 0 preamp_core
 xrestorer pre reference ac ac_replica vthp vthn vbn vdd 0 restorer
 xpair reference pre s1p s1n vbn vdd 0 disc_stage
 
@@ -32,6 +33,7 @@ cwire_vcas vcas 0 20f
 cwire_vbp vbp 0 20f
 cwire_vbpc vbpc 0 20f
 cwire_vbn vbn 0 30f
+cwire_vcl vcl 0 20f
 
 .control
 set num_threads=1

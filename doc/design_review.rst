@@ -459,8 +459,8 @@ Review of the drawn channel and of the plan beyond the specification
 With every cell drawn, the channel was run at rates and after large
 charges that no bench held, and the plan for the baseline restorer, the
 test channel and four-channel summing was read against the built
-channel's netlists and its fitted model. Findings 31 to 37 changed the
-channel; 38 to 40 belong to the test channel and the summing, which are
+channel's netlists and its fitted model. Findings 31 to 37 and 41 changed
+the channel; 38 to 40 belong to the test channel and the summing, which are
 not built yet and stand in ``signoff/pending``.
 
 .. list-table::
@@ -543,3 +543,10 @@ not built yet and stand in ``signoff/pending``.
      - No limiter after C1. The only clamp is on IVOUT, ahead of C1, and
        REFERENCE carries no capacitor of its own.
      - recovery bench; range bench
+   * - 41
+     - At 0.8 ns and tt the width fell from 150 to 342 fC; the clamp from
+       VDD flattened IVOUT.
+     - high
+     - The clamp follows VCL, 0.2 V above VCAS (clamp_bias).
+     - sweep bench at 0.8 ns, rows ``width_rising_fast_edge`` and
+       ``function_corners_fast_edge``

@@ -378,8 +378,8 @@ IVOUT clamp against the width above 342 fC
      14.5 um and by 63 ps with 16.2 um;
    - M4 at 320 um instead of 240 um left it falling by 52 ps at ff_hot.
 
-   The row stays in ``signoff/pending`` for ff_hot. Cc's recovery is the
-   part of finding 32 that this change leaves.
+   The row stayed in ``signoff/pending`` for ff_hot, until the clamp was
+   taken off VDD (next section).
 
 Mirror headroom at 450 fC at ff_hot
    Our row headroom_450fc asks Vds above Vdsat for M4 and a mirror unit
@@ -388,8 +388,9 @@ Mirror headroom at 450 fC at ff_hot
    gate-source voltage at the peak current takes MD down from VCAS. The
    clamp at 8, 12 and 20 um left MD at 0.360 to 0.365 V, R1 at 14.5, 15.7
    and 16.2 um changed nothing there, and M4 at 320 um gave 5 mV short.
-   The row stays in ``signoff/pending`` for ff_hot; raising VCAS takes the
-   margin from M4 at ss_hot, which has 0.06 V.
+   Raising VCAS took the margin from M4 at ss_hot, which had 0.06 V, while
+   the clamp hung from VDD. With the clamp on VCL (next section) it follows
+   VCAS, and VCAS is now 19 mV higher.
 
 PRE peak out of its window
    With R1 at 15.5 um the faster shaping lifted the 30 fC peak to 62 mV at
@@ -397,6 +398,106 @@ PRE peak out of its window
    40.9 mV on the schematic (sweep bench), too close to the 40 mV floor for
    the extracted cells. R1 and its copy are now 16.2 um long, which gives
    44.0 mV at ff_hot and 56.9 mV at ss_cold on the schematic.
+
+IVOUT clamp at the 0.8 ns edge
+------------------------------
+
+The specification's monotonic width holds for a sensor edge of 0.8 ns too.
+With the clamp a diode-connected nfet_01v8 from VDD, the width at tt fell
+from 150 to 342 fC at that edge (8.77 and 8.51 ns) while it rose at 2.1 ns.
+
+Figures below come from scratch decks that run the extracted cells of this
+change with the board of ``benches/board.spice``, edited for each attempt
+and not committed, at tt and the 0.8 ns edge unless a corner is named. The
+headroom is Vds less Vdsat on the range bench's probe copies at 450 fC and
+the 2.1 ns edge.
+
+Cause
+   The clamp conducts from VDD less a threshold, near 1.0 V at tt, so at the
+   0.8 ns edge it flattens IVOUT from about 100 fC up. The mirror current
+   has a lobe below rest after its peak, about 8% of the peak at this edge
+   (M2 and M4 read on the schematic), which comes from the FVF loop and
+   grows with the charge. The clamp flattens the main lobe only, so the
+   larger the charge, the sooner PRE returns to where the discriminator
+   releases: 8.77, 8.87, 8.52 and 6.55 ns at 150, 250, 342 and 450 fC. With
+   no clamp the width rises, but M4 leaves saturation from 250 fC.
+
+Attempts
+   - Rc at 40 um instead of 63 um damps the lobe and gives 9.05 ns at
+     150 fC and 9.57 ns at 342 fC, but takes 7% off the 30 fC peak, which
+     our 40 mV floor at ff_hot cannot spare.
+   - The clamp's gate on VCAS, standard or low Vt: the clamp starts too
+     late, and M4 is 0.10 V out of saturation at 450 fC.
+   - A native nfet_03v3_nvt on VCAS conducts at rest and cuts the 30 fC
+     width from 4.70 to 4.12 ns.
+   - The gate on a PMOS follower from VCAS, fed from VDD through 100 kohm:
+     9.49 and 9.74 ns, but at ss the follower runs into VDD and at ff_hot
+     the clamp holds IVOUT so low that a mirror unit is 12 mV short.
+   - The gate on VCAS plus an ideal step: with 24 um of low Vt a step of
+     0.2 to 0.3 V keeps the width rising to 342 fC (434 ps at 0.25 V) and
+     M4 saturated at ss_hot with 24 uA (0.038 V at 0.25 V).
+
+Fix
+   A leaf cell of its own, ``clamp_bias``, holds VCL at a copy of VCAS plus
+   20 uA through 9.7 kohm. Its PMOS source must stay saturated within
+   0.2 V of VDD at ss_cold, which the VBP mirrors cannot, so it has a wide
+   mirror of its own fed from two VBN units. The bias cell had 138 um2 left
+   under its area goal, too little for it. The clamp and its copy are low
+   Vt, 24 um, with their gates on VCL, so the clamp holds IVOUT a fixed
+   step above M4's edge of saturation at every corner.
+
+   The step alone left three of our pending figures worse. With IVOUT lower
+   at the peak, M4's drain-induced barrier lowering took MD down 6 mV more
+   at ff_hot, the clamp's gate and junctions lengthened the 30 fC tail, and
+   the supply transfer moved with MD. Three trims brought each back below
+   its earlier figure, at ss_hot unless named:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design
+        - mirror at ff_hot
+        - width step
+        - 30 fC tail at 8.33 ns
+        - supply transfer
+      * - clamp from VDD, as before
+        - -5 mV
+        - -17 ps
+        - -18.60 mV
+        - 0.405
+      * - step of 0.2 V alone
+        - -12 mV
+        - -1 ps
+        - -18.77 mV
+        - 0.403
+      * - and VCAS 29 mV higher (RR4 58 um)
+        - +6 mV
+        - -28 ps
+        - -18.90 mV
+        - 0.409
+      * - and VCAS 19 mV higher, Cmd 15.5 um
+        - 0 mV
+        - -16 ps
+        - -19.14 mV
+        - 0.392
+      * - and Cmd 14.8 um, R1 19.8 um (built)
+        - 0 mV
+        - -10 ps
+        - -18.38 mV
+        - 0.396
+
+   - RR4 raises VCAS, MD and, since VCL follows VCAS, the clamp's level
+     alike, so M4 keeps its margin. Each micrometre of RR4 gave 6 mV at
+     ff_hot, 12 ps less width step and 0.002 more supply transfer.
+   - Cmd lowers the supply transfer at the hot corners and at tt (0.015 at
+     ss_hot for 1.9 um) and lengthens the tail a little.
+   - R1 2.9% shorter shortens the tail by 0.5 mV and takes 0.2 mV off the
+     30 fC peak at ff_hot.
+
+   The built design on ``signoff sim`` of each bench (every cell
+   extracted): width from 150 to 342 fC at 0.8 ns and tt up 508 ps, mirror
+   at ff_hot 0.3 mV above its Vdsat, width step -10.8 ps at ss_hot, count
+   rate shift 538 ps at ss_hot, supply transfer 0.395 at ss_hot.
 
 Benches
 -------

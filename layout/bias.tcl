@@ -8,7 +8,8 @@ set refcas_w 10;      set refcas_l 0.5                  ;# MNIC MNRC, one finger
 set diode_w 2;        set diode_l 0.5                   ;# MDVBNA MDVBNB MDVBHA MDVBHB, one finger
 set vb1_w 16;         set vb1_l 0.25;    set vb1_nf 2   ;# MR1
 set vcas_w 24;        set vcas_l 0.25;   set vcas_nf 2  ;# MR4
-set degen_w 0.69;     set degen_l 55                    ;# RR1 and RR4
+set degen_w 0.69;     set degen_l 55                    ;# RR1
+set rr4_l 57                                            ;# RR4, MD 19 mV above IN
 set cap_side 20                                         ;# CBC and CBV
 
 # SPACING
@@ -76,6 +77,7 @@ set diode_params [list w $diode_w l $diode_l nf 1 botc 0 viagb 100]
 set vb1_params [list w [expr {$vb1_w / double($vb1_nf)}] l $vb1_l nf $vb1_nf botc 0 viagb 100]
 set vcas_params [list w [expr {$vcas_w / double($vcas_nf)}] l $vcas_l nf $vcas_nf botc 0 viagb 100]
 set degen_params [list w $degen_w l $degen_l viagb 100]
+set rr4_params [list w $degen_w l $rr4_l viagb 100]
 set pmos sky130_fd_pr__pfet_01v8_lvt
 set nmos sky130_fd_pr__nfet_01v8
 set nmos_lvt sky130_fd_pr__nfet_01v8_lvt
@@ -261,7 +263,7 @@ rect metal1 $x_spine_left $a $x_spine_right $b
 
 # degeneration: RR1 and RR4 up the edges, feet on the sources of MR1 and MR4, heads to the VSS spines
 resistor RR1 [res_gen $degen_w] $x_rr1 $y_diodes $degen_params
-resistor RR4 [res_gen $degen_w] $x_rr4 $y_diodes $degen_params
+resistor RR4 [res_gen $degen_w] $x_rr4 $y_diodes $rr4_params
 lassign $dev(RR1,minus) a b c d
 set y_degen [expr {($b + $d) / 2.0}]
 foreach inst {MR1 MR4} {

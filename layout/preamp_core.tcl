@@ -9,19 +9,19 @@ set cas_w 20;     set cas_l 0.35                     ;# cascode unit, two finger
 set ib1_units 5;  set ib2_units 28
 set rd_w 1.41;    set rd_l 3.41                      ;# IB1 and IB2 source resistors, one a finger
 set rc_w 2.85;    set rc_l 63
-set r1_w 2.85;    set r1_l 20.4
+set r1_w 2.85;    set r1_l 19.8
 set rs_w 0.69;    set rs_l 1.5
-set mcl_w 6;      set mcl_l 0.15;  set mcl_nf 2      ;# IVOUT clamp, finger width
+set mcl_w 6;      set mcl_l 0.15;  set mcl_nf 4      ;# IVOUT clamp, finger width
 set cc_side 25;   set cb1_side 22.5                  ;# four units each
 set cbp_side 30;  set c1_side 27.4;  set c2_side 5;  set c3_side 2   ;# C3 at the least, the first pair's gates hold PRE's pole
-set cmd_side 13.6
+set cmd_side 14.8
 set cvcas_side 20
 set rfb1_w 0.35;  set rfb1_l 100                     ;# VB1 filter
 # The replica's sizes equal the originals' but are set apart, so that each copy can be trimmed alone.
 set m4_replica_w 10;    set m4_replica_l 0.25;  set m4_replica_nf 24
-set r1_replica_w 2.85;  set r1_replica_l 20.4
+set r1_replica_w 2.85;  set r1_replica_l 19.8
 set rs_replica_w 0.69;  set rs_replica_l 1.5
-set mcl_replica_w 6;    set mcl_replica_l 0.15;  set mcl_replica_nf 2
+set mcl_replica_w 6;    set mcl_replica_l 0.15;  set mcl_replica_nf 4
 set c1_replica_side 27.4;  set c2_replica_side 5;  set c3_replica_side 2
 
 # SPACING
@@ -50,31 +50,43 @@ proc coupling_taps {rs ac_net x_ac out_net x_out} {
     return [list $y_ac $y_out]
 }
 
-# The IVOUT clamp and its copy alike, beside R1 and in parallel with it: drain and gate up to the head
-# of R1, the sources over to R1's middle and down it to R1's foot, the ring down beside R1 to the
-# substrate rail. The clamp carries milliamps at a large charge, so its straps are short and wide.
-proc clamp_taps {clamp r1} {
+# The IVOUT clamp and its copy alike, beside R1 and in parallel with it: drains on a metal2 strap and
+# up the gap left of the clamp to the head of R1, sources over to R1's middle and down it to R1's
+# foot, the ring down beside R1 to the substrate rail, the gate up to a via stack at y_gate for the VCL
+# line. The clamp carries milliamps at a large charge, so its straps are short and wide.
+proc clamp_taps {clamp r1 y_gate} {
     global dev
-    diode $clamp
+    gate_bar $clamp $clamp
     set x_first [lindex $dev($clamp,cols) 0 0]
     set x_last [lindex $dev($clamp,cols) end 2]
     set x_r1 [mid_x $r1]
+    set x_drain [expr {([lindex $dev($r1,bbox) 2] + [lindex $dev($clamp,bbox) 0]) / 2.0}]
+    lassign [pair_columns $clamp] sources drains
+
+    lassign [strap_y $clamp 0 2] d_low d_high
+    strap [expr {$x_drain - 0.5}] $x_last $d_low $d_high $drains
     lassign $dev($r1,plus) a b c d
-    rect metal1 $x_r1 $b $x_last $d
-    rect metal1 $x_first [lindex $dev($clamp,gate) 0] $x_last $d
+    set y_head [expr {($b + $d) / 2.0}]
+    rect metal1 $x_r1 $b [expr {$x_drain + 0.5}] $d
+    rect metal2 [expr {$x_drain - 0.5}] $d_low [expr {$x_drain + 0.5}] [expr {$y_head + 0.5}]
+    via via1 [expr {$x_drain - 0.3}] [expr {$y_head - 0.3}] [expr {$x_drain + 0.3}] [expr {$y_head + 0.3}]
 
     lassign [strap_y $clamp 1 2] s_low s_high
-    lassign [pair_columns $clamp] sources drains
     strap [expr {$x_r1 - 0.5}] $x_last $s_low $s_high $sources
     lassign $dev($r1,minus) a b c d
     set y_foot [expr {($b + $d) / 2.0}]
     via via1 [expr {$x_r1 - 0.3}] [expr {$y_foot - 0.3}] [expr {$x_r1 + 0.3}] [expr {$y_foot + 0.3}]
     rect metal2 [expr {$x_r1 - 0.5}] [expr {$y_foot - 0.5}] [expr {$x_r1 + 0.5}] $s_high
 
+    set x_gate [mid_x $clamp]
+    rect metal1 [expr {$x_gate - 0.5}] [lindex $dev($clamp,gate) 0] [expr {$x_gate + 0.5}] [expr {$y_gate + 0.5}]
+    stack metal3 $x_gate $y_gate
+
     lassign $dev($clamp,ring) ring_low ring_high
     set x_link [lindex $dev($r1,bbox) 2]
     rect metal1 [expr {$x_link - 0.25}] [lindex $dev($r1,ring) 1] [expr {$x_link + 0.25}] $ring_high
     rect metal1 [expr {$x_link - 0.25}] $ring_low $x_last $ring_high
+    return $x_gate
 }
 
 # C2 and its copy alike: the bottom plate down to the VDD rail at x_vdd, the top plate on metal4 over
@@ -411,7 +423,7 @@ set x_ivout [expr {$x_mdc + 2.0}]
 set x_column [expr {$x_ivout + $channel}]
 resistor R1 [res_gen $r1_w] $x_column $y_m1 $r1_params
 resistor RS [res_gen $rs_w] [expr {[lindex $dev(R1,bbox) 2] + $gap}] $y_m1 $rs_params
-mos MCL sky130_fd_pr__nfet_01v8 [lindex $dev(RS,bbox) 0] [expr {[lindex $dev(RS,bbox) 3] + $gap}] $mcl_params
+mos MCL sky130_fd_pr__nfet_01v8_lvt [lindex $dev(RS,bbox) 0] [expr {[lindex $dev(RS,bbox) 3] + $gap}] $mcl_params
 set x_pre [expr {max([lindex $dev(RS,bbox) 2], [lindex $dev(MCL,bbox) 2]) + $channel}]
 set x_ac [expr {$x_pre + 2.0}]
 
@@ -424,7 +436,8 @@ rect metal1 [lindex $dev(M4,cols) end 2] $f $g $h
 lassign $drain(M4) a b c d
 rect metal2 $c $b [expr {[mid_x R1] + 0.5}] $d
 netlabel IVOUT metal2 [expr {$c + 0.5}] $b [expr {$c + 1.5}] $d
-clamp_taps MCL R1
+set y_vcl [expr {[lindex $dev(MCL,gate) 1] + 1.5}]
+set x_vcl [clamp_taps MCL R1 $y_vcl]
 
 # AC and PRE at the foot and head of Rs
 lassign [coupling_taps RS AC $x_ac PRE $x_pre] y_ac y_pre
@@ -505,6 +518,8 @@ lassign [mim_size $c2_side] c2_width c2_height
 set y_c2 [expr {[lindex $dev(R1,bbox) 3] + $channel}]
 mim CAP2 $x_column $y_c2 $c2_side
 set y_ivout_tab [c2_taps CAP2 $x_vdd $x_ivout]
+# The two plates' stacks land close together on the riser, so their metal1 pads are joined.
+rect metal1 [expr {$x_ivout - 0.3}] [expr {min($y_ivout_top, $y_ivout_tab)}] [expr {$x_ivout + 0.3}] [expr {max($y_ivout_top, $y_ivout_tab)}]
 rect metal2 [expr {$x_ivout - 0.5}] [lindex $drain(M4) 1] [expr {$x_ivout + 0.5}] [expr {max($y_ivout_top, $y_ivout_tab)}]
 
 # C3 at the foot of the column: PRE plate up to Rs's head on metal1, VSS plate to the bottom rail
@@ -556,7 +571,7 @@ set rs_replica_params [list w $rs_replica_w l $rs_replica_l viagb 100]
 set mcl_replica_params [list w $mcl_replica_w l $mcl_replica_l nf $mcl_replica_nf botc 0 viagb 100]
 resistor R1_REPLICA [res_gen $r1_replica_w] $x_replica $y_m1 $r1_replica_params
 resistor RS_REPLICA [res_gen $rs_replica_w] [expr {[lindex $dev(R1_REPLICA,bbox) 2] + $gap}] $y_m1 $rs_replica_params
-mos MCL_REPLICA sky130_fd_pr__nfet_01v8 [lindex $dev(RS_REPLICA,bbox) 0] [expr {[lindex $dev(RS_REPLICA,bbox) 3] + $gap}] $mcl_replica_params
+mos MCL_REPLICA sky130_fd_pr__nfet_01v8_lvt [lindex $dev(RS_REPLICA,bbox) 0] [expr {[lindex $dev(RS_REPLICA,bbox) 3] + $gap}] $mcl_replica_params
 mim CAP3_REPLICA $x_replica [expr {$ring_high + 2.0}] $c3_replica_side
 mos M4_REPLICA sky130_fd_pr__nfet_01v8_lvt $x_replica [expr {[lindex $dev(CAP3_REPLICA,m3) 3] + $channel}] $m4_replica_params
 set x_pre_replica [expr {max([lindex $dev(RS_REPLICA,bbox) 2], [lindex $dev(MCL_REPLICA,bbox) 2], [lindex $dev(M4_REPLICA,bbox) 2]) + $channel}]
@@ -588,7 +603,11 @@ lassign $dev(R1_REPLICA,minus) e f g h
 set y_foot [expr {($f + $h) / 2.0}]
 rect metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {[mid_x R1_REPLICA] + 0.5}] [expr {$y_foot + 0.5}]
 netlabel IVOUT_REPLICA metal2 [expr {$x_ivout_replica - 0.5}] [expr {$y_foot - 0.5}] [expr {$x_ivout_replica + 0.5}] [expr {$y_foot + 0.5}]
-clamp_taps MCL_REPLICA R1_REPLICA
+set x_vcl_replica [clamp_taps MCL_REPLICA R1_REPLICA $y_vcl]
+
+# VCL on metal3 from the clamp's gate to its copy's
+rect metal3 [expr {$x_vcl - 0.5}] [expr {$y_vcl - 0.5}] [expr {$x_vcl_replica + 0.5}] [expr {$y_vcl + 0.5}]
+pin VCL metal3 [expr {$x_vcl + 2.0}] [expr {$y_vcl - 0.5}] [expr {$x_vcl + 3.0}] [expr {$y_vcl + 0.5}]
 
 # AC_REPLICA and REFERENCE at the foot and head of Rs's copy
 lassign [coupling_taps RS_REPLICA AC_REPLICA $x_ac_replica REFERENCE $x_pre_replica] y_ac_replica y_reference

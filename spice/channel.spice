@@ -1,6 +1,7 @@
 .subckt channel IN HIT VTHP VTHN IBIAS VDD VSS
 xbias IBIAS VB1 VCAS VBP VBPC VBN VBH VDD VSS bias
-xpre IN Y Y PRE REFERENCE AC AC_REPLICA VB1 VCAS VBP VBPC VDD VSS preamp_core
+xclamp_bias VBN VCL VDD VSS clamp_bias
+xpre IN Y Y PRE REFERENCE AC AC_REPLICA VB1 VCAS VBP VBPC VCL VDD VSS preamp_core
 xrestorer PRE REFERENCE AC AC_REPLICA VTHP VTHN VBN VDD VSS restorer
 xdisc PRE REFERENCE HITP HITN VBN VBH VDD VSS discriminator
 xd2c HITP HITN HIT VBN VDD VSS d2c
@@ -22,4 +23,5 @@ cwire_vbp VBP VSS 20f
 cwire_vbpc VBPC VSS 20f
 cwire_vbn VBN VSS 30f
 cwire_vbh VBH VSS 20f
+cwire_vcl VCL VSS 20f
 .ends channel

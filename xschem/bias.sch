@@ -265,14 +265,14 @@ C {devices/lab_pin.sym} 1900 600 0 1 {name=l54 lab=VSS}
 T {M4 replica at M4's density of 0.83 uA/um} 1950 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 600 0 0 {name=RR4
 W=0.69
-L=55
+L=57
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 570 0 0 {name=l55 lab=S4}
 C {devices/lab_pin.sym} 2300 630 0 0 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 2280 600 0 0 {name=l57 lab=VSS}
-T {as RR1, M3 drain at the level of IN} 2370 580 0 0 0.2 0.2 {}
+T {27.6 kohm, 1 kohm over RR1, so MD sits 19 mV above IN and a mirror unit keeps its saturation at 450 fC at ff_hot} 2370 580 0 0 0.2 0.2 {}
 T {VBN AND VBH} 160 1060 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MPVBN
 W=4.4

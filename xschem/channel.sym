@@ -7,6 +7,7 @@ spice_sym_def="tcleval(.include [file dirname [file dirname [abs_sym_path channe
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/preamp_core.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/restorer.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/bias.spice
+.include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/clamp_bias.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/disc_input.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/disc_stage.spice
 .include [file dirname [file dirname [abs_sym_path channel.sym]]]/build/cells/disc_hyst.spice

@@ -15,6 +15,7 @@ C {devices/ipin.sym} -400 -460 0 0 {name=p6 lab=VB1}
 C {devices/ipin.sym} -400 -440 0 0 {name=p7 lab=VCAS}
 C {devices/ipin.sym} -400 -420 0 0 {name=p8 lab=VBP}
 C {devices/ipin.sym} -400 -400 0 0 {name=p9 lab=VBPC}
+C {devices/ipin.sym} -400 -300 0 0 {name=p14 lab=VCL}
 C {devices/iopin.sym} -400 -380 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -400 -360 0 0 {name=p11 lab=VSS}
 T {FVF INPUT} 160 -140 0 0 0.4 0.4 {}
@@ -721,17 +722,17 @@ C {devices/lab_pin.sym} 220 2670 0 1 {name=l115 lab=IVOUT}
 C {devices/lab_pin.sym} 180 2700 0 0 {name=l116 lab=VCAS}
 C {devices/lab_pin.sym} 220 2730 0 1 {name=l117 lab=MD}
 C {devices/lab_pin.sym} 220 2700 0 1 {name=l118 lab=VSS}
-T {wide for a small Vgs step at 450 fC, with MR4 at its density so MD sits at the level of IN} 270 2680 0 0 0.2 0.2 {}
+T {wide for a small Vgs step at 450 fC, with MR4 at its density so MD sits just above IN} 270 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 2700 0 0 {name=R1
 W=2.85
-L=20.4
+L=19.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 2670 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 620 2730 0 0 {name=l120 lab=IVOUT}
 C {devices/lab_pin.sym} 600 2700 0 0 {name=l121 lab=VSS}
-T {2.6 kohm, so the 30 fC peak stays inside 40 to 60 mV from ff_hot to ss_cold with the extracted restorer and its routes on PRE; IVOUT rests near 1.1 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
+T {2.5 kohm, so the 30 fC peak stays inside 40 to 60 mV from ff_hot to ss_cold with the extracted restorer and its routes on PRE, with a tail short enough for 1.2e8/s; IVOUT rests near 1.1 V at ss_hot} 690 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2670 0 0 {name=l122 lab=IVOUT}
 C {devices/lab_pin.sym} 1040 2730 0 0 {name=l123 lab=VDD}
@@ -739,7 +740,7 @@ T {50 fF: C1 in series with PRE's load now holds the IVOUT pole, and a short pul
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2700 0 0 {name=C1 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2670 0 0 {name=l124 lab=AC}
 C {devices/lab_pin.sym} 1460 2730 0 0 {name=l125 lab=IVOUT}
-T {1.5 pF; with R2 at 500 kohm in the restorer cell it keeps the pulse's charge while the restorer's sink is off} 1530 2680 0 0 0.2 0.2 {}
+T {1.5 pF; with R2 of 2 Mohm in the restorer cell it keeps the pulse's charge while the restorer's sink is off} 1530 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 2700 0 0 {name=RS
 W=0.69
 L=1.5
@@ -763,10 +764,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 3300 0 0 {name=CBP model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 620 3270 0 0 {name=l136 lab=VBP}
 C {devices/lab_pin.sym} 620 3330 0 0 {name=l137 lab=VDD}
 T {1.8 pF, filters reference noise on IB1 and IB2} 690 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3300 0 0 {name=CMD model=cap_mim_m3_1 W=13.6 L=13.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3300 0 0 {name=CMD model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 3270 0 0 {name=l157 lab=MD}
 C {devices/lab_pin.sym} 1040 3330 0 0 {name=l158 lab=VDD}
-T {0.4 pF, adds to IB2's output capacitance so that VDD reaches MD as it reaches the mirror through IB1's, and M4 stays quiet up to 200 MHz} 1110 3280 0 0 0.2 0.2 {}
+T {0.45 pF, adds to IB2's output capacitance so that VDD reaches MD as it reaches the mirror through IB1's, and M4 stays quiet up to 200 MHz; sized for the hot corners} 1110 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 3300 0 0 {name=RFB1
 W=0.35
 L=100
@@ -799,7 +800,7 @@ C {devices/lab_pin.sym} 220 3900 0 1 {name=l141 lab=VSS}
 T {off, as M4, gives the replica M4's drain capacitance} 270 3880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 3900 0 0 {name=R1_REPLICA
 W=2.85
-L=20.4
+L=19.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -830,10 +831,10 @@ C {devices/lab_pin.sym} 2720 3870 0 0 {name=l155 lab=REFERENCE}
 C {devices/lab_pin.sym} 2720 3930 0 0 {name=l156 lab=VSS}
 T {as C3, with the first pair's other gate} 2790 3880 0 0 0.2 0.2 {}
 T {CLAMPS AND VCAS} 160 4360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 4500 0 0 {name=MCL
-W=12
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 4500 0 0 {name=MCL
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -841,18 +842,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 4470 0 1 {name=l402 lab=VDD}
-C {devices/lab_pin.sym} 180 4500 0 0 {name=l403 lab=VDD}
+C {devices/lab_pin.sym} 180 4500 0 0 {name=l403 lab=VCL}
 C {devices/lab_pin.sym} 220 4530 0 1 {name=l404 lab=IVOUT}
 C {devices/lab_pin.sym} 220 4500 0 1 {name=l405 lab=VSS}
-T {IVOUT clamp, standard Vt with its body at VSS so it is off at rest at every corner; holds M4 saturated to 450 fC at ss_hot} 270 4480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 4500 0 0 {name=MCL_REPLICA
-W=12
+T {IVOUT clamp, a follower from VCL, which clamp_bias holds a fixed step above VCAS, so it holds IVOUT just above M4's edge of saturation at every corner; 24 um keeps M4 saturated to 450 fC at ss_hot and 24 uA} 270 4480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 4500 0 0 {name=MCL_REPLICA
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -860,11 +861,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 4470 0 1 {name=l406 lab=VDD}
-C {devices/lab_pin.sym} 600 4500 0 0 {name=l407 lab=VDD}
+C {devices/lab_pin.sym} 600 4500 0 0 {name=l407 lab=VCL}
 C {devices/lab_pin.sym} 640 4530 0 1 {name=l408 lab=IVOUT_REPLICA}
 C {devices/lab_pin.sym} 640 4500 0 1 {name=l409 lab=VSS}
 T {as MCL, its capacitance on the replica's IVOUT} 690 4480 0 0 0.2 0.2 {}

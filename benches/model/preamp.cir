@@ -8,7 +8,8 @@ xboard vdd vthp vthn ibias sensor hit out board
 vsource source sensor 0
 vprobe sensor in 0
 xbias ibias vb1 vcas vbp vbpc vbn vbh vdd 0 bias
-xpre in y y pre reference ac ac_replica vb1 vcas vbp vbpc vdd 0 preamp_core
+xclamp_bias vbn vcl vdd 0 clamp_bias
+xpre in y y pre reference ac ac_replica vb1 vcas vbp vbpc vcl vdd 0 preamp_core
 xrestorer pre reference ac ac_replica vthp vthn vbn vdd 0 restorer
 xdisc pre reference hitp hitn vbn vbh vdd 0 discriminator
 
@@ -19,6 +20,7 @@ cwire_vcas vcas 0 20f
 cwire_vbp vbp 0 20f
 cwire_vbpc vbpc 0 20f
 cwire_vbn vbn 0 30f
+cwire_vcl vcl 0 20f
 cwire_vbh vbh 0 20f
 
 * SENSOR PULSES
