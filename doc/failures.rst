@@ -102,6 +102,17 @@ Two additions placed on one spot of the schematic
    of the two edits, which caught it; RFB1 now sits in the decoupling row
    and every device of both edits netlists as drawn in its own.
 
+Layout that held only at the drawn R1
+   The r1_length fault copy, R1 at 8 um, could not be extracted once the
+   clamp's gate moved to VCL: Magic reported VCL shorted to VDD, and the
+   channel's faults check failed in CI on fdb7051. R1's head then sat
+   beside the clamp, where its metal1 tap to the clamp's drain crossed the
+   gate's link, and C2, placed on R1's top, put its VDD plate on the VCL
+   line. The drains now reach R1's head on metal2 over the resistor's right
+   edge, and C2 clears the VCL line as well as R1. The drawn core is
+   unchanged apart from that drain route; DRC, LVS and extraction pass at
+   R1 19.8 and 8 um.
+
 Discriminator
 -------------
 

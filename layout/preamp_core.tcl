@@ -51,25 +51,26 @@ proc coupling_taps {rs ac_net x_ac out_net x_out} {
 }
 
 # The IVOUT clamp and its copy alike, beside R1 and in parallel with it: drains on a metal2 strap and
-# up the gap left of the clamp to the head of R1, sources over to R1's middle and down it to R1's
-# foot, the ring down beside R1 to the substrate rail, the gate up to a via stack at y_gate for the VCL
-# line. The clamp carries milliamps at a large charge, so its straps are short and wide.
+# over R1 to its head, sources over to R1's middle and down it to R1's foot, the ring down beside R1
+# to the substrate rail, the gate up to a via stack at y_gate for the VCL line. The clamp carries
+# milliamps at a large charge, so its straps are short and wide.
 proc clamp_taps {clamp r1 y_gate} {
     global dev
     gate_bar $clamp $clamp
     set x_first [lindex $dev($clamp,cols) 0 0]
     set x_last [lindex $dev($clamp,cols) end 2]
     set x_r1 [mid_x $r1]
-    set x_drain [expr {([lindex $dev($r1,bbox) 2] + [lindex $dev($clamp,bbox) 0]) / 2.0}]
     lassign [pair_columns $clamp] sources drains
 
+    # The drains reach R1's head over its right edge, clear of the sources' drop at its middle and
+    # of the gate's link left of the clamp, so R1 may end below the clamp as well as above it.
     lassign [strap_y $clamp 0 2] d_low d_high
-    strap [expr {$x_drain - 0.5}] $x_last $d_low $d_high $drains
     lassign $dev($r1,plus) a b c d
     set y_head [expr {($b + $d) / 2.0}]
-    rect metal1 $x_r1 $b [expr {$x_drain + 0.5}] $d
-    rect metal2 [expr {$x_drain - 0.5}] $d_low [expr {$x_drain + 0.5}] [expr {$y_head + 0.5}]
-    via via1 [expr {$x_drain - 0.3}] [expr {$y_head - 0.3}] [expr {$x_drain + 0.3}] [expr {$y_head + 0.3}]
+    set x_head [expr {$c - 0.4}]
+    strap [expr {$x_head - 0.3}] $x_last $d_low $d_high $drains
+    rect metal2 [expr {$x_head - 0.3}] [expr {min($d_low, $y_head - 0.3)}] [expr {$x_head + 0.3}] [expr {max($d_high, $y_head + 0.3)}]
+    via via1 [expr {$x_head - 0.3}] [expr {$y_head - 0.3}] [expr {$x_head + 0.3}] [expr {$y_head + 0.3}]
 
     lassign [strap_y $clamp 1 2] s_low s_high
     strap [expr {$x_r1 - 0.5}] $x_last $s_low $s_high $sources
@@ -514,8 +515,9 @@ rect metal2 [expr {$x_ac - 0.5}] [expr {$y_ac - 0.5}] [expr {$x_ac + 0.5}] $y_ta
 set y_ivout_top $y_c1_tab
 
 # CAP2 above the right column: IVOUT plate on top, VDD plate below
+# Its VDD plate is metal3, so it also clears the VCL line, which a short R1 would leave above it.
 lassign [mim_size $c2_side] c2_width c2_height
-set y_c2 [expr {[lindex $dev(R1,bbox) 3] + $channel}]
+set y_c2 [expr {max([lindex $dev(R1,bbox) 3], $y_vcl + 0.5) + $channel}]
 mim CAP2 $x_column $y_c2 $c2_side
 set y_ivout_tab [c2_taps CAP2 $x_vdd $x_ivout]
 # The two plates' stacks land close together on the riser, so their metal1 pads are joined.
