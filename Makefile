@@ -161,7 +161,7 @@ rejection: cells layout venv
 	$(COMMIT_STAMP) > build/rejection.commit
 	signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS) -j 2 --out build/rejection | tee build/rejection.log
 	$(PYTHON) doc/rejection.py build/rejection doc/rejection.png \
-		--note "make rejection (signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS)), commit $$(cat build/rejection.commit); extracted preamp core (C only), other cells from schematics"
+		--note "make rejection (signoff sim signoff/channel.toml supply --corner $(REJECTION_CORNERS)), commit $$(cat build/rejection.commit); every cell extracted (C only)"
 
 # SUPPLY PATHS
 # The supply transfer with the ripple on one path at a time, on the schematic at ss_hot and tt. The run

@@ -12,28 +12,31 @@ for the pixel's time-to-digital converter. A flipped voltage follower of
 about 25 ohm takes the sensor's charge, an NMOS mirror of gain 6 copies it
 into an I-V stage whose output is AC-coupled to a baseline at VTHP and
 shaped by two poles near 1 ns, and a four-stage discriminator with
-hysteresis fires while PRE is below REFERENCE. A baseline restorer holds
-the coupling's output at VTHP: a lobe above the baseline turns its sink on
-within about a nanosecond, while a pulse turns it off, so the channel keeps
-firing at 1.2e8/s and 20 ns after a large charge. REFERENCE is VTHN carried
-through a replica of the I-V load and the coupling network inside the core
-and a copy of the restorer, so that supply ripple and ripple common to VTHP
-and VTHN reach both inputs of the first pair alike. A differential-to-CMOS
-converter drives HIT.
+hysteresis fires while PRE is below REFERENCE. A low-Vt clamp across R1,
+its gate on a level VCL that the clamp_bias cell holds a fixed step above
+the cascode's gate bias, keeps the I-V stage's output, IVOUT, clear of the
+cascode's edge of saturation on the largest charges at every corner. A
+baseline restorer holds the coupling's output at VTHP: a lobe above the
+baseline turns its sink on within about a nanosecond, while a pulse turns
+it off, so the channel keeps firing at 1.2e8/s and 20 ns after a large
+charge. REFERENCE is VTHN carried through a replica of the I-V load and the
+coupling network inside the core and a copy of the restorer, so that supply
+ripple and ripple common to VTHP and VTHN reach both inputs of the first
+pair alike. A differential-to-CMOS converter drives HIT.
 
 ::
 
     IN ---[ preamp_core ]--- PRE -------+-----------[ discriminator ]--- HITP/HITN ---[ d2c ]--- HIT
       FVF M1/M2, Rc-Cc at Y,  REFERENCE --|--+--------[               ]
       1:6 mirror M3, cascode M4,          |  |         disc_input, 3 x disc_stage
-      IVOUT clamp, into R1 || C2,   AC ---+  |         + disc_hyst on stage 3
+      IVOUT clamp on VCL, R1 || C2, AC ---+  |         + disc_hyst on stage 3
       C1 to AC, Rs/C3, and the   AC_REPLICA  |
       replica to REFERENCE          |     |  |
                                [ restorer ]--+--- VTHP, VTHN
                                 sense pair, two gain stages, sink and source at AC,
                                 R2 2 Mohm to VTHP; its copy on the replica
                 ^                           ^                                   ^
-                +----------- bias (IBIAS 20 uA in) -----------------------------+
+                +------ bias (IBIAS 20 uA in), clamp_bias (VCL) ---------------+
 
 Pins
 ----
@@ -124,7 +127,8 @@ Operating conditions
      -
    * - Charge
      - 30 to 450 fC
-     - triangle current of 0.8 or 2.1 ns edge in the benches
+     - a triangle current that rises over the edge (0.8 or 2.1 ns) and
+       falls over the same time; the jitter figures hold for this shape
    * - Pulse spacing
      - 100 ns or more
      - as the benches space them; closer pulses are not characterised
@@ -137,24 +141,36 @@ high passives at 85 C and at 0 C, ff at 1.98 V and 0 C with low passives,
 and ff at 1.62 V and 85 C with low passives. Seven crossings of these
 ranges that the five corners leave out are run outside CI.
 
+After power-up, or after IBIAS returns from an interruption, the baseline
+settles through R2 and C1 (2 Mohm and 1.5 pF) over many of their time
+constants. Until then HIT can stay high and a small charge can fail to
+fire, so the TDC is armed only after that.
+
 Functions
 ---------
 
 Leading edge
    HIT rises when PRE falls below VTHN. The leading edge moves earlier as
-   the charge grows (the walk), from 4.80 ns at 30 fC at typical from the
-   sensor (the CI run of commit c98f37d, every cell extracted).
+   the charge grows (the walk), from 4.82 ns at 30 fC at typical from the
+   sensor (the CI run of commit 2917f94, every cell extracted).
 
 Width
    HIT stays high while PRE is below VTHN, so its width grows with the
-   charge. It rises at every step from 30 to 342 fC at every corner.
-   From 342 to 450 fC it rises at tt, ss_cold and ff_cold, but falls by
-   17 ps from 400 to 450 fC at ss_hot and by 54 and 145 ps at ff_hot (CI
-   run of commit c98f37d, every cell extracted), where PRE releases on the
-   shoulder that Cc's recovery leaves after the IVOUT clamp; the row stands
-   in the pending list. A walk correction reads the charge from the width;
-   fitted on the transistors' own sweep at tt it leaves 12.4 ps (walk_sweep
-   bench in the same run).
+   charge. From 30 to 342 fC it rises at every step at every corner and at
+   both sensor edges. At the 2.1 ns edge the smallest of those steps is 892
+   ps (ss_hot) from the sensor and 545 ps (ss_hot) by injection. At the 0.8
+   ns edge the clamp flattens PRE from about 150 fC up, so the step from
+   150 to 342 fC is the smallest: 508 ps at tt, 963 and 645 ps at ff_cold
+   and ff_hot, 53 and 20 ps at ss_hot and ss_cold. From 342 to 450 fC at
+   the 2.1 ns edge it rises at four corners but falls by 10.8 ps from 400
+   to 450 fC at ss_hot, where PRE releases on the shoulder that the mirror
+   current leaves after the clamp; that row stands in the pending list. All
+   figures come from the CI run of commit 2917f94, every cell extracted. A
+   walk correction reads the charge from the width; fitted on the
+   transistors' own sweep at tt and the 2.1 ns edge it leaves 29.9 ps
+   (walk_sweep bench in the same run). At the 0.8 ns edge the width stops
+   growing above about 250 fC (Datasheet curves), so the correction can't
+   tell those charges apart there (Known limits).
 
 Thresholds
    The threshold is VTHP less VTHN, 25 mV in the standard mode and 12 mV
@@ -188,14 +204,17 @@ under ``layout/``, and passes DRC and LVS. The areas are those that
      - Size
      - Area
    * - preamp_core
-     - 168.3 x 125.5 um
-     - 21,114 um2
+     - 169.3 x 125.5 um
+     - 21,235 um2
    * - restorer
      - 123.8 x 125.7 um
      - 15,560 um2
    * - bias
-     - 34.8 x 74.3 um
-     - 2,582 um2
+     - 34.8 x 76.3 um
+     - 2,651 um2
+   * - clamp_bias
+     - 63.3 x 20.4 um
+     - 1,291 um2
    * - disc_input
      -
      - 2,968 um2
@@ -210,7 +229,7 @@ under ``layout/``, and passes DRC and LVS. The areas are those that
      - 943 um2
    * - sum, with three disc_stage
      -
-     - 46,300 um2
+     - 47,800 um2
 
 The preamp core holds the reference replica and the 33 source resistors of
 IB1 and IB2, against the plan's 22,500 um2. The restorer is mostly its two
@@ -232,6 +251,10 @@ join the extracted cells with route estimates on the nets between them.
   dummies; the two MIMs lie over the devices.
 - **d2c.** The pair and the mirrors stand side by side in one orientation
   with end dummies.
+- **clamp_bias.** The two reference units stand side by side and the PMOS
+  mirror's two halves share one n-well in one orientation. The copies of
+  MR4 and RR4 are drawn at their sizes, so that VCL follows VCAS, and the
+  0.8 pF MIM lies over the right end.
 
 .. image:: preamp_core_layout.png
    :width: 60%
@@ -565,7 +588,7 @@ beside the discriminator in each mismatch sample and adds their rest
 difference to the trip point. Over the 20 samples at ss_hot the
 restorer's rest difference spread by 0.76 mV and the trip point with it
 by 1.35 mV, against 1.09 mV for the discriminator's own trip point over
-the same samples (CI run of commit c98f37d, every cell extracted; 0.64,
+the same samples (CI run of commit 2917f94, every cell extracted; 0.64,
 1.24 and 1.03 mV at ss_cold). The sense pair is 132 um2 a
 device, its loads 44 um2 and the second pair 8 um2 behind the first gain
 (Design failures, section Baseline restorer).
@@ -577,7 +600,7 @@ The first pair compares PRE with REFERENCE. REFERENCE is VTHN carried
 through a replica of R1 and C2 from VDD, C1, R2, Rs and C3 at the same
 sizes, with a copy of M4 held off, so supply ripple that reaches PRE
 through the I-V load and ripple common to VTHP and VTHN reach both inputs
-alike. A 0.4 pF MIM from MD to VDD (Cmd) balances the supply current that
+alike. A 0.45 pF MIM from MD to VDD (Cmd) balances the supply current that
 enters MD through IB2 against the one that reaches it through IB1 and the
 mirror. The supply bench (``signoff sim signoff/channel.toml supply``)
 applies no charge. It steps VDD by 30 mV in 1 ns and back, and takes the
@@ -593,40 +616,40 @@ VTHN together, from 1 to 200 MHz.
      - Excursion on the 30 mV step
      - Pulses on the step
    * - tt
-     - 0.136 at 200 MHz
-     - 0.012
-     - 2.3 mV
+     - 0.151 at 200 MHz
+     - 0.012 at 189 MHz
+     - 5.0 mV
      - 0
    * - ss_hot
-     - 0.343 at 200 MHz
-     - 0.012
-     - 6.3 mV
+     - 0.395 at 200 MHz
+     - 0.012 at 150 MHz
+     - 7.2 mV
      - 0
    * - ss_cold
-     - 0.194 at 200 MHz
-     - 0.012
-     - 3.1 mV
+     - 0.214 at 200 MHz
+     - 0.012 at 178 MHz
+     - 6.9 mV
      - 0
    * - ff_cold
-     - 0.098 at 200 MHz
-     - 0.013
-     - 1.8 mV
+     - 0.106 at 200 MHz
+     - 0.012 at 200 MHz
+     - 3.8 mV
      - 0
    * - ff_hot
-     - 0.259 at 200 MHz
-     - 0.014
-     - 4.4 mV
+     - 0.265 at 200 MHz
+     - 0.012 at 189 MHz
+     - 4.2 mV
      - 0
 
-Figures and the plot come from the supply bench in the CI run of commit
-7e002a2, every cell extracted. Before the replica the same bench gave 0.62 from VDD at
-27 MHz and 0.94 from the references at tt. The reference transfer is met at
-every corner and no step fires HIT. The supply transfer misses its 0.1 at
-four corners, above 0.1 from a few MHz up at ss_hot, and stands in
-``signoff/pending``. What is left comes through the current sources, whose
-change with VDD reaches MD directly through IB2 and through the FVF loop
-and the mirror from IB1, and the two cancel only where the loop has gain
-(Design failures, section Supply rejection).
+Figures come from the supply bench in the CI run of commit 2917f94, every
+cell extracted, and the plot from ``make rejection`` of the same commit.
+The reference transfer is met at every corner and no step fires HIT at
+any corner. The supply transfer misses its 0.1 at
+every corner, largest at 200 MHz, and stands in ``signoff/pending``. What
+is left comes through the current sources, whose change with VDD reaches
+MD directly through IB2 and through the FVF loop and the mirror from IB1,
+and the two cancel only where the loop has gain (Design failures, section
+Supply rejection).
 
 ``make supply-paths`` ripples one group of VDD terminals at a time on a
 split copy of the channel (schematic, commit b2b5c58). At 200 MHz and
@@ -674,35 +697,30 @@ PRE less REFERENCE against its rest when it arrives.
    * - Corner, charge
      - Shortest gap that fires
      - Level at 20 ns
-     - Shift at 14 ns
      - Shift at 20 ns
      - Shift at 100 ns
    * - tt, 342 fC
-     - 14 ns
-     - -4.1 mV
-     - 307 ps
-     - 162 ps
-     - 5 ps
+     - 20 ns
+     - -4.4 mV
+     - 163 ps
+     - 3 ps
    * - tt, 450 fC
-     - 14 ns
-     - -5.0 mV
-     - 353 ps
-     - 208 ps
-     - 13 ps
-   * - ss_hot, 342 fC
      - 20 ns
      - -5.2 mV
-     -
-     - 197 ps
-     - 21 ps
+     - 207 ps
+     - 3 ps
+   * - ss_hot, 342 fC
+     - 20 ns
+     - -5.3 mV
+     - 202 ps
+     - 26 ps
    * - ss_hot, 450 fC
      - 20 ns
-     - -6.0 mV
-     -
-     - 244 ps
-     - 30 ps
+     - -6.1 mV
+     - 251 ps
+     - 36 ps
 
-Figures come from ``make recovery`` of commit e5bab05, every cell
+Figures come from ``make recovery`` of commit 2917f94, every cell
 extracted, and so does the plot. Our own rows hold 30 fC 20 ns after 342
 and 450 fC to one pulse within 500 ps at every corner; the CI run's
 figures at the other corners are in ``doc/figures.rst``.
@@ -712,12 +730,12 @@ figures at the other corners are in ``doc/figures.rst``.
   returns slightly below rest, about 4 to 6 mV at 20 ns, the recovery of
   Cc and VCAS in the signal's direction, so the late pulse fires a little
   early.
-- 30 fC cannot be resolved 10 ns after a large charge, because the large
-  charge's own HIT pulse is 9 to 13 ns wide and still high when it
-  arrives. The shortest gap is 14 ns at tt and 20 ns at ss_hot, where the
-  large pulse is widest.
-- The specification's case, 30 fC 100 ns after 342 fC, shifts by 5 to
-  21 ps, and 100 ns after 450 fC by 13 to 30 ps.
+- 30 fC cannot be resolved 14 ns after a large charge at tt or ss_hot,
+  because the large charge's own HIT pulse is 12 to 13 ns wide there and
+  still high when it arrives. At the fast corners, where it is about
+  11 ns wide, 14 ns is enough (CI run of commit 2917f94).
+- The specification's case, 30 fC 100 ns after 342 fC, shifts by 3 to
+  26 ps, and 100 ns after 450 fC by 3 to 36 ps.
 
 .. image:: recovery.png
    :width: 80%
@@ -750,38 +768,38 @@ rates at tt and ss_hot and draws the plot.
      - 5 ps
      - 0.1 mV
      - 10 of 10
-     - 9 ps
+     - 8 ps
      - 0.1 mV
    * - 3e7/s (33.3 ns)
      - 31 of 31
-     - 24 ps
+     - 23 ps
      - 0.6 mV
      - 31 of 31
-     - 60 ps
+     - 58 ps
      - 1.0 mV
    * - 6e7/s (16.67 ns)
      - 60 of 60
-     - 110 ps
+     - 113 ps
      - 0.7 mV
      - 60 of 60
-     - 72 ps
-     - -0.7 mV
+     - 69 ps
+     - -0.6 mV
    * - 1.2e8/s (8.33 ns)
      - 121 of 121
-     - 333 ps
-     - -11.8 mV
+     - 324 ps
+     - -11.5 mV
      - 121 of 121
-     - 553 ps
-     - -19.4 mV
+     - 538 ps
+     - -19.1 mV
    * - 2e8/s (5 ns)
      - 1 of 200
      -
-     - -51.5 mV
+     - -50.7 mV
      - 1 of 200
      -
-     - -59.6 mV
+     - -58.9 mV
 
-Figures come from ``make count-rate`` of commit e5bab05, every cell
+Figures come from ``make count-rate`` of commit 2917f94, every cell
 extracted; the level is the mean over the train's last half.
 
 - The restorer's sink and its standing source are both steered off by a
@@ -792,7 +810,7 @@ extracted; the level is the mean over the train's last half.
   before the first pulses of the train was -7.8 mV at tt on the count-rate
   bench with the schematics of commit 607e637), and later pulses fire
   early. At ss_hot the
-  largest shift, 553 ps, misses our 500 ps and stands in
+  largest shift, 538 ps, misses our 500 ps and stands in
   ``signoff/pending``.
 - R2 of 2 Mohm lets the pile-up relax with R2 C1 of about 3 us, so a train
   longer than the bench's 1 us settles a little higher.
@@ -807,7 +825,7 @@ Bias current tolerance
 
 IBIAS sets every current of the channel. ``make bias-tolerance`` runs
 30, 342 and 450 fC from the sensor at 16, 20 and 24 uA at ss_hot and
-ff_cold, where IVOUT sits lowest and highest (commit e5bab05, every cell
+ff_cold, where IVOUT sits lowest and highest (commit fdb7051, every cell
 extracted). Every charge fires once at every current. The sensitivities
 below are the change from 16 to 24 uA over 40%.
 
@@ -820,53 +838,53 @@ below are the change from 16 to 24 uA over 40%.
      - ff_cold, 16 / 20 / 24 uA
      - per % of IBIAS
    * - IVOUT at rest
-     - 1.204 / 1.118 / 1.099 V
-     - -2.6 mV
-     - 1.641 / 1.562 / 1.482 V
+     - 1.201 / 1.118 / 1.100 V
+     - -2.5 mV
+     - 1.638 / 1.558 / 1.478 V
      - -4.0 mV
    * - PRE peak at 30 fC
-     - 54.1 / 52.7 / 48.3 mV
-     - -0.1 mV
-     - 45.7 / 46.0 / 45.6 mV
+     - 53.5 / 52.0 / 47.5 mV
+     - -0.2 mV
+     - 45.3 / 45.4 / 45.1 mV
      - 0.0 mV
    * - PRE peak at 342 fC
-     - 360 / 303 / 280 mV
-     - -2.0 mV
-     - 334 / 290 / 243 mV
-     - -2.3 mV
+     - 447 / 313 / 262 mV
+     - -4.6 mV
+     - 570 / 545 / 432 mV
+     - -3.5 mV
    * - leading edge at 30 fC
-     - 5.60 / 5.37 / 5.42 ns
-     - -4.6 ps
-     - 4.83 / 4.56 / 4.40 ns
-     - -10.7 ps
+     - 5.62 / 5.40 / 5.46 ns
+     - -4.2 ps
+     - 4.84 / 4.58 / 4.42 ns
+     - -10.5 ps
    * - leading edge at 342 fC
-     - 3.55 / 3.38 / 3.35 ns
-     - -5.2 ps
-     - 2.86 / 2.68 / 2.56 ns
+     - 3.56 / 3.39 / 3.36 ns
+     - -5.1 ps
+     - 2.87 / 2.69 / 2.57 ns
      - -7.5 ps
    * - width at 342 fC
-     - 13.01 / 12.36 / 12.43 ns
-     - -14.3 ps
-     - 9.54 / 9.42 / 8.96 ns
-     - -14.4 ps
-   * - IVOUT less MD at the 342 fC peak
-     - 0.27 / 0.18 / 0.14 V
+     - 14.19 / 12.75 / 12.21 ns
+     - -49.5 ps
+     - 10.53 / 10.64 / 10.41 ns
+     - -3.0 ps
+   * - IVOUT less MD at the 450 fC peak
+     - 0.13 / 0.15 / 0.15 V
      -
-     - 0.81 / 0.70 / 0.59 V
+     - 0.31 / 0.29 / 0.29 V
      -
 
-- The IVOUT clamp keeps M4 saturated at every current: IVOUT stays 0.12 V
-  or more above MD at 450 fC at ss_hot and 24 uA, where before the clamp
-  it came within 0.04 to 0.09 V of MD at 342 fC. The PRE peak at 342 fC is
-  now the clamp's, and it falls as IBIAS rises because R1 then carries
-  more of IVOUT's drop at rest.
-- The width at 342 fC moves by about 14 ps per percent of IBIAS, and the
-  walk correction reads charge from the width. IBIAS must hold within 1%
-  between the correction's calibration and use for that error to stay
-  under 15 ps.
+- The clamp keeps M4 saturated at every current: IVOUT stays 0.13 V or
+  more above MD at 450 fC at ss_hot. Its level is VCAS plus a copy of IBIAS
+  through 9.7 kohm, so it rises with IBIAS while IVOUT's rest falls, and
+  the PRE peak at 342 fC falls as IBIAS rises.
+- At 16 uA and ss_hot the clamp's step above VCAS is 39 mV smaller and
+  PRE reaches 447 mV at 342 fC, so the width there grows by 1.43 ns from
+  20 to 16 uA and by 0.54 ns from 24 to 20 uA. The walk correction reads
+  charge from the width, so IBIAS must hold within about 0.3% between the
+  correction's calibration and use for that error to stay under 15 ps at
+  ss_hot.
 - The headroom that the range bench reads on probe copies of M4 and a
-  mirror unit is our row headroom_450fc; it holds at every corner but
-  ff_hot, where the mirror is 11 mV short (``signoff/pending``).
+  mirror unit is our row headroom_450fc; it holds at every corner.
 
 Behavioural model
 -----------------
@@ -979,7 +997,7 @@ Figures
 
 Leading edge, width, PRE peak and jitter at each charge from 25 to 450 fC
 at tt, at both sensor edges, are in Datasheet curves, section Figures
-(``make curves`` of commit 9b5b815, extracted preamp core).
+(``make curves`` of commit fdb7051, extracted preamp core).
 
 Crossings
 ~~~~~~~~~
@@ -1040,7 +1058,7 @@ Curves
 ~~~~~~
 
 Every plot is drawn by ``doc/curves.py`` (``make curves-png``). The width,
-leading edge and jitter plots come from ``make curves`` of commit 9b5b815
+leading edge and jitter plots come from ``make curves`` of commit fdb7051
 at tt, transistors with the extracted preamp core. The walk plot comes
 from ``make walk`` at tt, the Verilog-A model fitted to the extracted core
 and the transistor points of the same run. Each plot names its run under
@@ -1090,6 +1108,11 @@ Known limits
   leading edge moves by a little over 100 ps. A width-based walk
   correction reads the narrower pulse as a smaller charge, so it
   mis-corrects piled-up pulses.
+- A pulse whose fall lasts longer than its rise lowers the slope at
+  30 fC. With a fall twice a 2.1 ns edge the 30 fC jitter estimate at
+  ff_hot is over the 80 ps limit, and 30 fC can fail to fire at ff_hot
+  under mismatch. The benches' triangle falls over the same time as it
+  rises.
 - The jitter figures are estimates, the integrated .noise at PRE less
   REFERENCE divided by the slope of PRE where it crosses the threshold,
   because ngspice's devices are
@@ -1097,22 +1120,28 @@ Known limits
   misses the noise below a few MHz.
 - The stretch target of 20 ps rms at 100 fC is missed (the jitter rows
   above, and Noise budget).
-- Supply ripple reaches PRE less REFERENCE at up to 0.41 near 200 MHz at
+- Supply ripple reaches PRE less REFERENCE at up to 0.40 at 200 MHz at
   ss_hot, against the 0.1 of our own row (Supply and reference rejection).
   A 30 mV step on VDD fires nothing at any corner.
-- 30 fC is resolved 14 ns after 342 or 450 fC at tt and 20 ns after at
-  ss_hot, not 10 ns, because the large charge's own output pulse is 9 to
-  13 ns wide (Recovery after a large charge).
+- 30 fC is resolved 20 ns after 342 or 450 fC at tt and at both slow
+  corners and 14 ns after at both fast corners, not 10 ns, because the
+  large charge's own output pulse is 10.6 to 12.9 ns wide (Recovery after
+  a large charge).
 - At 1.2e8/s the pulses of a train pile up below rest and fire early, by up
-  to 553 ps at ss_hot against our 500 ps (Count rate). At 2e8/s they run
+  to 538 ps at ss_hot against our 500 ps (Count rate). At 2e8/s they run
   together.
-- The width falls from 400 to 450 fC at ss_hot (17 ps) and from 342 to
-  450 fC at ff_hot (54 and 145 ps a step), and at ff_hot a mirror unit is
-  5 mV short of saturation at the 450 fC peak (our own rows, pending). After the IVOUT clamp releases, IVOUT creeps back over about
-  10 ns with Cc's recovery, so PRE sits on a shoulder where the
-  discriminator releases.
-- The width at 342 fC follows IBIAS by about 14 ps per percent (Bias
-  current tolerance).
+- The width falls by 10.8 ps from 400 to 450 fC at ss_hot at the 2.1 ns
+  edge (our own row, pending). Once the clamp has flattened the mirror
+  current's main lobe, PRE sits on the shoulder that the lobe after its
+  peak leaves, where the discriminator releases.
+- At the 0.8 ns edge the width stops growing above about 250 fC at tt:
+  10.14 ns at 250 fC, 10.13 ns at 342 fC and 9.97 ns at 450 fC (``make
+  curves`` of commit fdb7051, extracted preamp core). Above 250 fC a
+  correction that reads the charge from the width can't tell the charges
+  apart at that edge. At ss_cold the width grows by only 20 ps from 150 to
+  342 fC there (CI run of commit 2917f94).
+- The width at 342 fC follows IBIAS by about 50 ps per percent at ss_hot
+  (Bias current tolerance).
 - The model is fitted and compared at tt only. It draws no supply current
   and has no noise.
 - The walk correction is fitted on the model. On the transistors at 25 mV
