@@ -57,7 +57,6 @@ proc coupling_taps {rs ac_net x_ac out_net x_out} {
 proc clamp_taps {clamp r1 y_gate} {
     global dev
     gate_bar $clamp $clamp
-    set x_first [lindex $dev($clamp,cols) 0 0]
     set x_last [lindex $dev($clamp,cols) end 2]
     set x_r1 [mid_x $r1]
     lassign [pair_columns $clamp] sources drains
