@@ -884,7 +884,8 @@ below are the change from 16 to 24 uA over 40%.
   correction's calibration and use for that error to stay under 15 ps at
   ss_hot.
 - The headroom that the range bench reads on probe copies of M4 and a
-  mirror unit is our row headroom_450fc; it holds at every corner.
+  mirror unit is our row headroom_450fc; it holds at every corner (CI run
+  of commit 2917f94).
 
 Behavioural model
 -----------------
@@ -1111,8 +1112,9 @@ Known limits
 - A pulse whose fall lasts longer than its rise lowers the slope at
   30 fC. With a fall twice a 2.1 ns edge the 30 fC jitter estimate at
   ff_hot is over the 80 ps limit, and 30 fC can fail to fire at ff_hot
-  under mismatch. The benches' triangle falls over the same time as it
-  rises.
+  under mismatch. These come from one-off runs on the board of
+  ``benches/board.spice`` with every cell extracted, not from a bench of
+  ours; the benches' triangle falls over the same time as it rises.
 - The jitter figures are estimates, the integrated .noise at PRE less
   REFERENCE divided by the slope of PRE where it crosses the threshold,
   because ngspice's devices are
